@@ -1,0 +1,121 @@
+SPEC     ?= spec/ka_dpa.tcl
+NAME     := $(basename $(notdir $(SPEC)))
+BUILD    := build/$(NAME)
+SIZES    := $(BUILD)/sizes.tcl
+LIB      := $(wildcard lib/lengthsizer/*.tcl)
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+KIT      := $(PDK_ROOT)/$(PDK)
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
+
+.PHONY: all setup sizes schematics netlists benches proof layout extract checks keepout spiral_check characterise views test clean
+
+all: setup sizes schematics netlists benches proof layout extract checks
+
+# SET-UP
+setup:
+	@sh tests/setup.sh
+
+# SIZING
+sizes: $(SIZES)
+
+$(SIZES): $(SPEC) $(LIB) bin/lengthsizer
+	tclsh bin/lengthsizer size $(SPEC) -o $(BUILD)
+
+# SCHEMATICS AND NETLISTS
+schematics: build/xschem/divider.sch
+
+build/xschem/divider.sch: $(SIZES)
+	tclsh bin/lengthsizer schematic $(SIZES) -o build/xschem
+
+netlists: build/xschem/divider.spice
+
+# xschem keeps its state in ~/.xschem, which it does not make itself
+build/xschem/divider.spice: build/xschem/divider.sch
+	mkdir -p $(HOME)/.xschem
+	cd build/xschem && xschem -n -s -q -x -r --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' \
+	    -o . --netlist_filename divider.spice divider.sch > xschem.out 2>&1
+	test -s $@
+
+benches: build/benches/divider_sp.sp
+
+build/benches/divider_sp.sp: $(SIZES)
+	tclsh bin/lengthsizer bench $(SIZES) -o build/benches
+
+# PROOF
+proof: build/proof/divider.txt
+
+build/proof/divider.txt: $(SIZES) build/xschem/divider.spice models/inductor2.lib
+	mkdir -p build/proof
+	tclsh bin/lengthsizer proof $(SIZES) build/xschem/divider.spice -o build/proof > $@.part
+	mv $@.part $@
+	cat $@
+
+# LAYOUT AND EXTRACTION
+# Magic exits 0 after a Tcl error in a script, hence the output checks
+PYTHON_EXE ?= python3
+MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+PORTS      := rfin out_c out_p gnd
+
+layout: keepout build/layout/divider.gds
+
+extract: build/extracted/divider.spice
+
+checks: spiral_check characterise
+
+keepout: $(SIZES) layout/keepout.py layout/spirals.py
+	$(PYTHON_EXE) layout/keepout.py $(SIZES)
+
+build/pcells/divider.stamp: $(SIZES) layout/pcells.py layout/spirals.py
+	klayout -zz -r layout/pcells.py -rd sizes=$(SIZES) -rd out=build/pcells
+	touch $@
+
+build/layout/divider.gds: build/pcells/divider.stamp layout/divider.tcl
+	SIZES=$(SIZES) PCELLS=build/pcells OUT=build/layout $(MAGIC) layout/divider.tcl > build/pcells/divider.log 2>&1 \
+	    || { cat build/pcells/divider.log; exit 1; }
+	grep '^divider ' build/pcells/divider.log
+	test -s $@
+
+build/extracted/divider.spice: build/layout/divider.gds layout/extract.tcl layout/writeback.py layout/netlist_check.py
+	mkdir -p build/extracted
+	$(PYTHON_EXE) layout/writeback.py standin $< build/extracted/divider_standin.gds
+	GDS=build/extracted/divider_standin.gds RAW=build/extracted/divider_raw.spice $(MAGIC) layout/extract.tcl \
+	    > build/extracted/divider_extract.log 2>&1 || { cat build/extracted/divider_extract.log; exit 1; }
+	test -s build/extracted/divider_raw.spice
+	$(PYTHON_EXE) layout/writeback.py netlist $< build/extracted/divider_raw.spice $@ --ports "$(PORTS)"
+	$(PYTHON_EXE) layout/netlist_check.py $< $@ --ports "$(PORTS)"
+
+spiral_check: build/layout/divider.gds
+	$(PYTHON_EXE) layout/spiral_check.py $< $(SIZES) --key divider.l_shunt
+
+# OWN CORNER RUNS
+characterise: build/characterise/schematic.txt build/characterise/extracted.txt
+
+build/characterise/schematic.txt: $(SIZES) build/xschem/divider.spice models/inductor2.lib
+	mkdir -p build/characterise
+	tclsh bin/lengthsizer characterise $(SIZES) build/xschem/divider.spice signoff/dpa.limits.toml \
+	    -o build/characterise/schematic > $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+	cat $@
+
+build/characterise/extracted.txt: $(SIZES) build/extracted/divider.spice models/inductor2.lib
+	mkdir -p build/characterise
+	tclsh bin/lengthsizer characterise $(SIZES) build/extracted/divider.spice signoff/dpa.limits.toml \
+	    -o build/characterise/extracted > $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+	cat $@
+
+# COMMITTED VIEWS
+views: build/xschem/divider.sch build/benches/divider_sp.sp
+	cp build/xschem/divider.sch xschem/divider.sch
+	cp build/benches/divider_sp.sp benches/divider_sp.sp
+
+# TESTS
+test: setup
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build

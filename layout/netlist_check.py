@@ -1,0 +1,66 @@
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spirals  # noqa: E402
+import writeback  # noqa: E402
+
+TOLERANCE = 1e-9
+
+
+def main():
+    parser = argparse.ArgumentParser(description="the written-back spirals of an extracted netlist")
+    parser.add_argument("gds", help="the layout with its spirals")
+    parser.add_argument("netlist")
+    parser.add_argument("--ports", default="", help="the schematic's port order")
+    options = parser.parse_args()
+
+    layout, top = spirals.read_layout(options.gds)
+    drawn = sorted((s["w"] * 1e-6, s["s"] * 1e-6, s["d"] * 1e-6, s["nr_r"])
+                   for s in spirals.measure(layout, top))
+    with open(options.netlist) as handle:
+        lines = [line.strip() for line in handle if line.strip() and not line.startswith("*")]
+
+    problems = []
+    header = [line.split() for line in lines if line.split()[0].lower() == ".subckt"]
+    if options.ports and [words[2:] for words in header][-1:] != [options.ports.split()]:
+        problems.append(f"subckt header {header[-1:]} is not ports {options.ports}")
+
+    written = []
+    for line in lines:
+        words = line.split()
+        if writeback.STANDIN in line:
+            problems.append(f"stand-in left: {line}")
+        elif words[0][0] in "Rr":
+            problems.append(f"resistor left where no resistor is drawn: {line}")
+        elif words[0][0] in "Xx" and "inductor2" in words:
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            try:
+                written.append((float(values["w"]), float(values["s"]), float(values["d"]),
+                                int(values["nr_r"])))
+            except (KeyError, ValueError):
+                problems.append(f"inductor2 without numeric w, s, d and nr_r: {line}")
+            if len(words) - len(values) != 5:
+                problems.append(f"inductor2 without the three pins p m sub: {line}")
+
+    written.sort()
+    if len(written) != len(drawn):
+        problems.append(f"{len(written)} inductor2 lines for {len(drawn)} drawn spirals")
+    for have, want in zip(written, drawn):
+        if any(abs(a - b) > TOLERANCE for a, b in zip(have, want)):
+            problems.append(f"inductor2 {have} differs from the drawn {want}")
+
+    for problem in problems:
+        print(f"netlist_check: {problem}", file=sys.stderr)
+    if not problems:
+        print(f"{options.netlist}: {len(written)} inductor2 as drawn, no stand-in left")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spirals.LayoutError, OSError) as error:
+        print(f"netlist_check: {error}", file=sys.stderr)
+        sys.exit(2)

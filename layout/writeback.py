@@ -1,0 +1,186 @@
+import argparse
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spirals  # noqa: E402
+from spirals import pya  # noqa: E402
+
+STANDIN = "_standin"
+TEXT = (27, 25)
+PIN = (134, 2)
+METAL_RESISTOR = (134, 29)
+
+
+def spiral_cells(layout):
+    marker = layout.find_layer(*spirals.IND)
+    if marker is None:
+        return []
+    return [cell for cell in layout.each_cell() if not cell.shapes(marker).is_empty()]
+
+
+# STAND-IN LAYOUT
+# Each spiral cell becomes a cell of the same name plus _standin that holds its
+# two TopMetal2 pins, labelled as ports LA and LB, joined by a TopMetal2 resistor
+# (134/29). Magic drops a subcell with no device from a hierarchical netlist, so
+# the resistor keeps one subcircuit call per spiral. Every other instance is
+# flattened into the top cell.
+def standin(source, target):
+    layout, top = spirals.read_layout(source)
+    cells = spiral_cells(layout)
+    if not cells:
+        raise spirals.LayoutError(f"{source}: no spiral (IND marker)")
+
+    metal = layout.layer(*spirals.TOPMETAL2)
+    pin = layout.layer(*PIN)
+    resistor = layout.layer(*METAL_RESISTOR)
+    text = layout.find_layer(*TEXT)
+    pin_marker = layout.find_layer(*spirals.IND_PIN)
+    replacement = {}
+    for cell in cells:
+        stub = layout.create_cell(cell.name + STANDIN)
+        names = {}
+        if text is not None:
+            for shape in cell.shapes(text).each():
+                if shape.is_text():
+                    names[shape.text_string] = shape.text_trans.disp
+        for shape in cell.shapes(pin_marker).each():
+            box = shape.bbox()
+            label = [name for name, point in names.items() if box.contains(point)]
+            if len(label) != 1:
+                raise spirals.LayoutError(f"{cell.name}: pin at {box} has labels {label}")
+            stub.shapes(metal).insert(box)
+            stub.shapes(pin).insert(box)
+            stub.shapes(pin).insert(pya.Text(label[0], pya.Trans(box.center() - pya.Point())))
+        if sorted(names) != ["LA", "LB"]:
+            raise spirals.LayoutError(f"{cell.name}: pins {sorted(names)}, expected LA and LB")
+        pins = pya.Region(stub.shapes(metal))
+        bar = pya.Region(pins.bbox())
+        stub.shapes(metal).insert(bar)
+        stub.shapes(resistor).insert(bar - pins)
+        replacement[cell.cell_index()] = stub.cell_index()
+
+    for instance in list(top.each_inst()):
+        index = instance.cell_index
+        if index in replacement:
+            array = instance.cell_inst.dup()
+            array.cell_index = replacement[index]
+            top.insert(array)
+            instance.delete()
+        elif index not in replacement.values():
+            instance.flatten()
+    for cell in cells:
+        layout.delete_cell(cell.cell_index())
+    layout.cleanup()
+    layout.write(target)
+    print(f"{target}: {len(cells)} spirals replaced by two-pin stand-ins")
+
+
+# NETLIST
+def parse_instance(line):
+    fields = line.split()
+    nodes = [field for field in fields[1:] if "=" not in field]
+    return fields[0], nodes[:-1], nodes[-1]
+
+
+def writeback(source_gds, raw, target, cell_ports):
+    layout, top = spirals.read_layout(source_gds)
+    measured = {}
+    for cell in spiral_cells(layout):
+        found = spirals.measure(layout, cell)
+        if len(found) != 1:
+            raise spirals.LayoutError(f"{source_gds}: cell {cell.name} holds {len(found)} spirals")
+        measured[cell.name + STANDIN] = found[0]
+    with open(raw) as handle:
+        lines = handle.read().splitlines()
+
+    # Join continuation lines
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+
+    # Stand-in subcircuits: their port order, then drop their bodies
+    ports = {}
+    body = []
+    skipping = None
+    for line in joined:
+        words = line.split()
+        if words[:1] == [".subckt"] and words[1].endswith(STANDIN):
+            skipping = words[1]
+            ports[skipping] = words[2:]
+            continue
+        if skipping:
+            if words[:1] == [".ends"]:
+                skipping = None
+            continue
+        body.append(line)
+
+    calls = []
+    output = []
+    for line in body:
+        words = line.split()
+        if words and words[0][0] in "Xx" and any(word.endswith(STANDIN) for word in words[1:]):
+            name, nodes, cell = parse_instance(line)
+            order = dict(zip(ports[cell], nodes))
+            if "sub" not in order:
+                raise RuntimeError(f"{raw}: stand-in {name} has no substrate pin")
+            calls.append((cell, order["LA"], order["LB"], order["sub"]))
+            continue
+        output.append(line)
+
+    if not calls:
+        raise RuntimeError(f"{raw}: no stand-in call")
+    pairs = []
+    for index, (cell, plus, minus, substrate) in enumerate(calls, 1):
+        if cell not in measured:
+            raise RuntimeError(f"{raw}: stand-in {cell} has no spiral in {source_gds}")
+        spiral = measured[cell]
+        name = f"XL{index}"
+        size = " ".join(f"{key}={spiral[key] * 1e-6:.6g}" for key in ("w", "s", "d"))
+        pairs.append(f"{name} {plus} {minus} {substrate} inductor2 {size} nr_r={spiral['nr_r']}")
+    ends = max(i for i, line in enumerate(output) if line.split()[:1] == [".ends"])
+    output[ends:ends] = pairs
+
+    # Magic lists the labelled middle node as a port too, so the header is
+    # written in the schematic's port order once every port is found in it.
+    if cell_ports:
+        header = max(i for i, line in enumerate(output[:ends]) if line.split()[:1] == [".subckt"])
+        words = output[header].split()
+        missing = [port for port in cell_ports if port not in words[2:]]
+        if missing:
+            raise RuntimeError(f"{raw}: {words[1]} has no port {' '.join(missing)}")
+        output[header] = " ".join([".subckt", words[1]] + cell_ports)
+
+    with open(target, "w") as handle:
+        handle.write("\n".join(output) + "\n")
+    print(f"{target}: " + "; ".join(pairs))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="spiral stand-ins for Magic and their write-back")
+    commands = parser.add_subparsers(dest="command", required=True)
+    first = commands.add_parser("standin")
+    first.add_argument("gds")
+    first.add_argument("output")
+    second = commands.add_parser("netlist")
+    second.add_argument("gds", help="the layout with its spirals")
+    second.add_argument("raw", help="Magic's netlist of the stand-in layout")
+    second.add_argument("output")
+    second.add_argument("--ports", default="", help="the schematic's port order")
+    options = parser.parse_args()
+    if options.command == "standin":
+        standin(options.gds, options.output)
+    else:
+        writeback(options.gds, options.raw, options.output, options.ports.split())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spirals.LayoutError, RuntimeError, OSError) as error:
+        print(f"writeback: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,130 @@
+# The tool's own corner runs: the locked corners, and each model library
+# alone at each of its extremes with the rest typical at 27 C.
+
+namespace eval ::lengthsizer::characterise {
+    # setting, library file, section prefix, typical, extremes
+    variable libraries {
+        cap     cornerCAP.lib   cap_ typ {wcs bcs}
+        res     cornerRES.lib   res_ typ {wcs bcs}
+        hbt     cornerHBT.lib   hbt_ typ {wcs bcs}
+        process cornerMOSlv.lib mos_ tt  {ss ff}
+    }
+}
+
+proc ::lengthsizer::characterise::runs {tables} {
+    variable libraries
+    set runs {}
+    set typical [dict create]
+    foreach {setting file prefix typ extremes} $libraries {
+        dict set typical $setting $typ
+    }
+    foreach corner [dict get $tables corner] {
+        set settings [dict create]
+        foreach {setting file prefix typ extremes} $libraries {
+            if {![dict exists $corner $setting]} {
+                error "corner [dict get $corner name] sets no '$setting'"
+            }
+            dict set settings $setting [dict get $corner $setting]
+        }
+        lappend runs [list [dict get $corner name] $settings [dict get $corner temp]]
+    }
+    foreach {setting file prefix typ extremes} $libraries {
+        foreach extreme $extremes {
+            lappend runs [list $prefix$extreme [dict replace $typical $setting $extreme] 27]
+        }
+    }
+    return $runs
+}
+
+proc ::lengthsizer::characterise::header {settings temp} {
+    variable libraries
+    set lines {}
+    foreach {setting file prefix typ extremes} $libraries {
+        set choice [dict get $settings $setting]
+        if {$choice ne $typ && $choice ni $extremes} {
+            error "$setting '$choice' is not one of $typ $extremes"
+        }
+        lappend lines ".lib $file $prefix$choice"
+    }
+    lappend lines ".temp $temp"
+    join $lines \n
+}
+
+# The bench with models and cells put in after its title line
+proc ::lengthsizer::characterise::deck {bench header includes} {
+    set lines [split [string trimright $bench \n] \n]
+    set body [list [lindex $lines 0] $header]
+    foreach path $includes {
+        lappend body ".include [file normalize $path]"
+    }
+    join [concat $body [lrange $lines 1 end]] \n
+}
+
+proc ::lengthsizer::characterise::divider {sizes tables netlist folder {model ""}} {
+    if {$model eq ""} {
+        set model [file join [file dirname [file dirname $::lengthsizer::libdir]] models inductor2.lib]
+    }
+    foreach path [list $netlist $model] {
+        if {![file readable $path]} {
+            error "characterisation input '$path' not found"
+        }
+    }
+    set bench [::lengthsizer::bench::divider_sp $sizes "bin/lengthsizer characterise"]
+    set wanted {s11_db s11_band_db s21_db s31_db balance_db phase_deg s23_db}
+    set results [dict create]
+    foreach run [runs $tables] {
+        lassign $run name settings temp
+        set run_folder [file join $folder $name]
+        file mkdir $run_folder
+        set channel [open [file join $run_folder divider_sp.sp] w]
+        puts $channel [deck $bench [header $settings $temp] [list $model $netlist]]
+        close $channel
+        set text [::lengthsizer::ngspice::run $run_folder divider_sp.sp]
+        dict set results $name [::lengthsizer::ngspice::figures $text $wanted]
+    }
+    return $results
+}
+
+# Worst of each row over the runs: the least margin to either bound
+proc ::lengthsizer::characterise::judge {rows results} {
+    set verdicts {}
+    foreach row $rows {
+        lassign $row name figure min max
+        set quantity [lindex [split $figure .] end]
+        set worst ""
+        dict for {run figures} $results {
+            if {![dict exists $figures $quantity]} {
+                error "run $run printed no $quantity for row $name"
+            }
+            set value [dict get $figures $quantity]
+            set margins {}
+            if {$min ne ""} { lappend margins [expr {$value - $min}] }
+            if {$max ne ""} { lappend margins [expr {$max - $value}] }
+            if {[llength $margins] == 0} {
+                error "row $name has neither min nor max"
+            }
+            set margin [tcl::mathfunc::min {*}$margins]
+            if {$worst eq "" || $margin < [lindex $worst 2]} {
+                set worst [list $run $value $margin]
+            }
+        }
+        if {$worst eq ""} {
+            error "no runs to judge row $name"
+        }
+        lassign $worst run value margin
+        lappend verdicts [dict create row $name value $value run $run margin $margin \
+            min $min max $max pass [expr {$margin >= 0}]]
+    }
+    return $verdicts
+}
+
+proc ::lengthsizer::characterise::report {verdicts results title} {
+    set lines [list $title "" [format "%-18s %10s %10s %10s  %-10s %s" row worst min max run verdict]]
+    foreach verdict $verdicts {
+        lappend lines [format "%-18s %10.3f %10s %10s  %-10s %s" [dict get $verdict row] \
+            [dict get $verdict value] [dict get $verdict min] [dict get $verdict max] \
+            [dict get $verdict run] [expr {[dict get $verdict pass] ? "met" : "NOT MET"}]]
+    }
+    lappend lines "" "runs: [join [dict keys $results] {, }]"
+    join $lines \n
+}

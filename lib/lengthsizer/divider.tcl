@@ -1,0 +1,158 @@
+# Compact power divider: two high-pass T sections sharing their middle node,
+# so one input capacitor of 2C and one shunt spiral of L/2.
+
+namespace eval ::lengthsizer::divider {
+    namespace import ::lengthsizer::cx::*
+    variable ports {rfin out_c out_p gnd}
+    variable spiral_width 10e-6
+    variable spiral_space 2.1e-6
+    variable spiral_turns 1
+
+    # name kind nodes size-key
+    variable instances {
+        C1 cap_cmim  {rfin mid}      c_in
+        C2 cap_cmim  {mid out_c}     c_carrier
+        C3 cap_cmim  {mid out_p}     c_peaking
+        L1 inductor2 {mid gnd gnd}   l_shunt
+        R1 rppd      {out_c out_p}   r_iso
+    }
+}
+
+# z_iso is the paper's isolation resistor. In odd mode the middle node is a
+# virtual ground, so each branch port sees z_iso/2 in parallel with its
+# series C (reactance z_ch); z_iso_odd is the resistor that brings that
+# closest to z_peaking, and it is the one drawn.
+proc ::lengthsizer::divider::equations {f0 z_rfin z_peaking} {
+    set omega [expr {2.0*acos(-1)*$f0}]
+    set z_ch [expr {sqrt(2.0*$z_peaking*$z_rfin)}]
+    dict create \
+        z_ch $z_ch \
+        z_iso [expr {$z_ch**2/(2.0*$z_rfin)}] \
+        z_iso_odd [expr {2.0*$z_peaking/sqrt(1.0 + (double($z_peaking)/$z_ch)**2)}] \
+        c [expr {1.0/($omega*$z_ch)}] \
+        l [expr {$z_ch/$omega}]
+}
+
+proc ::lengthsizer::divider::size {spec} {
+    variable spiral_width
+    variable spiral_space
+    variable spiral_turns
+    set f0 [dict get $spec f0]
+    set z_rfin [dict get $spec z_rfin]
+    set z_peaking [dict get $spec z_peaking]
+    set ideal [equations $f0 $z_rfin $z_peaking]
+
+    set sizes [dict create]
+    dict for {key value} [dict merge [dict create z_rfin $z_rfin z_peaking $z_peaking] $ideal] {
+        dict set sizes divider.$key $value
+    }
+    set c [dict get $ideal c]
+    set l [dict get $ideal l]
+    dict for {name size} [dict create \
+            c_in [::lengthsizer::devices::cmim_size [expr {2.0*$c}]] \
+            c_carrier [::lengthsizer::devices::cmim_size $c] \
+            c_peaking [::lengthsizer::devices::cmim_size $c] \
+            r_iso [::lengthsizer::devices::rppd_size [dict get $ideal z_iso_odd]]] {
+        dict for {key value} $size {
+            dict set sizes divider.$name.$key $value
+        }
+    }
+
+    # the PCell's leads are part of the device, so the coil makes up the rest
+    set l_shunt [expr {$l/2.0}]
+    set d [::lengthsizer::spiral::diameter_total $l_shunt $spiral_width $spiral_space $spiral_turns]
+    set geometry [list $spiral_width $spiral_space $d $spiral_turns]
+    dict set sizes divider.l_shunt.value $l_shunt
+    dict set sizes divider.l_shunt.w $spiral_width
+    dict set sizes divider.l_shunt.s $spiral_space
+    dict set sizes divider.l_shunt.d $d
+    dict set sizes divider.l_shunt.nr_r $spiral_turns
+    dict set sizes divider.l_shunt.coil [::lengthsizer::spiral::inductance {*}$geometry]
+    dict set sizes divider.l_shunt.lead [::lengthsizer::spiral::lead $spiral_width $spiral_space $spiral_turns]
+    dict set sizes divider.l_shunt.drawn [::lengthsizer::spiral::total {*}$geometry]
+    return $sizes
+}
+
+proc ::lengthsizer::divider::part {sizes key} {
+    set size [dict create]
+    dict for {name value} $sizes {
+        if {[string match divider.$key.* $name]} {
+            dict set size [string range $name [string length divider.$key.] end] $value
+        }
+    }
+    if {[dict size $size] == 0} {
+        error "sizes hold no divider.$key"
+    }
+    return $size
+}
+
+# Elements of the sized divider with the kit-model stand-ins
+proc ::lengthsizer::divider::elements {sizes} {
+    variable instances
+    set elements {}
+    foreach {name kind nodes key} $instances {
+        lappend elements {*}[::lengthsizer::devices::elements $kind $name $nodes [part $sizes $key]]
+    }
+    return $elements
+}
+
+# Elements of the ideal divider, straight from the equations
+proc ::lengthsizer::divider::ideal_elements {sizes} {
+    set c [dict get $sizes divider.c]
+    set l [dict get $sizes divider.l]
+    list \
+        [list C C1 rfin mid [expr {2.0*$c}]] \
+        [list C C2 mid out_c $c] \
+        [list C C3 mid out_p $c] \
+        [list L L1 mid 0 [expr {$l/2.0}]] \
+        [list R R1 out_c out_p [dict get $sizes divider.z_iso_odd]]
+}
+
+proc ::lengthsizer::divider::ports {sizes} {
+    set z_peaking [dict get $sizes divider.z_peaking]
+    list [list rfin [dict get $sizes divider.z_rfin]] [list out_c $z_peaking] [list out_p $z_peaking]
+}
+
+# Figures named as the divider_sp bench prints them
+proc ::lengthsizer::divider::figures {elements ports f0 f_low f_high {points 14}} {
+    set s [::lengthsizer::network::sparams $elements $ports $f0]
+    set s21 [dict get $s s21]
+    set s31 [dict get $s s31]
+    set phase [expr {([arg $s21] - [arg $s31])*180.0/acos(-1)}]
+    set phase [expr {abs($phase - 360.0*round($phase/360.0))}]
+    set band -300.0
+    for {set k 0} {$k < $points} {incr k} {
+        set f [expr {$f_low + ($f_high - $f_low)*$k/($points - 1.0)}]
+        set band [expr {max($band, [db [dict get [::lengthsizer::network::sparams $elements $ports $f] s11]])}]
+    }
+    dict create \
+        s11_db [db [dict get $s s11]] \
+        s11_band_db $band \
+        s21_db [db $s21] \
+        s31_db [db $s31] \
+        balance_db [expr {abs([db $s21] - [db $s31])}] \
+        phase_deg $phase \
+        s23_db [db [dict get $s s23]] \
+        s22_db [db [dict get $s s22]] \
+        sparams $s
+}
+
+proc ::lengthsizer::divider::schematic {sizes generator} {
+    variable ports
+    variable instances
+    set placed {}
+    foreach {name kind nodes key} $instances {
+        set extra [expr {$kind eq "rppd" ? {body gnd} : {}}]
+        set size [part $sizes $key]
+        foreach derived {value drawn coil lead} {
+            dict unset size $derived
+        }
+        lappend placed [list $name $kind $nodes $size $extra]
+    }
+    ::lengthsizer::xschem::schematic $generator $ports $placed
+}
+
+proc ::lengthsizer::divider::predict {sizes} {
+    figures [elements $sizes] [ports $sizes] [dict get $sizes spec.f0] \
+        [dict get $sizes spec.f_low] [dict get $sizes spec.f_high]
+}

@@ -1,0 +1,14 @@
+package require Tcl 8.6
+package require math::complexnumbers
+
+namespace eval ::lengthsizer {
+    variable version 0.1
+    variable libdir [file dirname [file normalize [info script]]]
+}
+
+foreach part {complex network spec devices divider sizes xschem ngspice proof bench limits characterise} {
+    source [file join $::lengthsizer::libdir $part.tcl]
+}
+package require lengthsizer::spiral
+
+package provide lengthsizer $::lengthsizer::version

@@ -1,0 +1,164 @@
+# Nodal analysis of lumped networks. An element is {KIND NAME NODE1 NODE2 VALUE}:
+# R, C and L take a number, Z takes a command prefix that returns the complex
+# impedance at the frequency appended to it. Nodes 0 and gnd are ground.
+
+namespace eval ::lengthsizer::network {
+    namespace import ::lengthsizer::cx::*
+    variable ground {0 gnd}
+}
+
+proc ::lengthsizer::network::admittance {element f} {
+    lassign $element kind name a b value
+    set omega [expr {2.0*acos(-1)*$f}]
+    switch -- $kind {
+        R {
+            if {$value <= 0} { error "element $name: resistance must be positive, got $value" }
+            return [list [expr {1.0/$value}] 0.0]
+        }
+        C {
+            if {$value <= 0} { error "element $name: capacitance must be positive, got $value" }
+            return [list 0.0 [expr {$omega*$value}]]
+        }
+        L {
+            if {$value <= 0} { error "element $name: inductance must be positive, got $value" }
+            return [list 0.0 [expr {-1.0/($omega*$value)}]]
+        }
+        Z {
+            return [inv [{*}$value $f]]
+        }
+        default {
+            error "element $name: unknown kind '$kind'"
+        }
+    }
+}
+
+proc ::lengthsizer::network::node_index {nodes} {
+    variable ground
+    set index [dict create]
+    foreach node $nodes {
+        if {$node in $ground || [dict exists $index $node]} {
+            continue
+        }
+        dict set index $node [dict size $index]
+    }
+    return $index
+}
+
+# Complex Gaussian elimination with partial pivoting; returns the solution vector
+proc ::lengthsizer::network::solve {matrix rhs} {
+    set n [llength $rhs]
+    for {set col 0} {$col < $n} {incr col} {
+        set pivot $col
+        set best [abs [lindex $matrix $col $col]]
+        for {set row [expr {$col + 1}]} {$row < $n} {incr row} {
+            set mag [abs [lindex $matrix $row $col]]
+            if {$mag > $best} {
+                set best $mag
+                set pivot $row
+            }
+        }
+        if {$best < 1e-30} {
+            error "singular network: node [expr {$col + 1}] floats"
+        }
+        if {$pivot != $col} {
+            set saved [lindex $matrix $col]
+            lset matrix $col [lindex $matrix $pivot]
+            lset matrix $pivot $saved
+            set saved [lindex $rhs $col]
+            lset rhs $col [lindex $rhs $pivot]
+            lset rhs $pivot $saved
+        }
+        set diagonal [lindex $matrix $col $col]
+        for {set row [expr {$col + 1}]} {$row < $n} {incr row} {
+            set factor [div [lindex $matrix $row $col] $diagonal]
+            if {[abs $factor] == 0.0} {
+                continue
+            }
+            for {set k $col} {$k < $n} {incr k} {
+                lset matrix $row $k [sub [lindex $matrix $row $k] [mul $factor [lindex $matrix $col $k]]]
+            }
+            lset rhs $row [sub [lindex $rhs $row] [mul $factor [lindex $rhs $col]]]
+        }
+    }
+    set x [lrepeat $n {0.0 0.0}]
+    for {set row [expr {$n - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $rhs $row]
+        for {set k [expr {$row + 1}]} {$k < $n} {incr k} {
+            set sum [sub $sum [mul [lindex $matrix $row $k] [lindex $x $k]]]
+        }
+        lset x $row [div $sum [lindex $matrix $row $row]]
+    }
+    return $x
+}
+
+# Admittance matrix of the elements plus a conductance 1/z0 at each port
+proc ::lengthsizer::network::matrix {elements ports index f} {
+    set n [dict size $index]
+    set matrix [lrepeat $n [lrepeat $n {0.0 0.0}]]
+    set stamps $elements
+    foreach port $ports {
+        lassign $port node z0
+        lappend stamps [list R port_$node $node 0 $z0]
+    }
+    foreach element $stamps {
+        lassign $element kind name a b
+        set y [admittance $element $f]
+        set ia [expr {[dict exists $index $a] ? [dict get $index $a] : -1}]
+        set ib [expr {[dict exists $index $b] ? [dict get $index $b] : -1}]
+        if {$ia >= 0} {
+            lset matrix $ia $ia [add [lindex $matrix $ia $ia] $y]
+        }
+        if {$ib >= 0} {
+            lset matrix $ib $ib [add [lindex $matrix $ib $ib] $y]
+        }
+        if {$ia >= 0 && $ib >= 0} {
+            lset matrix $ia $ib [sub [lindex $matrix $ia $ib] $y]
+            lset matrix $ib $ia [sub [lindex $matrix $ib $ia] $y]
+        }
+    }
+    return $matrix
+}
+
+# S-parameters with each port in its own real reference impedance.
+# Returns a dict s11 s21 ... of complex values.
+proc ::lengthsizer::network::sparams {elements ports f} {
+    if {$f <= 0} {
+        error "frequency must be positive, got $f"
+    }
+    set nodes {}
+    foreach element $elements {
+        if {[llength $element] != 5} {
+            error "garbled element '$element': want KIND NAME NODE1 NODE2 VALUE"
+        }
+        lappend nodes [lindex $element 2] [lindex $element 3]
+    }
+    foreach port $ports {
+        lassign $port node z0
+        if {![string is double -strict $z0] || $z0 <= 0} {
+            error "port $node: reference impedance must be positive, got '$z0'"
+        }
+        if {$node ni $nodes} {
+            error "port $node is on no element"
+        }
+    }
+    set index [node_index $nodes]
+    set matrix [matrix $elements $ports $index $f]
+    set result [dict create]
+    set count [llength $ports]
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [lindex $ports $k] node_k z0_k
+        set rhs [lrepeat [dict size $index] {0.0 0.0}]
+        lset rhs [dict get $index $node_k] [list [expr {1.0/$z0_k}] 0.0]
+        set voltages [solve $matrix $rhs]
+        for {set j 0} {$j < $count} {incr j} {
+            lassign [lindex $ports $j] node_j z0_j
+            set v [lindex $voltages [dict get $index $node_j]]
+            set s [scale [expr {2.0*sqrt(double($z0_k)/$z0_j)}] $v]
+            if {$j == $k} {
+                set s [sub $s {1.0 0.0}]
+            }
+            dict set result s[expr {$j + 1}][expr {$k + 1}] $s
+        }
+    }
+    return $result
+}

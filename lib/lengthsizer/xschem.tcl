@@ -1,0 +1,76 @@
+# xschem schematic writer. Each device pin gets a net label, so the drawing
+# needs no wires and the netlist follows the instance list exactly.
+
+namespace eval ::lengthsizer::xschem {
+    variable xschem_version "3.4.7"
+
+    # symbol, pins as {name dx dy}, attribute template
+    variable symbols {
+        cap_cmim  {sg13g2_pr/cap_cmim.sym {{c0 0 -30} {c1 0 30}}
+                   {model=cap_cmim w=@w l=@l m=1 spiceprefix=X}}
+        rppd      {sg13g2_pr/rppd.sym {{P 0 -30} {M 0 30}}
+                   {model=rppd w=@w l=@l b=@b m=1 body=@body spiceprefix=X}}
+        inductor2 {sg13g2_pr/inductor.sym {{p 0 -30} {m 0 30} {sub 30 30}}
+                   {device=inductor2 w=@w s=@s d=@d nr_r=@nr_r m=1 spiceprefix=X}}
+    }
+}
+
+proc ::lengthsizer::xschem::number {value} {
+    format %.6g $value
+}
+
+proc ::lengthsizer::xschem::attributes {template size extra} {
+    set values [dict merge $size $extra]
+    set map {}
+    # longest names first, so @b does not eat into @body
+    foreach key [lsort -command {apply {{a b} {expr {[string length $b] - [string length $a]}}}} [dict keys $values]] {
+        set value [dict get $values $key]
+        lappend map @$key [expr {[string is double -strict $value] ? [number $value] : $value}]
+    }
+    set text [string map $map $template]
+    if {[regexp {@[A-Za-z_]+} $text unknown]} {
+        error "no value for $unknown in '$template'"
+    }
+    return $text
+}
+
+# instances: list of {name kind nodes size extra}; ports: net names in order
+proc ::lengthsizer::xschem::schematic {generator ports instances} {
+    variable xschem_version
+    variable symbols
+    set lines [list "v \{xschem version=$xschem_version file_version=1.2 generator=\"$generator, do not edit\"\}" \
+        "G \{\}" "K \{\}" "V \{\}" "S \{\}" "E \{\}"]
+
+    set y -200
+    foreach port $ports {
+        lappend lines "C \{iopin.sym\} -200 $y 0 0 \{name=p_$port lab=$port\}"
+        incr y 40
+    }
+
+    set x 0
+    foreach instance $instances {
+        lassign $instance name kind nodes size extra
+        if {![dict exists $symbols $kind]} {
+            error "no xschem symbol for device kind '$kind'"
+        }
+        lassign [dict get $symbols $kind] symbol pins template
+        if {[llength $pins] != [llength $nodes]} {
+            error "$name: $kind has [llength $pins] pins, got nodes '$nodes'"
+        }
+        lappend lines "C \{$symbol\} $x 0 0 0 \{name=$name [attributes $template $size $extra]\}"
+        foreach pin $pins node $nodes {
+            lassign $pin pin_name dx dy
+            set flip [expr {$dx > 0 ? 0 : 1}]
+            lappend lines "C \{lab_pin.sym\} [expr {$x + $dx}] $dy 0 $flip \{name=l_${name}_$pin_name sig_type=std_logic lab=$node\}"
+        }
+        incr x 160
+    }
+    return "[join $lines \n]\n"
+}
+
+proc ::lengthsizer::xschem::write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}

@@ -1,0 +1,42 @@
+source [file join [file dirname [info script]] common.tcl]
+
+# Each planted patch is applied to a copy of the project; the tool's own
+# corner run on the copy's schematic must miss the row the fault names.
+
+proc planted_copy {patch} {
+    set folder [scratch fault_[file rootname [file tail $patch]]]
+    foreach part {bin lib spec models signoff} {
+        file copy [file join $::root $part] $folder
+    }
+    exec patch -p1 -d $folder -i $patch
+    return $folder
+}
+
+proc tool {folder args} {
+    exec sh -c "cd '$folder' && tclsh bin/lengthsizer [join $args { }]" 2>@1
+}
+
+proc netlist_in {folder} {
+    set xschem [file join $folder build xschem]
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
+    file mkdir [file join $::env(HOME) .xschem]
+    exec sh -c "cd '$xschem' && xschem -n -s -q -x -r --rcfile '$rc' --tcl 'set top_is_subckt 1' -o . --netlist_filename divider.spice divider.sch" >& [file join $xschem xschem.out]
+}
+
+test faults-1.0 {halved ATL capacitor: the patch applies and the sizing carries it} -body {
+    set folder [planted_copy [file join $root tests faults divider_cap_halved.patch]]
+    tool $folder size spec/ka_dpa.tcl -o build/ka_dpa
+    set sizes [::lengthsizer::sizes::read [file join $folder build ka_dpa sizes.tcl]]
+    format %.2f [expr {[dict get $sizes divider.c_peaking.value]/[dict get $sizes divider.c_carrier.value]}]
+} -result 0.50
+
+test faults-1.1 {halved ATL capacitor misses divider_s11 in the own corner run} -body {
+    set folder [file join $root build tests fault_divider_cap_halved]
+    tool $folder schematic build/ka_dpa/sizes.tcl -o build/xschem
+    netlist_in $folder
+    set status [catch {tool $folder characterise build/ka_dpa/sizes.tcl build/xschem/divider.spice \
+        signoff/dpa.limits.toml -o build/characterise} report]
+    list $status [regexp -line {^divider_s11 .*NOT MET$} $report]
+} -result {1 1}
+
+cleanupTests

@@ -1,0 +1,64 @@
+# lengthsizer
+
+lengthsizer turns a Doherty PA specification into element values, xschem
+schematics, ngspice benches and layouts. It is proven on a lumped-element
+Ka-band Doherty PA in IHP SG13G2 for 24.25 to 27.5 GHz at Vcc 3.3 V, after
+the compact SiGe Doherty paper (section II), moved to SG13G2.
+
+The first block through the whole chain is the compact power divider. The
+tool sizes it from the specification, writes its schematic and bench, and
+checks its own prediction against an independent ngspice run. Magic and
+KLayout scripts in layout/ draw and extract it, and `signoff run` judges it.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | sizes spec/ka_dpa.tcl into build/ka_dpa/sizes.tcl, writes and netlists the schematics, writes the benches, runs the divider proof, draws and extracts the layout |
+| `make test` | runs the tcltest suites in tests/ and ends with "tests: N passed, N failed" |
+
+Both commands do their own set-up on a fresh machine (tests/setup.sh installs
+tcllib from Debian where it is missing, and makes ~/.xschem). `make views`
+copies the rebuilt schematic and bench over the committed ones in xschem/ and
+benches/.
+
+The command itself is `bin/lengthsizer`:
+
+    tclsh bin/lengthsizer size spec/ka_dpa.tcl -o build/ka_dpa
+    tclsh bin/lengthsizer schematic build/ka_dpa/sizes.tcl -o build/xschem
+    tclsh bin/lengthsizer bench build/ka_dpa/sizes.tcl -o build/benches
+    tclsh bin/lengthsizer predict build/ka_dpa/sizes.tcl
+    tclsh bin/lengthsizer proof build/ka_dpa/sizes.tcl build/xschem/divider.spice
+
+A specification is a file of `key value` lines (see spec/ka_dpa.tcl). The
+reader refuses a missing or unknown key, a non-positive impedance or
+frequency and a kit it does not support, and then writes nothing.
+
+## Tools
+
+The project needs tclsh 8.6 with tcllib, ngspice, xschem, Magic, KLayout
+with its Python module, and the IHP SG13G2 kit under `PDK_ROOT`. It also
+needs `signoff`, the sign-off command of this machine, which judges DRC, LVS,
+the extracted netlist against the specification over corners, rebuilt views
+and planted faults:
+
+    signoff run signoff/dpa.toml
+
+Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF
+OPEN` means every failing item stands on signoff/pending, the list of open
+items that CI prints.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| bin/ | the lengthsizer command |
+| lib/lengthsizer/ | the Tcl package |
+| spec/ | Doherty specifications, ka_dpa.tcl the default |
+| models/ | the inductor2 spiral model |
+| xschem/ | generated schematics |
+| benches/ | ngspice decks for signoff |
+| layout/ | Magic Tcl and KLayout Python |
+| signoff/ | dpa.toml, the locked limits and the pending list |
+| tests/ | tcltest suites, cases/, fixtures/ and faults/ |
+| doc/ | design review and method notes |
