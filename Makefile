@@ -11,9 +11,12 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
-.PHONY: all setup sizes schematics netlists benches proof layout extract checks keepout spiral_check characterise views test clean
+.PHONY: all cells setup sizes schematics netlists benches proof layout extract checks keepout spiral_check characterise views test clean
 
-all: setup sizes schematics netlists benches proof layout extract checks
+all: setup cells proof checks
+
+# everything drawn and netlisted, with no check that can refuse it
+cells: sizes schematics netlists benches layout extract
 
 # SET-UP
 setup:

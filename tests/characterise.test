@@ -70,6 +70,16 @@ test characterise-2.4 {no runs fails} -body {
     ::lengthsizer::characterise::judge $rows {}
 } -returnCodes error -match glob -result {*no runs*}
 
+test characterise-2.5 {the report names the rows not met} -body {
+    set verdicts [::lengthsizer::characterise::judge $rows {tt {a -14.999 b -3.5 c 20}}]
+    lindex [split [::lengthsizer::characterise::report $verdicts {tt {}} title] \n] end
+} -result {not met: r_max, r_both}
+
+test characterise-2.6 {a report with every row met says so} -body {
+    set verdicts [::lengthsizer::characterise::judge $rows {tt {a -16 b -3.5 c 0}}]
+    lindex [split [::lengthsizer::characterise::report $verdicts {tt {}} title] \n] end
+} -result {all rows met}
+
 # Second simulation: the typical run against the tool's own network evaluation
 test characterise-3.0 {typical figures agree with the prediction} -body {
     set sizes [default_sizes]

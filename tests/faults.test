@@ -36,7 +36,7 @@ test faults-1.1 {halved ATL capacitor misses divider_s11 in the own corner run} 
     netlist_in $folder
     set status [catch {tool $folder characterise build/ka_dpa/sizes.tcl build/xschem/divider.spice \
         signoff/dpa.limits.toml -o build/characterise} report]
-    list $status [regexp -line {^divider_s11 .*NOT MET$} $report]
-} -result {1 1}
+    list $status [regexp -line {^divider_s11 .*NOT MET$} $report] [regexp -line {^not met: divider_s11\M} $report]
+} -result {1 1 1}
 
 cleanupTests

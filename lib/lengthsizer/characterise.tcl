@@ -125,6 +125,11 @@ proc ::lengthsizer::characterise::report {verdicts results title} {
             [dict get $verdict value] [dict get $verdict min] [dict get $verdict max] \
             [dict get $verdict run] [expr {[dict get $verdict pass] ? "met" : "NOT MET"}]]
     }
+    set unmet [lmap verdict $verdicts {
+        if {[dict get $verdict pass]} continue
+        dict get $verdict row
+    }]
     lappend lines "" "runs: [join [dict keys $results] {, }]"
+    lappend lines [expr {[llength $unmet] ? "not met: [join $unmet {, }]" : "all rows met"}]
     join $lines \n
 }
