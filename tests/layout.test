@@ -91,7 +91,7 @@ test spiral-2 {the spiral is measured from TopMetal2, not from its parameters} -
 
 test spiral-3 {a spiral with d 10 % larger fails} -body {
     lassign [script spiral_check.py [file join $wide inductor2_shunt.gds] $sizes_file] status output
-    list $status [string match "FAIL divider.l_shunt*" $output]
+    list $status [regexp -line {^FAIL divider.l_shunt } $output]
 } -result {1 1}
 
 test spiral-4 {a missing GDS fails} -body {
