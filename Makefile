@@ -11,7 +11,7 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
-.PHONY: all cells setup sizes schematics netlists benches proof layout extract checks keepout spiral_check characterise views test clean
+.PHONY: all cells setup sizes schematics netlists benches proof layout extract checks keepout spiral_check estimates characterise views test clean
 
 all: setup cells proof checks
 
@@ -67,7 +67,7 @@ layout: keepout build/layout/divider.gds
 
 extract: build/extracted/divider.spice
 
-checks: spiral_check characterise
+checks: spiral_check estimates characterise
 
 keepout: $(SIZES) layout/keepout.py layout/spirals.py
 	$(PYTHON_EXE) layout/keepout.py $(SIZES)
@@ -94,8 +94,19 @@ build/extracted/divider.spice: build/layout/divider.gds layout/extract.tcl layou
 spiral_check: build/layout/divider.gds
 	$(PYTHON_EXE) layout/spiral_check.py $< $(SIZES) --key divider.l_shunt
 
+# RF WIRES AND LAYOUT ESTIMATES
+# Magic extracts no inductance, so the own corner run also takes the
+# extracted netlist with each drawn RF wire put back as a series L and R
+build/layout/divider_wires.txt: build/layout/divider.gds
+
+build/extracted/divider_wired.spice: build/extracted/divider.spice build/layout/divider_wires.txt
+	tclsh bin/lengthsizer wires build/extracted/divider.spice build/layout/divider_wires.txt -o $@
+
+estimates: $(SIZES) build/layout/divider_wires.txt build/extracted/divider.spice
+	tclsh bin/lengthsizer estimates $(SIZES) build/layout/divider_wires.txt build/extracted/divider.spice
+
 # OWN CORNER RUNS
-characterise: build/characterise/schematic.txt build/characterise/extracted.txt
+characterise: build/characterise/schematic.txt build/characterise/extracted.txt build/characterise/wired.txt
 
 build/characterise/schematic.txt: $(SIZES) build/xschem/divider.spice models/inductor2.lib
 	mkdir -p build/characterise
@@ -108,6 +119,13 @@ build/characterise/extracted.txt: $(SIZES) build/extracted/divider.spice models/
 	mkdir -p build/characterise
 	tclsh bin/lengthsizer characterise $(SIZES) build/extracted/divider.spice signoff/dpa.limits.toml \
 	    -o build/characterise/extracted > $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+	cat $@
+
+build/characterise/wired.txt: $(SIZES) build/extracted/divider_wired.spice models/inductor2.lib
+	mkdir -p build/characterise
+	tclsh bin/lengthsizer characterise $(SIZES) build/extracted/divider_wired.spice signoff/dpa.limits.toml \
+	    -o build/characterise/wired > $@.part || { cat $@.part; exit 1; }
 	mv $@.part $@
 	cat $@
 

@@ -204,6 +204,18 @@ set to_c1 [expr {abs(-$lead_x - ($c1_right + 0.6)) + abs(-1.0 - ($landing_bottom
 set to_c2 [expr {abs(-1.0 - $bar_y) + abs(-$lead_x - $c2_right)}]
 set to_c3 [expr {abs(-1.0 - $bar_y) + abs($c3_left + $lead_x)}]
 puts [format "divider mid wiring: %.1f um to C1, %.1f um to C2, %.1f um to C3" $to_c1 $to_c2 $to_c3]
+
+# RF wires for the own corner run: net, the net across the device it feeds,
+# centre-line length, width and layer, all in um
+set bar_width [expr {$bar_top - $bar_bottom}]
+set landing_width [expr {-1.0 - $landing_bottom}]
+file mkdir $out_dir
+set channel [open [file join $out_dir divider_wires.txt] w]
+puts $channel "# net toward length_um width_um layer"
+puts $channel [format "mid rfin %.2f %.2f metal6" $to_c1 $landing_width]
+puts $channel [format "mid out_c %.2f %.2f metal6" $to_c2 $bar_width]
+puts $channel [format "mid out_p %.2f %.2f metal6" $to_c3 $bar_width]
+close $channel
 select top cell
 puts "divider bbox: [box values]"
 file mkdir $out_dir

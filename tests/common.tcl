@@ -36,11 +36,17 @@ proc default_spec {} {
     ::lengthsizer::spec::read [file join $::root spec ka_dpa.tcl]
 }
 
+# The sizing centres the capacitors over the cap corners, which takes a few
+# seconds, so each test file sizes the default specification once
 proc default_sizes {} {
-    set spec [default_spec]
-    set sizes [::lengthsizer::divider::size $spec]
-    dict for {key value} $spec {
-        dict set sizes spec.$key $value
+    global default_sizes_cache
+    if {![info exists default_sizes_cache]} {
+        set spec [default_spec]
+        set sizes [::lengthsizer::divider::size $spec]
+        dict for {key value} $spec {
+            dict set sizes spec.$key $value
+        }
+        set default_sizes_cache $sizes
     }
-    return $sizes
+    return $default_sizes_cache
 }

@@ -13,12 +13,25 @@ test divider-1.0 {equations against the hand values} -body {
 
 test divider-1.1 {the default specification is sized from the same equations} -body {
     set sizes [default_sizes]
-    list [format %.1f [expr {[dict get $sizes divider.c_in.value]*1e15}]] \
-        [format %.1f [expr {[dict get $sizes divider.c_carrier.value]*1e15}]] \
-        [format %.1f [expr {[dict get $sizes divider.c_peaking.value]*1e15}]] \
-        [format %.1f [expr {[dict get $sizes divider.l_shunt.value]*1e12}]] \
-        [format %.1f [dict get $sizes divider.r_iso.value]]
-} -result {240.2 120.1 120.1 150.1 44.7}
+    set c [dict get $sizes divider.c]
+    set scale [dict get $sizes divider.c_scale]
+    list [format %.1f [expr {$c*1e15}]] [format %.1f [expr {[dict get $sizes divider.l_shunt.value]*1e12}]] \
+        [format %.1f [dict get $sizes divider.r_iso.value]] \
+        [near [dict get $sizes divider.c_in.value] [expr {2.0*$scale*$c}] 0.2e-15] \
+        [near [dict get $sizes divider.c_carrier.value] [expr {$scale*$c}] 0.2e-15] \
+        [near [dict get $sizes divider.c_peaking.value] [expr {$scale*$c}] 0.2e-15]
+} -result {120.1 150.1 44.7 1 1 1}
+
+# Centring: the chosen scale must beat its neighbours on the worst margin
+# over the cap corners, in both directions
+test divider-1.3 {the capacitor scale is the best worst-case margin} -body {
+    set sizes [default_sizes]
+    set scale [dict get $sizes divider.c_scale]
+    set at [::lengthsizer::divider::worst_margin [::lengthsizer::divider::with_scale $sizes $scale]]
+    set below [::lengthsizer::divider::worst_margin [::lengthsizer::divider::with_scale $sizes [expr {$scale - 0.02}]]]
+    set above [::lengthsizer::divider::worst_margin [::lengthsizer::divider::with_scale $sizes [expr {$scale + 0.02}]]]
+    list [expr {$at >= $below}] [expr {$at >= $above}] [expr {$scale >= 0.85 && $scale <= 1.05}]
+} -result {1 1 1}
 
 test divider-1.2 {the drawn spiral is within 1 % of L/2} -body {
     set sizes [default_sizes]

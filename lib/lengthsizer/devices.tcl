@@ -22,10 +22,11 @@ proc ::lengthsizer::devices::snap {x {up 0}} {
     expr {$steps*$grid}
 }
 
-proc ::lengthsizer::devices::cmim_value {w l} {
+# AREA scales the area term as the kit's cap_wcs and cap_bcs sections do
+proc ::lengthsizer::devices::cmim_value {w l {area 1.0}} {
     variable cmim_ca
     variable cmim_cp
-    expr {$cmim_ca*$w*$l + $cmim_cp*2.0*($w + $l)}
+    expr {$area*$cmim_ca*$w*$l + $cmim_cp*2.0*($w + $l)}
 }
 
 # Square MIM for a wanted capacitance
@@ -34,7 +35,7 @@ proc ::lengthsizer::devices::cmim_size {c} {
     variable cmim_cp
     variable cmim_min
     variable cmim_max
-    if {$c <= 0} {
+    if {![string is double -strict $c] || $c <= 0} {
         error "cap_cmim: capacitance must be positive, got $c"
     }
     set side [expr {(-4.0*$cmim_cp + sqrt(16.0*$cmim_cp**2 + 4.0*$cmim_ca*$c))/(2.0*$cmim_ca)}]
@@ -72,7 +73,7 @@ proc ::lengthsizer::devices::rppd_size {r} {
 }
 
 # Network elements standing in for one kit device
-proc ::lengthsizer::devices::elements {kind name nodes size} {
+proc ::lengthsizer::devices::elements {kind name nodes size {cap_area 1.0}} {
     variable cmim_rs
     switch -- $kind {
         cap_cmim {
@@ -80,7 +81,7 @@ proc ::lengthsizer::devices::elements {kind name nodes size} {
             set inner ${name}_plate
             return [list \
                 [list R ${name}_rs $plus $inner $cmim_rs] \
-                [list C $name $inner $minus [cmim_value [dict get $size w] [dict get $size l]]]]
+                [list C $name $inner $minus [cmim_value [dict get $size w] [dict get $size l] $cap_area]]]
         }
         rppd {
             lassign $nodes a b

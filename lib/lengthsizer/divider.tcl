@@ -16,6 +16,31 @@ namespace eval ::lengthsizer::divider {
         L1 inductor2 {mid gnd gnd}   l_shunt
         R1 rppd      {out_c out_p}   r_iso
     }
+
+    # LAYOUT ESTIMATES
+    # Mid-node wires of layout/divider.tcl toward the device each one feeds:
+    # centre-line length and width in um, and layer
+    variable wiring {
+        rfin  {12.6 6.0 metal6}
+        out_c {21.2 3.5 metal6}
+        out_p {21.2 3.5 metal6}
+    }
+    # Extracted capacitance to gnd at each node
+    variable parasitics {
+        mid   8.3e-15
+        rfin  2.0e-15
+        out_c 5.0e-15
+        out_p 5.3e-15
+    }
+
+    # CENTRING
+    # The MIM area term moves 10 % at the cap corners, and the match follows
+    # it, so every capacitor is scaled by one factor chosen for the best
+    # worst-case margin over the three. The split hardly moves with C and is
+    # left out, so that it does not flatten the choice.
+    variable cap_corners {0.9 1.0 1.1}
+    variable scales {0.85 1.05 0.01}
+    variable margins {s11_db {max -15} s11_band_db {max -10} s23_db {max -12}}
 }
 
 # z_iso is the paper's isolation resistor. In odd mode the middle node is a
@@ -42,24 +67,24 @@ proc ::lengthsizer::divider::size {spec} {
     set z_peaking [dict get $spec z_peaking]
     set ideal [equations $f0 $z_rfin $z_peaking]
 
-    set sizes [dict create]
+    variable wiring
+    variable parasitics
+    set sizes [dict create spec.f0 $f0 spec.f_low [dict get $spec f_low] spec.f_high [dict get $spec f_high]]
     dict for {key value} [dict merge [dict create z_rfin $z_rfin z_peaking $z_peaking] $ideal] {
         dict set sizes divider.$key $value
     }
-    set c [dict get $ideal c]
-    set l [dict get $ideal l]
-    dict for {name size} [dict create \
-            c_in [::lengthsizer::devices::cmim_size [expr {2.0*$c}]] \
-            c_carrier [::lengthsizer::devices::cmim_size $c] \
-            c_peaking [::lengthsizer::devices::cmim_size $c] \
-            r_iso [::lengthsizer::devices::rppd_size [dict get $ideal z_iso_odd]]] {
-        dict for {key value} $size {
-            dict set sizes divider.$name.$key $value
-        }
+    dict for {toward wire} $wiring {
+        lassign $wire length width layer
+        dict set sizes divider.wire.$toward.length [expr {$length*1e-6}]
+        dict set sizes divider.wire.$toward.width [expr {$width*1e-6}]
+        dict set sizes divider.wire.$toward.layer $layer
+    }
+    dict for {node value} $parasitics {
+        dict set sizes divider.parasitic.$node $value
     }
 
     # the PCell's leads are part of the device, so the coil makes up the rest
-    set l_shunt [expr {$l/2.0}]
+    set l_shunt [expr {[dict get $ideal l]/2.0}]
     set d [::lengthsizer::spiral::diameter_total $l_shunt $spiral_width $spiral_space $spiral_turns]
     set geometry [list $spiral_width $spiral_space $d $spiral_turns]
     dict set sizes divider.l_shunt.value $l_shunt
@@ -70,13 +95,70 @@ proc ::lengthsizer::divider::size {spec} {
     dict set sizes divider.l_shunt.coil [::lengthsizer::spiral::inductance {*}$geometry]
     dict set sizes divider.l_shunt.lead [::lengthsizer::spiral::lead $spiral_width $spiral_space $spiral_turns]
     dict set sizes divider.l_shunt.drawn [::lengthsizer::spiral::total {*}$geometry]
+
+    set scale [centre $sizes]
+    set sizes [with_scale $sizes $scale]
+    foreach key {spec.f0 spec.f_low spec.f_high} {
+        dict unset sizes $key
+    }
     return $sizes
+}
+
+# Sizes with every capacitor at SCALE times its equation value
+proc ::lengthsizer::divider::with_scale {sizes scale} {
+    set c [expr {$scale*[dict get $sizes divider.c]}]
+    dict set sizes divider.c_scale $scale
+    dict for {name size} [dict create \
+            c_in [::lengthsizer::devices::cmim_size [expr {2.0*$c}]] \
+            c_carrier [::lengthsizer::devices::cmim_size $c] \
+            c_peaking [::lengthsizer::devices::cmim_size $c] \
+            r_iso [::lengthsizer::devices::rppd_size [dict get $sizes divider.z_iso_odd]]] {
+        dict for {key value} $size {
+            dict set sizes divider.$name.$key $value
+        }
+    }
+    return $sizes
+}
+
+# Least margin of the layout estimate over the cap corners
+proc ::lengthsizer::divider::worst_margin {sizes} {
+    variable cap_corners
+    variable margins
+    set worst Inf
+    foreach area $cap_corners {
+        set figures [figures [layout_elements $sizes $area] [ports $sizes] [dict get $sizes spec.f0] \
+            [dict get $sizes spec.f_low] [dict get $sizes spec.f_high] 8]
+        dict for {name bound} $margins {
+            lassign $bound sense limit
+            set value [dict get $figures $name]
+            set margin [expr {$sense eq "max" ? $limit - $value : $value - $limit}]
+            set worst [expr {min($worst, $margin)}]
+        }
+    }
+    return $worst
+}
+
+# The scale with the largest worst-case margin; ties go to the one nearer 1
+proc ::lengthsizer::divider::centre {sizes} {
+    variable scales
+    lassign $scales low high step
+    set best ""
+    set count [expr {int(round(($high - $low)/$step))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set scale [expr {round(($low + $k*$step)*1e6)/1e6}]
+        set margin [worst_margin [with_scale $sizes $scale]]
+        if {$best eq "" || $margin > [lindex $best 1] + 1e-9
+                || (abs($margin - [lindex $best 1]) <= 1e-9 && abs($scale - 1.0) < abs([lindex $best 0] - 1.0))} {
+            set best [list $scale $margin]
+        }
+    }
+    lindex $best 0
 }
 
 proc ::lengthsizer::divider::part {sizes key} {
     set size [dict create]
     dict for {name value} $sizes {
-        if {[string match divider.$key.* $name]} {
+        if {[string match divider.$key.* $name] && [string first . [string range $name [string length divider.$key.] end]] < 0} {
             dict set size [string range $name [string length divider.$key.] end] $value
         }
     }
@@ -87,11 +169,35 @@ proc ::lengthsizer::divider::part {sizes key} {
 }
 
 # Elements of the sized divider with the kit-model stand-ins
-proc ::lengthsizer::divider::elements {sizes} {
+proc ::lengthsizer::divider::elements {sizes {cap_area 1.0}} {
     variable instances
     set elements {}
     foreach {name kind nodes key} $instances {
-        lappend elements {*}[::lengthsizer::devices::elements $kind $name $nodes [part $sizes $key]]
+        lappend elements {*}[::lengthsizer::devices::elements $kind $name $nodes [part $sizes $key] $cap_area]
+    }
+    return $elements
+}
+
+# The same with the estimated mid-node wires and node capacitances
+proc ::lengthsizer::divider::layout_elements {sizes {cap_area 1.0}} {
+    variable instances
+    set elements {}
+    foreach {name kind nodes key} $instances {
+        set toward [lsearch -inline -not -exact $nodes mid]
+        if {"mid" in $nodes && [dict exists $sizes divider.wire.$toward.length]} {
+            set inner mid_$toward
+            set wire [list mid $toward [dict get $sizes divider.wire.$toward.length] \
+                [dict get $sizes divider.wire.$toward.width] [dict get $sizes divider.wire.$toward.layer]]
+            lassign [::lengthsizer::wires::values $wire] inductance resistance
+            lappend elements [list L w_$toward mid ${inner}_r $inductance] [list R rw_$toward ${inner}_r $inner $resistance]
+            set nodes [lmap node $nodes {expr {$node eq "mid" ? $inner : $node}}]
+        }
+        lappend elements {*}[::lengthsizer::devices::elements $kind $name $nodes [part $sizes $key] $cap_area]
+    }
+    dict for {key value} $sizes {
+        if {[regexp {^divider\.parasitic\.(\w+)$} $key -> node]} {
+            lappend elements [list C cp_$node $node 0 $value]
+        }
     }
     return $elements
 }

@@ -6,7 +6,7 @@ namespace eval ::lengthsizer {
     variable libdir [file dirname [file normalize [info script]]]
 }
 
-foreach part {complex network spec devices divider sizes xschem ngspice proof bench limits characterise} {
+foreach part {complex network spec devices divider sizes xschem ngspice proof bench limits characterise wires} {
     source [file join $::lengthsizer::libdir $part.tcl]
 }
 package require lengthsizer::spiral

@@ -44,14 +44,30 @@ proc ::lengthsizer::network::node_index {nodes} {
     return $index
 }
 
-# Complex Gaussian elimination with partial pivoting; returns the solution vector
+# Complex Gaussian elimination with partial pivoting; returns the solution
+# vector. The arithmetic is written out on real and imaginary parts, because
+# the sizing calls it some thousand times.
 proc ::lengthsizer::network::solve {matrix rhs} {
     set n [llength $rhs]
+    set ar {}
+    set ai {}
+    foreach row $matrix {
+        set rr {}
+        set ri {}
+        foreach z $row {
+            lappend rr [lindex $z 0]
+            lappend ri [lindex $z 1]
+        }
+        lappend ar $rr
+        lappend ai $ri
+    }
+    set br [lmap z $rhs {lindex $z 0}]
+    set bi [lmap z $rhs {lindex $z 1}]
     for {set col 0} {$col < $n} {incr col} {
         set pivot $col
-        set best [abs [lindex $matrix $col $col]]
-        for {set row [expr {$col + 1}]} {$row < $n} {incr row} {
-            set mag [abs [lindex $matrix $row $col]]
+        set best -1.0
+        for {set row $col} {$row < $n} {incr row} {
+            set mag [expr {hypot([lindex $ar $row $col], [lindex $ai $row $col])}]
             if {$mag > $best} {
                 set best $mag
                 set pivot $row
@@ -61,34 +77,53 @@ proc ::lengthsizer::network::solve {matrix rhs} {
             error "singular network: node [expr {$col + 1}] floats"
         }
         if {$pivot != $col} {
-            set saved [lindex $matrix $col]
-            lset matrix $col [lindex $matrix $pivot]
-            lset matrix $pivot $saved
-            set saved [lindex $rhs $col]
-            lset rhs $col [lindex $rhs $pivot]
-            lset rhs $pivot $saved
+            foreach name {ar ai br bi} {
+                set saved [lindex [set $name] $col]
+                lset $name $col [lindex [set $name] $pivot]
+                lset $name $pivot $saved
+            }
         }
-        set diagonal [lindex $matrix $col $col]
+        set dr [lindex $ar $col $col]
+        set di [lindex $ai $col $col]
+        set dd [expr {$dr*$dr + $di*$di}]
         for {set row [expr {$col + 1}]} {$row < $n} {incr row} {
-            set factor [div [lindex $matrix $row $col] $diagonal]
-            if {[abs $factor] == 0.0} {
+            set xr [lindex $ar $row $col]
+            set xi [lindex $ai $row $col]
+            if {$xr == 0.0 && $xi == 0.0} {
                 continue
             }
+            set fr [expr {($xr*$dr + $xi*$di)/$dd}]
+            set fi [expr {($xi*$dr - $xr*$di)/$dd}]
             for {set k $col} {$k < $n} {incr k} {
-                lset matrix $row $k [sub [lindex $matrix $row $k] [mul $factor [lindex $matrix $col $k]]]
+                set pr [lindex $ar $col $k]
+                set pi [lindex $ai $col $k]
+                lset ar $row $k [expr {[lindex $ar $row $k] - ($fr*$pr - $fi*$pi)}]
+                lset ai $row $k [expr {[lindex $ai $row $k] - ($fr*$pi + $fi*$pr)}]
             }
-            lset rhs $row [sub [lindex $rhs $row] [mul $factor [lindex $rhs $col]]]
+            set pr [lindex $br $col]
+            set pi [lindex $bi $col]
+            lset br $row [expr {[lindex $br $row] - ($fr*$pr - $fi*$pi)}]
+            lset bi $row [expr {[lindex $bi $row] - ($fr*$pi + $fi*$pr)}]
         }
     }
-    set x [lrepeat $n {0.0 0.0}]
+    set xr [lrepeat $n 0.0]
+    set xi [lrepeat $n 0.0]
     for {set row [expr {$n - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $rhs $row]
+        set sr [lindex $br $row]
+        set si [lindex $bi $row]
         for {set k [expr {$row + 1}]} {$k < $n} {incr k} {
-            set sum [sub $sum [mul [lindex $matrix $row $k] [lindex $x $k]]]
+            set mr [lindex $ar $row $k]
+            set mi [lindex $ai $row $k]
+            set sr [expr {$sr - ($mr*[lindex $xr $k] - $mi*[lindex $xi $k])}]
+            set si [expr {$si - ($mr*[lindex $xi $k] + $mi*[lindex $xr $k])}]
         }
-        lset x $row [div $sum [lindex $matrix $row $row]]
+        set dr [lindex $ar $row $row]
+        set di [lindex $ai $row $row]
+        set dd [expr {$dr*$dr + $di*$di}]
+        lset xr $row [expr {($sr*$dr + $si*$di)/$dd}]
+        lset xi $row [expr {($si*$dr - $sr*$di)/$dd}]
     }
-    return $x
+    lmap r $xr i $xi {list $r $i}
 }
 
 # Admittance matrix of the elements plus a conductance 1/z0 at each port
