@@ -108,26 +108,20 @@ estimates: $(SIZES) build/layout/divider_wires.txt build/extracted/divider.spice
 # OWN CORNER RUNS
 characterise: build/characterise/schematic.txt build/characterise/extracted.txt build/characterise/wired.txt
 
-build/characterise/schematic.txt: $(SIZES) build/xschem/divider.spice models/inductor2.lib
-	mkdir -p build/characterise
-	tclsh bin/lengthsizer characterise $(SIZES) build/xschem/divider.spice signoff/dpa.limits.toml \
-	    -o build/characterise/schematic > $@.part || { cat $@.part; exit 1; }
-	mv $@.part $@
-	cat $@
+# a corner run of one netlist; the report is kept only when every row is met
+CHARACTERISE = mkdir -p build/characterise && \
+	tclsh bin/lengthsizer characterise $(SIZES) $< signoff/dpa.limits.toml \
+	    -o build/characterise/$(basename $(notdir $@)) > $@.part || { cat $@.part; exit 1; }; \
+	mv $@.part $@; cat $@
 
-build/characterise/extracted.txt: $(SIZES) build/extracted/divider.spice models/inductor2.lib
-	mkdir -p build/characterise
-	tclsh bin/lengthsizer characterise $(SIZES) build/extracted/divider.spice signoff/dpa.limits.toml \
-	    -o build/characterise/extracted > $@.part || { cat $@.part; exit 1; }
-	mv $@.part $@
-	cat $@
+build/characterise/schematic.txt: build/xschem/divider.spice $(SIZES) models/inductor2.lib
+	$(CHARACTERISE)
 
-build/characterise/wired.txt: $(SIZES) build/extracted/divider_wired.spice models/inductor2.lib
-	mkdir -p build/characterise
-	tclsh bin/lengthsizer characterise $(SIZES) build/extracted/divider_wired.spice signoff/dpa.limits.toml \
-	    -o build/characterise/wired > $@.part || { cat $@.part; exit 1; }
-	mv $@.part $@
-	cat $@
+build/characterise/extracted.txt: build/extracted/divider.spice $(SIZES) models/inductor2.lib
+	$(CHARACTERISE)
+
+build/characterise/wired.txt: build/extracted/divider_wired.spice $(SIZES) models/inductor2.lib
+	$(CHARACTERISE)
 
 # COMMITTED VIEWS
 views: build/xschem/divider.sch build/benches/divider_sp.sp

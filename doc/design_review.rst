@@ -91,3 +91,114 @@ will carry the test, and the rule stands on signoff/pending until then.
        on the measured geometry.
      - layout/spiral_check.py in `make`, and tests/layout.test (correct
        spiral passes, d 10 % larger fails, missing or garbled GDS fails).
+   * - 11
+     - The lv DAC drains see the PMOS mirror's input node (second review,
+       case 1)
+     - The mirror input sits one PMOS Vgs below Vcc, about 2.4 V, and rises
+       towards 3.465 V with en low or code 0. The 1.2 V drains see it, and no
+       row measures it.
+     - high
+     - An sg13_hv NMOS cascode with its gate on vdd_lv between each DAC
+       output and the mirror. dpa_bias checks the lv drain voltages with en
+       high and low.
+     - Not built. The rule stands in lengthsizer:sizing:bias_dac and
+       lengthsizer:cell:bias_dac.
+   * - 12
+     - The carrier's quarter-wave inverter cannot be built around L2C (second
+       review, case 2)
+     - L2C is a shunt element from the collector to Vcc. An inverter around
+       it (shunt L, series C, shunt L) is high-pass and gives +90 degrees, so
+       the carrier meets CN at 0 degrees against -180 degrees for the peaking
+       branch, and the currents cancel.
+     - high
+     - A low-pass pi inverter between the carrier stage and CN, L = Z/w and
+       C = 1/(wZ); L2C stays as the resonating Vcc feed.
+     - tests/review.test shows both phases with ideal elements. The output
+       network sizing will carry the built network's test
+       (lengthsizer:sizing:output_line).
+   * - 13
+     - Trimming again at each corner's temperature hides drift (second
+       review, case 3)
+     - A part keeps its tester code from -40 to 85 C. A reference that drifts
+       8 % trips at 2.85 V and 3.09 V when trimmed once, but passes when the
+       bench searches a new code at each corner.
+     - high
+     - Search the code with the corner's process libraries at 27 C and
+       nominal supplies, then hold it at the corner's temperature and
+       supplies, in dpa_pwr and in brownout_tran.
+     - Not built. The rule stands in lengthsizer:trim:peaking_code and
+       lengthsizer:brownout:sizing.
+   * - 14
+     - The extracted netlist leaves out the inductance of the RF wiring
+       (second review, case 4)
+     - Magic extracts no inductance. In the divider the three mid-node wires
+       (12.6 and 2 x 20.8 um) add 5 to 11 pH each; on the extracted netlist
+       they took s11 at slow_hot from -16.85 to -15.64 dB before the fix
+       below.
+     - medium
+     - The sizing counts the estimated wires and node capacitances, and
+       centres the capacitors on them. `lengthsizer wires` puts each drawn
+       wire back as a series L and R for the own corner run, and `lengthsizer
+       estimates` fails when the layout leaves the estimates (wire length
+       25 %, node capacitance 30 % or 1 fF).
+     - build/characterise/wired.txt in `make` (worst s11 -18.3 dB),
+       tests/wires.test. For the lines, traps and stages the rule stands in
+       lengthsizer:sizing:delay_lines.
+   * - 15
+     - The spiral model left out the PCell's leads
+     - The kit's LVS deck puts the inductor2 pins at the ends of two 31 um
+       leads, which add 16.4 pH to a 150 pH spiral at w = 10 um.
+     - medium
+     - The model carries the lead pair as coplanar strips, and the coil is
+       sized for the wanted L less the leads.
+     - tests/spiral.test (lead length against the drawn PCell, Hilberg's
+       form against the AGM), layout/spiral_check.py on the total.
+   * - 16
+     - The paper's isolation resistor leaves the odd mode unmatched
+     - With Z_iso = Z_peaking = 25 ohm the ideal isolation is -14.7 dB, and
+       after extraction it came to -12.35 dB at cap_wcs against -12 dB.
+     - medium
+     - In odd mode the middle node is a virtual ground, so each branch port
+       sees Z_iso/2 in parallel with its series C. The drawn resistor is
+       2 Z_pk / sqrt(1 + (Z_pk/Z_CH)^2) = 44.7 ohm, which gives -18.6 dB
+       ideal and leaves the even mode alone.
+     - tests/divider.test (divider-2.0b, divider-2.0c).
+   * - 17
+     - The isolation resistor joins the two CE base biases
+     - Each branch port reaches a CE base through TL1 or L1P, so 44.7 ohm
+       sits between the class AB and the class C base voltages.
+     - high
+     - A DC block between each branch port and its stage.
+     - Not built. The rule stands in lengthsizer:cell:dpa; dpa_bias will
+       show both base voltages.
+   * - 18
+     - The cap corners detune the divider's match
+     - The MIM area term moves 10 %. With the capacitors at their equation
+       values, s11 at cap_wcs was -16.9 dB extracted and -15.6 dB with the
+       wires.
+     - medium
+     - One scale for every capacitor, chosen for the best worst-case margin
+       of s11, s11 over the band and isolation over the three cap corners
+       (0.93 for the default specification).
+     - tests/divider.test (divider-1.3), and the corner runs in `make`.
+   * - 19
+     - Spiral loss sets the divider's split
+     - Almost all of the 0.45 dB excess loss is the shunt spiral's. With the
+       spiral 6 um wide the split came within 0.39 dB of -4 dB at fast_cold.
+     - medium
+     - The spiral is 10 um wide (Q 26.9 at 26.5 GHz, model). The model
+       leaves out substrate loss, so Q is an upper bound. With the spiral's
+       R doubled the split falls to -3.97 dB at the cap corner that lowers C.
+     - The corner runs in `make`. A field solver is not on this machine, so
+       the model's Q has no second calculation yet; it is named in the
+       closing note.
+   * - 20
+     - signoff cannot judge the divider rows
+     - The locked divider rows give no reason and the corners move vdd, so
+       signoff refuses divider_sp, which has no supply.
+     - medium
+     - None in the project: the rows are locked. They stand on the pending
+       list as 'tool:' rows with the own check's figures.
+     - `make characterise` on the schematic, extracted and wired netlists at
+       the three corners and eight library extremes, and the fault
+       divider_cap_halved_corners in signoff/dpa.toml.

@@ -71,7 +71,7 @@ def main():
               f"nr_r={found['nr_r']} um; sized {value * 1e12:.2f} pH, "
               f"tool {wheeler * 1e12:.2f} pH ({wheeler_error:+.2%}, limit {WHEELER_LIMIT:.0%}), "
               f"current sheet {sheet * 1e12:.2f} pH ({sheet_error:+.2%}, limit {SHEET_LIMIT:.0%}), "
-              f"leads {lead * 1e12:.2f} pH of each")
+              f"leads {lead * 1e12:.2f} pH")
     if failures:
         print(f"spiral_check: {failures} of {len(drawn)} spirals off their sized inductance", file=sys.stderr)
         return 1

@@ -81,22 +81,32 @@ proc row {table f} {
 }
 
 # One ngspice thread, under a timeout so that a stuck run fails the test. A
-# geometry {w s d n} reruns the bench on a copy with XL1 set to it.
-proc run_bench {{geometry {}}} {
-    if {[info exists ::bench($geometry)]} {
-        return $::bench($geometry)
+# geometry {w s d n} or a temperature in degC reruns the bench on a copy with
+# XL1 set to the geometry and a .temp card ahead of .control.
+proc run_bench {{geometry {}} {temperature {}}} {
+    set key [list $geometry $temperature]
+    if {[info exists ::bench($key)]} {
+        return $::bench($key)
     }
     set folder [scratch]
     set deck [file join $::root benches spiral_ac.sp]
-    if {[llength $geometry] > 0} {
-        lassign $geometry w s d n
+    if {[llength $geometry] > 0 || $temperature ne {}} {
         set text [read_text $deck]
         set model [file join $::root models inductor2.lib]
-        set count [regsub -line {^\.include .*$} $text ".include $model" text]
-        incr count [regsub -line {^XL1 p m sub inductor2 .*$} $text \
-            "XL1 p m sub inductor2 w=$w s=$s d=$d nr_r=$n m=1" text]
-        if {$count != 2} {
-            error "benches/spiral_ac.sp has no .include or XL1 line to replace"
+        if {![regsub -line {^\.include .*$} $text ".include $model" text]} {
+            error "benches/spiral_ac.sp has no .include line to replace"
+        }
+        if {[llength $geometry] > 0} {
+            lassign $geometry w s d n
+            if {![regsub -line {^XL1 p m sub inductor2 .*$} $text \
+                    "XL1 p m sub inductor2 w=$w s=$s d=$d nr_r=$n m=1" text]} {
+                error "benches/spiral_ac.sp has no XL1 line to replace"
+            }
+        }
+        if {$temperature ne {}} {
+            if {![regsub -line {^\.control$} $text ".temp $temperature\n.control" text]} {
+                error "benches/spiral_ac.sp has no .control line"
+            }
         }
         set deck [write_text [file join $folder spiral_ac.sp] $text]
     }
@@ -109,7 +119,10 @@ proc run_bench {{geometry {}}} {
     if {[regexp -line {^.*(Error|error:|fatal).*$} $log line]} {
         error "ngspice reported: $line"
     }
-    set ::bench($geometry) [read_ac [file join $folder spiral_ac.dat]]
+    if {$temperature ne {} && ![regexp -line "TEMP = [format %f $temperature]" $log]} {
+        error "ngspice did not run at $temperature degC"
+    }
+    set ::bench($key) [read_ac [file join $folder spiral_ac.dat]]
 }
 
 # KLAYOUT LEADS
@@ -216,12 +229,13 @@ proc hand_inductance {w s d n} {
     expr {2.25*$::mu0*$n*$n*$mean/(1 + 3.55*$fill) + $lead}
 }
 
-# One turn, where the leads are TopMetal2
-proc hand_resistance {w s d n f} {
+# One turn, where the leads are TopMetal2, with RSTM2 at the temperature in degC
+proc hand_resistance {w s d n f {temperature 27}} {
+    set sheet [expr {0.011*(1 + 3.8e-3*($temperature - 27))}]
     set conductor [expr {8*(sqrt(2) - 1)*$n*($d + $w + ($n - 1)*($w + $s)) + 2*31e-6}]
-    set depth [expr {sqrt(0.011*3e-6/($::pi*$f*$::mu0))}]
+    set depth [expr {sqrt($sheet*3e-6/($::pi*$f*$::mu0))}]
     set x [expr {3e-6/(2*$depth)}]
-    expr {0.011*$conductor/$w*$x/(1 - exp(-$x))}
+    expr {$sheet*$conductor/$w*$x/(1 - exp(-$x))}
 }
 
 # INDUCTANCE
@@ -490,5 +504,94 @@ test spiral-7.4 {lead Rdc and csub in TopMetal2 for one turn and TopMetal1 for t
             [format %.3f [expr {([csub 10e-6 2.1e-6 60e-6 $n] - 3.35e-6*[length 10e-6 2.1e-6 60e-6 $n]*10e-6)*1e15}]]
     }
 } -result {{0.0682 2.077} {0.1552 5.189}}
+
+# TEMPERATURE
+
+# Reference spiral: 0.3907*(1 + 3.8e-3*58) = 0.3907*1.2204 = 0.4768 ohm at 85 degC and
+# 0.3907*(1 - 3.8e-3*67) = 0.3907*0.7454 = 0.2912 ohm at -40 degC.
+# Two turns at w = 10 um, d = 80 um: coil 0.011*676.66/10 = 0.7443 ohm at 3.8e-3/K,
+# TopMetal1 leads 0.1552 ohm at 3.7e-3/K, so 0.7443*1.2204 + 0.1552*1.2146 = 1.0968 ohm
+# at 85 degC and tc1 = (0.7443*3.8e-3 + 0.1552*3.7e-3)/0.8995 = 3.783e-3/K
+test spiral-8.0 {Rdc at 85 and -40 degC against the hand values} -body {
+    list [format %.4f [rdc_at {*}$reference 85]] [format %.4f [rdc_at {*}$reference -40]] \
+        [expr {[rdc_at {*}$reference 27] == [rdc {*}$reference]}] \
+        [format %.4f [rdc_at 10e-6 2.1e-6 80e-6 2 85]] \
+        [format %.4e [temperature_coefficient 10e-6 2.1e-6 80e-6 2]]
+} -result {0.4768 0.2912 1 1.0968 3.7828e-03}
+
+# Skin depth grows as the square root of the resistivity, so the hot ratio is
+# lower: 2.654 at 85 degC and 3.240 at -40 degC against 2.869 at 27 degC.
+# Scaling every R_k with fixed L_k gives R(f, T) = Rdc(T)*G(f/k), k = Rdc(T)/Rdc,
+# with G the ladder's own ratio, so the ladder's error at f and T is exactly its
+# error at f/k and 27 degC.
+test spiral-8.1 {hot and cold R follows the skin effect with the scaled resistivity} -body {
+    set rdc [rdc {*}$reference]
+    set results {}
+    foreach temperature {85 -40} {
+        set f 26.5e9
+        set real [lindex [series_z {*}$reference $f $temperature] 0]
+        set factor [expr {[rdc_at {*}$reference $temperature]/$rdc}]
+        set hand [hand_resistance {*}$reference $f $temperature]
+        set scaled [expr {$f/$factor}]
+        set error [expr {$real/$hand - 1}]
+        set nominal [expr {[lindex [series_z {*}$reference $scaled] 0]/[hand_resistance {*}$reference $scaled] - 1}]
+        lappend results [format %.3f [skin_ratio $f $temperature]] \
+            [close_to [expr {[rdc_at {*}$reference $temperature]*[skin_ratio $f $temperature]}] $hand 1e-12] \
+            [expr {abs($error) < 0.016}] [expr {abs($error - $nominal) < 1e-9}]
+    }
+    set results
+} -result {2.654 1 1 1 3.240 1 1 1}
+
+test spiral-8.2 {27 degC results are unchanged} -body {
+    set network [elements {*}$reference]
+    list [lmap value [series_z {*}$reference 26.5e9] {format %.4f $value}] \
+        [string equal [series_z {*}$reference 79.5e9] [series_z {*}$reference 79.5e9 27]] \
+        [string equal $network [elements {*}$reference 27]] \
+        [format %.4f [dict get $network rdc]] [format %.3f [skin_ratio 26.5e9 27]]
+} -result {{1.1116 17.7342} 1 1 0.3907 2.869}
+
+# The trim stays at 27 degC. The L_k dominate only below their corners, so the
+# inductance at 26.5 GHz moves by 0.6 % at most.
+test spiral-8.3 {inductance at 26.5 GHz within 1 % of total from -40 to 85 degC} -body {
+    set results {}
+    foreach geometry [list $reference {10e-6 2.1e-6 60.98e-6 1} {10e-6 2.1e-6 80e-6 2}] {
+        foreach temperature {-40 85} {
+            set imaginary [lindex [series_z {*}$geometry 26.5e9 $temperature] 1]
+            lappend results [close_to [expr {$imaginary/(2*$pi*26.5e9)}] [total {*}$geometry] 0.01]
+        }
+    }
+    set results
+} -result {1 1 1 1 1 1}
+
+test spiral-8.4 {SPICE model agrees with series_z at -40 and 85 degC} -body {
+    set results {}
+    foreach geometry [list $reference {10e-6 2.1e-6 80e-6 2}] {
+        foreach temperature {-40 85} {
+            lassign [row [run_bench $geometry $temperature] 26.5e9] real imaginary
+            lassign [series_z {*}$geometry 26.5e9 $temperature] expected_real expected_imaginary
+            lappend results [close_to $real $expected_real 0.005] \
+                [close_to $imaginary $expected_imaginary 0.005]
+        }
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1}
+
+test spiral-8.5 {temperature refuses a garbled or impossible value} -body {
+    list [catch {series_z {*}$reference 26.5e9 hot}] [catch {elements {*}$reference -300}] \
+        [catch {rdc_at {*}$reference {}}] [catch {skin_ratio 26.5e9 Inf}]
+} -result {1 1 1 1}
+
+# The divider's 150 pH spiral
+test spiral-8.6 {Q of the divider spiral falls with temperature} -body {
+    set q {}
+    foreach temperature {-40 27 85} {
+        lassign [series_z 10e-6 2.1e-6 60.98e-6 1 26.5e9 $temperature] real imaginary
+        puts [format "spiral-8.6: %d degC: R %.4f ohm, Q %.1f at 26.5 GHz" $temperature $real \
+            [expr {$imaginary/$real}]]
+        lappend q [expr {$imaginary/$real}]
+    }
+    lassign $q cold nominal hot
+    list [expr {$cold > $nominal && $nominal > $hot}] [expr {$hot >= 15}]
+} -result {1 1}
 
 cleanupTests

@@ -214,6 +214,18 @@ proc ::lengthsizer::divider::ideal_elements {sizes} {
         [list R R1 out_c out_p [dict get $sizes divider.z_iso_odd]]
 }
 
+# One ngspice RF port source a port, in port order
+proc ::lengthsizer::divider::port_sources {sizes} {
+    set lines {}
+    set number 0
+    foreach port [ports $sizes] {
+        lassign $port node z0
+        incr number
+        lappend lines "V$number $node 0 dc 0 ac 1 portnum $number z0 $z0"
+    }
+    return $lines
+}
+
 proc ::lengthsizer::divider::ports {sizes} {
     set z_peaking [dict get $sizes divider.z_peaking]
     list [list rfin [dict get $sizes divider.z_rfin]] [list out_c $z_peaking] [list out_p $z_peaking]

@@ -22,12 +22,7 @@ proc ::lengthsizer::limits::value {text origin} {
 }
 
 proc ::lengthsizer::limits::read {path} {
-    if {![file readable $path]} {
-        error "limits file '$path' not found"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    set text [::lengthsizer::slurp $path "limits file"]
     set tables [dict create corner {} spec {}]
     set current ""
     set entry {}

@@ -27,13 +27,7 @@ proc ::lengthsizer::ngspice::run {folder deck} {
 }
 
 proc ::lengthsizer::ngspice::read_log {path} {
-    if {![file readable $path]} {
-        error "ngspice log '$path' not found"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    ::lengthsizer::slurp $path "ngspice log"
 }
 
 # A finite number as ngspice prints it; nan and inf are not figures

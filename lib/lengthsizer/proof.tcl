@@ -15,13 +15,7 @@ proc ::lengthsizer::proof::deck {sizes netlist model} {
         ".lib cornerRES.lib res_typ" \
         ".include [file normalize $model]" \
         ".include [file normalize $netlist]" \
-        "Xdut rfin out_c out_p 0 divider"]
-    set number 0
-    foreach port [::lengthsizer::divider::ports $sizes] {
-        lassign $port node z0
-        incr number
-        lappend lines "V$number $node 0 dc 0 ac 1 portnum $number z0 $z0"
-    }
+        "Xdut rfin out_c out_p 0 divider" {*}[::lengthsizer::divider::port_sources $sizes]]
     set f0 [dict get $sizes spec.f0]
     set vectors {}
     foreach name [set [namespace current]::names] {

@@ -22,13 +22,8 @@ proc ::lengthsizer::sizes::write {path spec specfile sizes} {
 }
 
 proc ::lengthsizer::sizes::read {path} {
-    if {![file readable $path]} {
-        error "sizes file '$path' not found"
-    }
+    set text [::lengthsizer::slurp $path "sizes file"]
     set interp [interp create -safe]
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
     if {[catch {$interp eval $text} message]} {
         interp delete $interp
         error "sizes file '$path' is garbled: $message"

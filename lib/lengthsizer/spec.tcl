@@ -45,13 +45,7 @@ proc ::lengthsizer::spec::parse {text {origin specification}} {
 }
 
 proc ::lengthsizer::spec::read {path} {
-    if {![file readable $path]} {
-        error "specification '$path' not found"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
-    parse $text $path
+    parse [::lengthsizer::slurp $path specification] $path
 }
 
 proc ::lengthsizer::spec::check {spec origin} {

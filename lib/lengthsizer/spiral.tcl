@@ -4,19 +4,24 @@ package provide lengthsizer::spiral 0.1
 namespace eval ::lengthsizer::spiral {
     namespace export inductance current_sheet diameter minimum length rdc skin_ratio \
         ladder csub series_z elements write_model fit lead_length lead_gap elliptic_ratio \
-        lead total diameter_total
+        lead total diameter_total rdc_at temperature_coefficient
 
     variable pi [expr {acos(-1.0)}]
     variable mu0 1.25663706212e-6
 
     # TOPMETAL2, SG13G2 PROCESS SPECIFICATION
     variable sheet 0.011                ;# RSTM2 typical, ohm/sq
+    variable coefficient 3.8e-3         ;# TC1RSTM2, 1/K
     variable thickness 3.0e-6           ;# TTM2
     variable area_capacitance 3.35e-6   ;# to substrate, F/m2 (3.35 aF/um2)
 
     # TOPMETAL1, LEADS OF TWO OR MORE TURNS
     variable topmetal1_sheet 0.018              ;# RSTM1 typical, ohm/sq
+    variable topmetal1_coefficient 3.7e-3       ;# TC1RSTM1, 1/K
     variable topmetal1_capacitance 6.02e-6      ;# 6.03 um of oxide to substrate
+
+    # Sheet values hold at T0 = 27 degC (process specification 1.2), the TNOM of ngspice
+    variable nominal 27.0
 
     # OCTAGON COEFFICIENTS, MOHAN ET AL. 1999
     variable wheeler_coefficients {2.25 3.55}
@@ -44,6 +49,13 @@ proc ::lengthsizer::spiral::check_positive {what value} {
     if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
         return -code error -errorcode {LENGTHSIZER SPIRAL VALUE} \
             "spiral: $what must be a positive number, got '$value'"
+    }
+}
+
+proc ::lengthsizer::spiral::check_temperature {value} {
+    if {![string is double -strict $value] || !($value > -273.15 && $value < Inf)} {
+        return -code error -errorcode {LENGTHSIZER SPIRAL VALUE} \
+            "spiral: temperature must be a number of degC above absolute zero, got '$value'"
     }
 }
 
@@ -207,17 +219,20 @@ proc ::lengthsizer::spiral::diameter_total {l w s n} {
 
 # RESISTANCE AND CAPACITANCE
 
-# Sheet resistance and area capacitance of the leads, which the PCell draws in
-# TopMetal2 for one turn and in TopMetal1, under the coil, for more
+# Sheet resistance, area capacitance and temperature coefficient of the leads,
+# which the PCell draws in TopMetal2 for one turn and in TopMetal1, under the
+# coil, for more
 proc ::lengthsizer::spiral::lead_layer {n} {
     variable sheet
     variable area_capacitance
+    variable coefficient
     variable topmetal1_sheet
     variable topmetal1_capacitance
+    variable topmetal1_coefficient
     if {$n == 1} {
-        return [list $sheet $area_capacitance]
+        return [list $sheet $area_capacitance $coefficient]
     }
-    list $topmetal1_sheet $topmetal1_capacitance
+    list $topmetal1_sheet $topmetal1_capacitance $topmetal1_coefficient
 }
 
 proc ::lengthsizer::spiral::rdc {w s d n} {
@@ -227,14 +242,40 @@ proc ::lengthsizer::spiral::rdc {w s d n} {
     expr {$coil + $leads}
 }
 
+# Coefficient of the whole Rdc, the coil and lead coefficients weighted by
+# their resistance at T0, so that Rdc stays exact at every temperature
+proc ::lengthsizer::spiral::temperature_coefficient {w s d n} {
+    variable sheet
+    variable coefficient
+    set coil [expr {$sheet*[length $w $s $d $n]/$w}]
+    lassign [lead_layer $n] lead_sheet - lead_coefficient
+    set leads [expr {$lead_sheet*2*[lead_length $w $s $n]/$w}]
+    expr {($coil*$coefficient + $leads*$lead_coefficient)/($coil + $leads)}
+}
+
+# Resistance scale against T0, temperature in degC
+proc ::lengthsizer::spiral::scale {w s d n temperature} {
+    variable nominal
+    check_temperature $temperature
+    expr {1 + [temperature_coefficient $w $s $d $n]*($temperature - $nominal)}
+}
+
+proc ::lengthsizer::spiral::rdc_at {w s d n temperature} {
+    expr {[rdc $w $s $d $n]*[scale $w $s $d $n $temperature]}
+}
+
 # Current on both faces of the strip: R/Rdc = x/(1 - exp(-x)), x = t/(2*depth)
-proc ::lengthsizer::spiral::skin_ratio {f} {
+proc ::lengthsizer::spiral::skin_ratio {f {temperature 27.0}} {
     variable pi
     variable mu0
     variable sheet
+    variable coefficient
     variable thickness
+    variable nominal
     check_positive frequency $f
-    set depth [expr {sqrt($sheet*$thickness/($pi*$f*$mu0))}]
+    check_temperature $temperature
+    set resistivity [expr {$sheet*(1 + $coefficient*($temperature - $nominal))*$thickness}]
+    set depth [expr {sqrt($resistivity/($pi*$f*$mu0))}]
     set x [expr {$thickness/(2*$depth)}]
     expr {$x/(1 - exp(-$x))}
 }
@@ -421,23 +462,29 @@ proc ::lengthsizer::spiral::minimise {command start iterations} {
 
 # Series branch p-m: l (coil and leads), then rdc, then each ladder pair {R L} in parallel.
 # csub is split in half, one half from p and one from m to sub.
-proc ::lengthsizer::spiral::elements {w s d n} {
+# The resistors follow the temperature and every inductor keeps its T0 value.
+# Scaling each R_k with L_k fixed moves each corner with the resistivity, as
+# the skin depth does, so the ladder stays Rdc*g(f/f_delta) and R rises as the
+# square root of the resistivity at high frequency. The trim of l stays at T0,
+# which leaves Im(Z)/omega at f0 within 0.6 % of total from -40 to 85 degC.
+proc ::lengthsizer::spiral::elements {w s d n {temperature 27.0}} {
     set resistance [rdc $w $s $d $n]
+    set scaled [expr {$resistance*[scale $w $s $d $n $temperature]}]
     set pairs {}
     foreach {a b} [ladder] {
-        lappend pairs [expr {$a*$resistance}] [expr {$b*$resistance}]
+        lappend pairs [expr {$a*$scaled}] [expr {$b*$resistance}]
     }
     dict create \
         l [expr {[total $w $s $d $n] - $resistance*[trim]}] \
-        rdc $resistance \
+        rdc $scaled \
         csub [csub $w $s $d $n] \
         ladder $pairs
 }
 
-proc ::lengthsizer::spiral::series_z {w s d n f} {
+proc ::lengthsizer::spiral::series_z {w s d n f {temperature 27.0}} {
     variable pi
     check_positive frequency $f
-    set network [elements $w $s $d $n]
+    set network [elements $w $s $d $n $temperature]
     set omega [expr {2*$pi*$f}]
     set real [dict get $network rdc]
     set imaginary [expr {$omega*[dict get $network l]}]
@@ -458,8 +505,10 @@ proc ::lengthsizer::spiral::write_model {path} {
     variable wheeler_coefficients
     variable sheet
     variable area_capacitance
+    variable coefficient
     variable topmetal1_sheet
     variable topmetal1_capacitance
+    variable topmetal1_coefficient
     variable lead_base
     variable reference
     lassign $wheeler_coefficients k1 k2
@@ -484,18 +533,21 @@ proc ::lengthsizer::spiral::write_model {path} {
     lappend lines ".param lead = {$mu0*strips*lead_length}"
     lappend lines ".param lead_sheet = {nr_r == 1 ? $sheet : $topmetal1_sheet}"
     lappend lines ".param lead_capacitance = {nr_r == 1 ? $area_capacitance : $topmetal1_capacitance}"
+    lappend lines ".param lead_coefficient = {nr_r == 1 ? $coefficient : $topmetal1_coefficient}"
     lappend lines ".param rdc = {$sheet*conductor/w + lead_sheet*2*lead_length/w}"
+    lappend lines "* Every resistor takes the Rdc-weighted tc1 about TNOM, the inductors stay fixed"
+    lappend lines ".param coefficient = {($sheet*$coefficient*conductor + lead_sheet*lead_coefficient*2*lead_length)/(w*rdc)}"
     lappend lines ".param csub = {$area_capacitance*conductor*w + lead_capacitance*2*lead_length*w}"
     lappend lines [format "* Series inductor trimmed by the ladder inductance at %g GHz" [expr {$reference/1e9}]]
     lappend lines [format ".param lseries = {wheeler + lead - %.15g*rdc}" [trim]]
     lappend lines "Lseries p n1 {lseries}"
-    lappend lines "Rdc n1 n2 {rdc}"
+    lappend lines "Rdc n1 n2 {rdc} tc1={coefficient}"
     set node 2
     set index 1
     foreach {a b} [ladder] {
         set next [expr {$node + 1}]
         set end [expr {$index == [llength [ladder]]/2 ? "m" : "n$next"}]
-        lappend lines [format "R%d n%d %s {%.15g*rdc}" $index $node $end $a]
+        lappend lines [format "R%d n%d %s {%.15g*rdc} tc1={coefficient}" $index $node $end $a]
         lappend lines [format "L%d n%d %s {%.15g*rdc}" $index $node $end $b]
         set node $next
         incr index

@@ -29,12 +29,7 @@ proc ::lengthsizer::wires::per_length {width height} {
 
 proc ::lengthsizer::wires::read {path} {
     variable layers
-    if {![file readable $path]} {
-        error "wire list '$path' not found"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    set text [::lengthsizer::slurp $path "wire list"]
     set wires {}
     set number 0
     foreach line [split $text \n] {

@@ -14,13 +14,23 @@ KLayout scripts in layout/ draw and extract it, and `signoff run` judges it.
 
 | command | what it does |
 |---|---|
-| `make` | sizes spec/ka_dpa.tcl into build/ka_dpa/sizes.tcl, writes and netlists the schematics, writes the benches, runs the divider proof, draws and extracts the layout |
+| `make` | sizes spec/ka_dpa.tcl into build/ka_dpa/sizes.tcl, writes and netlists the schematic, writes the bench, runs the divider proof, draws and extracts the layout, and runs the checks below |
 | `make test` | runs the tcltest suites in tests/ and ends with "tests: N passed, N failed" |
 
 Both commands do their own set-up on a fresh machine (tests/setup.sh installs
-tcllib from Debian where it is missing, and makes ~/.xschem). `make views`
-copies the rebuilt schematic and bench over the committed ones in xschem/ and
-benches/.
+tcllib and patch from Debian where they are missing, and makes ~/.xschem).
+`make views` copies the rebuilt schematic and bench over the committed ones
+in xschem/ and benches/. `make cells` builds every view without the checks.
+
+The checks that `make` runs, each failing the build when it is not met:
+
+| check | what it holds |
+|---|---|
+| proof | the tool's S-parameters of the divider against an ngspice .sp run of the emitted netlist, every entry within 0.01 |
+| keepout | the spiral keep-outs of sizes.tcl against 660 x 360 um |
+| spiral_check | L of each drawn spiral, measured from TopMetal2, within 2 % of the sized value by the tool's expression and within 8 % by the current-sheet expression |
+| estimates | the drawn RF wires and the extracted node capacitances against the estimates the sizing used |
+| characterise | every divider row of signoff/dpa.limits.toml at the three corners and at each model library's two extremes, on the schematic, the extracted netlist, and the extracted netlist with its RF wires put back as series L and R |
 
 The command itself is `bin/lengthsizer`:
 
@@ -29,6 +39,9 @@ The command itself is `bin/lengthsizer`:
     tclsh bin/lengthsizer bench build/ka_dpa/sizes.tcl -o build/benches
     tclsh bin/lengthsizer predict build/ka_dpa/sizes.tcl
     tclsh bin/lengthsizer proof build/ka_dpa/sizes.tcl build/xschem/divider.spice
+    tclsh bin/lengthsizer characterise build/ka_dpa/sizes.tcl NETLIST signoff/dpa.limits.toml
+    tclsh bin/lengthsizer wires NETLIST build/layout/divider_wires.txt -o WIRED_NETLIST
+    tclsh bin/lengthsizer estimates build/ka_dpa/sizes.tcl build/layout/divider_wires.txt NETLIST
 
 A specification is a file of `key value` lines (see spec/ka_dpa.tcl). The
 reader refuses a missing or unknown key, a non-positive impedance or
@@ -46,7 +59,11 @@ and planted faults:
 
 Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF
 OPEN` means every failing item stands on signoff/pending, the list of open
-items that CI prints.
+items that CI prints. .ci/run runs `make test`, `make` and `signoff run
+signoff/dpa.toml`, and prints the pending list and its own run time.
+
+Every package the project uses is served by this machine's registries under
+its own name (tcllib and patch from Debian); none is replaced by another.
 
 ## Layout of the repository
 

@@ -19,7 +19,7 @@ The PCell rounds d down to a 10 nm grid and silently raises any d below `inducto
 | section k (k = 1 to 3) | n(k+1) and n(k+2), the last ending on m | R_k = a_k·Rdc in parallel with L_k = b_k·Rdc |
 | end capacitors | p to sub and m to sub | csub/2 each |
 
-The series impedance is Z_s = jωL_s + Rdc·(1 + Σ jω·b_k·a_k/(a_k + jω·b_k)). `series_z` returns it as {re im}, and `elements` returns the dict {l rdc csub ladder} with l the series inductor and ladder the absolute {R_1 L_1 R_2 L_2 R_3 L_3}.
+The series impedance is Z_s = jωL_s + Rdc·(1 + Σ jω·b_k·a_k/(a_k + jω·b_k)). `series_z` returns it as {re im}, and `elements` returns the dict {l rdc csub ladder} with l the series inductor and ladder the absolute {R_1 L_1 R_2 L_2 R_3 L_3}. Both take an optional temperature in °C (default 27), which scales every resistor as described under Temperature.
 
 ## Inductance
 
@@ -65,6 +65,27 @@ Each section is inductive below its corner, so the ladder adds inductance that f
 
 The PCell blocks fill under the coil, so only oxide lies between TopMetal2 and the substrate. Section 2.16 gives 10.83 µm from the substrate to the underside of TopMetal2 (TILD0 + TMET1 to TMET5 + TILD1 to TILD4 + TILDTM1 + TTM1 + TILTM2), so ε0·4.1/10.83 µm = 3.35 aF/µm². csub is this figure times the drawn area (length × w) of coil and leads, and half of it is placed at each end. Fringing and substrate loss are not modelled.
 
+## Temperature
+
+The sheet resistances hold at T0 = 27 °C (section 1.2 of the process specification), and section 2.13 gives TC1RSTM2 = 3800 ppm/K and TC1RSTM1 = 3700 ppm/K. Rdc and every ladder resistor R_k are scaled by 1 + tc·(T − 27 °C), and the ladder inductors L_k keep their 27 °C values. This is what skin effect asks for. The ladder realises Rdc·g(f/f_δ) with f_δ proportional to ρ, and scaling each R_k by ρ'/ρ with L_k fixed moves each section's corner by ρ'/ρ. The scaled ladder is therefore exactly Rdc'·G(f·ρ/ρ'), with G the 27 °C fit, and at high frequency R grows as √ρ. A test checks R at 26.5 GHz at 85 °C and −40 °C against the skin formula with the scaled ρ (within the 1.6 % fit error).
+
+For two or more turns the TopMetal1 leads and the TopMetal2 coil share one Rdc. We give it a single coefficient, the two coefficients weighted by their resistance at 27 °C, rather than splitting Rdc, because the weighted value keeps Rdc exact at every temperature and the ladder is scaled by the whole Rdc anyway. At w = 10 µm, d = 80 µm and two turns it is 3783 ppm/K. `temperature_coefficient` returns it and `rdc_at` gives Rdc at a temperature, while `rdc` stays the 27 °C value.
+
+The series inductor trim stays computed at 27 °C. The L_k dominate only below their corners, so Im(Z_s)/ω at 26.5 GHz moves by 0.6 % at most between −40 °C and 85 °C (−0.58 % and +0.43 % for the reference spiral).
+
+In models/inductor2.lib every resistor carries `tc1={coefficient}`. We checked on ngspice-45 that the resistor value becomes R·(1 + tc1·(T − TNOM)), with TNOM = 27 °C by default and T set by `.temp`, and that this holds for a value given as a {param} expression, for tc1 given as an expression, and inside a subcircuit. Note that the `@r[resistance]` vector reports the 27 °C value, so the scaling must be checked through currents. A deck must leave TNOM at 27 °C (the kit's .spiceinit keeps its `option tnom=28` commented out).
+
+At 26.5 GHz Rdc rises by 22 % at 85 °C but R only by 13.5 %, because the skin depth grows with ρ.
+
+| spiral | T | Rdc | R at 26.5 GHz | Q at 26.5 GHz |
+|---|---|---|---|---|
+| reference (w = 6 µm, d = 39.6 µm) | −40 °C | 0.291 Ω | 0.936 Ω | 18.8 |
+| | 27 °C | 0.391 Ω | 1.112 Ω | 16.0 |
+| | 85 °C | 0.477 Ω | 1.261 Ω | 14.1 |
+| divider (w = 10 µm, s = 2.1 µm, d = 60.98 µm, one turn) | −40 °C | 0.244 Ω | 0.783 Ω | 31.8 |
+| | 27 °C | 0.327 Ω | 0.930 Ω | 26.9 |
+| | 85 °C | 0.399 Ω | 1.055 Ω | 23.7 |
+
 ## Reference spiral
 
 For w = 6 µm, s = 2.1 µm, d = 39.6 µm and one turn:
@@ -90,4 +111,4 @@ The kit's xschem symbol netlists an instance as `XL1 p m sub inductor2 w=6e-06 s
 
 ## Tests
 
-`tclsh tests/spiral.test` runs the suite, and tests/all.tcl picks it up. The ngspice tests run one thread in build/tests/spiral under a 120 s timeout. The lead test draws inductor2 with `klayout -zz -r` (KLAYOUT_PATH set to the kit's libs.tech/klayout) under the same timeout. A missing ngspice or klayout, or a failed run, fails the test.
+`tclsh tests/spiral.test` runs the suite, and tests/all.tcl picks it up. The ngspice tests run one thread in build/tests/spiral under a 120 s timeout, and the temperature runs add a `.temp` card to a copy of benches/spiral_ac.sp and check the temperature in the ngspice log. The lead test draws inductor2 with `klayout -zz -r` (KLAYOUT_PATH set to the kit's libs.tech/klayout) under the same timeout. A missing ngspice or klayout, or a failed run, fails the test.
