@@ -132,16 +132,16 @@ will carry the test, and the rule stands on signoff/pending until then.
      - The extracted netlist leaves out the inductance of the RF wiring
        (second review, case 4)
      - Magic extracts no inductance. In the divider the three mid-node wires
-       (12.6 and 2 x 20.8 um) add 5 to 11 pH each; on the extracted netlist
-       they took s11 at slow_hot from -16.85 to -15.64 dB before the fix
-       below.
+       (12.6 and 2 x 20.8 um) add 5 to 11 pH each. In the corner runs of
+       `make` before the fix below they took s11 of the extracted netlist at
+       slow_hot from -16.85 to -15.64 dB.
      - medium
      - The sizing counts the estimated wires and node capacitances, and
        centres the capacitors on them. `lengthsizer wires` puts each drawn
        wire back as a series L and R for the own corner run, and `lengthsizer
        estimates` fails when the layout leaves the estimates (wire length
        25 %, node capacitance 30 % or 1 fF).
-     - build/characterise/wired.txt in `make` (worst s11 -18.3 dB),
+     - build/characterise/wired.txt in `make` (worst s11 -17.94 dB),
        tests/wires.test. For the lines, traps and stages the rule stands in
        lengthsizer:sizing:delay_lines.
    * - 15
@@ -156,7 +156,8 @@ will carry the test, and the rule stands on signoff/pending until then.
    * - 16
      - The paper's isolation resistor leaves the odd mode unmatched
      - With Z_iso = Z_peaking = 25 ohm the ideal isolation is -14.7 dB, and
-       after extraction it came to -12.35 dB at cap_wcs against -12 dB.
+       in the corner runs of `make` on the extracted netlist it came to
+       -12.35 dB at cap_wcs against -12 dB.
      - medium
      - In odd mode the middle node is a virtual ground, so each branch port
        sees Z_iso/2 in parallel with its series C. The drawn resistor is
@@ -174,8 +175,8 @@ will carry the test, and the rule stands on signoff/pending until then.
    * - 18
      - The cap corners detune the divider's match
      - The MIM area term moves 10 %. With the capacitors at their equation
-       values, s11 at cap_wcs was -16.9 dB extracted and -15.6 dB with the
-       wires.
+       values, the corner runs of `make` gave s11 at cap_wcs of -16.9 dB
+       extracted and -15.6 dB with the wires.
      - medium
      - One scale for every capacitor, chosen for the best worst-case margin
        of s11, s11 over the band and isolation over the three cap corners
@@ -184,11 +185,13 @@ will carry the test, and the rule stands on signoff/pending until then.
    * - 19
      - Spiral loss sets the divider's split
      - Almost all of the 0.45 dB excess loss is the shunt spiral's. With the
-       spiral 6 um wide the split came within 0.39 dB of -4 dB at fast_cold.
+       spiral 6 um wide the corner runs of `make` on the schematic gave a
+       split within 0.39 dB of -4 dB at fast_cold.
      - medium
-     - The spiral is 10 um wide (Q 26.9 at 26.5 GHz, model). The model
-       leaves out substrate loss, so Q is an upper bound. With the spiral's
-       R doubled the split falls to -3.97 dB at the cap corner that lowers C.
+     - The spiral is 10 um wide (Q 26.9 at 26.5 GHz and 27 C in the model,
+       23.7 at 85 C). The model leaves out substrate loss, so Q is an upper
+       bound. With the spiral's R doubled, the tool's layout estimate gives a
+       split of -3.97 dB at the MIM corner that lowers C.
      - The corner runs in `make`. A field solver is not on this machine, so
        the model's Q has no second calculation yet; it is named in the
        closing note.

@@ -22,8 +22,8 @@ namespace eval ::lengthsizer::divider {
     # centre-line length and width in um, and layer
     variable wiring {
         rfin  {12.6 6.0 metal6}
-        out_c {21.2 3.5 metal6}
-        out_p {21.2 3.5 metal6}
+        out_c {20.8 3.5 metal6}
+        out_p {20.8 3.5 metal6}
     }
     # Extracted capacitance to gnd at each node
     variable parasitics {

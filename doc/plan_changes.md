@@ -12,9 +12,16 @@ shows it.
   ends. The spiral model carries them, and the tool sizes the coil for the
   wanted inductance less the leads. For the divider's 150 pH shunt spiral at
   w = 10 um the leads are 16.4 pH.
-- The divider's shunt spiral is 10 um wide. At 6 um the split at fast_cold
-  came to -3.61 dB against the -4.0 dB limit; at 10 um it is -3.48 dB
-  (schematic corner run of `make`).
+- The spiral model's resistors follow the TopMetal2 temperature coefficient
+  (3800 ppm/K) with its ladder inductors fixed, so the loss at 26.5 GHz grows
+  as the square root of the resistivity, as skin effect does.
+- The divider's shunt spiral is 10 um wide. At 6 um the schematic corner run
+  of `make` gave a split of -3.61 dB at fast_cold against the -4.0 dB limit.
+- The divider's isolation resistor is the odd-mode optimum, 44.7 ohm for the
+  default specification, in place of the paper's Z_iso.
+- The divider's capacitors are scaled together for the best worst-case
+  margin over the MIM corners, with the layout's wires and node
+  capacitances counted (doc/divider.md).
 - The isolation resistor joins the two branch ports. In the PA each branch
   port reaches a CE base through TL1 or L1P, and the two bases sit at the
   class AB and class C bias. A DC block between each branch port and its
@@ -42,6 +49,8 @@ shows it.
 
 ## RF wiring
 
-- RF wires between cells are not extracted as inductance, so the sizing
-  counts each RF wire's inductance from its drawn length, and the layout
-  keeps the wires the sizing assumed.
+- RF wires are not extracted as inductance, so the sizing counts each RF
+  wire's inductance from its drawn length, the own corner run puts the drawn
+  wires back as series L and R, and a check holds the layout to the wires
+  the sizing assumed. The divider does this now; the lines, traps and stages
+  will do the same.
