@@ -4,6 +4,20 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+set pending [file join $root signoff pending]
+
+# -dir and -pending point the runner at other suites, for its own test
+while {[string match -* [lindex $argv 0]]} {
+    set argv [lassign $argv option value]
+    switch -- $option {
+        -dir { set here [file normalize $value] }
+        -pending { set pending $value }
+        default {
+            puts "all.tcl: unknown option $option"
+            exit 2
+        }
+    }
+}
 
 proc listed_misses {path} {
     set misses {}
@@ -20,12 +34,15 @@ proc listed_misses {path} {
     return $misses
 }
 
-set misses [listed_misses [file join $root signoff pending]]
+set misses [listed_misses $pending]
 set passed 0
 set failed 0
 set failures {}
 set missed {}
 set seen {}
+
+# the suites write under build/, which tcltest would report as left behind
+file mkdir [file join $root build]
 
 set files [lsort [glob -nocomplain -directory $here *.test]]
 if {[llength $argv] > 0} {
