@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any block was built, and a second review of the
-plan added four cases. This table keeps every finding with the test or run
-that covers it. Where the part is not built yet, the row names the part that
-will carry the test, and the rule stands on signoff/pending until then.
+Rows 1 to 10 are the findings of the design review of the plan, rows 11 to
+14 the cases of its second review, and rows 15 on what building the divider
+showed. Each row keeps its failing case and the test or run that covers it.
+Where the part is not built yet, the row names the part that will carry the
+test, and the rule stands on signoff/pending until then.
 
 .. list-table::
    :header-rows: 1

@@ -47,6 +47,29 @@ proc ideal_figures {sizes z_iso} {
     ::lengthsizer::divider::figures $elements [::lengthsizer::divider::ports $sizes] 26.5e9 24.25e9 27.5e9
 }
 
+test divider-1.4 {a centring range whose end is best fails} -body {
+    set saved $::lengthsizer::divider::scales
+    set ::lengthsizer::divider::scales {0.96 1.04 0.02 0.005}
+    set status [catch {::lengthsizer::divider::centre [default_sizes]} message]
+    set ::lengthsizer::divider::scales $saved
+    list $status [string match "*best at 0.96, the end of*" $message]
+} -result {1 1}
+
+# At 16 ohm the shunt spiral is 120 pH, too little for one 10 um or 9 um
+# turn above the PCell's least diameter, so it falls to 8 um
+test divider-1.5 {the spiral is the widest single turn that fits} -body {
+    set sizes [::lengthsizer::divider::size [dict replace [default_spec] z_peaking 16]]
+    set w [dict get $sizes divider.l_shunt.w]
+    set s [dict get $sizes divider.l_shunt.s]
+    set d [dict get $sizes divider.l_shunt.d]
+    list [format %.0f [expr {$w*1e6}]] [expr {$d >= [::lengthsizer::spiral::minimum $w $s 1]}] \
+        [catch {::lengthsizer::spiral::diameter_total [dict get $sizes divider.l_shunt.value] 9e-6 $s 1}]
+} -result {8 1 1}
+
+test divider-1.6 {an inductance no single turn can give fails} -body {
+    ::lengthsizer::divider::size [dict replace [default_spec] z_peaking 1.0]
+} -returnCodes error -match glob -result {*no single-turn spiral*}
+
 test divider-2.0 {ideal divider figures} -body {
     set sizes [default_sizes]
     set f [ideal_figures $sizes [dict get $sizes divider.z_iso]]

@@ -45,6 +45,31 @@ test proof-1.1 {a prediction with any one element doubled or halved fails} -body
     set caught
 } -result {C1*2.0 C1*0.5 C2*2.0 C2*0.5 C3*2.0 C3*0.5 L1*2.0 L1*0.5 R1*2.0 R1*0.5}
 
+# The same proof on two more specifications, sized, drawn as schematics and
+# netlisted here
+proc proof_of {spec_file} {
+    set spec [::lengthsizer::spec::read $spec_file]
+    set sizes [::lengthsizer::divider::size $spec]
+    dict for {key value} $spec {
+        dict set sizes spec.$key $value
+    }
+    set name [dict get $spec name]
+    set folder [scratch proof_$name]
+    write_file [file join $folder divider.sch] [::lengthsizer::divider::schematic $sizes test]
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
+    exec sh -c "cd '$folder' && xschem -n -s -q -x -r --rcfile '$rc' --tcl 'set top_is_subckt 1' -o . --netlist_filename divider.spice divider.sch" >& [file join $folder xschem.out]
+    set result [::lengthsizer::proof::divider $sizes [file join $folder divider.spice] [file join $folder run]]
+    list [dict get $result pass] [format %.0f [dict get $sizes divider.z_peaking]]
+}
+
+test proof-1.2 {the prediction agrees with ngspice at Z_peaking 20 ohm} -body {
+    proof_of [file join $root tests cases spec_z20.tcl]
+} -result {1 20}
+
+test proof-1.3 {the prediction agrees with ngspice at Z_peaking 40 ohm} -body {
+    proof_of [file join $root tests cases spec_z40.tcl]
+} -result {1 40}
+
 test proof-2.0 {an empty ngspice output fails} -body {
     ::lengthsizer::proof::parse ""
 } -returnCodes error -match glob -result {*missing from the ngspice output*}

@@ -4,7 +4,10 @@
 namespace eval ::lengthsizer::divider {
     namespace import ::lengthsizer::cx::*
     variable ports {rfin out_c out_p gnd}
-    variable spiral_width 10e-6
+    # The shunt spiral's loss sets most of the split's excess loss, so it is
+    # drawn as wide as a single turn allows, up to 10 um; wider gains under
+    # 0.03 dB at 25 ohm and grows the keep-out.
+    variable spiral_widths {10e-6 9e-6 8e-6 7e-6 6e-6 5e-6 4e-6}
     variable spiral_space 2.1e-6
     variable spiral_turns 1
 
@@ -39,7 +42,7 @@ namespace eval ::lengthsizer::divider {
     # worst-case margin over the three. The split hardly moves with C and is
     # left out, so that it does not flatten the choice.
     variable cap_corners {0.9 1.0 1.1}
-    variable scales {0.85 1.05 0.01}
+    variable scales {0.70 1.10 0.02 0.005}
     variable margins {s11_db {max -15} s11_band_db {max -10} s23_db {max -12}}
 }
 
@@ -59,7 +62,7 @@ proc ::lengthsizer::divider::equations {f0 z_rfin z_peaking} {
 }
 
 proc ::lengthsizer::divider::size {spec} {
-    variable spiral_width
+    variable spiral_widths
     variable spiral_space
     variable spiral_turns
     set f0 [dict get $spec f0]
@@ -85,7 +88,16 @@ proc ::lengthsizer::divider::size {spec} {
 
     # the PCell's leads are part of the device, so the coil makes up the rest
     set l_shunt [expr {[dict get $ideal l]/2.0}]
-    set d [::lengthsizer::spiral::diameter_total $l_shunt $spiral_width $spiral_space $spiral_turns]
+    set d ""
+    foreach spiral_width $spiral_widths {
+        if {![catch {::lengthsizer::spiral::diameter_total $l_shunt $spiral_width $spiral_space $spiral_turns} d]} {
+            break
+        }
+        set d ""
+    }
+    if {$d eq ""} {
+        error "divider: no single-turn spiral from [lindex $spiral_widths end] to [lindex $spiral_widths 0] m wide gives [format %.4g $l_shunt] H"
+    }
     set geometry [list $spiral_width $spiral_space $d $spiral_turns]
     dict set sizes divider.l_shunt.value $l_shunt
     dict set sizes divider.l_shunt.w $spiral_width
@@ -138,10 +150,21 @@ proc ::lengthsizer::divider::worst_margin {sizes} {
     return $worst
 }
 
-# The scale with the largest worst-case margin; ties go to the one nearer 1
+# The scale with the largest worst-case margin, on a coarse grid and then a
+# fine one around its best; ties go to the scale nearer 1. A best at the end
+# of the range means the range is wrong, and is an error.
 proc ::lengthsizer::divider::centre {sizes} {
     variable scales
-    lassign $scales low high step
+    lassign $scales low high coarse fine
+    set best [best_scale $sizes $low $high $coarse]
+    if {[lindex $best 0] <= $low + 1e-9 || [lindex $best 0] >= $high - 1e-9} {
+        error "divider: the capacitor scale is best at [lindex $best 0], the end of $low to $high"
+    }
+    set centre [lindex $best 0]
+    lindex [best_scale $sizes [expr {$centre - $coarse}] [expr {$centre + $coarse}] $fine] 0
+}
+
+proc ::lengthsizer::divider::best_scale {sizes low high step} {
     set best ""
     set count [expr {int(round(($high - $low)/$step))}]
     for {set k 0} {$k <= $count} {incr k} {
@@ -152,7 +175,7 @@ proc ::lengthsizer::divider::centre {sizes} {
             set best [list $scale $margin]
         }
     }
-    lindex $best 0
+    return $best
 }
 
 proc ::lengthsizer::divider::part {sizes key} {
