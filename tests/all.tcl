@@ -1,7 +1,3 @@
-# Runs every tests/*.test in its own tclsh and prints "N passed, N failed".
-# A failing test listed as lengthsizer:miss:NAME in signoff/pending is a miss,
-# shown and counted apart; a listed miss that passes is a failure.
-
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set pending [file join $root signoff pending]
@@ -34,6 +30,8 @@ proc listed_misses {path} {
     return $misses
 }
 
+# A failing test listed as lengthsizer:miss:NAME is a miss, shown and
+# counted apart; a listed miss that passes is a failure
 set misses [listed_misses $pending]
 set passed 0
 set failed 0

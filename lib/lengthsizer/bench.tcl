@@ -1,8 +1,7 @@
-# Signoff bench decks. signoff supplies the models and the cells, so a deck
-# holds only the ports, the analysis and the printed figures.
-
 namespace eval ::lengthsizer::bench {}
 
+# Signoff bench decks. signoff supplies the models and the cells, so a deck
+# holds only the ports, the analysis and the printed figures.
 proc ::lengthsizer::bench::divider_sp {sizes generator} {
     set f0 [dict get $sizes spec.f0]
     set f_low [dict get $sizes spec.f_low]

@@ -1,6 +1,3 @@
-# The tool's own corner runs: the locked corners, and each model library
-# alone at each of its extremes with the rest typical at 27 C.
-
 namespace eval ::lengthsizer::characterise {
     # setting, library file, section prefix, typical, extremes
     variable libraries {
@@ -11,6 +8,8 @@ namespace eval ::lengthsizer::characterise {
     }
 }
 
+# The tool's own corner runs: the locked corners, and each model library
+# alone at each of its extremes with the rest typical at 27 C.
 proc ::lengthsizer::characterise::runs {tables} {
     variable libraries
     set runs {}

@@ -1,6 +1,5 @@
-# Complex numbers are two-element lists {re im}, as in math::complexnumbers.
-
 namespace eval ::lengthsizer::cx {
+    # two-element lists {re im}, as in math::complexnumbers
     namespace import ::math::complexnumbers::complex
     namespace export re im add sub mul div inv abs arg db scale real
 }

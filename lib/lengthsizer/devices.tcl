@@ -1,8 +1,6 @@
-# Kit device sizing and the elements the network evaluator stands in for them.
-# The formulas follow the kit's ngspice models: cmim_core (CJ, CJSW) behind
-# a 55 mOhm series resistor, and rppd with 35e-6/w ohm at each head.
-
 namespace eval ::lengthsizer::devices {
+    # From the kit's ngspice models: cmim_core (CJ, CJSW) behind a 55 mOhm
+    # series resistor, and rppd with 35e-6/w ohm at each head
     variable grid     5e-9      ;# manufacturing grid
     variable cmim_ca  1.5e-3    ;# F/m^2
     variable cmim_cp  40e-12    ;# F/m

@@ -1,6 +1,3 @@
-# Compact power divider: two high-pass T sections sharing their middle node,
-# so one input capacitor of 2C and one shunt spiral of L/2.
-
 namespace eval ::lengthsizer::divider {
     namespace import ::lengthsizer::cx::*
     variable ports {rfin out_c out_p gnd}
@@ -65,13 +62,14 @@ proc ::lengthsizer::divider::size {spec} {
     variable spiral_widths
     variable spiral_space
     variable spiral_turns
+    variable wiring
+    variable parasitics
     set f0 [dict get $spec f0]
     set z_rfin [dict get $spec z_rfin]
     set z_peaking [dict get $spec z_peaking]
     set ideal [equations $f0 $z_rfin $z_peaking]
 
-    variable wiring
-    variable parasitics
+    # the centring reads the band from the sizes until they are complete
     set sizes [dict create spec.f0 $f0 spec.f_low [dict get $spec f_low] spec.f_high [dict get $spec f_high]]
     dict for {key value} [dict merge [dict create z_rfin $z_rfin z_peaking $z_peaking] $ideal] {
         dict set sizes divider.$key $value

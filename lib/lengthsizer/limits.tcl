@@ -1,9 +1,8 @@
+namespace eval ::lengthsizer::limits {}
+
 # Reader for the specification tables in signoff/*.limits.toml: [[corner]]
 # and [[spec]] entries of "key = value" lines. Strings, numbers and booleans
 # are read; inline tables and arrays are kept as their text.
-
-namespace eval ::lengthsizer::limits {}
-
 proc ::lengthsizer::limits::value {text origin} {
     set text [string trim $text]
     if {[regexp {^"([^"]*)"$} $text -> string]} {

@@ -1,12 +1,11 @@
-# Nodal analysis of lumped networks. An element is {KIND NAME NODE1 NODE2 VALUE}:
-# R, C and L take a number, Z takes a command prefix that returns the complex
-# impedance at the frequency appended to it. Nodes 0 and gnd are ground.
-
 namespace eval ::lengthsizer::network {
     namespace import ::lengthsizer::cx::*
     variable ground {0 gnd}
 }
 
+# Nodal analysis of lumped networks. An element is {KIND NAME NODE1 NODE2 VALUE}:
+# R, C and L take a number, Z takes a command prefix that returns the complex
+# impedance at the frequency appended to it. Nodes 0 and gnd are ground.
 proc ::lengthsizer::network::admittance {element f} {
     lassign $element kind name a b value
     set omega [expr {2.0*acos(-1)*$f}]

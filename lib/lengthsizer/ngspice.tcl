@@ -1,5 +1,3 @@
-# ngspice batch runs and their printed figures
-
 namespace eval ::lengthsizer::ngspice {}
 
 # Runs DECK (a file in FOLDER) with the kit's .spiceinit beside it, one thread;

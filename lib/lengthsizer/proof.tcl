@@ -1,6 +1,3 @@
-# Independent check of the tool's prediction: an ngspice .sp run of the
-# emitted divider netlist with the kit's models and our spiral model.
-
 namespace eval ::lengthsizer::proof {
     namespace import ::lengthsizer::cx::*
     # largest complex difference of any S-parameter; one element doubled or
@@ -9,6 +6,8 @@ namespace eval ::lengthsizer::proof {
     variable names {s11 s21 s31 s12 s22 s32 s13 s23 s33}
 }
 
+# Independent check of the tool's prediction: an ngspice .sp run of the
+# emitted divider netlist with the kit's models and our spiral model.
 proc ::lengthsizer::proof::deck {sizes netlist model} {
     set lines [list "divider proof against the lengthsizer prediction" \
         ".lib cornerCAP.lib cap_typ" \

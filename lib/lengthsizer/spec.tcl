@@ -1,6 +1,3 @@
-# Doherty specification reader. A specification is a file of "key value" lines;
-# blank lines and lines starting with # are ignored.
-
 namespace eval ::lengthsizer::spec {
     variable kits {ihp-sg13g2}
 
@@ -18,6 +15,8 @@ namespace eval ::lengthsizer::spec {
     }
 }
 
+# Doherty specification reader. A specification is a file of "key value" lines;
+# blank lines and lines starting with # are ignored.
 proc ::lengthsizer::spec::parse {text {origin specification}} {
     variable keys
     set spec [dict create]

@@ -1,6 +1,3 @@
-# RF wire inductance. Magic extracts no inductance, so the own corner run
-# puts each drawn RF wire back as a series L and R at the device it feeds.
-
 namespace eval ::lengthsizer::wires {
     variable mu0 1.25663706212e-6
 
@@ -15,6 +12,8 @@ namespace eval ::lengthsizer::wires {
 
 # Strip over a return plane at height h: Wheeler's narrow-strip form up to
 # w = h, Hammerstad's wide-strip form above it (quasi-TEM, no dielectric)
+# RF wire inductance. Magic extracts no inductance, so the own corner run
+# puts each drawn RF wire back as a series L and R at the device it feeds.
 proc ::lengthsizer::wires::per_length {width height} {
     variable mu0
     if {!($width > 0) || !($height > 0)} {

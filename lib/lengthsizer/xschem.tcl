@@ -1,6 +1,3 @@
-# xschem schematic writer. Each device pin gets a net label, so the drawing
-# needs no wires and the netlist follows the instance list exactly.
-
 namespace eval ::lengthsizer::xschem {
     variable xschem_version "3.4.7"
 
@@ -15,6 +12,8 @@ namespace eval ::lengthsizer::xschem {
     }
 }
 
+# xschem schematic writer. Each device pin gets a net label, so the drawing
+# needs no wires and the netlist follows the instance list exactly.
 proc ::lengthsizer::xschem::number {value} {
     format %.6g $value
 }
