@@ -119,6 +119,13 @@ test keepout-1 {the divider's spiral fits} -body {
     lindex [script keepout.py $sizes_file] 0
 } -result 0
 
+# One turn, w 10 um, d 60.98 um: outer 80.98 um, keep-out D = 140.98 um,
+# regular octagon 2 (sqrt 2 - 1) D^2 = 0.828427 * 19875.4 = 16465 um2
+test keepout-1b {one spiral's keep-out against the hand value} -body {
+    lassign [script keepout.py [file join $cases keepout_one.tcl]] status output
+    list $status [regexp {keep-out sum 16465 um2 of 237600 um2} $output]
+} -result {0 1}
+
 test keepout-2 {fourteen spirals 0.4 % over the box fail} -body {
     lassign [script keepout.py [file join $cases keepout_over.tcl]] status output
     list $status [regexp {14 spirals, margin -\d+ um2 \(-0\.4\d%\)} $output]
