@@ -17,6 +17,20 @@ proc ::lengthsizer::slurp {path what} {
     return $text
 }
 
+# Numbered lines of TEXT that are neither blank nor # comments, trimmed
+proc ::lengthsizer::content {text} {
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend lines $number $line
+        }
+    }
+    return $lines
+}
+
 foreach part {complex network spec devices divider sizes xschem ngspice proof bench limits characterise wires} {
     source [file join $::lengthsizer::libdir $part.tcl]
 }

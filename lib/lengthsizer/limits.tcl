@@ -25,13 +25,7 @@ proc ::lengthsizer::limits::read {path} {
     set tables [dict create corner {} spec {}]
     set current ""
     set entry {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} [::lengthsizer::content $text] {
         if {[regexp {^\[\[(\w+)\]\]$} $line -> table]} {
             if {$current ne ""} {
                 dict lappend tables $current $entry

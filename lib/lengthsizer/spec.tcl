@@ -20,13 +20,7 @@ namespace eval ::lengthsizer::spec {
 proc ::lengthsizer::spec::parse {text {origin specification}} {
     variable keys
     set spec [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} [::lengthsizer::content $text] {
         if {[catch {llength $line} count] || $count != 2} {
             error "$origin:$number: want 'key value', got '$line'"
         }

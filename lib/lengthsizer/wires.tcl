@@ -30,13 +30,7 @@ proc ::lengthsizer::wires::read {path} {
     variable layers
     set text [::lengthsizer::slurp $path "wire list"]
     set wires {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} [::lengthsizer::content $text] {
         if {[llength $line] != 5} {
             error "$path:$number: want 'net toward length width layer', got '$line'"
         }
