@@ -53,7 +53,8 @@ proof: build/proof/divider.txt
 
 build/proof/divider.txt: $(SIZES) build/xschem/divider.spice models/inductor2.lib
 	mkdir -p build/proof
-	tclsh bin/lengthsizer proof $(SIZES) build/xschem/divider.spice -o build/proof > $@.part
+	tclsh bin/lengthsizer proof $(SIZES) build/xschem/divider.spice -o build/proof > $@.part \
+	    || { cat $@.part; exit 1; }
 	mv $@.part $@
 	cat $@
 

@@ -74,10 +74,8 @@ proc ::lengthsizer::characterise::divider {sizes tables netlist folder {model ""
     foreach run [runs $tables] {
         lassign $run name settings temp
         set run_folder [file join $folder $name]
-        file mkdir $run_folder
-        set channel [open [file join $run_folder divider_sp.sp] w]
-        puts $channel [deck $bench [header $settings $temp] [list $model $netlist]]
-        close $channel
+        ::lengthsizer::spill [file join $run_folder divider_sp.sp] \
+            "[deck $bench [header $settings $temp] [list $model $netlist]]\n"
         set text [::lengthsizer::ngspice::run $run_folder divider_sp.sp]
         dict set results $name [::lengthsizer::ngspice::figures $text $wanted]
     }

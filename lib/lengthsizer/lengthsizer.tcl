@@ -17,6 +17,15 @@ proc ::lengthsizer::slurp {path what} {
     return $text
 }
 
+# Writes TEXT to PATH, making its folder
+proc ::lengthsizer::spill {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
 # Numbered lines of TEXT that are neither blank nor # comments, trimmed
 proc ::lengthsizer::content {text} {
     set lines {}

@@ -75,11 +75,7 @@ proc ::lengthsizer::proof::divider {sizes netlist folder {model ""}} {
             error "proof input '$path' not found"
         }
     }
-    file mkdir $folder
-    set deck [file join $folder proof.sp]
-    set channel [open $deck w]
-    puts -nonewline $channel [deck $sizes $netlist $model]
-    close $channel
+    ::lengthsizer::spill [file join $folder proof.sp] [deck $sizes $netlist $model]
     set simulated [parse [::lengthsizer::ngspice::run $folder proof.sp]]
     set predicted [dict get [::lengthsizer::divider::predict $sizes] sparams]
     set result [compare $predicted $simulated]

@@ -14,10 +14,7 @@ proc ::lengthsizer::sizes::write {path spec specfile sizes} {
         lappend lines [format "    %-28s %s" $key [list $value]]
     }
     lappend lines "\}"
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    ::lengthsizer::spill $path "[join $lines \n]\n"
 }
 
 proc ::lengthsizer::sizes::read {path} {

@@ -66,10 +66,3 @@ proc ::lengthsizer::xschem::schematic {generator ports instances} {
     }
     return "[join $lines \n]\n"
 }
-
-proc ::lengthsizer::xschem::write {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
