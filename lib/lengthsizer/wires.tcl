@@ -12,8 +12,6 @@ namespace eval ::lengthsizer::wires {
 
 # Strip over a return plane at height h: Wheeler's narrow-strip form up to
 # w = h, Hammerstad's wide-strip form above it (quasi-TEM, no dielectric)
-# RF wire inductance. Magic extracts no inductance, so the own corner run
-# puts each drawn RF wire back as a series L and R at the device it feeds.
 proc ::lengthsizer::wires::per_length {width height} {
     variable mu0
     if {!($width > 0) || !($height > 0)} {
@@ -67,8 +65,9 @@ proc ::lengthsizer::wires::nodes {words} {
     lrange $words 1 [expr {$before - 2}]
 }
 
-# The netlist with each wire between its net and the one device that joins
-# NET and TOWARD; a wire that matches no device or two is an error
+# Magic extracts no inductance, so the own corner run puts each drawn RF
+# wire back as a series L and R, between its net and the one device that
+# joins NET and TOWARD; a wire that matches no device or two is an error
 proc ::lengthsizer::wires::insert {netlist wires} {
     set lines [split $netlist \n]
     set added {}

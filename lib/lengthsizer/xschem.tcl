@@ -12,8 +12,6 @@ namespace eval ::lengthsizer::xschem {
     }
 }
 
-# xschem schematic writer. Each device pin gets a net label, so the drawing
-# needs no wires and the netlist follows the instance list exactly.
 proc ::lengthsizer::xschem::number {value} {
     format %.6g $value
 }
@@ -33,7 +31,9 @@ proc ::lengthsizer::xschem::attributes {template size extra} {
     return $text
 }
 
-# instances: list of {name kind nodes size extra}; ports: net names in order
+# Each device pin gets a net label, so the drawing needs no wires and the
+# netlist follows the instance list exactly. INSTANCES is a list of
+# {name kind nodes size extra}, PORTS the port nets in order.
 proc ::lengthsizer::xschem::schematic {generator ports instances} {
     variable xschem_version
     variable symbols
