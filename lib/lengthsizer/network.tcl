@@ -43,11 +43,12 @@ proc ::lengthsizer::network::node_index {nodes} {
     return $index
 }
 
-# Complex Gaussian elimination with partial pivoting; returns the solution
-# vector. The arithmetic is written out on real and imaginary parts, because
-# the sizing calls it some thousand times.
-proc ::lengthsizer::network::solve {matrix rhs} {
-    set n [llength $rhs]
+# Complex Gaussian elimination with partial pivoting, for a list of right-hand
+# sides at once; returns one solution vector for each. The arithmetic is
+# written out on real and imaginary parts, because the sizing calls it some
+# thousand times.
+proc ::lengthsizer::network::solve {matrix sides} {
+    set n [llength $matrix]
     set ar {}
     set ai {}
     foreach row $matrix {
@@ -60,8 +61,14 @@ proc ::lengthsizer::network::solve {matrix rhs} {
         lappend ar $rr
         lappend ai $ri
     }
-    set br [lmap z $rhs {lindex $z 0}]
-    set bi [lmap z $rhs {lindex $z 1}]
+    # right-hand sides as columns, so a row swap or update moves them all
+    set br {}
+    set bi {}
+    for {set row 0} {$row < $n} {incr row} {
+        lappend br [lmap side $sides {lindex $side $row 0}]
+        lappend bi [lmap side $sides {lindex $side $row 1}]
+    }
+    set count [llength $sides]
     for {set col 0} {$col < $n} {incr col} {
         set pivot $col
         set best -1.0
@@ -99,30 +106,36 @@ proc ::lengthsizer::network::solve {matrix rhs} {
                 lset ar $row $k [expr {[lindex $ar $row $k] - ($fr*$pr - $fi*$pi)}]
                 lset ai $row $k [expr {[lindex $ai $row $k] - ($fr*$pi + $fi*$pr)}]
             }
-            set pr [lindex $br $col]
-            set pi [lindex $bi $col]
-            lset br $row [expr {[lindex $br $row] - ($fr*$pr - $fi*$pi)}]
-            lset bi $row [expr {[lindex $bi $row] - ($fr*$pi + $fi*$pr)}]
+            for {set k 0} {$k < $count} {incr k} {
+                set pr [lindex $br $col $k]
+                set pi [lindex $bi $col $k]
+                lset br $row $k [expr {[lindex $br $row $k] - ($fr*$pr - $fi*$pi)}]
+                lset bi $row $k [expr {[lindex $bi $row $k] - ($fr*$pi + $fi*$pr)}]
+            }
         }
     }
-    set xr [lrepeat $n 0.0]
-    set xi [lrepeat $n 0.0]
-    for {set row [expr {$n - 1}]} {$row >= 0} {incr row -1} {
-        set sr [lindex $br $row]
-        set si [lindex $bi $row]
-        for {set k [expr {$row + 1}]} {$k < $n} {incr k} {
-            set mr [lindex $ar $row $k]
-            set mi [lindex $ai $row $k]
-            set sr [expr {$sr - ($mr*[lindex $xr $k] - $mi*[lindex $xi $k])}]
-            set si [expr {$si - ($mr*[lindex $xi $k] + $mi*[lindex $xr $k])}]
+    set solutions {}
+    for {set k 0} {$k < $count} {incr k} {
+        set xr [lrepeat $n 0.0]
+        set xi [lrepeat $n 0.0]
+        for {set row [expr {$n - 1}]} {$row >= 0} {incr row -1} {
+            set sr [lindex $br $row $k]
+            set si [lindex $bi $row $k]
+            for {set j [expr {$row + 1}]} {$j < $n} {incr j} {
+                set mr [lindex $ar $row $j]
+                set mi [lindex $ai $row $j]
+                set sr [expr {$sr - ($mr*[lindex $xr $j] - $mi*[lindex $xi $j])}]
+                set si [expr {$si - ($mr*[lindex $xi $j] + $mi*[lindex $xr $j])}]
+            }
+            set dr [lindex $ar $row $row]
+            set di [lindex $ai $row $row]
+            set dd [expr {$dr*$dr + $di*$di}]
+            lset xr $row [expr {($sr*$dr + $si*$di)/$dd}]
+            lset xi $row [expr {($si*$dr - $sr*$di)/$dd}]
         }
-        set dr [lindex $ar $row $row]
-        set di [lindex $ai $row $row]
-        set dd [expr {$dr*$dr + $di*$di}]
-        lset xr $row [expr {($sr*$dr + $si*$di)/$dd}]
-        lset xi $row [expr {($si*$dr - $sr*$di)/$dd}]
+        lappend solutions [lmap r $xr i $xi {list $r $i}]
     }
-    lmap r $xr i $xi {list $r $i}
+    return $solutions
 }
 
 # Admittance matrix of the elements plus a conductance 1/z0 at each port
@@ -177,13 +190,19 @@ proc ::lengthsizer::network::sparams {elements ports f} {
     }
     set index [node_index $nodes]
     set matrix [matrix $elements $ports $index $f]
-    set result [dict create]
     set count [llength $ports]
+    set sides {}
+    foreach port $ports {
+        lassign $port node z0
+        set side [lrepeat [dict size $index] {0.0 0.0}]
+        lset side [dict get $index $node] [list [expr {1.0/$z0}] 0.0]
+        lappend sides $side
+    }
+    set solutions [solve $matrix $sides]
+    set result [dict create]
     for {set k 0} {$k < $count} {incr k} {
         lassign [lindex $ports $k] node_k z0_k
-        set rhs [lrepeat [dict size $index] {0.0 0.0}]
-        lset rhs [dict get $index $node_k] [list [expr {1.0/$z0_k}] 0.0]
-        set voltages [solve $matrix $rhs]
+        set voltages [lindex $solutions $k]
         for {set j 0} {$j < $count} {incr j} {
             lassign [lindex $ports $j] node_j z0_j
             set v [lindex $voltages [dict get $index $node_j]]
