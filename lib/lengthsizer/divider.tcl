@@ -69,8 +69,7 @@ proc ::lengthsizer::divider::size {spec} {
     set z_peaking [dict get $spec z_peaking]
     set ideal [equations $f0 $z_rfin $z_peaking]
 
-    # the centring reads the band from the sizes until they are complete
-    set sizes [dict create spec.f0 $f0 spec.f_low [dict get $spec f_low] spec.f_high [dict get $spec f_high]]
+    set sizes [dict create]
     dict for {key value} [dict merge [dict create z_rfin $z_rfin z_peaking $z_peaking] $ideal] {
         dict set sizes divider.$key $value
     }
@@ -106,12 +105,9 @@ proc ::lengthsizer::divider::size {spec} {
     dict set sizes divider.l_shunt.lead [::lengthsizer::spiral::lead $spiral_width $spiral_space $spiral_turns]
     dict set sizes divider.l_shunt.drawn [::lengthsizer::spiral::total {*}$geometry]
 
-    set scale [centre $sizes]
-    set sizes [with_scale $sizes $scale]
-    foreach key {spec.f0 spec.f_low spec.f_high} {
-        dict unset sizes $key
-    }
-    return $sizes
+    # the centring reads the band as the corner runs do, from spec keys
+    set band [dict create spec.f0 $f0 spec.f_low [dict get $spec f_low] spec.f_high [dict get $spec f_high]]
+    with_scale $sizes [centre [dict merge $sizes $band]]
 }
 
 # Sizes with every capacitor at SCALE times its equation value
