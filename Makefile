@@ -89,7 +89,8 @@ build/extracted/divider.spice: build/layout/divider.gds layout/extract.tcl layou
 	GDS=build/extracted/divider_standin.gds RAW=build/extracted/divider_raw.spice $(MAGIC) layout/extract.tcl \
 	    > build/extracted/divider_extract.log 2>&1 || { cat build/extracted/divider_extract.log; exit 1; }
 	test -s build/extracted/divider_raw.spice
-	$(PYTHON_EXE) layout/writeback.py netlist $< build/extracted/divider_raw.spice $@ --ports "$(PORTS)"
+	$(PYTHON_EXE) layout/writeback.py netlist $< build/extracted/divider_raw.spice $@ --ports "$(PORTS)" \
+	    --ext build/extracted/ext_divider/divider.ext
 	$(PYTHON_EXE) layout/netlist_check.py $< $@ --ports "$(PORTS)"
 
 spiral_check: build/layout/divider.gds

@@ -2,8 +2,9 @@ Design review
 =============
 
 Rows 1 to 10 are the findings of the design review of the plan, rows 11 to
-14 the cases of its second review, and rows 15 on what building the divider
-showed. Each row keeps its failing case and the test or run that covers it.
+14 the cases of its second review, rows 15 to 20 and 26 on what building the
+divider showed, and rows 21 to 25 the findings of the review of the changed
+plan. Each row keeps its failing case and the test or run that covers it.
 Where the part is not built yet, the row names the part that will carry the
 test, and the rule stands on signoff/pending until then.
 
@@ -197,12 +198,79 @@ test, and the rule stands on signoff/pending until then.
        the model's Q has no second calculation yet; it is named in the
        closing note.
    * - 20
-     - signoff cannot judge the divider rows
-     - The locked divider rows give no reason and the corners move vdd, so
-       signoff refuses divider_sp, which has no supply.
+     - The locked divider rows gave signoff no reason for a bench without a
+       supply
+     - The corners move vdd, and the divider draws none, so signoff refused
+       divider_sp until each row said why the corners reach it through
+       temperature and the libraries alone.
      - medium
-     - None in the project: the rows are locked. They stand on the pending
-       list as 'tool:' rows with the own check's figures.
-     - `make characterise` on the schematic, extracted and wired netlists at
-       the three corners and eight library extremes, and the fault
-       divider_cap_halved_corners in signoff/dpa.toml.
+     - Mended on the specification's side: each locked divider row now
+       carries that reason, and the project copies the locked file.
+     - signoff's spec items divider_s11 to divider_isolation at the three
+       corners, and its fault divider_cap_halved caught by divider_s11. Its
+       figures agree with `make characterise` at the three corners within
+       1e-4 dB (doc/divider.md).
+   * - 21
+     - The hv cascode gate on vdd_lv leaves the lv DAC no headroom (review of
+       the changed plan)
+     - At slow_hot with vdd_lv 1.08 V and 300 uA the hv cascode needs Vgs
+       0.84 V, so the DAC node sits at 0.24 V and the lv source gives 259 uA
+       against 284 uA at tt.
+     - high
+     - Each cascode gate gets its own bias of about 1.4 V from Vcc (an hv
+       diode at the unit current), pulled to ground when en is low, and each
+       DAC node has a small sink that holds it below vdd_lv at code 0. This
+       replaces the gate on vdd_lv of row 11.
+     - Not built. dpa_bias at slow_hot, vdd_lv 1.08 V, codes 0 and 15, en
+       high and low (lengthsizer:sizing:bias_dac, lengthsizer:cell:bias_dac).
+   * - 22
+     - A written-back wire inductor makes signoff refuse the extracted netlist
+     - signoff takes only kit devices, resistors and capacitors in a given
+       extracted netlist, so a card Lw1 n1 n2 30p would stop every row.
+     - high
+     - The netlist given to signoff holds Magic's RC extraction and the
+       written-back spirals alone. The wires go into the own wired corner run
+       of each cell.
+     - signoff pex on build/extracted/divider.spice, and
+       build/characterise/wired.txt in `make`.
+   * - 23
+     - CI over budget with the trim searches and the faults' rebuilds
+     - Eight staircases a dpa_pwr run, seven runs, six fault re-runs and 48
+       staircases of schematic search summed to 59 to 86 minutes on 2 cores.
+     - high
+     - The faults' builds reuse the clean build's trim.csv, the schematic
+       search is coarse then fine (at most seven staircases a corner) and the
+       in-deck window is the chosen code and its two neighbours.
+     - Not built (lengthsizer:trim:peaking_code). One `signoff sim` of
+       dpa_pwr and .ci/run on 2 cores will be timed into the budget table.
+   * - 24
+     - `reset` restores the corner's temperature in the middle of the search
+     - At slow_hot the deck holds .temp 85, and an option temp=27 set once
+       before a loop of alterparam and reset holds only until the first reset.
+     - medium
+     - option temp=27 after every reset of the search, and the deck prints
+       the temperature of every analysis and fails when a search analysis was
+       not at 27 C.
+     - Not built. A test deck at 85 C (lengthsizer:trim:peaking_code).
+   * - 25
+     - vce_peak taken as the least of three frequencies
+     - The carrier's load at peak power is 1.31 R_opt at 24.25 GHz against
+       1.02 R_opt at 26.5 GHz, so a swing set at the centre puts the CB
+       device at 4.25 V at the band edge.
+     - medium
+     - A row with a maximum takes the greatest of the three frequencies, and
+       the stage swing is set at the band edge with the highest carrier load.
+     - Not built. A test of the band reduction with unequal values in both
+       orders (lengthsizer:stretch:vce_peak).
+   * - 26
+     - The isolation resistor's body floats in the extracted netlist
+     - Magic extracts the rppd body as a node of its own (0.24 fF to ground,
+       0.12 fF to each branch port) and ext2spice leaves it out of the
+       resistor card, so ngspice reached the operating point of divider_sp
+       only by its transient fallback.
+     - low
+     - writeback.py lumps each resistor body's capacitance half at each
+       terminal, read from the resistor lines of Magic's .ext, and
+       netlist_check.py refuses a node that capacitors alone hold.
+     - tests/layout.test (layout-6 to layout-9), and signoff's divider_sp
+       runs, which no longer note the fallback.

@@ -44,6 +44,19 @@ def main():
             if len(words) - len(values) != 5:
                 problems.append(f"inductor2 without the three pins p m sub: {line}")
 
+    # A node that only capacitors hold has no DC path, and the operating point
+    # then converges only by ngspice's transient fallback
+    wired = set(header[-1][2:]) if header else set()
+    capacitive = set()
+    for line in lines:
+        words = line.split()
+        if words[0][0] in "Cc":
+            capacitive.update(words[1:3])
+        elif words[0][0] != ".":
+            wired.update(word for word in words[1:] if "=" not in word)
+    for node in sorted(capacitive - wired):
+        problems.append(f"node {node} is held by capacitors alone")
+
     written.sort()
     if len(written) != len(drawn):
         problems.append(f"{len(written)} inductor2 lines for {len(drawn)} drawn spirals")

@@ -1,6 +1,6 @@
 import argparse
 import os
-import re
+import shlex
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -84,7 +84,73 @@ def parse_instance(line):
     return fields[0], nodes[:-1], nodes[-1]
 
 
-def writeback(source_gds, raw, target, cell_ports):
+# RESISTOR BODIES
+# Magic gives each resistor's body (the region under the salicide block) a
+# node of its own, which ext2spice leaves out of the resistor card, so its
+# capacitance hangs on a node with no DC path. The body is lumped half at
+# each terminal, as in a pi model of the resistor.
+def resistor_bodies(ext):
+    bodies = {}
+    with open(ext) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.startswith("device rsubckt") and not line.startswith("device resistor"):
+                continue
+            words = shlex.split(line)
+            index = 7
+            while index < len(words) and "=" in words[index]:
+                index += 1
+            terminals = words[index + 4::3]
+            if len(words) < index + 4 or len(terminals) != 2:
+                raise RuntimeError(f"{ext}:{number}: cannot read resistor line: {line.strip()}")
+            bodies[words[index + 1]] = tuple(terminals)
+    return bodies
+
+
+def femtofarads(text, source):
+    scale = {"f": 1.0, "p": 1e3, "n": 1e6}
+    try:
+        if text[-1].lower() in scale:
+            return float(text[:-1]) * scale[text[-1].lower()]
+        return float(text) * 1e15
+    except (ValueError, IndexError):
+        raise RuntimeError(f"{source}: cannot read capacitance {text!r}")
+
+
+def fold_bodies(lines, bodies, source):
+    held = {}
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0] in "*.Cc":
+            continue
+        for node in words[1:]:
+            held[node] = True
+    output = []
+    folded = {}
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0] not in "Cc" or not any(node in bodies for node in words[1:3]):
+            output.append(line)
+            continue
+        if len(words) < 4:
+            raise RuntimeError(f"{source}: cannot read capacitor line: {line}")
+        value = femtofarads(words[3], source)
+        ends = [bodies.get(node, (node, node)) for node in words[1:3]]
+        for body in (node for node in words[1:3] if node in bodies):
+            if body in held:
+                raise RuntimeError(f"{source}: resistor body {body} is wired to a device")
+        for first in ends[0]:
+            for second in ends[1]:
+                if first != second:
+                    pair = tuple(sorted((first, second)))
+                    folded[pair] = folded.get(pair, 0.0) + value / 4.0
+    ends = max(i for i, line in enumerate(output) if line.split()[:1] == [".ends"])
+    cards = [f"Cbody{index} {first} {second} {value:.6g}f"
+             for index, ((first, second), value) in enumerate(sorted(folded.items()))]
+    output[ends:ends] = cards
+    return output
+
+
+def writeback(source_gds, raw, target, cell_ports, ext=None):
     layout, top = spirals.read_layout(source_gds)
     measured = {}
     for cell in spiral_cells(layout):
@@ -134,6 +200,8 @@ def writeback(source_gds, raw, target, cell_ports):
 
     if not calls:
         raise RuntimeError(f"{raw}: no stand-in call")
+    if ext:
+        output = fold_bodies(output, resistor_bodies(ext), raw)
     pairs = []
     for index, (cell, plus, minus, substrate) in enumerate(calls, 1):
         if cell not in measured:
@@ -171,11 +239,12 @@ def main():
     second.add_argument("raw", help="Magic's netlist of the stand-in layout")
     second.add_argument("output")
     second.add_argument("--ports", default="", help="the schematic's port order")
+    second.add_argument("--ext", required=True, help="Magic's .ext of the top cell, for the resistor bodies")
     options = parser.parse_args()
     if options.command == "standin":
         standin(options.gds, options.output)
     else:
-        writeback(options.gds, options.raw, options.output, options.ports.split())
+        writeback(options.gds, options.raw, options.output, options.ports.split(), options.ext)
 
 
 if __name__ == "__main__":

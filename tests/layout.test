@@ -167,7 +167,7 @@ test layout-3 {the extraction writes the spiral back as inductor2} -body {
     script writeback.py standin [file join $drawn divider.gds] $standin
     magic_run extract.tcl GDS=$standin RAW=$raw
     lassign [script writeback.py netlist [file join $drawn divider.gds] $raw $netlist \
-        --ports "rfin out_c out_p gnd"] status output
+        --ports "rfin out_c out_p gnd" --ext [file join $extracted ext_divider divider.ext]] status output
     set channel [open $netlist]
     set lines [split [read $channel] \n]
     close $channel
@@ -188,5 +188,53 @@ test layout-5 {the own netlist check refuses Magic's raw netlist} -body {
         --ports "rfin out_c out_p gnd"] status output
     list $status [regexp {stand-in left} $output] [regexp {0 inductor2 lines for 1} $output]
 } -result {1 1 1}
+
+# RESISTOR BODY
+proc read_lines {path} {
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    return $lines
+}
+
+proc body_node {lines} {
+    lindex [regexp -inline {a_\S+#} [lsearch -inline -regexp $lines {^C\S* .*a_\S+#}]] 0
+}
+
+test layout-6 {the resistor body's capacitance to ground lands half on each terminal} -body {
+    set raw [read_lines [file join $extracted divider_raw.spice]]
+    set body [body_node $raw]
+    set to_ground [lindex [lsearch -inline -regexp $raw "^C\\S* ($body gnd|gnd $body) "] 3]
+    set folded [read_lines [file join $extracted divider.spice]]
+    set halves [lmap terminal {out_c out_p} {
+        lindex [lsearch -inline -regexp $folded "^Cbody\\S* gnd $terminal "] 3
+    }]
+    list [string match a_*# $body] [llength [lsearch -all $folded *$body*]] \
+        [lmap half $halves {expr {abs([string trimright $half f] / [string trimright $to_ground f] - 0.5) < 1e-4}}]
+} -result {1 0 {1 1}}
+
+test layout-7 {the own netlist check refuses a node held by capacitors alone} -body {
+    set lines [read_lines [file join $extracted divider.spice]]
+    set ends [lsearch $lines .ends*]
+    set path [write_text [file join $extracted floating.spice] \
+        [join [linsert $lines $ends "Cfloat out_c stray 0.2f" "Cfloat2 stray gnd 0.2f"] \n]]
+    lassign [script netlist_check.py [file join $drawn divider.gds] $path --ports "rfin out_c out_p gnd"] status output
+    list $status [regexp {node stray is held by capacitors alone} $output]
+} -result {1 1}
+
+test layout-8 {the write-back refuses an unreadable resistor line} -body {
+    set ext [read_lines [file join $extracted ext_divider divider.ext]]
+    set index [lsearch $ext {device rsubckt *}]
+    set garbled [write_text [file join $extracted garbled.ext] \
+        [join [lreplace $ext $index $index [join [lrange [lindex $ext $index] 0 9]]] \n]]
+    lassign [script writeback.py netlist [file join $drawn divider.gds] [file join $extracted divider_raw.spice] \
+        [file join $extracted garbled.spice] --ports "rfin out_c out_p gnd" --ext $garbled] status output
+    list $status [regexp {cannot read resistor line} $output]
+} -result {1 1}
+
+test layout-9 {the write-back needs Magic's .ext} -body {
+    lindex [script writeback.py netlist [file join $drawn divider.gds] [file join $extracted divider_raw.spice] \
+        [file join $extracted no_ext.spice] --ports "rfin out_c out_p gnd"] 0
+} -result 2
 
 cleanupTests

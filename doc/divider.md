@@ -53,20 +53,30 @@ two-pin stand-in, Magic extracts the rest, and the spiral comes back as an
 inductor2 with w, s, d and turns measured from the drawn TopMetal2.
 layout/spiral_check.py recomputes its inductance from the same measurement.
 
+Magic gives the isolation resistor's body (the rppd region under the
+salicide block) a node of its own, which ext2spice leaves out of the
+resistor card. Its 0.24 fF to ground and 0.12 fF to each branch port then
+hung on a node with no DC path, and ngspice found the operating point only
+by its transient fallback. writeback.py reads the resistor lines of Magic's
+.ext and lumps the body's capacitance half at each terminal, as in a pi
+model of the resistor, and netlist_check.py refuses any node that
+capacitors alone hold.
+
 ## Results
 
 The corner runs of `make` cover the three locked corners and each model
-library alone at both extremes (eleven runs). The worst of each row:
+library alone at both extremes (eleven runs). The worst of each row, from
+build/characterise/ of `make` (run of 2026-12-20):
 
 | row | limit | schematic | extracted | extracted with wires |
 |---|---|---|---|---|
-| s11 at 26.5 GHz | <= -15 dB | -20.96 | -19.49 | -17.94 |
+| s11 at 26.5 GHz | <= -15 dB | -20.96 | -19.50 | -17.95 |
 | s11, 24.25 to 27.5 GHz | <= -10 dB | -11.03 | -12.87 | -13.77 |
 | s21 | >= -4.0 dB | -3.56 | -3.53 | -3.52 |
 | s31 | >= -4.0 dB | -3.56 | -3.54 | -3.53 |
 | balance | <= 0.5 dB | 0.000 | 0.006 | 0.006 |
 | phase | <= 5 deg | 0.000 | 0.022 | 0.022 |
-| isolation | <= -12 dB | -17.75 | -16.09 | -15.37 |
+| isolation | <= -12 dB | -17.75 | -16.08 | -15.36 |
 
 The schematic is centred for the layout, so its own band edge is the
 tightest figure. Almost all of the 0.5 dB of excess loss in the split is the
@@ -76,8 +86,38 @@ resistance doubled, the tool's own estimate gives a split of -3.97 dB at the
 low MIM corner.
 
 signoff passes the divider in DRC, LVS (the kit's KLayout deck, for its
-inductor2), pex and the rebuilt views. It cannot judge the seven divider
-rows, because the locked rows give no reason and the corners move vdd, which
-a passive bench does not use. Those rows stand on signoff/pending as 'tool:'
-rows with the figures above, and the corner runs of `make` stand in for
-them.
+inductor2), pex, the rebuilt views and all seven divider rows on the
+extracted netlist, and its fault divider_cap_halved is caught by
+divider_s11 (-9.21 dB at fast_cold). The corner runs of `make` take the
+same netlist and models, and at the three locked corners they agree with
+signoff's report to within 1e-4 dB and 1e-5 degree (spec/values.csv of
+`signoff run signoff/dpa.toml` against build/characterise/extracted/, both
+run on 2026-12-20):
+
+| row | corner | signoff | own run |
+|---|---|---|---|
+| s11 | tt | -26.862 | -26.862 |
+| s11 | slow_hot | -19.504 | -19.504 |
+| s11 | fast_cold | -26.731 | -26.731 |
+| s11 band | tt | -17.477 | -17.477 |
+| s11 band | slow_hot | -15.994 | -15.994 |
+| s11 band | fast_cold | -12.867 | -12.867 |
+| s21 | tt | -3.4577 | -3.4577 |
+| s21 | slow_hot | -3.4871 | -3.4871 |
+| s21 | fast_cold | -3.4599 | -3.4599 |
+| s31 | tt | -3.4636 | -3.4636 |
+| s31 | slow_hot | -3.4928 | -3.4928 |
+| s31 | fast_cold | -3.4661 | -3.4661 |
+| balance | tt | 0.0059 | 0.0059 |
+| balance | slow_hot | 0.0057 | 0.0057 |
+| balance | fast_cold | 0.0062 | 0.0062 |
+| phase | tt | 0.0215 | 0.0215 |
+| phase | slow_hot | 0.0216 | 0.0216 |
+| phase | fast_cold | 0.0213 | 0.0213 |
+| isolation | tt | -17.934 | -17.934 |
+| isolation | slow_hot | -16.159 | -16.159 |
+| isolation | fast_cold | -19.394 | -19.394 |
+
+signoff's three corners move every library together, so the eight runs
+that move one library alone stay in `make` as the divider's
+characterisation.

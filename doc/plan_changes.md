@@ -31,8 +31,11 @@ shows it.
 ## Bias and trim
 
 - Each sg13_lv DAC output is separated from the sg13_hv PMOS mirror on Vcc by
-  an sg13_hv NMOS cascode with its gate on vdd_lv, so no lv drain sees more
-  than vdd_lv with en high or low. dpa_bias checks the lv drain voltages with
+  an sg13_hv NMOS cascode. Its gate has its own bias of about 1.4 V from Vcc,
+  pulled to ground when en is low, because a gate on vdd_lv leaves the lv
+  source out of saturation at slow_hot. A small sink on each DAC node keeps
+  it below vdd_lv at code 0, so no lv drain sees more than vdd_lv with en
+  high or low. dpa_bias checks the lv drain voltages with
   en high and low.
 - The trim code of the peaking DAC and of the brown-out divider is searched
   with the corner's process libraries at 27 C and nominal supplies, and then
