@@ -29,31 +29,43 @@ $(SIZES): $(SPEC) $(LIB) bin/lengthsizer
 	tclsh bin/lengthsizer size $(SPEC) -o $(BUILD)
 
 # SCHEMATICS AND NETLISTS
-schematics: build/xschem/divider.sch
+CELLS    := divider carrier peaking trap tl1 tl2 tl3 carrier_inverter
+BENCHES  := divider_sp carrier_ac peaking_ac
 
-build/xschem/divider.sch: $(SIZES)
+schematics: build/xschem/schematics.stamp
+
+build/xschem/schematics.stamp: $(SIZES)
 	tclsh bin/lengthsizer schematic $(SIZES) -o build/xschem
+	touch $@
 
-netlists: build/xschem/divider.spice
+netlists: $(CELLS:%=build/xschem/%.spice)
 
 # xschem keeps its state in ~/.xschem, which it does not make itself
-build/xschem/divider.spice: build/xschem/divider.sch
+build/xschem/%.spice: build/xschem/schematics.stamp
 	mkdir -p $(HOME)/.xschem
-	cd build/xschem && xschem -n -s -q -x -r --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' \
-	    -o . --netlist_filename divider.spice divider.sch > xschem.out 2>&1
+	cd build/xschem && xschem -n -s -q -x -r --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o . --netlist_filename $*.spice $*.sch > $*.out 2>&1
 	test -s $@
 
-benches: build/benches/divider_sp.sp
+benches: build/benches/benches.stamp
 
-build/benches/divider_sp.sp: $(SIZES)
+build/benches/benches.stamp: $(SIZES)
 	tclsh bin/lengthsizer bench $(SIZES) -o build/benches
+	touch $@
 
 # PROOF
-proof: build/proof/divider.txt
+proof: build/proof/divider.txt build/proof/cells.txt
 
 build/proof/divider.txt: $(SIZES) build/xschem/divider.spice models/inductor2.lib
 	mkdir -p build/proof
 	tclsh bin/lengthsizer proof $(SIZES) build/xschem/divider.spice -o build/proof > $@.part \
+	    || { cat $@.part; exit 1; }
+	mv $@.part $@
+	cat $@
+
+build/proof/cells.txt: $(SIZES) $(CELLS:%=build/xschem/%.spice) models/inductor2.lib
+	mkdir -p build/proof
+	tclsh bin/lengthsizer check $(SIZES) build/xschem -o build/proof/cells > $@.part \
 	    || { cat $@.part; exit 1; }
 	mv $@.part $@
 	cat $@
@@ -71,7 +83,7 @@ extract: build/extracted/divider.spice
 checks: spiral_check estimates characterise
 
 keepout: $(SIZES) layout/keepout.py layout/spirals.py
-	$(PYTHON_EXE) layout/keepout.py $(SIZES)
+	$(PYTHON_EXE) layout/keepout.py --stretch $(SIZES)
 
 build/pcells/divider.stamp: $(SIZES) layout/pcells.py layout/spirals.py
 	klayout -zz -r layout/pcells.py -rd sizes=$(SIZES) -rd out=build/pcells
@@ -126,9 +138,9 @@ build/characterise/wired.txt: build/extracted/divider_wired.spice $(SIZES) model
 	$(CHARACTERISE)
 
 # COMMITTED VIEWS
-views: build/xschem/divider.sch build/benches/divider_sp.sp
-	cp build/xschem/divider.sch xschem/divider.sch
-	cp build/benches/divider_sp.sp benches/divider_sp.sp
+views: schematics benches
+	cp $(CELLS:%=build/xschem/%.sch) xschem/
+	cp $(BENCHES:%=build/benches/%.sp) benches/
 
 # TESTS
 test: setup

@@ -61,6 +61,18 @@ def spiral_groups(sizes):
     return groups
 
 
+def copies(sizes, name):
+    """How many times the PA draws spiral NAME (NAME.copies, default 1)."""
+    text = sizes.get(f"{name}.copies", "1")
+    try:
+        count = float(text)
+    except ValueError:
+        raise SizesError(f"spiral {name}: copies '{text}' is not a number")
+    if count != int(count) or count < 1:
+        raise SizesError(f"spiral {name}: copies must be a whole number of at least 1, got {text}")
+    return int(count)
+
+
 def read_layout(path):
     layout = pya.Layout()
     try:

@@ -13,3 +13,24 @@ z_load    50
 # worked with, and it keeps the branch ports well inside what two 8-finger
 # npn13G2 cascode inputs can be resonated to.
 z_peaking 25
+
+# Corners of the locked specification table
+temp_min       -40
+temp_max       85
+vcc_tolerance  0.05
+
+# Load line. vce_max is the kit's least BVCBO, held by the CB device at the
+# fast corner; psat_dbm keeps 0.5 dB over the psat row.
+psat_dbm       13.5
+output_loss_db 1.5
+vce_max        3.8
+vce_sat        0.5
+vce_ce         1.2
+edge_load      1.3
+
+# Stages
+fingers        8
+peaking_ratio  2
+carrier_angle  180
+peaking_angle  150
+units_max      4

@@ -36,17 +36,13 @@ proc default_spec {} {
     ::lengthsizer::spec::read [file join $::root spec ka_dpa.tcl]
 }
 
-# The sizing centres the capacitors over the cap corners, which takes a few
-# seconds, so each test file sizes the default specification once
+# The sizing runs the stage benches and centres the divider's capacitors,
+# which takes a few seconds, so each test file sizes the default
+# specification once
 proc default_sizes {} {
     global default_sizes_cache
     if {![info exists default_sizes_cache]} {
-        set spec [default_spec]
-        set sizes [::lengthsizer::divider::size $spec]
-        dict for {key value} $spec {
-            dict set sizes spec.$key $value
-        }
-        set default_sizes_cache $sizes
+        set default_sizes_cache [::lengthsizer::sizes::design [default_spec] [scratch default_sizes]]
     }
     return $default_sizes_cache
 }

@@ -12,7 +12,7 @@ test divider-1.0 {equations against the hand values} -body {
 } -result {50.00 25.00 120.1 300.3 44.72}
 
 test divider-1.1 {the default specification is sized from the same equations} -body {
-    set sizes [default_sizes]
+    set sizes [::lengthsizer::divider::size [default_spec]]
     set c [dict get $sizes divider.c]
     set scale [dict get $sizes divider.c_scale]
     list [format %.1f [expr {$c*1e15}]] [format %.1f [expr {[dict get $sizes divider.l_shunt.value]*1e12}]] \

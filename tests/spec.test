@@ -72,4 +72,55 @@ test spec-2.2 {the default specification writes sizes} -body {
     lrange [lengthsizer_size $good] 0 1
 } -result {0 1}
 
+# STAGE AND LOAD-LINE KEYS
+# key, a value just below its range, a value just above it
+set ranges {
+    temp_min       -56      28
+    temp_max       26       151
+    vcc_tolerance  -0.01    0.21
+    psat_dbm       -0.1     30.1
+    output_loss_db -0.1     6.1
+    vce_max        0.9      3.81
+    vce_sat        0.09     1.51
+    vce_ce         0.29     2.51
+    edge_load      0.99     2.01
+    fingers        0        11
+    peaking_ratio  0        5
+    carrier_angle  0        361
+    peaking_angle  0        361
+    units_max      0        17
+}
+
+set number 0
+foreach {key below above} $ranges {
+    incr number
+    test spec-3.$number.0 "missing $key is refused by name" -body {
+        ::lengthsizer::spec::parse [edited "^$key .*\$" {}]
+    } -returnCodes error -match glob -result "*missing key '$key'*"
+
+    test spec-3.$number.1 "$key just below its range is refused" -body {
+        ::lengthsizer::spec::parse [edited "^$key .*\$" "$key $below"]
+    } -returnCodes error -match glob -result "*$key*must lie in*got $below"
+
+    test spec-3.$number.2 "$key just above its range is refused" -body {
+        ::lengthsizer::spec::parse [edited "^$key .*\$" "$key $above"]
+    } -returnCodes error -match glob -result "*$key*must lie in*got $above"
+
+    test spec-3.$number.3 "$key that is not a number is refused" -body {
+        ::lengthsizer::spec::parse [edited "^$key .*\$" "$key some"]
+    } -returnCodes error -match glob -result "*$key 'some' is not a number*"
+}
+
+test spec-3.20 {a count that is not whole is refused} -body {
+    ::lengthsizer::spec::parse [edited {^fingers .*$} {fingers 7.5}]
+} -returnCodes error -match glob -result {*fingers*must be a whole number*}
+
+test spec-3.21 {a breakdown bound past the kit's writes nothing} -body {
+    lengthsizer_size [edited {^vce_max .*$} {vce_max 3.85}]
+} -match glob -result {1 0 *vce_max*must lie in*}
+
+test spec-3.22 {a psat out of reach writes nothing} -body {
+    lengthsizer_size [edited {^units_max .*$} {units_max 2}]
+} -match glob -result {1 0 *psat cannot be reached*}
+
 cleanupTests

@@ -99,3 +99,4 @@ proc ::lengthsizer::devices::elements {kind name nodes size {cap_area 1.0}} {
         }
     }
 }
+

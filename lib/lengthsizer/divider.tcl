@@ -173,16 +173,7 @@ proc ::lengthsizer::divider::best_scale {sizes low high step} {
 }
 
 proc ::lengthsizer::divider::part {sizes key} {
-    set size [dict create]
-    dict for {name value} $sizes {
-        if {[string match divider.$key.* $name] && [string first . [string range $name [string length divider.$key.] end]] < 0} {
-            dict set size [string range $name [string length divider.$key.] end] $value
-        }
-    }
-    if {[dict size $size] == 0} {
-        error "sizes hold no divider.$key"
-    }
-    return $size
+    ::lengthsizer::sizes::part $sizes divider $key
 }
 
 # Elements of the sized divider with the kit-model stand-ins
@@ -238,7 +229,7 @@ proc ::lengthsizer::divider::port_sources {sizes} {
     foreach port [ports $sizes] {
         lassign $port node z0
         incr number
-        lappend lines "V$number $node 0 dc 0 ac 1 portnum $number z0 $z0"
+        lappend lines "V$number $node 0 dc 0 ac 1 portnum $number z0 [format %.6g $z0]"
     }
     return $lines
 }
@@ -275,16 +266,7 @@ proc ::lengthsizer::divider::figures {elements ports f0 f_low f_high {points 14}
 proc ::lengthsizer::divider::schematic {sizes generator} {
     variable ports
     variable instances
-    set placed {}
-    foreach {name kind nodes key} $instances {
-        set extra [expr {$kind eq "rppd" ? {body gnd} : {}}]
-        set size [part $sizes $key]
-        foreach derived {value drawn coil lead} {
-            dict unset size $derived
-        }
-        lappend placed [list $name $kind $nodes $size $extra]
-    }
-    ::lengthsizer::xschem::schematic $generator $ports $placed
+    ::lengthsizer::xschem::cell $generator $ports $instances [list ::lengthsizer::divider::part $sizes]
 }
 
 proc ::lengthsizer::divider::predict {sizes} {

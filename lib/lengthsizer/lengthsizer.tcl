@@ -40,7 +40,7 @@ proc ::lengthsizer::content {text} {
     return $lines
 }
 
-foreach part {complex network spec devices divider sizes xschem ngspice proof bench limits characterise wires} {
+foreach part {complex network spec devices divider lines trap loadline stage sizes cells xschem ngspice proof bench limits characterise wires} {
     source [file join $::lengthsizer::libdir $part.tcl]
 }
 package require lengthsizer::spiral

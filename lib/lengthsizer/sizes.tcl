@@ -7,6 +7,9 @@ proc ::lengthsizer::sizes::write {path spec specfile sizes} {
         lappend lines [format "    %-28s %s" spec.$key [list $value]]
     }
     foreach key [lsort [dict keys $sizes]] {
+        if {[string match spec.* $key]} {
+            continue
+        }
         set value [dict get $sizes $key]
         if {[string is double -strict $value] && ![string is integer -strict $value]} {
             set value [format %.6g $value]
@@ -30,4 +33,97 @@ proc ::lengthsizer::sizes::read {path} {
     }
     interp delete $interp
     return $sizes
+}
+
+# WHOLE SIZING
+# Load line, then both stages through their bench, then the trap and the
+# lines from the stages' figures, and the divider last at the Z_peaking that
+# the peaking bench measured. FOLDER takes the stage benches' runs.
+proc ::lengthsizer::sizes::design {spec folder} {
+    set sizes [dict create]
+    dict for {key value} $spec {
+        dict set sizes spec.$key $value
+    }
+    dict for {key value} [::lengthsizer::loadline::size $spec] {
+        dict set sizes stage.$key $value
+    }
+    foreach name {carrier peaking} {
+        set sizes [::lengthsizer::stage::design $sizes $name [dict get $sizes stage.${name}_units] $folder]
+    }
+    set f0 [dict get $spec f0]
+    set r_opt [dict get $sizes stage.r_opt]
+    set z_peaking [dict get $sizes peaking.z_in_re]
+
+    set sizes [dict merge $sizes [::lengthsizer::trap::size $f0 60e-15 [dict get $sizes carrier.c_out] $r_opt]]
+    dict set sizes trap.l.copies 2
+    set length [::lengthsizer::stage::off_state_length $sizes]
+    dict set sizes stage.lambda_x $length
+    dict for {name line} [dict create \
+            tl1 [list $z_peaking $length] \
+            tl2 [list $r_opt [expr {90.0 + $length}]] \
+            tl3 [list [dict get $sizes stage.z_output] 90.0] \
+            carrier_inverter [list $r_opt 90.0]] {
+        set sizes [dict merge $sizes [::lengthsizer::lines::size $name {*}$line $f0]]
+    }
+
+    set divider [::lengthsizer::divider::size [dict replace $spec z_peaking $z_peaking]]
+    dict merge $sizes $divider
+}
+
+# Size of one device, the keys PREFIX.KEY.* without further dots
+proc ::lengthsizer::sizes::part {sizes prefix key} {
+    set start $prefix.$key.
+    set size [dict create]
+    dict for {entry value} $sizes {
+        if {[string match $start* $entry]} {
+            set field [string range $entry [string length $start] end]
+            if {[string first . $field] < 0} {
+                dict set size $field $value
+            }
+        }
+    }
+    if {[dict size $size] == 0} {
+        error "sizes hold no $prefix.$key"
+    }
+    return $size
+}
+
+# CELLS
+# Every cell the sizing gives: name, ports and instances {name kind nodes key}
+# whose sizes are under the prefix of the same name
+proc ::lengthsizer::sizes::cells {sizes} {
+    set cells [list divider [list $::lengthsizer::divider::ports $::lengthsizer::divider::instances]]
+    foreach name {carrier peaking} {
+        lappend cells $name [list $::lengthsizer::stage::ports [::lengthsizer::stage::instances $sizes $name]]
+    }
+    lappend cells trap [list $::lengthsizer::trap::ports [::lengthsizer::trap::instances]]
+    foreach name {tl1 tl2 tl3 carrier_inverter} {
+        lappend cells $name [list $::lengthsizer::lines::ports [::lengthsizer::lines::instances $sizes $name]]
+    }
+    return $cells
+}
+
+proc ::lengthsizer::sizes::schematic {sizes name generator} {
+    set cells [cells $sizes]
+    if {![dict exists $cells $name]} {
+        error "no cell '$name' (cells: [join [dict keys $cells] {, }])"
+    }
+    lassign [dict get $cells $name] ports instances
+    ::lengthsizer::xschem::cell $generator $ports $instances [list ::lengthsizer::sizes::part $sizes $name]
+}
+
+# A few lines for the log of `lengthsizer size`
+proc ::lengthsizer::sizes::summary {sizes} {
+    set lines {}
+    lappend lines [format "load line: swing %.3f V at f0 (%.3f V at the band edge), CB base %.3f V, R_opt %.2f ohm, R_CN %.2f ohm" \
+        [dict get $sizes stage.swing] [dict get $sizes stage.swing_edge] [dict get $sizes stage.vb_cb] \
+        [dict get $sizes stage.r_opt] [dict get $sizes stage.r_cn]]
+    foreach name {carrier peaking} {
+        lappend lines [format "%s: %d units, input %.2f%+.2fj ohm, output %.1f fF, gain %.2f dB in the stage bench" \
+            $name [dict get $sizes $name.units] [dict get $sizes $name.z_in_re] [dict get $sizes $name.z_in_im] \
+            [expr {[dict get $sizes $name.c_out]*1e15}] [dict get $sizes $name.gain_db]]
+    }
+    lappend lines [format "lambda/x %.2f deg; trap notch %.2f GHz; divider at Z_peaking %.2f ohm" \
+        [dict get $sizes stage.lambda_x] [expr {[dict get $sizes trap.f_notch]*1e-9}] [dict get $sizes divider.z_peaking]]
+    join $lines \n
 }

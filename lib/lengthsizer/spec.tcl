@@ -11,7 +11,21 @@ namespace eval ::lengthsizer::spec {
         vcc       {voltage    "PA supply"}
         z_rfin    {impedance  "source impedance at RFin"}
         z_load    {impedance  "load impedance at RFout"}
-        z_peaking {impedance  "real part of the stage input impedance after L1P"}
+        z_peaking {impedance  "real part of the stage input impedance after L1P that the stages are sized for"}
+        temp_min       {number  "lowest junction temperature of the corners, degC" -55 27}
+        temp_max       {number  "highest junction temperature of the corners, degC" 27 150}
+        vcc_tolerance  {number  "relative Vcc tolerance of the corners" 0 0.2}
+        psat_dbm       {number  "saturated output power the stages are sized for, dBm" 0 30}
+        output_loss_db {number  "loss from the stage collectors to RFout, dB" 0 6}
+        vce_max        {number  "greatest CB collector-emitter voltage at the fast corner, V" 1 3.8}
+        vce_sat        {number  "least CB collector-emitter voltage at the slow corner, V" 0.1 1.5}
+        vce_ce         {number  "least CE collector-emitter voltage, V" 0.3 2.5}
+        edge_load      {number  "carrier load at the worst band edge over its load at f0" 1 2}
+        fingers        {count   "emitters of each npn13G2 (Nx)" 1 10}
+        peaking_ratio  {count   "peaking units for each carrier unit" 1 4}
+        carrier_angle  {number  "conduction angle of the carrier at full drive, degrees" 1 360}
+        peaking_angle  {number  "conduction angle of the peaking stage at full drive, degrees" 1 360}
+        units_max      {count   "most cascode units the carrier stage may hold" 1 16}
     }
 }
 
@@ -45,12 +59,23 @@ proc ::lengthsizer::spec::check {spec origin} {
     variable keys
     variable kits
     dict for {key entry} $keys {
-        lassign $entry kind description
+        lassign $entry kind description low high
         if {![dict exists $spec $key]} {
             error "$origin: missing key '$key' ($description)"
         }
         set value [dict get $spec $key]
         switch -- $kind {
+            number - count {
+                if {![string is double -strict $value]} {
+                    error "$origin: $key '$value' is not a number"
+                }
+                if {$kind eq "count" && ![string is integer -strict $value]} {
+                    error "$origin: $key ($description) must be a whole number, got $value"
+                }
+                if {$value < $low || $value > $high} {
+                    error "$origin: $key ($description) must lie in \[$low, $high\], got $value"
+                }
+            }
             name {
                 if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
                     error "$origin: $key '$value' is not a plain name"

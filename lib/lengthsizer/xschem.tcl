@@ -9,6 +9,8 @@ namespace eval ::lengthsizer::xschem {
                    {model=rppd w=@w l=@l b=@b m=1 body=@body spiceprefix=X}}
         inductor2 {sg13g2_pr/inductor.sym {{p 0 -30} {m 0 30} {sub 30 30}}
                    {device=inductor2 w=@w s=@s d=@d nr_r=@nr_r m=1 spiceprefix=X}}
+        npn13G2   {sg13g2_pr/npn13G2.sym {{C 20 -30} {B -20 0} {E 20 30} {S 20 0}}
+                   {model=npn13G2 spiceprefix=X Nx=@Nx}}
     }
 }
 
@@ -65,4 +67,19 @@ proc ::lengthsizer::xschem::schematic {generator ports instances} {
         incr x 160
     }
     return "[join $lines \n]\n"
+}
+
+# A cell from its instance list {name kind nodes size-key ...}, with PART a
+# command prefix that gives the size of a key; rppd bodies go to gnd
+proc ::lengthsizer::xschem::cell {generator ports instances part} {
+    set placed {}
+    foreach {name kind nodes key} $instances {
+        set size [{*}$part $key]
+        foreach derived {value drawn coil lead outer q} {
+            dict unset size $derived
+        }
+        set extra [expr {$kind eq "rppd" ? {body gnd} : {}}]
+        lappend placed [list $name $kind $nodes $size $extra]
+    }
+    schematic $generator $ports $placed
 }

@@ -1,0 +1,439 @@
+namespace eval ::lengthsizer::stage {
+    namespace import ::lengthsizer::cx::*
+    variable ports {in out vcc bias cb gnd}
+
+    # Quiescent current of each emitter in the stage bench: deep class AB for
+    # the carrier, a few uA for the peaking stage in class C
+    variable quiescent {carrier 0.1e-3 peaking 1e-6}
+
+    # The RC stabiliser is R1 in parallel with C1 in series with the CE bases.
+    # With omega R1 C1 = 2 it adds R1/5 of resistance at f0, which sets the
+    # real part of the input, and its full R1 below f0/2, where the cascode's
+    # gain would otherwise make it unstable.
+    variable stabiliser_q 2.0
+    variable stabiliser_min 2.0         ;# least resistance it adds at f0, ohm
+    variable decoupling 2e-12           ;# cap_cmim on cb and on vcc
+
+    # L2 takes the lines' spiral rule with a smaller coil and widths down to
+    # the PCell's 2 um, because four stage spirals of up to 160 um would leave
+    # the keep-out budget no room. L1 is the smallest coil: its loss is in
+    # series with the stabiliser, which the sizing shortens by as much.
+    variable outer_limit 120e-6
+    variable widths {10e-6 9e-6 8e-6 7e-6 6e-6 5e-6 4e-6 3e-6 2e-6}
+
+    # First guesses for one unit in deep class AB, from an .sp run of an
+    # Nx = 8 cascode at 0.8 mA; the stage bench replaces them
+    variable unit_input {17.0 -108.0}
+    variable unit_output 17.3e-15
+
+    # Bench-only ideal elements: bias choke and DC blocks
+    variable choke 100e-9
+    variable block 100e-12
+
+    # The bench loop stops when the input is within these of its target
+    variable iterations 6
+    variable tolerance_re 0.25          ;# ohm
+    variable tolerance_im 0.5           ;# ohm
+    variable tolerance_c 0.2e-15        ;# F
+}
+
+# INSTANCES
+# name kind nodes size-key; npn13G2 units are XQCE1.., XQCB1..
+proc ::lengthsizer::stage::instances {sizes name} {
+    set units [dict get $sizes $name.units]
+    set list [list \
+        L1 inductor2 {in x gnd} l1 \
+        R1 rppd {x bias} r1 \
+        C1 cap_cmim {x bias} c1]
+    for {set k 1} {$k <= $units} {incr k} {
+        lappend list QCE$k npn13G2 [list mid bias gnd gnd] hbt
+    }
+    for {set k 1} {$k <= $units} {incr k} {
+        lappend list QCB$k npn13G2 [list out cb mid gnd] hbt
+    }
+    lappend list \
+        C2 cap_cmim {cb gnd} c_cb \
+        L2 inductor2 {out vcc gnd} l2 \
+        C3 cap_cmim {vcc gnd} c_vcc
+    return $list
+}
+
+proc ::lengthsizer::stage::part {sizes name key} {
+    ::lengthsizer::sizes::part $sizes $name $key
+}
+
+# Device cards as xschem writes them, so the tool's own runs and the
+# schematic's netlist hold the same lines
+proc ::lengthsizer::stage::card {name kind nodes size} {
+    set values [lmap key {w l s d nr_r b Nx} {
+        if {![dict exists $size $key]} continue
+        set value [dict get $size $key]
+        expr {[string is integer -strict $value] ? "$key=$value" : "$key=[format %.6g $value]"}
+    }]
+    switch -- $kind {
+        cap_cmim { set text "X$name [join $nodes] cap_cmim [join [lrange $values 0 1]] m=1" }
+        rppd { set text "X$name [join $nodes] gnd rppd [join $values] m=1" }
+        inductor2 { set text "X$name [join $nodes] inductor2 [join $values] m=1" }
+        npn13G2 { set text "X$name [join $nodes] npn13G2 [join $values]" }
+        default { error "no card for device kind '$kind'" }
+    }
+    return $text
+}
+
+proc ::lengthsizer::stage::netlist {sizes name} {
+    variable ports
+    set lines [list ".subckt $name [join $ports]"]
+    foreach {instance kind nodes key} [instances $sizes $name] {
+        lappend lines [card $instance $kind $nodes [part $sizes $name $key]]
+    }
+    lappend lines ".ends"
+    join $lines \n
+}
+
+# ELEMENT SIZES
+
+proc ::lengthsizer::stage::omega {sizes} {
+    expr {2.0*acos(-1)*[dict get $sizes spec.f0]}
+}
+
+proc ::lengthsizer::stage::put {sizes prefix size} {
+    dict for {key value} $size {
+        dict set sizes $prefix.$key $value
+    }
+    return $sizes
+}
+
+# L1 and the stabiliser for a device impedance Z_DEV at the CE bases: the
+# stabiliser adds what the device lacks of the target real part, and L1
+# resonates the rest. The spiral's own loss and substrate capacitance move
+# both, so the two are refined on the network model of the built devices.
+proc ::lengthsizer::stage::input {sizes name z_dev} {
+    variable stabiliser_min
+    set omega [omega $sizes]
+    set target [dict get $sizes spec.z_peaking]
+    set added [expr {max($target - [re $z_dev], $stabiliser_min)}]
+    set inductance ""
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set sizes [input_parts $sizes $name $z_dev $added $inductance]
+        set inductance [dict get $sizes $name.l1.value]
+        set z_in [predict_input $sizes $name $z_dev]
+        if {$added == $stabiliser_min && [re $z_in] > $target} {
+            break
+        }
+        set added [expr {max($added + $target - [re $z_in], $stabiliser_min)}]
+        set inductance [expr {$inductance - [im $z_in]/$omega}]
+    }
+    return $sizes
+}
+
+proc ::lengthsizer::stage::input_parts {sizes name z_dev added inductance} {
+    variable stabiliser_q
+    set omega [omega $sizes]
+    set resistor [::lengthsizer::devices::rppd_size [expr {$added*(1.0 + $stabiliser_q**2)}]]
+    set capacitor [::lengthsizer::devices::cmim_size [expr {$stabiliser_q/($omega*[dict get $resistor value])}]]
+    if {$inductance eq ""} {
+        set reactance [expr {[im $z_dev] + [im [stabiliser_z $resistor $capacitor $omega]]}]
+        if {$reactance >= 0} {
+            error [format "%s: the input is inductive (%.1f ohm) before L1" $name $reactance]
+        }
+        set inductance [expr {-$reactance/$omega}]
+    }
+    set sizes [put $sizes $name.r1 $resistor]
+    set sizes [put $sizes $name.c1 $capacitor]
+    put $sizes $name.l1 [spiral $sizes "$name L1" $name.l1 $inductance]
+}
+
+# Input impedance of the sized input network loaded by Z_DEV at f0
+proc ::lengthsizer::stage::predict_input {sizes name z_dev} {
+    set omega [omega $sizes]
+    set elements [element_list $sizes $name {l1 r1 c1}]
+    lappend elements [list R r_dev bias dev [re $z_dev]]
+    if {[im $z_dev] < 0} {
+        lappend elements [list C c_dev dev 0 [expr {-1.0/($omega*[im $z_dev])}]]
+    } else {
+        lappend elements [list L l_dev dev 0 [expr {[im $z_dev]/$omega}]]
+    }
+    set s11 [dict get [::lengthsizer::network::sparams $elements {{in 50.0}} [dict get $sizes spec.f0]] s11]
+    scale 50.0 [div [add {1.0 0.0} $s11] [sub {1.0 0.0} $s11]]
+}
+
+proc ::lengthsizer::stage::stabiliser_z {resistor capacitor omega} {
+    set y [add [list [expr {1.0/[dict get $resistor value]}] 0.0] \
+        [inv [list $::lengthsizer::devices::cmim_rs [expr {-1.0/($omega*[dict get $capacitor value])}]]]]
+    inv $y
+}
+
+# L2 resonates the output capacitance C_OUT: the susceptance of the spiral,
+# its loss and its substrate capacitance on the out pin included, cancels
+# omega C_OUT. Its cold end is on the decoupled vcc.
+proc ::lengthsizer::stage::output {sizes name c_out} {
+    set omega [omega $sizes]
+    set f0 [dict get $sizes spec.f0]
+    set l [expr {1.0/($omega**2*$c_out)}]
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set sizes [put $sizes $name.l2 [spiral $sizes "$name L2" $name.l2 $l]]
+        set susceptance [im [l2_admittance $sizes $name]]
+        if {abs($susceptance + $omega*$c_out) < 1e-3*$omega*$c_out} {
+            break
+        }
+        set l [expr {$l*$susceptance/(-$omega*$c_out)}]
+    }
+    return $sizes
+}
+
+# The spiral of the lines' rule for inductance L. Once a width and turn count
+# are chosen for KEY they are kept and only d follows L, because the rule
+# can flip between two geometries near its outer limit and the bench loop
+# would then never settle.
+proc ::lengthsizer::stage::spiral {sizes what key l} {
+    variable outer_limit
+    variable widths
+    if {[dict exists $sizes $key.w] && [dict exists $sizes $key.nr_r]} {
+        set w [dict get $sizes $key.w]
+        set s [dict get $sizes $key.s]
+        set n [dict get $sizes $key.nr_r]
+        if {![catch {::lengthsizer::spiral::diameter_total $l $w $s $n} d]
+                && [::lengthsizer::spiral::outer $w $s $d $n] <= $outer_limit} {
+            return [dict create value $l w $w s $s d $d nr_r $n drawn [::lengthsizer::spiral::total $w $s $d $n]]
+        }
+    }
+    if {[string match *.l1 $key]} {
+        lassign [compact $what $l] w s d n
+    } else {
+        lassign [::lengthsizer::lines::spiral $what $l [dict get $sizes spec.f0] 27.0 $outer_limit $widths] w s d n
+    }
+    dict create value $l w $w s $s d $d nr_r $n drawn [::lengthsizer::spiral::total $w $s $d $n]
+}
+
+proc ::lengthsizer::stage::compact {what l} {
+    variable widths
+    set space $::lengthsizer::lines::spiral_space
+    set best ""
+    foreach n $::lengthsizer::lines::spiral_turns {
+        foreach w $widths {
+            if {[catch {::lengthsizer::spiral::diameter_total $l $w $space $n} d]} {
+                continue
+            }
+            set outer [::lengthsizer::spiral::outer $w $space $d $n]
+            if {$best eq "" || $outer < [lindex $best end]} {
+                set best [list $w $space $d $n $outer]
+            }
+        }
+    }
+    if {$best eq ""} {
+        error [format "%s: no inductor2 gives %.4g H" $what $l]
+    }
+    return $best
+}
+
+# L2 seen from the collectors with its cold end grounded
+proc ::lengthsizer::stage::l2_admittance {sizes name} {
+    set spiral [part $sizes $name l2]
+    set geometry [dict values [dict filter $spiral key w s d nr_r]]
+    add [inv [::lengthsizer::spiral::series_z {*}$geometry [dict get $sizes spec.f0]]] \
+        [list 0.0 [expr {[omega $sizes]*[::lengthsizer::spiral::csub {*}$geometry]/2.0}]]
+}
+
+proc ::lengthsizer::stage::first {sizes name units} {
+    variable unit_input
+    variable unit_output
+    variable decoupling
+    dict set sizes $name.units $units
+    dict set sizes $name.hbt.Nx [dict get $sizes spec.fingers]
+    set decoupler [::lengthsizer::devices::cmim_size $decoupling]
+    set sizes [put $sizes $name.c_cb $decoupler]
+    set sizes [put $sizes $name.c_vcc $decoupler]
+    set sizes [input $sizes $name [scale [expr {1.0/$units}] $unit_input]]
+    output $sizes $name [expr {$units*$unit_output}]
+}
+
+# STAGE BENCH
+# AC and .sp of one stage, biased through ideal bench sources at its class
+proc ::lengthsizer::stage::bench {sizes name generator} {
+    variable quiescent
+    variable choke
+    variable block
+    set f0 [dict get $sizes spec.f0]
+    set emitters [expr {[dict get $sizes $name.units]*[dict get $sizes $name.hbt.Nx]}]
+    set iq [expr {[dict get $quiescent $name]*$emitters}]
+    set z_in [dict get $sizes spec.z_peaking]
+    set z_out [dict get $sizes stage.r_opt]
+    set lines [list \
+        "${name}_ac bench, generated by $generator; do not edit" \
+        "Xdut in out vcc bias cb 0 $name" \
+        "Vcc vcc 0 {vdd}" \
+        "Vcb cb 0 [format %.4g [dict get $sizes stage.vb_cb]]" \
+        "Vb bias_source 0 0.8" \
+        "Lchoke bias_source bias [format %g $choke]" \
+        "Cblock1 in input [format %g $block]" \
+        "V1 input 0 dc 0 ac 1 portnum 1 z0 [format %.4g $z_in]" \
+        "Cblock2 out output [format %g $block]" \
+        "V2 output 0 dc 0 ac 1 portnum 2 z0 [format %.4g $z_out]" \
+        ".control" \
+        "set num_threads=1" \
+        "" \
+        "* QUIESCENT POINT" \
+        "dc Vb 0.4 1.0 0.001" \
+        "let collector = -i(Vcc)" \
+        "meas dc vbias find v(bias_source) when collector=[format %.4g $iq]" \
+        "alter Vb dc = \$&vbias" \
+        "op" \
+        "let iq = -i(Vcc)" \
+        "print iq" \
+        "" \
+        "* CENTRE FREQUENCY" \
+        "sp lin 1 $f0 $f0" \
+        "let zin = [format %.4g $z_in]*(1 + s_1_1)/(1 - s_1_1)" \
+        "let zin_re = real(zin)" \
+        "let zin_im = imag(zin)" \
+        "let yout = (1 - s_2_2)/(1 + s_2_2)/[format %.4g $z_out]" \
+        "let yout_re = real(yout)" \
+        "let yout_im = imag(yout)" \
+        "let gain_db = db(s_2_1)" \
+        "print zin_re zin_im yout_re yout_im gain_db" \
+        ".endc" \
+        ".end"]
+    return "[join $lines \n]\n"
+}
+
+# The bench at the typical corner, on the tool's own netlist or on NETLIST
+proc ::lengthsizer::stage::measure {sizes name folder {netlist ""}} {
+    set root [file dirname [file dirname $::lengthsizer::libdir]]
+    if {$netlist eq ""} {
+        set netlist [::lengthsizer::spill [file join $folder $name.spice] "[netlist $sizes $name]\n"]
+    } elseif {![file readable $netlist]} {
+        error "$name: netlist '$netlist' not found"
+    }
+    set header [join [list \
+        [::lengthsizer::characterise::header {cap typ res typ hbt typ process tt} 27] \
+        ".param vdd=[dict get $sizes spec.vcc]"] \n]
+    set deck [::lengthsizer::characterise::deck [bench $sizes $name "lengthsizer size"] $header \
+        [list [file join $root models inductor2.lib] $netlist]]
+    ::lengthsizer::spill [file join $folder ${name}_ac.sp] "$deck\n"
+    set text [::lengthsizer::ngspice::run $folder ${name}_ac.sp]
+    ::lengthsizer::ngspice::figures $text {iq zin_re zin_im yout_re yout_im gain_db}
+}
+
+# DE-EMBEDDING
+# ABCD of the sized network between two nodes, from its S-parameters in 50 ohm
+proc ::lengthsizer::stage::abcd {elements from to f} {
+    set s [::lengthsizer::network::sparams $elements [list [list $from 50.0] [list $to 50.0]] $f]
+    lassign [list [dict get $s s11] [dict get $s s12] [dict get $s s21] [dict get $s s22]] s11 s12 s21 s22
+    set one {1.0 0.0}
+    set twice [scale 2.0 $s21]
+    set cross [mul $s12 $s21]
+    list \
+        [div [add [mul [add $one $s11] [sub $one $s22]] $cross] $twice] \
+        [scale 50.0 [div [sub [mul [add $one $s11] [add $one $s22]] $cross] $twice]] \
+        [scale 0.02 [div [sub [mul [sub $one $s11] [sub $one $s22]] $cross] $twice]] \
+        [div [add [mul [sub $one $s11] [add $one $s22]] $cross] $twice]
+}
+
+proc ::lengthsizer::stage::element_list {sizes name keys} {
+    set elements {}
+    foreach {instance kind nodes key} [instances $sizes $name] {
+        if {$key in $keys} {
+            lappend elements {*}[::lengthsizer::devices::elements $kind $instance $nodes [part $sizes $name $key]]
+        }
+    }
+    return $elements
+}
+
+# The device impedance at the CE bases behind the measured input impedance
+proc ::lengthsizer::stage::device_input {sizes name z_in} {
+    lassign [abcd [element_list $sizes $name {l1 r1 c1}] in bias [dict get $sizes spec.f0]] a b c d
+    div [sub [mul $d $z_in] $b] [sub $a [mul $c $z_in]]
+}
+
+# The device admittance at the collectors behind the measured output
+# admittance; the bench's Vcc source grounds the cold end of L2
+proc ::lengthsizer::stage::device_output {sizes name y_out} {
+    sub $y_out [l2_admittance $sizes $name]
+}
+
+# SIZING
+# First guesses, then the stage bench and a resize from the de-embedded
+# device until the input sits at z_peaking and the output resonates
+proc ::lengthsizer::stage::design {sizes name units folder} {
+    variable iterations
+    variable tolerance_re
+    variable tolerance_im
+    variable tolerance_c
+    set sizes [first $sizes $name $units]
+    set omega [omega $sizes]
+    set target [dict get $sizes spec.z_peaking]
+    for {set pass 1} {$pass <= $iterations} {incr pass} {
+        set figures [measure $sizes $name [file join $folder $name]]
+        set z_in [list [dict get $figures zin_re] [dict get $figures zin_im]]
+        set y_out [list [dict get $figures yout_re] [dict get $figures yout_im]]
+        set z_dev [device_input $sizes $name $z_in]
+        set y_dev [device_output $sizes $name $y_out]
+        set c_out [expr {[im $y_dev]/$omega}]
+        set done [expr {abs([re $z_in] - $target) <= $tolerance_re && abs([im $z_in]) <= $tolerance_im
+            && abs([im $y_out]/$omega) <= $tolerance_c}]
+        if {$done} {
+            break
+        }
+        set sizes [input $sizes $name $z_dev]
+        set sizes [output $sizes $name $c_out]
+    }
+    if {!$done} {
+        error [format "%s: the stage bench did not settle in %d passes (input %.2f%+.2fj ohm, output %.2f fF left)" \
+            $name $iterations [re $z_in] [im $z_in] [expr {[im $y_out]/$omega*1e15}]]
+    }
+    dict set sizes $name.passes $pass
+    foreach {key value} [list z_in_re [re $z_in] z_in_im [im $z_in] z_dev_re [re $z_dev] z_dev_im [im $z_dev] \
+            c_out $c_out g_out [re $y_dev] y_out_re [re $y_out] y_out_im [im $y_out] \
+            gain_db [dict get $figures gain_db] iq [dict get $figures iq]] {
+        dict set sizes $name.$key $value
+    }
+    return $sizes
+}
+
+proc ::lengthsizer::stage::schematic {sizes name generator} {
+    variable ports
+    ::lengthsizer::xschem::cell $generator $ports [instances $sizes $name] [list ::lengthsizer::stage::part $sizes $name]
+}
+
+# OFF STATE
+# Impedance at NODE of ELEMENTS with a load Z at node LOAD to ground
+proc ::lengthsizer::stage::loaded {elements node load z f} {
+    set omega [expr {2.0*acos(-1)*$f}]
+    lappend elements [list R r_load $load ${load}_load [re $z]]
+    if {[im $z] < 0} {
+        lappend elements [list C c_load ${load}_load 0 [expr {-1.0/($omega*[im $z])}]]
+    } elseif {[im $z] > 0} {
+        lappend elements [list L l_load ${load}_load 0 [expr {[im $z]/$omega}]]
+    } else {
+        lappend elements [list R r_short ${load}_load 0 1e-6]
+    }
+    set s11 [dict get [::lengthsizer::network::sparams $elements [list [list $node 50.0]] $f] s11]
+    scale 50.0 [div [add {1.0 0.0} $s11] [sub {1.0 0.0} $s11]]
+}
+
+# lambda/x in degrees: TL2 of 90 + lambda/x degrees turns the peaking stage's
+# off-state output, seen through its trap, into an open circuit at CN. On a
+# line of impedance Z the reflection turns by -2 theta, so theta is half its
+# angle, plus 180 degrees to keep lambda/x between 0 and 180.
+proc ::lengthsizer::stage::off_state_length {sizes} {
+    set f0 [dict get $sizes spec.f0]
+    set z_off [inv [list [dict get $sizes peaking.y_out_re] [dict get $sizes peaking.y_out_im]]]
+    set z_seen [loaded [::lengthsizer::trap::elements $sizes trap] out in $z_off $f0]
+    set z [dict get $sizes stage.r_opt]
+    set gamma [div [sub $z_seen [list $z 0.0]] [add $z_seen [list $z 0.0]]]
+    set theta [expr {[arg $gamma]*90.0/acos(-1) + 180.0}]
+    expr {$theta - 90.0}
+}
+
+# The stage bench on a second netlist, such as xschem's of the schematic,
+# against the figures the sizing kept
+proc ::lengthsizer::stage::check {sizes name netlist folder} {
+    variable tolerance_re
+    variable tolerance_im
+    set figures [measure $sizes $name $folder $netlist]
+    set re [dict get $figures zin_re]
+    set im [dict get $figures zin_im]
+    dict create re $re im $im sized_re [dict get $sizes $name.z_in_re] sized_im [dict get $sizes $name.z_in_im] \
+        pass [expr {abs($re - [dict get $sizes $name.z_in_re]) <= $tolerance_re
+            && abs($im - [dict get $sizes $name.z_in_im]) <= $tolerance_im}]
+}
