@@ -2,8 +2,8 @@ Design review
 =============
 
 Rows 1 to 10 are the findings of the design review of the plan, rows 11 to
-14 the cases of its second review, rows 15 to 20 and 26 on what building the
-divider showed, and rows 21 to 25 the findings of the review of the changed
+14 the cases of its second review, rows 15 to 20 and 26 to 30 on what building the
+divider and the stages showed, and rows 21 to 25 the findings of the review of the changed
 plan. Each row keeps its failing case and the test or run that covers it.
 Where the part is not built yet, the row names the part that will carry the
 test, and the rule stands on signoff/pending until then.
@@ -32,15 +32,17 @@ test, and the rule stands on signoff/pending until then.
      - Shunt C of 1/(wZ) split in two gave -60.3 degrees and s11 of -18 dB.
      - high
      - L = Z sin(theta)/w and C = tan(theta/2)/(wZ) at each end.
-     - Not built. The pi-section writer will carry an .sp run of every
-       section (lengthsizer:sizing:delay_lines).
+     - tests/lines.test (lines-1.0, lines-1.1, lines-4.1 for the old form,
+       lines-4.0 and lines-4.2 in ngspice) and `lengthsizer check` in `make`,
+       which runs every section of TL1, TL2, TL3 and the carrier inverter.
    * - 3
      - TL1 at the CN impedance transforms the carrier input
      - TL1 at 41 ohm gave a carrier split of -7.4 dB and PA s11 of -9.7 dB.
      - high
      - TL1 is built at Z_peaking.
-     - Not built. dpa_sp will print both stage-input splits
-       (lengthsizer:sizing:delay_lines).
+     - The sizing builds TL1 at the Z_peaking that the peaking stage bench
+       measures (tests/stage.test, stage-1.2). The split imbalance waits for
+       dpa_sp (lengthsizer:cell:dpa).
    * - 4
      - Trim search per frequency and at the wrong back-off
      - Each frequency searched its own code, and two fixed drive levels put
@@ -68,7 +70,10 @@ test, and the rule stands on signoff/pending until then.
      - A swing of Vcc - Vknee put CB Vce at 4.5 to 4.8 V.
      - high
      - Swing set by Vce <= 3.8 V at fast_cold, Psat reached with current.
-     - Not built (lengthsizer:sizing:stages).
+     - tests/loadline.test against a hand calculation, with psat out of
+       reach one unit short and a bound above the kit's BVCBO refused. The
+       CB base shift at full drive waits for dpa_pwr
+       (lengthsizer:stretch:vce_peak).
    * - 8
      - Spiral loss modelled at DC
      - R_dc gave Q of 37 for a 300 pH spiral where skin effect limits it to
@@ -260,8 +265,9 @@ test, and the rule stands on signoff/pending until then.
      - medium
      - A row with a maximum takes the greatest of the three frequencies, and
        the stage swing is set at the band edge with the highest carrier load.
-     - Not built. A test of the band reduction with unequal values in both
-       orders (lengthsizer:stretch:vce_peak).
+     - The load line takes the swing at the band edge and divides it by
+       edge_load (1.3) at f0 (tests/loadline.test, loadline-1.0). The band
+       reduction of dpa_pwr is not built (lengthsizer:stretch:vce_peak).
    * - 26
      - The isolation resistor's body floats in the extracted netlist
      - Magic extracts the rppd body as a node of its own (0.24 fF to ground,
@@ -274,3 +280,42 @@ test, and the rule stands on signoff/pending until then.
        netlist_check.py refuses a node that capacitors alone hold.
      - tests/layout.test (layout-6 to layout-9), and signoff's divider_sp
        runs, which no longer note the fallback.
+   * - 27
+     - The stage input is far below the divider's Z_peaking
+     - Three Nx = 8 units in deep class AB present 5.4 - j35.9 ohm at the CE
+       bases, and six in class C 2.7 - j33 ohm. The divider's band match
+       needs about 25 ohm (its s11 over the band is -11 dB at 25 ohm).
+     - medium
+     - The RC stabiliser in series with the bases adds what the device lacks
+       (R1 about 68 ohm with omega R1 C1 = 2), and the carrier bench gives
+       10.1 dB. The same bench sized for 15 ohm (R1 22 ohm, a run of
+       stage::design on 2026-12-20) gave 12.3 dB. An L-section at each stage
+       input would keep that gain and is the first change if the gain row
+       falls short.
+     - The stage benches in `lengthsizer size` and `lengthsizer check`
+       (tests/stage.test, stage-1.0). The gain row waits for dpa_sp.
+   * - 28
+     - The trap's reactance at f0 detunes the carrier's load
+     - The trap is inductive at f0, so at full power the carrier sees
+       38.1 + j10.5 ohm through trap and inverter against R_opt 36.2 ohm.
+     - medium
+     - None yet. L2C or the inverter's first capacitor has to take the
+       trap's reactance out once the whole PA is assembled.
+     - tests/stage.test (stage-7.0), a listed miss.
+   * - 29
+     - A line below about 18 ohm cannot meet the section's s11
+     - A 90 degree section reflects about 1/Q, so -25 dB needs Q near 18,
+       and at 15 ohm the best spiral of 4 um or wider gives -22.9 dB.
+     - low
+     - None yet. The default lines are 25 to 36 ohm and pass; the sizing
+       should refuse such a line or put two spirals in parallel.
+     - tests/lines.test (lines-4.5), a listed miss.
+   * - 30
+     - The spiral rule can flip between two geometries in the bench loop
+     - Near the outer limit the highest-Q spiral changes between a wide
+       single turn and a narrow double one, and the carrier's bench loop
+       stopped at 25.25 + j1.97 ohm.
+     - low
+     - A stage spiral keeps its width and turns once chosen, and L1 is the
+       smallest coil, since its loss replaces part of the stabiliser.
+     - tests/stage.test (stage-1.0, stage-6.0).

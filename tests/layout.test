@@ -15,6 +15,13 @@ set work [file join $root build tests layout]
 file delete -force $work
 file mkdir $work
 
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc write_text {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -135,6 +142,25 @@ test keepout-3 {fourteen spirals 0.4 % under the box pass} -body {
     lassign [script keepout.py [file join $cases keepout_under.tcl]] status output
     list $status [regexp {14 spirals, margin \d+ um2 \(\+0\.4\d%\)} $output]
 } -result {0 1}
+
+test keepout-3b {over the box as a stretch bound reports the excess and passes} -body {
+    lassign [script keepout.py --stretch [file join $cases keepout_over.tcl]] status output
+    list $status [regexp {exceed the PA box by \d+ um2} $output]
+} -result {0 1}
+
+# The one spiral of keepout-1b drawn twice: 2 x 16465.4 um2
+test keepout-3c {a spiral drawn twice counts twice} -body {
+    set text [read_text [file join $cases keepout_one.tcl]]
+    set path [write_text [file join $work keepout_twice.tcl] [string map {"\n\}" "\n    divider.l_shunt.copies 2\n\}"} $text]]
+    lassign [script keepout.py $path] status output
+    list $status [regexp {keep-out sum 32931 um2 of 237600 um2 \(660 x 360 um\), 2 spirals} $output]
+} -result {0 1}
+
+test keepout-3d {a copy count that is not whole fails} -body {
+    set text [read_text [file join $cases keepout_one.tcl]]
+    set path [write_text [file join $work keepout_half.tcl] [string map {"\n\}" "\n    divider.l_shunt.copies 1.5\n\}"} $text]]
+    lindex [script keepout.py $path] 0
+} -result 2
 
 test keepout-4 {a missing sizes file fails} -body {
     lindex [script keepout.py [file join $work none.tcl]] 0

@@ -195,4 +195,11 @@ test lines-5.2 {an empty or garbled ngspice output fails} -body {
         [catch {::lengthsizer::lines::readings "phase_deg = -9.0e+0x1\ns11_db = -30\ns21_db = -0.3\n"}]
 } -result {1 1 1 1 1}
 
+# A 90 degree section reflects about 1/Q, so below about 18 ohm no spiral of
+# 4 um or wider reaches s11 of -25 dB, and the sizing does not refuse it
+test lines-4.5 {a sized 90 degree section at 15 ohm passes the section check} -body {
+    set sizes [::lengthsizer::lines::size low 15.0 90.0 26.5e9]
+    dict get [lindex [::lengthsizer::lines::section_check $sizes low [scratch lines_low]] 0] pass
+} -result 1
+
 cleanupTests

@@ -169,20 +169,7 @@ proc ::lengthsizer::lines::instances {sizes name} {
 }
 
 proc ::lengthsizer::lines::part {sizes name key} {
-    set prefix $name.$key.
-    set size [dict create]
-    dict for {entry value} $sizes {
-        if {[string match $prefix* $entry]} {
-            set field [string range $entry [string length $prefix] end]
-            if {[string first . $field] < 0} {
-                dict set size $field $value
-            }
-        }
-    }
-    if {[dict size $size] == 0} {
-        error "sizes hold no $name.$key"
-    }
-    return $size
+    ::lengthsizer::sizes::part $sizes $name $key
 }
 
 proc ::lengthsizer::lines::elements {sizes name {cap_area 1.0}} {
@@ -198,35 +185,9 @@ proc ::lengthsizer::lines::ports {sizes name} {
     list [list in $z] [list out $z]
 }
 
-# Values as xschem writes them: %.6g, then Tcl's own form (1.215e-5)
-proc ::lengthsizer::lines::number {value} {
-    expr {[format %.6g $value]}
-}
-
 proc ::lengthsizer::lines::netlist {sizes name} {
     variable ports
-    set lines [list ".subckt $name [join $ports { }]"]
-    foreach {instance kind nodes key} [instances $sizes $name] {
-        set size [part $sizes $name $key]
-        switch -- $kind {
-            cap_cmim {
-                set fields {w l}
-            }
-            inductor2 {
-                set fields {w s d nr_r}
-            }
-        }
-        set card "X$instance [join $nodes { }] $kind"
-        foreach field $fields {
-            if {![dict exists $size $field]} {
-                error "sizes hold no $name.$key.$field"
-            }
-            append card " $field=[number [dict get $size $field]]"
-        }
-        lappend lines "$card m=1"
-    }
-    lappend lines ".ends $name"
-    return "[join $lines \n]\n"
+    ::lengthsizer::xschem::netlist $name $ports [instances $sizes $name] [list ::lengthsizer::lines::part $sizes $name]
 }
 
 # Unwrapped s21 phase in degrees, s11 and s21 in dB at f0, from the network model

@@ -62,32 +62,9 @@ proc ::lengthsizer::stage::part {sizes name key} {
     ::lengthsizer::sizes::part $sizes $name $key
 }
 
-# Device cards as xschem writes them, so the tool's own runs and the
-# schematic's netlist hold the same lines
-proc ::lengthsizer::stage::card {name kind nodes size} {
-    set values [lmap key {w l s d nr_r b Nx} {
-        if {![dict exists $size $key]} continue
-        set value [dict get $size $key]
-        expr {[string is integer -strict $value] ? "$key=$value" : "$key=[format %.6g $value]"}
-    }]
-    switch -- $kind {
-        cap_cmim { set text "X$name [join $nodes] cap_cmim [join [lrange $values 0 1]] m=1" }
-        rppd { set text "X$name [join $nodes] gnd rppd [join $values] m=1" }
-        inductor2 { set text "X$name [join $nodes] inductor2 [join $values] m=1" }
-        npn13G2 { set text "X$name [join $nodes] npn13G2 [join $values]" }
-        default { error "no card for device kind '$kind'" }
-    }
-    return $text
-}
-
 proc ::lengthsizer::stage::netlist {sizes name} {
     variable ports
-    set lines [list ".subckt $name [join $ports]"]
-    foreach {instance kind nodes key} [instances $sizes $name] {
-        lappend lines [card $instance $kind $nodes [part $sizes $name $key]]
-    }
-    lappend lines ".ends"
-    join $lines \n
+    ::lengthsizer::xschem::netlist $name $ports [instances $sizes $name] [list ::lengthsizer::stage::part $sizes $name]
 }
 
 # ELEMENT SIZES
@@ -300,7 +277,7 @@ proc ::lengthsizer::stage::bench {sizes name generator} {
 proc ::lengthsizer::stage::measure {sizes name folder {netlist ""}} {
     set root [file dirname [file dirname $::lengthsizer::libdir]]
     if {$netlist eq ""} {
-        set netlist [::lengthsizer::spill [file join $folder $name.spice] "[netlist $sizes $name]\n"]
+        set netlist [::lengthsizer::spill [file join $folder $name.spice] [netlist $sizes $name]]
     } elseif {![file readable $netlist]} {
         error "$name: netlist '$netlist' not found"
     }

@@ -44,20 +44,7 @@ proc ::lengthsizer::trap::instances {} {
 }
 
 proc ::lengthsizer::trap::part {sizes prefix key} {
-    set start $prefix.$key.
-    set size [dict create]
-    dict for {entry value} $sizes {
-        if {[string match $start* $entry]} {
-            set field [string range $entry [string length $start] end]
-            if {[string first . $field] < 0} {
-                dict set size $field $value
-            }
-        }
-    }
-    if {[dict size $size] == 0} {
-        error "sizes hold no $prefix.$key"
-    }
-    return $size
+    ::lengthsizer::sizes::part $sizes $prefix $key
 }
 
 proc ::lengthsizer::trap::elements {sizes prefix {cap_area 1.0}} {
@@ -243,22 +230,7 @@ proc ::lengthsizer::trap::subckt {prefix} {
 
 proc ::lengthsizer::trap::netlist {sizes prefix} {
     variable ports
-    set name [subckt $prefix]
-    set lines [list ".subckt $name [join $ports { }]"]
-    foreach {instance kind nodes key} [instances] {
-        set size [part $sizes $prefix $key]
-        set fields [expr {$kind eq "cap_cmim" ? {w l} : {w s d nr_r}}]
-        set card "X$instance [join $nodes { }] $kind"
-        foreach field $fields {
-            if {![dict exists $size $field]} {
-                error "sizes hold no $prefix.$key.$field"
-            }
-            append card " $field=[::lengthsizer::lines::number [dict get $size $field]]"
-        }
-        lappend lines "$card m=1"
-    }
-    lappend lines ".ends $name"
-    return "[join $lines \n]\n"
+    ::lengthsizer::xschem::netlist [subckt $prefix] $ports [instances] [list ::lengthsizer::trap::part $sizes $prefix]
 }
 
 # .ac deck: the trap between the stage stand-in and r_load, and beside it

@@ -83,3 +83,33 @@ proc ::lengthsizer::xschem::cell {generator ports instances part} {
     }
     schematic $generator $ports $placed
 }
+
+# SPICE CARDS
+# The kit device cards as xschem writes them, so that the tool's own runs
+# and the schematics' netlists hold the same lines
+proc ::lengthsizer::xschem::card {name kind nodes size} {
+    switch -- $kind {
+        cap_cmim { set fields {w l}; set tail {m=1} }
+        inductor2 { set fields {w s d nr_r}; set tail {m=1} }
+        rppd { set fields {w l}; set tail [list m=1 b=[dict get $size b]]; lappend nodes gnd }
+        npn13G2 { set fields {Nx}; set tail {} }
+        default { error "no card for device kind '$kind'" }
+    }
+    set card [list X$name {*}$nodes $kind]
+    foreach field $fields {
+        if {![dict exists $size $field]} {
+            error "$name: size has no $field"
+        }
+        lappend card $field=[expr {[format %.6g [dict get $size $field]]}]
+    }
+    join [concat $card $tail]
+}
+
+proc ::lengthsizer::xschem::netlist {name ports instances part} {
+    set lines [list ".subckt $name [join $ports]"]
+    foreach {instance kind nodes key} $instances {
+        lappend lines [card $instance $kind $nodes [{*}$part $key]]
+    }
+    lappend lines ".ends $name"
+    return "[join $lines \n]\n"
+}

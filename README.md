@@ -10,24 +10,36 @@ tool sizes it from the specification, writes its schematic and bench, and
 checks its own prediction against an independent ngspice run. Magic and
 KLayout scripts in layout/ draw and extract it, and `signoff run` judges it.
 
+Release 0.1 also sizes the carrier and peaking stages, the third-harmonic
+trap, the delay lines and the carrier's inverter at schematic level (see
+the note Stages, trap and lines). `lengthsizer size` runs both stage
+benches in ngspice and sizes the divider at the peaking stage's measured
+input. The cells are divider, carrier, peaking, trap, tl1, tl2, tl3 and
+carrier_inverter, each with its schematic in xschem/. Only the divider has
+a layout.
+
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | sizes spec/ka_dpa.tcl into build/ka_dpa/sizes.tcl, writes and netlists the schematic, writes the bench, runs the divider proof, draws and extracts the layout, and runs the checks below |
+| `make` | sizes spec/ka_dpa.tcl into build/ka_dpa/sizes.tcl, writes and netlists every cell's schematic, writes the benches, runs the divider proof and `lengthsizer check`, draws and extracts the divider's layout, and runs the checks below |
 | `make test` | runs the tcltest suites in tests/ and ends with "tests: N passed, N failed" |
 
 Both commands do their own set-up on a fresh machine (tests/setup.sh installs
 tcllib and patch from Debian where they are missing, and makes ~/.xschem).
-`make views` copies the rebuilt schematic and bench over the committed ones
-in xschem/ and benches/. `make cells` builds every view without the checks.
+`make views` copies every cell's rebuilt schematic and the benches
+(divider_sp, carrier_ac and peaking_ac) over the committed ones in xschem/
+and benches/. `make cells` builds every view without the checks.
 
-The checks that `make` runs, each failing the build when it is not met:
+The checks that `make` runs fail the build when they are not met. keepout
+is a stretch report (`--stretch`), so an excess over the box is printed and
+does not fail the build.
 
 | check | what it holds |
 |---|---|
 | proof | the tool's S-parameters of the divider against an ngspice .sp run of the emitted netlist, every entry within 0.01 |
-| keepout | the spiral keep-outs of sizes.tcl against 660 x 360 um |
+| check | every line section and whole line in ngspice within 3 degrees of its length and below -25 dB s11 at f0, the trap's notch within 2 % of 3 f0, and each stage bench on xschem's netlist against the input impedance of the sizing, within 0.25 ohm real and 0.5 ohm imaginary |
+| keepout | the keep-out of every spiral in sizes.tcl, counted NAME.copies times, summed against 660 x 360 um with its margin |
 | spiral_check | L of each drawn spiral, measured from TopMetal2, within 2 % of the sized value by the tool's expression and within 8 % by the current-sheet expression |
 | estimates | the drawn RF wires and the extracted node capacitances against the estimates the sizing used |
 | characterise | every divider row of signoff/dpa.limits.toml at the three corners and at each model library's two extremes, on the schematic, the extracted netlist, and the extracted netlist with its RF wires put back as series L and R |
@@ -39,6 +51,7 @@ The command itself is `bin/lengthsizer`:
     tclsh bin/lengthsizer bench build/ka_dpa/sizes.tcl -o build/benches
     tclsh bin/lengthsizer predict build/ka_dpa/sizes.tcl
     tclsh bin/lengthsizer proof build/ka_dpa/sizes.tcl build/xschem/divider.spice
+    tclsh bin/lengthsizer check build/ka_dpa/sizes.tcl build/xschem
     tclsh bin/lengthsizer characterise build/ka_dpa/sizes.tcl NETLIST signoff/dpa.limits.toml
     tclsh bin/lengthsizer wires NETLIST build/layout/divider_wires.txt -o WIRED_NETLIST
     tclsh bin/lengthsizer estimates build/ka_dpa/sizes.tcl build/layout/divider_wires.txt NETLIST

@@ -50,6 +50,30 @@ shows it.
   output capacitance. A high-pass inverter around L2C would advance the
   carrier by 90 degrees and cancel it against the peaking branch at CN.
 
+- At full power both branches deliver equal currents into CN, so each
+  sees 2 R_CN = R_opt there. TL2 is built at R_opt, where it is matched at
+  full power and its length only turns the off-state reflection, and the
+  carrier inverter at R_opt gives the carrier R_opt at full power and
+  2 R_opt in back-off. R_CN is R_opt/2 and TL3 is sqrt(R_CN 50 ohm).
+- lambda/x is found from the peaking stage's off-state output seen through
+  its trap, because the trap sits between the stage and TL2.
+- One trap cell serves both stages. Its notch is the resonance of its own
+  spiral and MIM, which the stage output capacitance beside it does not move.
+
+## Stages
+
+- The stage's input real part is set by the RC stabiliser in series with the
+  CE bases, sized so that the input after L1 is the specification's
+  z_peaking. The value the peaking stage bench then measures is the divider's
+  Z_peaking.
+- The stage bench sizes L1, the stabiliser and L2 in a loop: the bench
+  measures the stage, the tool de-embeds the device at the bases and at the
+  collectors through its own models of the spirals and MIMs, and resizes.
+  Two passes settle both stages.
+- The CB base voltage balances the crest at the fast corner against the
+  trough at the slow corner, and is raised where the CE device would have
+  less than vce_ce (1.2 V) of collector-emitter voltage.
+
 ## RF wiring
 
 - RF wires are not extracted as inductance, so the sizing counts each RF

@@ -1,0 +1,280 @@
+# Stages, trap and lines
+
+Release 0.1 sizes the carrier and peaking stages, the third-harmonic trap,
+the delay lines TL1 to TL3 and the carrier's inverter at schematic level, as
+in the compact SiGe Doherty paper (sections II.A, II.B and II.D) and the
+plan (Ka-band Doherty PA and the lengthsizer flow, section Sizing
+equations). `lengthsizer size` sets the load line first and then runs both
+stages through their bench in ngspice. The trap and the lines are sized from
+the figures the benches measured, and the divider comes last, at the input
+impedance of the peaking bench.
+
+## Load line
+
+We set the collector swing by breakdown and reach psat with current, as the
+design review of the plan asks in finding 7. The CB base voltage Vb puts the
+CB emitter at Vb - Vbe. At the fast corner (Vcc 3.465 V, -40 C) the crest
+Vcc + swing - (Vb - Vbe) must stay at or below vce_max, the kit's least
+BVCBO of 3.8 V. At the slow corner (Vcc 3.135 V, 85 C) the trough
+Vcc - swing - (Vb - Vbe) must keep vce_sat of 0.5 V across the CB device.
+Vbe is 0.945 V cold (hbt_bcs) and 0.901 V hot (hbt_wcs) for an Nx = 8
+npn13G2 at 2 mA an emitter with self-heating, from an ngspice operating
+point that the load line tests repeat.
+
+The crest bound rises with Vb and the trough bound falls, and the two meet
+at Vb = 2.073 V. That leaves the CE device 1.128 V at -40 C, less than its
+vce_ce of 1.2 V, so Vb is raised to 1.2 + 0.945 = 2.145 V and the trough at
+the slow corner sets the swing.
+
+The swing must hold at the band edge, where the carrier sees about 1.3
+R_opt at peak power (the design review of the plan, finding 25, gives 1.31
+R_opt at 24.25 GHz). The specification's edge_load of 1.3 therefore divides
+the window's swing to give the swing at f0.
+
+The collector power is psat plus the output loss, 13.5 + 1.5 = 15.0 dBm
+(31.6 mW). At full power both stages deliver equal currents into CN at the
+same swing, so each stage carries a fundamental of 31.6 mW over the swing
+at f0. A carrier unit conducts over 180 deg and gives half its peak current
+as fundamental, 14 mA for eight emitters at the kit's ICMAX of 3.5 mA, and
+the unit count is the least that carries the fundamental within ICMAX. The
+peaking stage holds twice the HBTs and conducts over 150 deg (fundamental
+0.455 of the peak). R_opt is the swing at f0 over the fundamental current.
+The intermediate figures of this section are the hand calculation against
+which the load line tests check the tool.
+
+| figure | value |
+|---|---|
+| CB base voltage | 2.145 V |
+| crest bound at the fast corner | 1.535 V |
+| trough bound at the slow corner | 1.391 V |
+| swing at the band edge | 1.391 V |
+| swing at f0 | 1.070 V |
+| fundamental current of each stage | 29.55 mA |
+| R_opt | 36.20 ohm |
+| R_CN = R_opt/2 | 18.10 ohm |
+| carrier units (Nx = 8) | 3 |
+| peaking units (Nx = 8) | 6 |
+| peak current an emitter, carrier | 2.46 mA |
+| peak current an emitter, peaking | 1.35 mA |
+
+The figures are those of build/ka_dpa/sizes.tcl from `make` of 2026-12-20.
+`lengthsizer size` prints the two swings, the CB base, R_opt, R_CN and the
+unit counts in its summary.
+
+## Stages
+
+Both stages are the same cascode of npn13G2 units. The input reaches the CE
+bases through the series spiral L1 and the RC stabiliser, R1 in parallel
+with C1. The CB bases sit on the decoupled node cb. L2 runs from the
+collectors to the decoupled node vcc, where it resonates the output
+capacitance and feeds Vcc, so no separate choke is drawn. The cell's ports
+are in, out, vcc, bias, cb and gnd, and every substrate pin and the rppd
+body are on gnd.
+
+| element | device | between | carrier | peaking |
+|---|---|---|---|---|
+| L1 | inductor2 | in, x | w 2 um, s 2.1 um, d 39.19 um, 2 turns, 375.1 pH | w 2 um, s 2.1 um, d 40.61 um, 2 turns, 389.5 pH |
+| R1 | rppd | x, bias | w 3 um, l 0.52 um, 68.31 ohm | w 2.5 um, l 0.515 um, 81.43 ohm |
+| C1 | cap_cmim | x, bias | 10.775 x 10.775 um, 175.9 fF | 9.865 x 9.865 um, 147.6 fF |
+| QCE1 to QCEn | npn13G2 | c mid, b bias, e gnd | Nx 8, n = 3 | Nx 8, n = 6 |
+| QCB1 to QCBn | npn13G2 | c out, b cb, e mid | Nx 8, n = 3 | Nx 8, n = 6 |
+| C2 | cap_cmim | cb, gnd | 36.46 x 36.46 um, 2.00 pF | 36.46 x 36.46 um, 2.00 pF |
+| L2 | inductor2 | out, vcc | w 6 um, s 2.1 um, d 68.23 um, 2 turns, 602.5 pH | w 3 um, s 2.1 um, d 37.35 um, 2 turns, 341.0 pH |
+| C3 | cap_cmim | vcc, gnd | 36.46 x 36.46 um, 2.00 pF | 36.46 x 36.46 um, 2.00 pF |
+
+The sizes are those of build/ka_dpa/sizes.tcl from `make` of 2026-12-20.
+
+The stabiliser has omega R1 C1 = 2. It then adds R1/5 of resistance at f0,
+which makes up what the device lacks of Z_peaking (at least 2 ohm), and its
+whole R1 below f0/2, where the cascode's gain would otherwise make it
+unstable. L1 resonates the rest of the input. It is the most compact spiral
+down to the PCell's 2 um width, because its loss is in series with the
+stabiliser and the sizing shortens the stabiliser by as much. L2 is the
+highest-Q spiral within 120 um outer diameter, also down to 2 um, because
+four stage spirals of up to 160 um would leave the keep-out budget no room.
+
+### Stage bench
+
+`lengthsizer size` sizes each stage from a first guess and then runs an .sp
+bench of it at f0 in ngspice, with the kit's typical models at 27 C. The
+bench feeds the stage from ideal sources: Vcc at 3.3 V, the CB base at
+2.145 V, and the CE bias through a 100 nH choke from a source that a DC
+sweep sets for the quiescent current. The carrier is biased in deep class
+AB at 0.1 mA an emitter and the peaking stage at 1 uA an emitter, which is
+its off state in class C. Port 1 is at the specification's Z_peaking of
+25 ohm and port 2 at R_opt, each behind a 100 pF block. `lengthsizer bench`
+writes the same deck as carrier_ac and peaking_ac.
+
+The first guess is one unit's input of 17 - j108 ohm and output of 17.3 fF
+(an .sp run of an Nx = 8 cascode at 0.8 mA), scaled by the unit count. Each
+pass measures the input impedance, the output admittance and s21. The tool
+then de-embeds the device impedance at the CE bases through the ABCD matrix
+of L1 and the stabiliser, and the device admittance at the collectors by
+taking away L2's own admittance. From these it resizes the stabiliser and
+L1 to put the input at Z_peaking, and L2 to resonate the output
+capacitance. The loop stops when the input is within 0.25 ohm (real) and
+0.5 ohm (imaginary) of Z_peaking with less than 0.2 fF left at the output,
+and the sizing fails after six passes. Both stages settled on the second
+pass.
+
+| figure | carrier | peaking |
+|---|---|---|
+| quiescent current | 2.40 mA | 48.0 uA |
+| CE bias source | 0.789 V | 0.665 V |
+| input impedance | 24.99 - j0.00 ohm | 25.04 - j0.19 ohm |
+| device at the CE bases | 5.37 - j35.88 ohm | 2.69 - j33.33 ohm |
+| device output capacitance | 52.9 fF | 102.9 fF |
+| device output conductance | 0.31 mS | 0.74 mS |
+| output admittance with L2 | 0.654 + j0.003 mS | 2.093 - j0.013 mS |
+| s21, 25 ohm to R_opt | 10.09 dB | -33.32 dB |
+| passes | 2 | 2 |
+
+These are the stage benches of `lengthsizer size` in `make` of 2026-12-20
+(build/ka_dpa/stage/, the bias source from each run.log and the rest from
+build/ka_dpa/sizes.tcl).
+
+The real part of the peaking input, 25.04 ohm, replaces the provisional
+Z_peaking of the specification. The divider is sized at it, and TL1 is
+built at it.
+
+`lengthsizer check` runs the same bench on xschem's netlist of each stage
+and holds its input to the sizing within the bench's tolerances. In `make`
+of 2026-12-20 it gave 24.99 - j0.00 ohm for the carrier and 25.04 - j0.19
+ohm for the peaking stage, the sizing's own figures (build/proof/cells.txt).
+
+## Third-harmonic trap
+
+The trap is a parallel LC in series with each stage output (compact SiGe
+Doherty paper, section II.B), with C1 (cap_cmim) and L1 (inductor2) between
+in and out. The plan's seed of 60 fF and 70 pH resonates at 77.7 GHz. The
+tool draws the MIM nearest 60 fF and then solves the spiral so that the
+network model of the drawn pair, with the spiral's loss, leads and
+substrate capacitance, puts the notch at 3 f0. The model places the trap
+between R_opt in parallel with the carrier's output capacitance and R_opt.
+Of the widths from 10 to 2 um and one to three turns it keeps the highest Q
+at f0. Widths go down to 2 um because 70 pH is less than any turn of 4 um
+or more can give. One trap is sized, and the PA takes two of it, one at
+each stage output.
+
+| part | seed | drawn |
+|---|---|---|
+| C1 | 60 fF | 6.27 x 6.27 um, 59.97 fF |
+| L1 | 70 pH | w 3 um, s 2.1 um, d 21.18 um, one turn, 69.97 pH |
+| resonance | 77.7 GHz | notch at 79.51 GHz in the network model |
+
+The solved spiral is 69.97 pH at f0. The tool's spiral model gives it
+66.95 pH at 3 f0, close to the 66.83 pH that resonates the drawn MIM alone
+there, because the inductance of a narrow coil falls with frequency.
+
+`lengthsizer check` runs the same network in ngspice (.ac from 40 to
+120 GHz in 50 MHz steps) and finds the notch at 79.50 GHz against
+79.50 GHz, within the 2 % it allows. At 3 f0 the load voltage is 18.8 dB
+below that of the same network without the trap. The sizes are from
+build/ka_dpa/sizes.tcl and the ngspice figures from build/proof/cells.txt,
+both of `make` of 2026-12-20.
+
+## Lines
+
+Every line is a cascade of equal low-pass pi sections of at most 90 deg. A
+section of impedance Z and length theta has a series L = Z sin(theta)/omega
+and a shunt C = tan(theta/2)/(omega Z) at each end, so a quarter-wave
+section has L = Z/omega and C = 1/(omega Z) at each end. The design review
+of the plan (finding 2) showed that splitting 1/(omega Z) between the two
+ends makes a 60 deg section. Neighbouring sections share their end node.
+Each spiral puts half its substrate capacitance on both of its nodes, and
+the MIM at each node makes up the rest. The spiral is the highest-Q
+inductor2 at f0 of the widths from 10 to 4 um and one to three turns within
+160 um outer diameter.
+
+The lengths and impedances follow the plan (section Signal path).
+
+- lambda/x comes from the peaking stage's off-state output. The peaking
+  bench at 1 uA an emitter gives 477.7 + j3.0 ohm at the collectors with L2,
+  and 475.6 - j38.0 ohm through the trap (the tool's network model on
+  build/ka_dpa/sizes.tcl). lambda/x is the length that, added to a quarter
+  wave on a line at R_opt, turns this reflection into an open circuit at
+  CN. It comes to 89.65 deg.
+- TL1 is lambda/x at Z_peaking, so that it delays the carrier input without
+  transforming it (the design review of the plan, finding 3).
+- TL2 is 90 deg + lambda/x at R_opt, in two sections.
+- TL3 is a quarter wave at sqrt(R_CN x 50 ohm).
+- The carrier inverter is a quarter-wave low-pass pi section at R_opt from
+  the carrier output to CN. Both branches then carry -(90 deg + lambda/x)
+  and meet CN in phase.
+
+| line | Z | theta | sections | spiral, each | L, each | end MIMs | inner MIM |
+|---|---|---|---|---|---|---|---|
+| tl1 | 25.04 ohm | 89.65 deg | 1 | w 10 um, d 61.09 um, one turn | 150.4 pH | 12.42 x 12.42 um, 233.4 fF | none |
+| tl2 | 36.20 ohm | 179.65 deg | 2 | w 10 um, d 87.12 um, one turn | 217.4 pH | 10.24 x 10.24 um, 158.9 fF | 14.505 x 14.505 um, 317.9 fF |
+| tl3 | 30.09 ohm | 90.00 deg | 1 | w 10 um, d 72.98 um, one turn | 180.7 pH | 11.32 x 11.32 um, 194.0 fF | none |
+| carrier_inverter | 36.20 ohm | 90.00 deg | 1 | w 10 um, d 87.12 um, one turn | 217.4 pH | 10.255 x 10.255 um, 159.4 fF | none |
+
+Every spiral has s = 2.1 um. The sizes are those of build/ka_dpa/sizes.tcl
+from `make` of 2026-12-20.
+
+`lengthsizer check` runs every section alone and every whole line as an .sp
+sweep in ngspice, in the line's own impedance and up to f0 so that the s21
+phase unwraps. A section alone takes half of a shared node's capacitance as
+a MIM of its own. Each section and each whole line must come within 3 deg
+of its length and below -25 dB of s11 at f0.
+
+| line | part | s21 phase | length | s11 | s21 |
+|---|---|---|---|---|---|
+| tl1 | section 1 | -89.65 deg | 89.65 deg | -29.0 dB | |
+| tl1 | whole | -89.65 deg | 89.65 deg | -29.0 dB | -0.33 dB |
+| tl2 | section 1 | -89.82 deg | 89.83 deg | -29.9 dB | |
+| tl2 | section 2 | -89.82 deg | 89.83 deg | -29.9 dB | |
+| tl2 | whole | -179.65 deg | 179.65 deg | -52.7 dB | -0.61 dB |
+| tl3 | section 1 | -90.01 deg | 90.00 deg | -29.4 dB | |
+| tl3 | whole | -90.01 deg | 90.00 deg | -29.4 dB | -0.31 dB |
+| carrier_inverter | section 1 | -89.98 deg | 90.00 deg | -29.9 dB | |
+| carrier_inverter | whole | -89.98 deg | 90.00 deg | -29.9 dB | -0.30 dB |
+
+The figures are those of build/proof/cells.txt from `make` of 2026-12-20.
+
+## Keep-out
+
+The keep-out step of `make` sums the keep-out octagon of every spiral in
+sizes.tcl (the coil plus 30 um on each side) against the PA's 660 x 360 um.
+A spiral drawn more than once is counted NAME.copies times, which is two
+for the trap. The area is a stretch bound, so the step reports an excess
+and fails nothing.
+
+| spiral | outer diameter | keep-out across | keep-out area |
+|---|---|---|---|
+| divider.l_shunt | 81.03 um | 141.03 um | 16,477 um2 |
+| carrier.l1 | 51.39 um | 111.39 um | 10,279 um2 |
+| carrier.l2 | 96.43 um | 156.43 um | 20,272 um2 |
+| peaking.l1 | 52.81 um | 112.81 um | 10,543 um2 |
+| peaking.l2 | 53.55 um | 113.55 um | 10,681 um2 |
+| trap.l, two drawn | 27.18 um | 87.18 um | 6,296 um2 each |
+| tl1.l1 | 81.09 um | 141.09 um | 16,491 um2 |
+| tl2.l1 | 107.12 um | 167.12 um | 23,137 um2 |
+| tl2.l2 | 107.12 um | 167.12 um | 23,137 um2 |
+| tl3.l1 | 92.98 um | 152.98 um | 19,388 um2 |
+| carrier_inverter.l1 | 107.12 um | 167.12 um | 23,137 um2 |
+
+The twelve spirals take 186,135 um2 of 237,600 um2, which leaves a margin of
+51,465 um2 (21.7 %). The figures are from the keep-out step of `make` of
+2026-12-20 (`python3 layout/keepout.py --stretch build/ka_dpa/sizes.tcl`).
+
+## Not done yet
+
+- The trap's series impedance at f0, about 1.9 + j13.2 ohm in the tool's
+  network model, is not yet absorbed in the carrier's load. lambda/x counts
+  it only for the peaking stage's off state. The whole-PA bench will show
+  its effect.
+- The stages are sized at the typical corner only.
+- The stabiliser burns most of the input power. Three Nx = 8 units present
+  5.37 ohm at the CE bases against the 25 ohm that the divider's band
+  needs, so the stabiliser adds 13.7 ohm and L1's loss 6.5 ohm in series
+  (the tool's network model on build/ka_dpa/sizes.tcl). The carrier's gain
+  in its bench is 10.09 dB.
+- No layout of these cells exists. The divider is the only cell drawn and
+  extracted.
+- A quarter-wave line below about 17 ohm cannot reach -25 dB of s11 with one
+  spiral of 4 um or wider, because that needs a Q of about 18 at f0. Sized
+  by `lines::size` and run in ngspice on 2026-12-20, a line at 18 ohm gave
+  -25.7 dB (w 7 um, Q 18.1), at 17 ohm -25.5 dB (w 7 um, Q 17.8) and at
+  16.5 ohm -24.4 dB (w 6 um, Q 15.6). No line of the default specification
+  is that low, but R_CN of 18.10 ohm is close.
