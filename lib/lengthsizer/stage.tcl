@@ -8,8 +8,8 @@ namespace eval ::lengthsizer::stage {
 
     # The RC stabiliser is R1 in parallel with C1 in series with the CE bases.
     # With omega R1 C1 = 2 it adds R1/5 of resistance at f0, which sets the
-    # real part of the input, and its full R1 below f0/2, where the cascode's
-    # gain would otherwise make it unstable.
+    # real part of the input, and nearly all of R1 far below f0, where the
+    # cascode's gain would otherwise make it unstable.
     variable stabiliser_q 2.0
     variable stabiliser_min 2.0         ;# least resistance it adds at f0, ohm
     variable decoupling 2e-12           ;# cap_cmim on cb and on vcc
@@ -122,16 +122,7 @@ proc ::lengthsizer::stage::input_parts {sizes name z_dev added inductance} {
 
 # Input impedance of the sized input network loaded by Z_DEV at f0
 proc ::lengthsizer::stage::predict_input {sizes name z_dev} {
-    set omega [omega $sizes]
-    set elements [element_list $sizes $name {l1 r1 c1}]
-    lappend elements [list R r_dev bias dev [re $z_dev]]
-    if {[im $z_dev] < 0} {
-        lappend elements [list C c_dev dev 0 [expr {-1.0/($omega*[im $z_dev])}]]
-    } else {
-        lappend elements [list L l_dev dev 0 [expr {[im $z_dev]/$omega}]]
-    }
-    set s11 [dict get [::lengthsizer::network::sparams $elements {{in 50.0}} [dict get $sizes spec.f0]] s11]
-    scale 50.0 [div [add {1.0 0.0} $s11] [sub {1.0 0.0} $s11]]
+    loaded [element_list $sizes $name {l1 r1 c1}] in bias $z_dev [dict get $sizes spec.f0]
 }
 
 proc ::lengthsizer::stage::stabiliser_z {resistor capacitor omega} {

@@ -85,9 +85,9 @@ body are on gnd.
 The sizes are those of build/ka_dpa/sizes.tcl from `make` of 2026-12-20.
 
 The stabiliser has omega R1 C1 = 2. It then adds R1/5 of resistance at f0,
-which makes up what the device lacks of Z_peaking (at least 2 ohm), and its
-whole R1 below f0/2, where the cascode's gain would otherwise make it
-unstable. L1 resonates the rest of the input. It is the most compact spiral
+which makes up what the device lacks of Z_peaking (at least 2 ohm), and
+nearly all of R1 far below f0, where the cascode's gain would otherwise make
+it unstable. L1 resonates the rest of the input. It is the most compact spiral
 down to the PCell's 2 um width, because its loss is in series with the
 stabiliser and the sizing shortens the stabiliser by as much. L2 is the
 highest-Q spiral within 120 um outer diameter, also down to 2 um, because
