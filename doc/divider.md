@@ -10,9 +10,10 @@ isolation resistor joins the two branch ports.
 ## Sizing
 
 The tool starts from the paper's equations 1 to 3: Z_CH = sqrt(2 Z_peaking
-Z_RFin), C = 1/(w Z_CH) and L = Z_CH/w. For the default specification
-(Z_peaking 25 ohm, provisional until the stage bench measures it) this gives
-Z_CH = 50 ohm, C = 120.1 fF and L = 300.3 pH at 26.5 GHz. Three things are
+Z_RFin), C = 1/(w Z_CH) and L = Z_CH/w. Z_peaking is the real part of the
+peaking stage's input that its bench measures, 25.04 ohm for the default
+specification (doc/stages.md), which gives Z_CH = 50.04 ohm, C = 120.0 fF
+and L = 300.6 pH at 26.5 GHz. Three things are
 added to the paper's method.
 
 - The isolation resistor is the odd-mode optimum 2 Z_pk / sqrt(1 + (Z_pk /
@@ -31,10 +32,10 @@ added to the paper's method.
 
 | element | device | between | size | value |
 |---|---|---|---|---|
-| C1 | cap_cmim | rfin, mid | 12.15 x 12.15 um | 223.4 fF |
+| C1 | cap_cmim | rfin, mid | 12.145 x 12.145 um | 223.2 fF |
 | C2 | cap_cmim | mid, out_c | 8.575 x 8.575 um | 111.7 fF |
 | C3 | cap_cmim | mid, out_p | 8.575 x 8.575 um | 111.7 fF |
-| L1 | inductor2 | mid, gnd | w 10 um, s 2.1 um, d 60.98 um, one turn | 150.2 pH |
+| L1 | inductor2 | mid, gnd | w 10 um, s 2.1 um, d 61.03 um, one turn | 150.3 pH |
 | R1 | rppd | out_c, out_p | w 4.5 um, l 0.505 um | 44.7 ohm |
 
 The sizes are those of build/ka_dpa/sizes.tcl from `make`.
@@ -45,8 +46,8 @@ layout/divider.tcl draws the divider in Magic from the kit's PCells, which
 `klayout -zz` makes into build/pcells/. The devices sit under the spiral's
 leads, outside its keep-out, with the mid node on TopMetal1, the branch ports
 on TopMetal1 pads and a Metal1 and Metal2 ground frame tied to a ptap. The
-cell is 141.0 x 176.4 um (signoff's figure divider.area_um2 = 24,876 um2),
-and the spiral's keep-out octagon takes 16,465 um2 of the PA's 660 x 360 um.
+cell is 141.05 x 176.47 um (signoff's figure divider.area_um2 = 24,891 um2),
+and the spiral's keep-out octagon takes 16,477 um2 of the PA's 660 x 360 um.
 
 Magic cannot extract the spiral, so layout/writeback.py swaps it for a
 two-pin stand-in, Magic extracts the rest, and the spiral comes back as an
@@ -70,13 +71,13 @@ build/characterise/ of `make` (run of 2026-12-20):
 
 | row | limit | schematic | extracted | extracted with wires |
 |---|---|---|---|---|
-| s11 at 26.5 GHz | <= -15 dB | -20.96 | -19.50 | -17.95 |
-| s11, 24.25 to 27.5 GHz | <= -10 dB | -11.03 | -12.87 | -13.77 |
+| s11 at 26.5 GHz | <= -15 dB | -21.06 | -19.45 | -17.91 |
+| s11, 24.25 to 27.5 GHz | <= -10 dB | -11.07 | -12.91 | -13.82 |
 | s21 | >= -4.0 dB | -3.56 | -3.53 | -3.52 |
-| s31 | >= -4.0 dB | -3.56 | -3.54 | -3.53 |
+| s31 | >= -4.0 dB | -3.56 | -3.53 | -3.53 |
 | balance | <= 0.5 dB | 0.000 | 0.006 | 0.006 |
 | phase | <= 5 deg | 0.000 | 0.022 | 0.022 |
-| isolation | <= -12 dB | -17.75 | -16.08 | -15.36 |
+| isolation | <= -12 dB | -17.71 | -16.05 | -15.33 |
 
 The schematic is centred for the layout, so its own band edge is the
 tightest figure. Almost all of the 0.5 dB of excess loss in the split is the
@@ -88,7 +89,7 @@ low MIM corner.
 signoff passes the divider in DRC, LVS (the kit's KLayout deck, for its
 inductor2), pex, the rebuilt views and all seven divider rows on the
 extracted netlist, and its fault divider_cap_halved is caught by
-divider_s11 (-9.21 dB at fast_cold). The corner runs of `make` take the
+divider_s11 (-9.23 dB at fast_cold). The corner runs of `make` take the
 same netlist and models, and at the three locked corners they agree with
 signoff's report to within 1e-4 dB and 1e-5 degree (spec/values.csv of
 `signoff run signoff/dpa.toml` against build/characterise/extracted/, both
@@ -96,27 +97,27 @@ run on 2026-12-20):
 
 | row | corner | signoff | own run |
 |---|---|---|---|
-| s11 | tt | -26.862 | -26.862 |
-| s11 | slow_hot | -19.504 | -19.504 |
-| s11 | fast_cold | -26.731 | -26.731 |
-| s11 band | tt | -17.477 | -17.477 |
-| s11 band | slow_hot | -15.994 | -15.994 |
-| s11 band | fast_cold | -12.867 | -12.867 |
-| s21 | tt | -3.4577 | -3.4577 |
-| s21 | slow_hot | -3.4871 | -3.4871 |
-| s21 | fast_cold | -3.4599 | -3.4599 |
-| s31 | tt | -3.4636 | -3.4636 |
-| s31 | slow_hot | -3.4928 | -3.4928 |
-| s31 | fast_cold | -3.4661 | -3.4661 |
+| s11 | tt | -26.728 | -26.728 |
+| s11 | slow_hot | -19.454 | -19.454 |
+| s11 | fast_cold | -26.897 | -26.897 |
+| s11 band | tt | -17.536 | -17.536 |
+| s11 band | slow_hot | -15.969 | -15.969 |
+| s11 band | fast_cold | -12.912 | -12.912 |
+| s21 | tt | -3.4571 | -3.4571 |
+| s21 | slow_hot | -3.4868 | -3.4868 |
+| s21 | fast_cold | -3.4586 | -3.4586 |
+| s31 | tt | -3.4630 | -3.4630 |
+| s31 | slow_hot | -3.4925 | -3.4925 |
+| s31 | fast_cold | -3.4648 | -3.4648 |
 | balance | tt | 0.0059 | 0.0059 |
 | balance | slow_hot | 0.0057 | 0.0057 |
 | balance | fast_cold | 0.0062 | 0.0062 |
 | phase | tt | 0.0215 | 0.0215 |
 | phase | slow_hot | 0.0216 | 0.0216 |
 | phase | fast_cold | 0.0213 | 0.0213 |
-| isolation | tt | -17.934 | -17.934 |
-| isolation | slow_hot | -16.159 | -16.159 |
-| isolation | fast_cold | -19.394 | -19.394 |
+| isolation | tt | -17.896 | -17.896 |
+| isolation | slow_hot | -16.132 | -16.132 |
+| isolation | fast_cold | -19.355 | -19.355 |
 
 signoff's three corners move every library together, so the eight runs
 that move one library alone stay in `make` as the divider's
