@@ -120,7 +120,8 @@ estimates: $(SIZES) build/layout/divider_wires.txt build/extracted/divider.spice
 	tclsh bin/lengthsizer estimates $(SIZES) build/layout/divider_wires.txt build/extracted/divider.spice
 
 # OWN CORNER RUNS
-characterise: build/characterise/schematic.txt build/characterise/extracted.txt build/characterise/wired.txt
+characterise: build/characterise/schematic.txt build/characterise/extracted.txt build/characterise/wired.txt \
+    build/characterise/stages.txt
 
 # a corner run of one netlist; the report is kept only when every row is met
 CHARACTERISE = mkdir -p build/characterise && \
@@ -136,6 +137,14 @@ build/characterise/extracted.txt: build/extracted/divider.spice $(SIZES) models/
 
 build/characterise/wired.txt: build/extracted/divider_wired.spice $(SIZES) models/inductor2.lib
 	$(CHARACTERISE)
+
+# both stage benches at every run, a report with no limits of its own
+build/characterise/stages.txt: build/xschem/carrier.spice build/xschem/peaking.spice $(SIZES) models/inductor2.lib
+	mkdir -p build/characterise
+	tclsh bin/lengthsizer stages $(SIZES) build/xschem signoff/dpa.limits.toml -o build/characterise/stages \
+	    > $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+	cat $@
 
 # COMMITTED VIEWS
 views: schematics benches

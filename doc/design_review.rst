@@ -293,7 +293,9 @@ test, and the rule stands on signoff/pending until then.
        input would keep that gain and is the first change if the gain row
        falls short.
      - The stage benches in `lengthsizer size` and `lengthsizer check`
-       (tests/stage.test, stage-1.0). The gain row waits for dpa_sp.
+       (tests/stage.test, stage-1.0), and `lengthsizer stages` over the
+       corners, where the carrier gives 7.44 dB at slow_hot. The gain row
+       waits for dpa_sp.
    * - 28
      - The trap's reactance at f0 detunes the carrier's load
      - The trap is inductive at f0, so at full power the carrier sees

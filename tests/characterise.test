@@ -100,4 +100,34 @@ test characterise-3.0 {typical figures agree with the prediction} -body {
         [near [dict get $simulated phase_deg] [dict get $predicted phase_deg] 0.1]
 } -result {1 1 1 1 1 1}
 
+# STAGES
+# The tool's own netlists stand in for xschem's; the stages hold no MOS, so
+# the two MOS library runs must repeat the typical one
+proc stage_netlists {} {
+    set sizes [default_sizes]
+    set folder [scratch stage_netlists]
+    foreach name {carrier peaking} {
+        write_file [file join $folder $name.spice] [::lengthsizer::stage::netlist $sizes $name]
+    }
+    return $folder
+}
+
+test characterise-4.0 {both stage benches at all eleven runs, tt as sized, MOS runs as tt} -body {
+    set sizes [default_sizes]
+    set results [::lengthsizer::characterise::stages $sizes [::lengthsizer::limits::read $limits] \
+        [stage_netlists] [scratch stage_runs]]
+    set tt [dict get $results tt carrier]
+    list [dict size $results] \
+        [near [dict get $tt zin_re] [dict get $sizes carrier.z_in_re] 0.01] \
+        [near [dict get $tt zin_im] [dict get $sizes carrier.z_in_im] 0.01] \
+        [expr {[dict get $results mos_ss] eq [dict get $results tt]}] \
+        [expr {[dict get $results slow_hot carrier gain_db] < [dict get $results fast_cold carrier gain_db]}] \
+        [llength [split [::lengthsizer::characterise::stage_report $sizes $results] \n]]
+} -result {11 1 1 1 1 16}
+
+test characterise-4.1 {a missing stage netlist fails the runs} -body {
+    ::lengthsizer::characterise::stages [default_sizes] [::lengthsizer::limits::read $limits] \
+        [scratch stage_none] [scratch stage_none_runs]
+} -returnCodes error -match glob -result {*carrier.spice*not found*}
+
 cleanupTests

@@ -130,3 +130,43 @@ proc ::lengthsizer::characterise::report {verdicts results title} {
     lappend lines [expr {[llength $unmet] ? "not met: [join $unmet {, }]" : "all rows met"}]
     join $lines \n
 }
+
+# STAGES
+# Each stage bench on its netlist at every run of the characterisation, the
+# bias at the bench's quiescent current density; the locked corners take
+# their own Vcc and the library runs the specification's
+proc ::lengthsizer::characterise::stages {sizes tables xschem folder} {
+    set results [dict create]
+    foreach run [runs $tables] {
+        lassign $run name settings temp
+        set vdd [dict get $sizes spec.vcc]
+        foreach corner [dict get $tables corner] {
+            if {[dict get $corner name] eq $name} {
+                set vdd [dict get $corner vdd]
+            }
+        }
+        foreach stage {carrier peaking} {
+            dict set results $name $stage [::lengthsizer::stage::measure $sizes $stage \
+                [file join $folder $name $stage] [file join $xschem $stage.spice] $settings $temp $vdd]
+        }
+    }
+    return $results
+}
+
+proc ::lengthsizer::characterise::stage_report {sizes results} {
+    set omega [expr {2.0*acos(-1)*[dict get $sizes spec.f0]}]
+    set lines [list "stage benches on xschem's netlists" "" \
+        [format "%-10s %20s %9s %9s %20s %9s" run "carrier input, ohm" "gain, dB" "iq, mA" "peaking input, ohm" "Cout, fF"]]
+    dict for {run stages} $results {
+        set carrier [dict get $stages carrier]
+        set peaking [dict get $stages peaking]
+        set y [list [dict get $peaking yout_re] [dict get $peaking yout_im]]
+        set c_out [expr {[::lengthsizer::cx::im [::lengthsizer::stage::device_output $sizes peaking $y]]/$omega}]
+        lappend lines [format "%-10s %20s %9.2f %9.3f %20s %9.1f" $run \
+            [format "%.2f%+.2fj" [dict get $carrier zin_re] [dict get $carrier zin_im]] \
+            [dict get $carrier gain_db] [expr {[dict get $carrier iq]*1e3}] \
+            [format "%.2f%+.2fj" [dict get $peaking zin_re] [dict get $peaking zin_im]] [expr {$c_out*1e15}]]
+    }
+    lappend lines "" "runs: [join [dict keys $results] {, }]"
+    join $lines \n
+}

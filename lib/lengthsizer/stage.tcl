@@ -197,7 +197,7 @@ proc ::lengthsizer::stage::compact {what l} {
 # L2 seen from the collectors with its cold end grounded
 proc ::lengthsizer::stage::l2_admittance {sizes name} {
     set spiral [part $sizes $name l2]
-    set geometry [dict values [dict filter $spiral key w s d nr_r]]
+    set geometry [lmap key {w s d nr_r} {dict get $spiral $key}]
     add [inv [::lengthsizer::spiral::series_z {*}$geometry [dict get $sizes spec.f0]]] \
         [list 0.0 [expr {[omega $sizes]*[::lengthsizer::spiral::csub {*}$geometry]/2.0}]]
 }
@@ -264,17 +264,22 @@ proc ::lengthsizer::stage::bench {sizes name generator} {
     return "[join $lines \n]\n"
 }
 
-# The bench at the typical corner, on the tool's own netlist or on NETLIST
-proc ::lengthsizer::stage::measure {sizes name folder {netlist ""}} {
+# The bench on the tool's own netlist or on NETLIST, at the typical corner
+# unless SETTINGS, TEMP and VDD name a run of the characterisation
+proc ::lengthsizer::stage::measure {sizes name folder {netlist ""} {settings ""} {temp 27} {vdd ""}} {
+    if {$settings eq ""} {
+        set settings {cap typ res typ hbt typ process tt}
+    }
+    if {$vdd eq ""} {
+        set vdd [dict get $sizes spec.vcc]
+    }
     set root [file dirname [file dirname $::lengthsizer::libdir]]
     if {$netlist eq ""} {
         set netlist [::lengthsizer::spill [file join $folder $name.spice] [netlist $sizes $name]]
     } elseif {![file readable $netlist]} {
         error "$name: netlist '$netlist' not found"
     }
-    set header [join [list \
-        [::lengthsizer::characterise::header {cap typ res typ hbt typ process tt} 27] \
-        ".param vdd=[dict get $sizes spec.vcc]"] \n]
+    set header [join [list [::lengthsizer::characterise::header $settings $temp] ".param vdd=$vdd"] \n]
     set deck [::lengthsizer::characterise::deck [bench $sizes $name "lengthsizer size"] $header \
         [list [file join $root models inductor2.lib] $netlist]]
     ::lengthsizer::spill [file join $folder ${name}_ac.sp] "$deck\n"

@@ -42,6 +42,7 @@ does not fail the build.
 | keepout | the keep-out of every spiral in sizes.tcl, counted NAME.copies times, summed against 660 x 360 um with its margin |
 | spiral_check | L of each drawn spiral, measured from TopMetal2, within 2 % of the sized value by the tool's expression and within 8 % by the current-sheet expression |
 | estimates | the drawn RF wires and the extracted node capacitances against the estimates the sizing used |
+| stages | both stage benches on xschem's netlists at the same eleven runs as characterise, a report with no limits of its own that fails only when a run fails |
 | characterise | every divider row of signoff/dpa.limits.toml at the three corners and at each model library's two extremes, on the schematic, the extracted netlist, and the extracted netlist with its RF wires put back as series L and R |
 
 The command itself is `bin/lengthsizer`:
@@ -53,6 +54,7 @@ The command itself is `bin/lengthsizer`:
     tclsh bin/lengthsizer proof build/ka_dpa/sizes.tcl build/xschem/divider.spice
     tclsh bin/lengthsizer check build/ka_dpa/sizes.tcl build/xschem
     tclsh bin/lengthsizer characterise build/ka_dpa/sizes.tcl NETLIST signoff/dpa.limits.toml
+    tclsh bin/lengthsizer stages build/ka_dpa/sizes.tcl build/xschem signoff/dpa.limits.toml
     tclsh bin/lengthsizer wires NETLIST build/layout/divider_wires.txt -o WIRED_NETLIST
     tclsh bin/lengthsizer estimates build/ka_dpa/sizes.tcl build/layout/divider_wires.txt NETLIST
 

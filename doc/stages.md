@@ -142,6 +142,33 @@ and holds its input to the sizing within the bench's tolerances. In `make`
 of 2026-12-20 it gave 24.99 - j0.00 ohm for the carrier and 25.04 - j0.19
 ohm for the peaking stage, the sizing's own figures (build/proof/cells.txt).
 
+### Over the corners
+
+`make` runs both stage benches on xschem's netlists at the three locked
+corners and at each model library alone at both extremes
+(`lengthsizer stages`). The bias is set for the same quiescent current at
+every run, and each locked corner takes its own Vcc. The report has no
+limits of its own, because no specification row belongs to a stage alone.
+
+| run | carrier input, ohm | carrier s21, dB | peaking input, ohm | peaking Cout, fF |
+|---|---|---|---|---|
+| tt | 24.99 - j0.00 | 10.09 | 25.04 - j0.19 | 102.9 |
+| slow_hot | 24.82 + j4.84 | 7.44 | 23.36 + j5.27 | 113.7 |
+| fast_cold | 25.37 - j5.55 | 13.28 | 27.48 - j6.58 | 92.2 |
+| cap_wcs | 23.14 + j1.56 | 10.42 | 22.85 + j1.66 | 102.9 |
+| cap_bcs | 27.28 - j1.65 | 9.69 | 27.77 - j2.16 | 102.9 |
+| res_wcs | 24.46 - j0.64 | 10.18 | 24.42 - j0.95 | 102.9 |
+| res_bcs | 25.53 + j0.73 | 10.00 | 25.69 + j0.68 | 102.9 |
+| hbt_wcs | 25.50 + j3.48 | 8.79 | 25.19 + j3.88 | 111.4 |
+| hbt_bcs | 24.49 - j4.36 | 11.43 | 25.04 - j5.56 | 94.3 |
+| mos_ss, mos_ff | as tt | as tt | as tt | as tt |
+
+The figures are those of build/characterise/stages.txt from `make` of
+2026-12-20. The carrier's gain falls to 7.44 dB at slow_hot, where the HBT
+library and the temperature both slow the device, and its input turns
+inductive by about 5 ohm. That is the corner the gain row of the whole PA
+will be decided at.
+
 ## Third-harmonic trap
 
 The trap is a parallel LC in series with each stage output (compact SiGe
@@ -264,7 +291,9 @@ The twelve spirals take 186,135 um2 of 237,600 um2, which leaves a margin of
   network model, is not yet absorbed in the carrier's load. lambda/x counts
   it only for the peaking stage's off state. The whole-PA bench will show
   its effect.
-- The stages are sized at the typical corner only.
+- The stages are sized at the typical corner only, and characterised over
+  the corners above. The trap and the lines are checked at the typical
+  corner only.
 - The stabiliser burns most of the input power. Three Nx = 8 units present
   5.37 ohm at the CE bases against the 25 ohm that the divider's band
   needs, so the stabiliser adds 13.7 ohm and L1's loss 6.5 ohm in series
