@@ -61,7 +61,7 @@ proc ::lengthsizer::characterise::deck {bench header includes} {
 
 proc ::lengthsizer::characterise::divider {sizes tables netlist folder {model ""}} {
     if {$model eq ""} {
-        set model [file join [file dirname [file dirname $::lengthsizer::libdir]] models inductor2.lib]
+        set model [::lengthsizer::spiral_model]
     }
     foreach path [list $netlist $model] {
         if {![file readable $path]} {

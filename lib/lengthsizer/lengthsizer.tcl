@@ -40,6 +40,11 @@ proc ::lengthsizer::content {text} {
     return $lines
 }
 
+# The project's inductor2 model, models/inductor2.lib
+proc ::lengthsizer::spiral_model {} {
+    file join [file dirname [file dirname $::lengthsizer::libdir]] models inductor2.lib
+}
+
 foreach part {complex network spec devices divider lines trap loadline stage sizes cells xschem ngspice proof bench limits characterise wires} {
     source [file join $::lengthsizer::libdir $part.tcl]
 }

@@ -284,7 +284,7 @@ proc ::lengthsizer::lines::readings {text} {
 
 proc ::lengthsizer::lines::simulate {sizes name folder model title} {
     if {$model eq ""} {
-        set model [file join [file dirname [file dirname $::lengthsizer::libdir]] models inductor2.lib]
+        set model [::lengthsizer::spiral_model]
     }
     if {![file readable $model]} {
         error "lines: spiral model '$model' not found"

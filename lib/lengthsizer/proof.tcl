@@ -68,7 +68,7 @@ proc ::lengthsizer::proof::compare {predicted simulated {limit ""}} {
 
 proc ::lengthsizer::proof::divider {sizes netlist folder {model ""}} {
     if {$model eq ""} {
-        set model [file join [file dirname [file dirname $::lengthsizer::libdir]] models inductor2.lib]
+        set model [::lengthsizer::spiral_model]
     }
     foreach path [list $netlist $model] {
         if {![file readable $path]} {

@@ -273,7 +273,6 @@ proc ::lengthsizer::stage::measure {sizes name folder {netlist ""} {settings ""}
     if {$vdd eq ""} {
         set vdd [dict get $sizes spec.vcc]
     }
-    set root [file dirname [file dirname $::lengthsizer::libdir]]
     if {$netlist eq ""} {
         set netlist [::lengthsizer::spill [file join $folder $name.spice] [netlist $sizes $name]]
     } elseif {![file readable $netlist]} {
@@ -281,7 +280,7 @@ proc ::lengthsizer::stage::measure {sizes name folder {netlist ""} {settings ""}
     }
     set header [join [list [::lengthsizer::characterise::header $settings $temp] ".param vdd=$vdd"] \n]
     set deck [::lengthsizer::characterise::deck [bench $sizes $name "lengthsizer size"] $header \
-        [list [file join $root models inductor2.lib] $netlist]]
+        [list [::lengthsizer::spiral_model] $netlist]]
     ::lengthsizer::spill [file join $folder ${name}_ac.sp] "$deck\n"
     set text [::lengthsizer::ngspice::run $folder ${name}_ac.sp]
     ::lengthsizer::ngspice::figures $text {iq zin_re zin_im yout_re yout_im gain_db}

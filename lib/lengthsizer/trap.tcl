@@ -239,7 +239,7 @@ proc ::lengthsizer::trap::bench {sizes prefix c_out r_load {model ""}} {
     variable harmonic
     variable sweep
     if {$model eq ""} {
-        set model [file join [file dirname [file dirname $::lengthsizer::libdir]] models inductor2.lib]
+        set model [::lengthsizer::spiral_model]
     }
     lassign $sweep low high points
     set target [format %.6g [expr {$harmonic*[dict get $sizes $prefix.f0]}]]
@@ -283,7 +283,7 @@ proc ::lengthsizer::trap::readings {text} {
 # ngspice notch of the sized trap; passes within the check tolerance of 3 f0
 proc ::lengthsizer::trap::check {sizes prefix c_out r_load folder {model ""}} {
     if {$model eq ""} {
-        set model [file join [file dirname [file dirname $::lengthsizer::libdir]] models inductor2.lib]
+        set model [::lengthsizer::spiral_model]
     }
     if {![file readable $model]} {
         error "trap: spiral model '$model' not found"
