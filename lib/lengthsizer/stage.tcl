@@ -362,11 +362,6 @@ proc ::lengthsizer::stage::design {sizes name units folder} {
     return $sizes
 }
 
-proc ::lengthsizer::stage::schematic {sizes name generator} {
-    variable ports
-    ::lengthsizer::xschem::cell $generator $ports [instances $sizes $name] [list ::lengthsizer::stage::part $sizes $name]
-}
-
 # OFF STATE
 # Impedance at NODE of ELEMENTS with a load Z at node LOAD to ground
 proc ::lengthsizer::stage::loaded {elements node load z f} {
