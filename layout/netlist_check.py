@@ -46,14 +46,12 @@ def main():
 
     # A node that only capacitors hold has no DC path, and the operating point
     # then converges only by ngspice's transient fallback
-    wired = set(header[-1][2:]) if header else set()
+    wired = writeback.device_nodes(lines) | (set(header[-1][2:]) if header else set())
     capacitive = set()
     for line in lines:
         words = line.split()
         if words[0][0] in "Cc":
             capacitive.update(words[1:3])
-        elif words[0][0] != ".":
-            wired.update(word for word in words[1:] if "=" not in word)
     for node in sorted(capacitive - wired):
         problems.append(f"node {node} is held by capacitors alone")
 

@@ -116,14 +116,18 @@ def femtofarads(text, source):
         raise RuntimeError(f"{source}: cannot read capacitance {text!r}")
 
 
-def fold_bodies(lines, bodies, source):
-    held = {}
+def device_nodes(lines):
+    """Nodes on the cards of devices other than capacitors, parameters left out."""
+    nodes = set()
     for line in lines:
         words = line.split()
-        if not words or words[0][0] in "*.Cc":
-            continue
-        for node in words[1:]:
-            held[node] = True
+        if words and words[0][0] not in "*.Cc":
+            nodes.update(word for word in words[1:] if "=" not in word)
+    return nodes
+
+
+def fold_bodies(lines, bodies, source):
+    held = device_nodes(lines)
     output = []
     folded = {}
     for line in lines:
