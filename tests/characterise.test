@@ -35,7 +35,7 @@ test characterise-1.0 {eleven runs: three corners and each library alone at both
 
 test characterise-1.1 {corner header names the kit sections and the temperature} -body {
     ::lengthsizer::characterise::header {cap wcs res bcs hbt typ process ff} -40
-} -result ".lib cornerCAP.lib cap_wcs\n.lib cornerRES.lib res_bcs\n.lib cornerHBT.lib hbt_typ\n.lib cornerMOSlv.lib mos_ff\n.temp -40"
+} -result ".lib cornerCAP.lib cap_wcs\n.lib cornerRES.lib res_bcs\n.lib cornerHBT.lib hbt_typ\n.lib cornerMOSlv.lib mos_ff\n.lib cornerMOShv.lib mos_ff\n.temp -40"
 
 test characterise-1.2 {an unknown library setting fails} -body {
     ::lengthsizer::characterise::header {cap slow res typ hbt typ process tt} 27

@@ -4,16 +4,22 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 -200 0 0 {name=p_in lab=in}
-C {iopin.sym} -200 -160 0 0 {name=p_out lab=out}
-C {iopin.sym} -200 -120 0 0 {name=p_gnd lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C0 model=cap_cmim w=1.0255e-5 l=1.0255e-5 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 1 {name=l_C0_c0 sig_type=std_logic lab=in}
-C {lab_pin.sym} 0 30 0 1 {name=l_C0_c1 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/inductor.sym} 160 0 0 0 {name=L1 device=inductor2 w=1e-5 s=2.1e-6 d=8.712e-5 nr_r=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 160 -30 0 1 {name=l_L1_p sig_type=std_logic lab=in}
-C {lab_pin.sym} 160 30 0 1 {name=l_L1_m sig_type=std_logic lab=out}
-C {lab_pin.sym} 190 30 0 0 {name=l_L1_sub sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=C1 model=cap_cmim w=1.0255e-5 l=1.0255e-5 m=1 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l_C1_c0 sig_type=std_logic lab=out}
-C {lab_pin.sym} 320 30 0 1 {name=l_C1_c1 sig_type=std_logic lab=gnd}
+C {ipin.sym} 0 0 0 0 {name=p_in lab=in}
+C {opin.sym} 680 0 0 0 {name=p_out lab=out}
+C {iopin.sym} 0 190 0 0 {name=p_gnd lab=gnd}
+N 0 0 120 0 {lab=in}
+N 120 0 260 0 {lab=in}
+N 260 0 300 0 {lab=in}
+N 120 0 120 20 {lab=in}
+N 360 0 400 0 {lab=out}
+N 400 0 520 0 {lab=out}
+N 520 0 680 0 {lab=out}
+N 520 0 520 20 {lab=out}
+N 0 190 0 210 {lab=gnd}
+C {sg13g2_pr/inductor.sym} 330 0 3 1 {name=L1 device=inductor2 w=1e-5 s=2.1e-6 d=8.712e-5 nr_r=1 m=1 spiceprefix=X}
+C {gnd.sym} 360 30 0 0 {name=g1 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 120 50 0 0 {name=C0 model=cap_cmim w=1.0255e-5 l=1.0255e-5 m=1 spiceprefix=X}
+C {gnd.sym} 120 80 0 0 {name=g2 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 520 50 0 0 {name=C1 model=cap_cmim w=1.0255e-5 l=1.0255e-5 m=1 spiceprefix=X}
+C {gnd.sym} 520 80 0 0 {name=g3 lab=gnd}
+C {gnd.sym} 0 210 0 0 {name=g4 lab=gnd}

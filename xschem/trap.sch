@@ -4,13 +4,19 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 -200 0 0 {name=p_in lab=in}
-C {iopin.sym} -200 -160 0 0 {name=p_out lab=out}
-C {iopin.sym} -200 -120 0 0 {name=p_gnd lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=6.27e-6 l=6.27e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 1 {name=l_C1_c0 sig_type=std_logic lab=in}
-C {lab_pin.sym} 0 30 0 1 {name=l_C1_c1 sig_type=std_logic lab=out}
-C {sg13g2_pr/inductor.sym} 160 0 0 0 {name=L1 device=inductor2 w=3e-6 s=2.1e-6 d=2.118e-5 nr_r=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 160 -30 0 1 {name=l_L1_p sig_type=std_logic lab=in}
-C {lab_pin.sym} 160 30 0 1 {name=l_L1_m sig_type=std_logic lab=out}
-C {lab_pin.sym} 190 30 0 0 {name=l_L1_sub sig_type=std_logic lab=gnd}
+C {ipin.sym} 0 0 0 0 {name=p_in lab=in}
+C {opin.sym} 480 0 0 0 {name=p_out lab=out}
+C {iopin.sym} 0 360 0 0 {name=p_gnd lab=gnd}
+N 0 0 160 0 {lab=in}
+N 160 0 200 0 {lab=in}
+N 160 0 160 190 {lab=in}
+N 160 190 200 190 {lab=in}
+N 260 0 300 0 {lab=out}
+N 300 0 480 0 {lab=out}
+N 260 190 300 190 {lab=out}
+N 300 0 300 190 {lab=out}
+N 0 360 0 380 {lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 230 0 3 1 {name=C1 model=cap_cmim w=6.27e-6 l=6.27e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/inductor.sym} 230 190 3 1 {name=L1 device=inductor2 w=3e-6 s=2.1e-6 d=2.118e-5 nr_r=1 m=1 spiceprefix=X}
+C {gnd.sym} 260 220 0 0 {name=g1 lab=gnd}
+C {gnd.sym} 0 380 0 0 {name=g2 lab=gnd}

@@ -30,3 +30,354 @@ proc ::lengthsizer::bench::divider_sp {sizes generator} {
         ".end"
     return "[join $lines \n]\n"
 }
+
+# DPA BENCH
+namespace eval ::lengthsizer::bench {
+    # figure, and which of two bias states is the worse for it
+    variable worse {
+        gain_db    least
+        s11_db     greatest
+        k_band     least
+        delta_band greatest
+        k_wide     least
+        delta_wide greatest
+    }
+}
+
+# Lines that put Rollett's K and |delta| of the current sp plot into the
+# vectors PREFIXk and PREFIXdelta
+proc ::lengthsizer::bench::stability_lines {prefix} {
+    list \
+        "let ${prefix}delta = mag(s_1_1*s_2_2 - s_1_2*s_2_1)" \
+        "let ${prefix}k = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + ${prefix}delta^2)/(2*mag(s_1_2*s_2_1))"
+}
+
+proc ::lengthsizer::bench::rule {figure} {
+    variable worse
+    if {![dict exists $worse $figure]} {
+        error "no worse-state rule for figure $figure"
+    }
+    dict get $worse $figure
+}
+
+# Control line that keeps the worse of two scalar vectors as FIGURE. A nan
+# in either stays nan, so the run fails rather than passing on the other.
+proc ::lengthsizer::bench::worse_line {figure first second} {
+    if {[rule $figure] eq "least"} {
+        lassign {le gt} keep other
+    } else {
+        lassign {ge lt} keep other
+    }
+    return "let $figure = $first*($first $keep $second) + $second*($first $other $second)"
+}
+
+# The worse of the bias states, each a dict of figures by plain name
+proc ::lengthsizer::bench::worse_state {states} {
+    variable worse
+    if {[llength $states] == 0} {
+        error "no bias states to compare"
+    }
+    set result [dict create]
+    dict for {figure rule} $worse {
+        set values {}
+        foreach state $states {
+            if {![dict exists $state $figure]} {
+                error "a bias state has no $figure"
+            }
+            set value [dict get $state $figure]
+            if {![::lengthsizer::ngspice::number $value]} {
+                error "figure $figure: '$value' is not a number"
+            }
+            lappend values $value
+        }
+        if {$rule eq "least"} {
+            dict set result $figure [tcl::mathfunc::min {*}$values]
+        } else {
+            dict set result $figure [tcl::mathfunc::max {*}$values]
+        }
+    }
+    return $result
+}
+
+# Figures of one bias state from the dpa_sp output, by plain name
+proc ::lengthsizer::bench::state_figures {figures state} {
+    variable worse
+    set result [dict create]
+    foreach figure [dict keys $worse] {
+        dict set result $figure [dict get $figures ${figure}_$state]
+    }
+    return $result
+}
+
+# Every figure that dpa_sp prints
+proc ::lengthsizer::bench::dpa_figures {} {
+    variable worse
+    set names {carrier_code peaking_code peaking_code_full split_c_db split_p_db split_imbalance_db}
+    foreach state {tool full} {
+        foreach figure [dict keys $worse] {
+            lappend names ${figure}_$state
+        }
+    }
+    concat $names [dict keys $worse]
+}
+
+# Sources for the four bits of a code held in the deck parameter NAME, LSB first
+proc ::lengthsizer::bench::code_sources {name pin} {
+    set lines {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set low [expr {1 << $bit}]
+        set high [expr {2 << $bit}]
+        lappend lines "V$pin$bit $pin$bit 0 {vdd_lv*(floor($name/$low) - 2*floor($name/$high))}"
+    }
+    return $lines
+}
+
+proc ::lengthsizer::bench::check_code {sizes key code_max} {
+    if {![dict exists $sizes $key]} {
+        error "sizes hold no $key"
+    }
+    set code [dict get $sizes $key]
+    if {![string is entier -strict $code] || $code < 0 || $code > $code_max} {
+        error "$key '$code' is not a code from 0 to $code_max"
+    }
+    return $code
+}
+
+# The three sweeps of one bias state. Each plot's name is kept in a variable,
+# centre_STATE and so on, for the worse-state lines at the end. The wide
+# sweep steps 0.46 % a point, so a K dip of loaded Q up to 100 holds two
+# points wherever it falls.
+proc ::lengthsizer::bench::sweep_lines {state f0 f_low f_high} {
+    list \
+        "sp lin 1 $f0 $f0" \
+        "set centre_$state = \$curplot" \
+        "let gain_db_$state = db(s_2_1)" \
+        "print gain_db_$state" \
+        "" \
+        "sp lin 14 $f_low $f_high" \
+        "set band_$state = \$curplot" \
+        {*}[stability_lines band_] \
+        "let s11_db_$state = vecmax(db(s_1_1))" \
+        "let k_band_$state = vecmin(band_k)" \
+        "let delta_band_$state = vecmax(band_delta)" \
+        "print s11_db_$state k_band_$state delta_band_$state" \
+        "" \
+        "sp dec 500 1e9 80e9" \
+        "set wide_$state = \$curplot" \
+        {*}[stability_lines wide_] \
+        "let k_wide_$state = vecmin(wide_k)" \
+        "let delta_wide_$state = vecmax(wide_delta)" \
+        "print k_wide_$state delta_wide_$state"
+}
+
+proc ::lengthsizer::bench::dpa_sp {sizes generator} {
+    variable worse
+    set f0 [dict get $sizes spec.f0]
+    set f_low [dict get $sizes spec.f_low]
+    set f_high [dict get $sizes spec.f_high]
+    set z_rfin [format %.6g [dict get $sizes spec.z_rfin]]
+    set z_load [format %.6g [dict get $sizes spec.z_load]]
+    set z_peaking [format %.6g [dict get $sizes divider.z_peaking]]
+    set code_max [dict get $sizes bias.code_max]
+    if {![string is entier -strict $code_max] || $code_max < 1 || $code_max > 15} {
+        error "bias.code_max '$code_max' does not fit four code bits"
+    }
+    set carrier_code [check_code $sizes bias.carrier_code $code_max]
+    set peaking_code [check_code $sizes bias.peaking_code $code_max]
+    set iref [dict get $sizes bias.iref]
+    if {![string is double -strict $iref] || $iref <= 0} {
+        error "bias.iref '$iref' is not a positive current"
+    }
+    set carrier_readback "(v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3))/v(vdd_lv)"
+    set peaking_readback "(v(p0) + 2*v(p1) + 4*v(p2) + 8*v(p3))/v(vdd_lv)"
+    set available "(1/(8*$z_rfin))"
+
+    # Iref takes its current from vdd_lv and pushes it into the iref pin
+    set lines [list "dpa_sp bench, generated by $generator; do not edit" \
+        ".param carrier_code=$carrier_code peaking_code=$peaking_code" \
+        "Xdut rfin rfout vcc vdd_lv en iref c0 c1 c2 c3 p0 p1 p2 p3 0 dpa" \
+        "Vcc vcc 0 {vdd}" \
+        "Vlv vdd_lv 0 {vdd_lv}" \
+        "Ven en 0 {vdd_lv}" \
+        "Iref vdd_lv iref DC [format %.6g $iref]" \
+        {*}[code_sources carrier_code c] \
+        {*}[code_sources peaking_code p] \
+        "V1 rfin 0 dc 0 ac 1 portnum 1 z0 $z_rfin" \
+        "V2 rfout 0 dc 0 ac 1 portnum 2 z0 $z_load" \
+        ".control" \
+        "set num_threads=1"]
+
+    lappend lines "" "* TOOL'S CODES" \
+        "op" \
+        "let carrier_code = $carrier_readback" \
+        "let peaking_code = $peaking_readback" \
+        "print carrier_code peaking_code" \
+        "" \
+        {*}[sweep_lines tool $f0 $f_low $f_high]
+
+    # The output port must not drive in the ac run, so its source is
+    # silenced until the reset below. The port source's ac 1 is its
+    # open-circuit amplitude behind z0.
+    lappend lines "" "* STAGE INPUT SPLITS" \
+        "alter V2 acmag = 0" \
+        "ac lin 1 $f0 $f0" \
+        "let split_c_db = 10*log10(mag(v(xdut.br_c))^2/(2*$z_peaking)/$available)" \
+        "let split_p_db = 10*log10(mag(v(xdut.br_p))^2/(2*$z_peaking)/$available)" \
+        "let split_imbalance_db = abs(split_c_db - split_p_db)" \
+        "print split_c_db split_p_db split_imbalance_db"
+
+    lappend lines "" "* PEAKING CODE AT FULL SCALE" \
+        "alterparam peaking_code = $code_max" \
+        "reset" \
+        "op" \
+        "let peaking_code_full = $peaking_readback" \
+        "print peaking_code_full" \
+        "" \
+        {*}[sweep_lines full $f0 $f_low $f_high]
+
+    lappend lines "" "* WORSE STATE"
+    set sweeps {gain_db centre s11_db band k_band band delta_band band k_wide wide delta_wide wide}
+    foreach figure [dict keys $worse] {
+        set sweep [dict get $sweeps $figure]
+        lappend lines [worse_line $figure "{\$${sweep}_tool}.${figure}_tool" "{\$${sweep}_full}.${figure}_full"]
+    }
+    lappend lines "print [dict keys $worse]" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# BIAS BENCH
+# Operating point of dpa at codes 0, 8 and 15 of both DACs with en high and
+# low, then at the tool's codes. The lv nodes are every drain of an lv
+# device in bias_dac; the DAC margin is Vds over the saturation voltage of
+# each lv device that carries current at the state's code. With en low the
+# mirror and replica nodes hang between devices that are all off, and the
+# operating point at -40 C needs a gmin of 1e-10 S, 0.1 nA a volt, against
+# a peaking LSB of 2 uA at the replica.
+namespace eval ::lengthsizer::bench {
+    variable bias_codes {0 8 15}
+}
+
+proc ::lengthsizer::bench::lv_nodes {} {
+    set nodes {en_b c_dac p_dac}
+    foreach letter {c p} {
+        for {set bit 0} {$bit < 4} {incr bit} {
+            lappend nodes ${letter}_leg$bit
+        }
+    }
+    concat v(iref) [lmap node $nodes {string cat "v(xdut.xbias.$node)"}]
+}
+
+proc ::lengthsizer::bench::margin_devices {code} {
+    set devices {}
+    foreach letter {c p} {
+        for {set bit 0} {$bit < 4} {incr bit} {
+            if {($code >> $bit) & 1} {
+                lappend devices xdut.xbias.xm${letter}_source$bit
+            }
+        }
+        lappend devices xdut.xbias.xm${letter}_sink
+    }
+    lmap device $devices {
+        string cat "@n.$device.nsg13_lv_nmos\[vds\] - @n.$device.nsg13_lv_nmos\[vdss\]"
+    }
+}
+
+# Sum of the CE collector currents of stage NAME, as device probes
+proc ::lengthsizer::bench::ce_current {sizes name} {
+    set terms {}
+    foreach {instance kind nodes key} [::lengthsizer::stage::instances $sizes $name] {
+        if {[string match QCE* $instance]} {
+            lappend terms "@q.xdut.x$name.x[string tolower $instance].qnpn13g2\[ic\]"
+        }
+    }
+    if {$terms eq ""} {
+        error "$name has no CE device"
+    }
+    join $terms " + "
+}
+
+proc ::lengthsizer::bench::dpa_bias {sizes generator} {
+    variable bias_codes
+    set code_max [dict get $sizes bias.code_max]
+    set carrier_code [check_code $sizes bias.carrier_code $code_max]
+    set peaking_code [check_code $sizes bias.peaking_code $code_max]
+    set iref [dict get $sizes bias.iref]
+    set predicted [::lengthsizer::bias::predict $sizes carrier $carrier_code]
+    set carrier [ce_current $sizes carrier]
+    set peaking [ce_current $sizes peaking]
+    set lv [lv_nodes]
+    set states [expr {2*[llength $bias_codes]}]
+
+    set lines [list "dpa_bias bench, generated by $generator; do not edit" \
+        ".param carrier_code=$carrier_code peaking_code=$peaking_code enable=1" \
+        "Xdut rfin rfout vcc vdd_lv en iref c0 c1 c2 c3 p0 p1 p2 p3 0 dpa" \
+        "Vcc vcc 0 {vdd}" \
+        "Vlv vdd_lv 0 {vdd_lv}" \
+        "Ven en 0 {vdd_lv*enable}" \
+        "Iref vdd_lv iref DC [format %.6g $iref]" \
+        {*}[code_sources carrier_code c] \
+        {*}[code_sources peaking_code p] \
+        "Rin rfin 0 50" \
+        "Rout rfout 0 50" \
+        ".option gmin=1e-10" \
+        ".control" \
+        "set num_threads=1" \
+        "let lv_high = vector($states)" \
+        "let dac_least = vector($states)" \
+        "let off_current = vector($states)"]
+
+    # The lv drains in every state, the margin in those with en high
+    set state 0
+    foreach enable {1 0} {
+        foreach code $bias_codes {
+            lappend lines "" "* CODE $code, EN [expr {$enable ? {HIGH} : {LOW}}]" \
+                "alterparam carrier_code = $code" \
+                "alterparam peaking_code = $code" \
+                "alterparam enable = $enable" \
+                "reset" \
+                "op" \
+                "let lv_high\[$state\] = [lindex $lv 0]"
+            foreach node [lrange $lv 1 end] {
+                lappend lines "let lv_high\[$state\] = lv_high\[$state\] + (($node - lv_high\[$state\]) gt 0)*($node - lv_high\[$state\])"
+            }
+            if {$enable} {
+                set margins [margin_devices $code]
+                lappend lines "let dac_least\[$state\] = [lindex $margins 0]"
+                foreach margin [lrange $margins 1 end] {
+                    lappend lines "let dac_least\[$state\] = dac_least\[$state\] - ((dac_least\[$state\] - ($margin)) gt 0)*(dac_least\[$state\] - ($margin))"
+                }
+                lappend lines "let off_current\[$state\] = 0"
+            } else {
+                lappend lines "let dac_least\[$state\] = 10" \
+                    "let off_current\[$state\] = $carrier + $peaking"
+            }
+            incr state
+        }
+    }
+
+    lappend lines "" "* TOOL'S CODES" \
+        "alterparam carrier_code = $carrier_code" \
+        "alterparam peaking_code = $peaking_code" \
+        "alterparam enable = 1" \
+        "reset" \
+        "op" \
+        "let iq_carrier_a = $carrier" \
+        "let iq_peaking_a = $peaking" \
+        "let iq_error_pct = 100*(iq_carrier_a/[format %.6g $predicted] - 1)" \
+        "let cb_v = v(xdut.cb)" \
+        "let lv_drain_max_v = vecmax(lv_high)" \
+        "let lv_headroom_v = v(vdd_lv) - lv_drain_max_v" \
+        "let dac_margin_v = vecmin(dac_least)" \
+        "let iq_off_a = vecmax(off_current)" \
+        "print iq_error_pct" \
+        "print iq_carrier_a" \
+        "print iq_peaking_a" \
+        "print cb_v" \
+        "print lv_drain_max_v" \
+        "print lv_headroom_v" \
+        "print dac_margin_v" \
+        "print iq_off_a" \
+        ".endc" \
+        ".end"
+    return "[join $lines \n]\n"
+}

@@ -6,6 +6,8 @@ namespace eval ::lengthsizer::characterise {
         hbt     cornerHBT.lib   hbt_ typ {wcs bcs}
         process cornerMOSlv.lib mos_ tt  {ss ff}
     }
+    # The process corner moves the hv MOS library with the lv one
+    variable companions {cornerMOSlv.lib cornerMOShv.lib}
 }
 
 # The tool's own corner runs: the locked corners, and each model library
@@ -37,6 +39,7 @@ proc ::lengthsizer::characterise::runs {tables} {
 
 proc ::lengthsizer::characterise::header {settings temp} {
     variable libraries
+    variable companions
     set lines {}
     foreach {setting file prefix typ extremes} $libraries {
         set choice [dict get $settings $setting]
@@ -44,6 +47,9 @@ proc ::lengthsizer::characterise::header {settings temp} {
             error "$setting '$choice' is not one of $typ $extremes"
         }
         lappend lines ".lib $file $prefix$choice"
+        if {[dict exists $companions $file]} {
+            lappend lines ".lib [dict get $companions $file] $prefix$choice"
+        }
     }
     lappend lines ".temp $temp"
     join $lines \n

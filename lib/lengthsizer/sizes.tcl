@@ -36,9 +36,9 @@ proc ::lengthsizer::sizes::read {path} {
 }
 
 # WHOLE SIZING
-# Load line, then both stages through their bench, then the trap and the
-# lines from the stages' figures, and the divider last at the Z_peaking that
-# the peaking bench measured. FOLDER takes the stage benches' runs.
+# Load line and bias DAC, then both stages through their bench, then the
+# trap and the lines from the stages' figures, and the divider last at the
+# Z_peaking that the peaking bench measured. FOLDER takes the benches' runs.
 proc ::lengthsizer::sizes::design {spec folder} {
     set sizes [dict create]
     dict for {key value} $spec {
@@ -47,6 +47,7 @@ proc ::lengthsizer::sizes::design {spec folder} {
     dict for {key value} [::lengthsizer::loadline::size $spec] {
         dict set sizes stage.$key $value
     }
+    set sizes [::lengthsizer::bias::design $sizes [file join $folder bias]]
     foreach name {carrier peaking} {
         set sizes [::lengthsizer::stage::design $sizes $name [dict get $sizes stage.${name}_units] $folder]
     }
@@ -67,7 +68,7 @@ proc ::lengthsizer::sizes::design {spec folder} {
     }
 
     set divider [::lengthsizer::divider::size [dict replace $spec z_peaking $z_peaking]]
-    dict merge $sizes $divider
+    ::lengthsizer::dpa::size [dict merge $sizes $divider]
 }
 
 # Size of one device, the keys PREFIX.KEY.* without further dots
@@ -100,6 +101,8 @@ proc ::lengthsizer::sizes::cells {sizes} {
     foreach name {tl1 tl2 tl3 carrier_inverter} {
         lappend cells $name [list $::lengthsizer::lines::ports [::lengthsizer::lines::instances $sizes $name]]
     }
+    lappend cells bias_dac [list $::lengthsizer::bias::ports [::lengthsizer::bias::instances $sizes]]
+    lappend cells dpa [list $::lengthsizer::dpa::ports [::lengthsizer::dpa::instances]]
     return $cells
 }
 
@@ -109,7 +112,8 @@ proc ::lengthsizer::sizes::schematic {sizes name generator} {
         error "no cell '$name' (cells: [join [dict keys $cells] {, }])"
     }
     lassign [dict get $cells $name] ports instances
-    ::lengthsizer::xschem::cell $generator $ports $instances [list ::lengthsizer::sizes::part $sizes $name]
+    set subcells [dict map {cell entry} $cells {lindex $entry 0}]
+    ::lengthsizer::xschem::cell $generator $ports $instances [list ::lengthsizer::sizes::part $sizes $name] $subcells
 }
 
 # A few lines for the log of `lengthsizer size`

@@ -2,17 +2,32 @@ namespace eval ::lengthsizer::stage {
     namespace import ::lengthsizer::cx::*
     variable ports {in out vcc bias cb gnd}
 
-    # Quiescent current of each emitter in the stage bench: deep class AB for
-    # the carrier, a few uA for the peaking stage in class C
-    variable quiescent {carrier 0.1e-3 peaking 1e-6}
+    # Quiescent current of each emitter at the first bias code: deep class AB
+    # for the carrier, a few uA for the peaking stage in class C. The stage
+    # bench runs at what the bias DAC gives at that code.
+    variable quiescent {carrier 0.125e-3 peaking 1e-6}
 
     # The RC stabiliser is R1 in parallel with C1 in series with the CE bases.
-    # With omega R1 C1 = 2 it adds R1/5 of resistance at f0, which sets the
-    # real part of the input, and nearly all of R1 far below f0, where the
-    # cascode's gain would otherwise make it unstable.
+    # With omega R1 C1 = 2 it adds R1/5 of resistance at f0, which brings the
+    # bases up to input_low, and nearly all of R1 far below f0, where the
+    # cascode's gain would otherwise make it unstable. Every ohm it adds at f0
+    # burns input power, so an L-section takes input_low up to Z_peaking
+    # rather than the stabiliser alone.
     variable stabiliser_q 2.0
     variable stabiliser_min 2.0         ;# least resistance it adds at f0, ohm
+    variable input_low 7.0             ;# ohm at the bases' side of L1
     variable decoupling 2e-12           ;# cap_cmim on cb and on vcc
+
+    # The whole PA puts a DC block between each divider branch and its stage,
+    # because the isolation resistor would join the two CE base biases. The
+    # stage bench drives through the same cap_cmim, so that L1 takes up its
+    # reactance and the branch sees a real Z_peaking.
+    variable dc_block 2e-12
+
+    # The kit draws a 10 % area mismatch for each npn13G2 instance whatever
+    # its Nx, and the carrier's bias error against its replica averages over
+    # the CE instances, so each unit's CE device is split in two
+    variable ce_split 2
 
     # L2 takes the lines' spiral rule with a smaller coil and widths down to
     # the PCell's 2 um, because four stage spirals of up to 160 um would leave
@@ -38,15 +53,23 @@ namespace eval ::lengthsizer::stage {
 }
 
 # INSTANCES
-# name kind nodes size-key; npn13G2 units are XQCE1.., XQCB1..
+# name kind nodes size-key; npn13G2 units are XQCE1a.., XQCB1..
+proc ::lengthsizer::stage::ce_parts {} {
+    variable ce_split
+    lrange {a b c d} 0 [expr {$ce_split - 1}]
+}
+
 proc ::lengthsizer::stage::instances {sizes name} {
     set units [dict get $sizes $name.units]
     set list [list \
+        Cin cap_cmim {in gnd} c_in \
         L1 inductor2 {in x gnd} l1 \
         R1 rppd {x bias} r1 \
         C1 cap_cmim {x bias} c1]
     for {set k 1} {$k <= $units} {incr k} {
-        lappend list QCE$k npn13G2 [list mid bias gnd gnd] hbt
+        foreach part [ce_parts] {
+            lappend list QCE$k$part npn13G2 [list mid bias gnd gnd] ce
+        }
     }
     for {set k 1} {$k <= $units} {incr k} {
         lappend list QCB$k npn13G2 [list out cb mid gnd] hbt
@@ -80,35 +103,62 @@ proc ::lengthsizer::stage::put {sizes prefix size} {
     return $sizes
 }
 
-# L1 and the stabiliser for a device impedance Z_DEV at the CE bases: the
-# stabiliser adds what the device lacks of the target real part, and L1
-# resonates the rest. The spiral's own loss and substrate capacitance move
-# both, so the two are refined on the network model of the built devices.
+# The input network for a device impedance Z_DEV at the CE bases. The
+# stabiliser brings the bases up to input_low, and an L-section (shunt Cin at
+# the input, series L1) takes that to Z_peaking. The spiral's loss and
+# substrate capacitance and the DC block move both, so Cin and L1 are solved
+# on the network model of the built devices.
 proc ::lengthsizer::stage::input {sizes name z_dev} {
     variable stabiliser_min
+    variable input_low
     set omega [omega $sizes]
     set target [dict get $sizes spec.z_peaking]
-    set added [expr {max($target - [re $z_dev], $stabiliser_min)}]
-    set inductance ""
-    for {set pass 0} {$pass < 8} {incr pass} {
-        set sizes [input_parts $sizes $name $z_dev $added $inductance]
-        set inductance [dict get $sizes $name.l1.value]
-        set z_in [predict_input $sizes $name $z_dev]
-        if {$added == $stabiliser_min && [re $z_in] > $target} {
-            break
-        }
-        set added [expr {max($added + $target - [re $z_in], $stabiliser_min)}]
-        set inductance [expr {$inductance - [im $z_in]/$omega}]
+    if {$input_low >= $target} {
+        error [format "%s: input_low %.1f ohm must lie below Z_peaking %.1f ohm" $name $input_low $target]
     }
-    return $sizes
+    set added [expr {max($input_low - [re $z_dev], $stabiliser_min)}]
+    set low [expr {[re $z_dev] + $added}]
+    dict set sizes $name.z_dev_guess_re [re $z_dev]
+    dict set sizes $name.z_dev_guess_im [im $z_dev]
+    set q [expr {sqrt($target/$low - 1.0)}]
+    set shunt [expr {$q/($omega*$target)}]
+    set sizes [input_parts $sizes $name $added "" $shunt]
+    set inductance [expr {[dict get $sizes $name.l1.value] + $q*$low/$omega}]
+
+    for {set pass 0} {$pass < 12} {incr pass} {
+        set sizes [input_parts $sizes $name $added $inductance $shunt]
+        set error [sub [predict_input $sizes $name $z_dev] [list $target 0.0]]
+        if {[abs $error] < 0.01} {
+            return $sizes
+        }
+        # Newton step on the two values, with the slopes from 1 % steps
+        set slopes {}
+        foreach step [list [list [expr {$inductance*1.01}] $shunt] [list $inductance [expr {$shunt*1.01}]]] {
+            set moved [input_parts $sizes $name $added {*}$step]
+            lappend slopes [sub [sub [predict_input $moved $name $z_dev] [list $target 0.0]] $error]
+        }
+        lassign $slopes by_l by_c
+        set det [expr {[re $by_l]*[im $by_c] - [re $by_c]*[im $by_l]}]
+        if {$det == 0} {
+            error "$name: the input network does not respond to L1 and Cin"
+        }
+        set dl [expr {(-[re $error]*[im $by_c] + [im $error]*[re $by_c])/$det}]
+        set dc [expr {(-[re $by_l]*[im $error] + [im $by_l]*[re $error])/$det}]
+        set inductance [expr {$inductance*(1.0 + 0.01*max(min($dl, 30.0), -30.0))}]
+        set shunt [expr {$shunt*(1.0 + 0.01*max(min($dc, 30.0), -30.0))}]
+    }
+    error [format "%s: the input network misses Z_peaking by %.3f ohm" $name [abs $error]]
 }
 
-proc ::lengthsizer::stage::input_parts {sizes name z_dev added inductance} {
+# Stabiliser for ADDED ohm at f0, Cin, and L1; with no INDUCTANCE L1 only
+# resonates the device, the stabiliser and the DC block
+proc ::lengthsizer::stage::input_parts {sizes name added inductance shunt} {
     variable stabiliser_q
     set omega [omega $sizes]
     set resistor [::lengthsizer::devices::rppd_size [expr {$added*(1.0 + $stabiliser_q**2)}]]
     set capacitor [::lengthsizer::devices::cmim_size [expr {$stabiliser_q/($omega*[dict get $resistor value])}]]
     if {$inductance eq ""} {
+        set z_dev [list [dict get $sizes $name.z_dev_guess_re] [dict get $sizes $name.z_dev_guess_im]]
         set reactance [expr {[im $z_dev] + [im [stabiliser_z $resistor $capacitor $omega]]}]
         if {$reactance >= 0} {
             error [format "%s: the input is inductive (%.1f ohm) before L1" $name $reactance]
@@ -117,12 +167,19 @@ proc ::lengthsizer::stage::input_parts {sizes name z_dev added inductance} {
     }
     set sizes [put $sizes $name.r1 $resistor]
     set sizes [put $sizes $name.c1 $capacitor]
+    set sizes [put $sizes $name.c_in [::lengthsizer::devices::cmim_size $shunt]]
     put $sizes $name.l1 [spiral $sizes "$name L1" $name.l1 $inductance]
 }
 
-# Input impedance of the sized input network loaded by Z_DEV at f0
+# Input impedance at the branch port, through the DC block and the sized
+# input network, loaded by Z_DEV at f0
 proc ::lengthsizer::stage::predict_input {sizes name z_dev} {
-    loaded [element_list $sizes $name {l1 r1 c1}] in bias $z_dev [dict get $sizes spec.f0]
+    loaded [input_elements $sizes $name] port bias $z_dev [dict get $sizes spec.f0]
+}
+
+proc ::lengthsizer::stage::input_elements {sizes name} {
+    concat [::lengthsizer::devices::elements cap_cmim block {port in} [part $sizes $name c_block]] \
+        [element_list $sizes $name {c_in l1 r1 c1}]
 }
 
 proc ::lengthsizer::stage::stabiliser_z {resistor capacitor omega} {
@@ -206,24 +263,31 @@ proc ::lengthsizer::stage::first {sizes name units} {
     variable unit_input
     variable unit_output
     variable decoupling
+    variable dc_block
+    variable ce_split
     dict set sizes $name.units $units
-    dict set sizes $name.hbt.Nx [dict get $sizes spec.fingers]
+    set fingers [dict get $sizes spec.fingers]
+    if {$fingers % $ce_split != 0} {
+        error "$name: $fingers fingers do not split into $ce_split CE devices"
+    }
+    dict set sizes $name.hbt.Nx $fingers
+    dict set sizes $name.ce.Nx [expr {$fingers/$ce_split}]
     set decoupler [::lengthsizer::devices::cmim_size $decoupling]
     set sizes [put $sizes $name.c_cb $decoupler]
     set sizes [put $sizes $name.c_vcc $decoupler]
+    set sizes [put $sizes $name.c_block [::lengthsizer::devices::cmim_size $dc_block]]
     set sizes [input $sizes $name [scale [expr {1.0/$units}] $unit_input]]
     output $sizes $name [expr {$units*$unit_output}]
 }
 
 # STAGE BENCH
-# AC and .sp of one stage, biased through ideal bench sources at its class
+# AC and .sp of one stage through its DC block, biased through ideal bench
+# sources at the quiescent current of its first code
 proc ::lengthsizer::stage::bench {sizes name generator} {
-    variable quiescent
     variable choke
     variable block
     set f0 [dict get $sizes spec.f0]
-    set emitters [expr {[dict get $sizes $name.units]*[dict get $sizes $name.hbt.Nx]}]
-    set iq [expr {[dict get $quiescent $name]*$emitters}]
+    set iq [::lengthsizer::bias::predict $sizes $name [dict get $sizes bias.${name}_code]]
     set z_in [dict get $sizes spec.z_peaking]
     set z_out [dict get $sizes stage.r_opt]
     set lines [list \
@@ -233,7 +297,7 @@ proc ::lengthsizer::stage::bench {sizes name generator} {
         "Vcb cb 0 [format %.4g [dict get $sizes stage.vb_cb]]" \
         "Vb bias_source 0 0.8" \
         "Lchoke bias_source bias [format %g $choke]" \
-        "Cblock1 in input [format %g $block]" \
+        [::lengthsizer::xschem::card Cblock1 cap_cmim {input in} [part $sizes $name c_block]] \
         "V1 input 0 dc 0 ac 1 portnum 1 z0 [format %.4g $z_in]" \
         "Cblock2 out output [format %g $block]" \
         "V2 output 0 dc 0 ac 1 portnum 2 z0 [format %.4g $z_out]" \
@@ -313,7 +377,7 @@ proc ::lengthsizer::stage::element_list {sizes name keys} {
 
 # The device impedance at the CE bases behind the measured input impedance
 proc ::lengthsizer::stage::device_input {sizes name z_in} {
-    lassign [abcd [element_list $sizes $name {l1 r1 c1}] in bias [dict get $sizes spec.f0]] a b c d
+    lassign [abcd [input_elements $sizes $name] port bias [dict get $sizes spec.f0]] a b c d
     div [sub [mul $d $z_in] $b] [sub $a [mul $c $z_in]]
 }
 
