@@ -121,7 +121,7 @@ estimates: $(SIZES) build/layout/divider_wires.txt build/extracted/divider.spice
 
 # OWN CORNER RUNS
 characterise: build/characterise/schematic.txt build/characterise/extracted.txt build/characterise/wired.txt \
-    build/characterise/stages.txt
+    build/characterise/stages.txt build/characterise/dpa.txt
 
 # a corner run of one netlist; the report is kept only when every row is met
 CHARACTERISE = mkdir -p build/characterise && \
@@ -143,6 +143,14 @@ build/characterise/stages.txt: build/xschem/carrier.spice build/xschem/peaking.s
 	mkdir -p build/characterise
 	tclsh bin/lengthsizer stages $(SIZES) build/xschem signoff/dpa.limits.toml -o build/characterise/stages \
 	    > $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+	cat $@
+
+# the whole PA's small-signal and bias benches at every run, on xschem's netlist
+build/characterise/dpa.txt: build/xschem/dpa.spice $(SIZES) models/inductor2.lib
+	mkdir -p build/characterise
+	tclsh bin/lengthsizer dpa $(SIZES) $< signoff/dpa.limits.toml -o build/characterise/dpa > $@.part \
+	    || { cat $@.part; exit 1; }
 	mv $@.part $@
 	cat $@
 

@@ -5,7 +5,7 @@ set standin [file join $root tests cases bench dpa_standin.spice]
 proc standin_sizes {carrier_code peaking_code} {
     dict create spec.f0 26.5e9 spec.f_low 24.25e9 spec.f_high 27.5e9 spec.z_rfin 50 spec.z_load 50 \
         divider.z_peaking 25 bias.carrier_code $carrier_code bias.peaking_code $peaking_code \
-        bias.iref 10e-6 bias.code_max 15
+        bias.iref 10e-6 bias.code_max 15 dpa.block_c.value 1e-6 dpa.block_p.value 1e-6
 }
 
 # Log of TEXT run with the supplies that signoff would give
@@ -148,11 +148,28 @@ test bench-3.2 {code bits for carrier 5 and peaking 0, then peaking 15} -body {
     standin_bits 5 0
 } -result {{1.20 0.00 1.20 0.00 0.00 0.00 0.00 0.00 1.20 0.10} {1.20 0.00 1.20 0.00 1.20 1.20 1.20 1.20 1.20 0.10} {5 0 15}}
 
-# The stand-in is the 6.0 dB pad, matched at its input, so v(rfin) = 0.5 of
-# the port's 1 V. br_c sits at rfin and br_p at half of it, each read as
-# 25 ohm against the 1/400 W available: 10 log10(0.25/50*400) = +3.01 dB and
-# 10 log10(0.0625/50*400) = -3.01 dB. At peaking code 15 the stand-in's
-# output shunt falls to 75 ohm, so that state has the lower gain.
+# The stand-in is the 6.0 dB pad, so v(rfin) is near 0.5 of the port's
+# 1 V. br_c sits at rfin and feeds 300.96 ohm behind its block, br_p is the
+# tap behind 150.48 ohm and feeds 150.48 ohm behind its block. The hand
+# values solve that network at f0, with the output side of 37.35 ohm and
+# 150.48 ohm parallel to the 50 ohm port, and take each branch's power
+# against the 1/400 W available: 10 log10(0.25/2/301*400) = -7.80 dB and a
+# quarter of that power, -10.81 dB. At peaking code 15 the stand-in's output shunt falls to 75
+# ohm, so that state has the lower gain.
+proc standin_splits {} {
+    set omega [expr {2.0*acos(-1)*26.5e9}]
+    set block [list 0.055 [expr {-1.0/($omega*1e-6)}]]
+    set branch_c [add $block {300.96 0.0}]
+    set branch_p [add {150.48 0.0} [add $block {150.48 0.0}]]
+    set output [expr {37.35 + 1.0/(1.0/150.48 + 1.0/50.0)}]
+    set rest [inv [add [add [inv $branch_c] [inv $branch_p]] [list [expr {1.0/$output}] 0.0]]]
+    set v_in [div $rest [add $rest {50.0 0.0}]]
+    set v_tap [mul $v_in [div [add $block {150.48 0.0}] $branch_p]]
+    set power_c [expr {[abs $v_in]**2/2.0*[re [inv $branch_c]]}]
+    set power_p [expr {[abs $v_tap]**2/2.0*[re [inv [add $block {150.48 0.0}]]]}]
+    list [expr {10.0*log10($power_c*400.0)}] [expr {10.0*log10($power_p*400.0)}]
+}
+
 proc standin_log {} {
     global standin_log_cache
     if {![info exists standin_log_cache]} {
@@ -170,8 +187,9 @@ test bench-3.3 {stand-in figures: hand values, and the worse of the two states} 
     set worse [::lengthsizer::bench::worse_state [list $tool $full]]
     list [near [dict get $tool gain_db] [expr {20*log10(0.5012)}] 1e-3] \
         [near [dict get $tool k_wide] 2.116 1e-3] [near [dict get $tool delta_band] 0.2512 1e-3] \
-        [near [dict get $figures split_c_db] 3.0103 1e-3] [near [dict get $figures split_p_db] -3.0103 1e-3] \
-        [near [dict get $figures split_imbalance_db] 6.0206 1e-3] \
+        [near [dict get $figures split_c_db] [lindex [standin_splits] 0] 1e-3] \
+        [near [dict get $figures split_p_db] [lindex [standin_splits] 1] 1e-3] \
+        [near [dict get $figures split_imbalance_db] 3.0103 2e-3] \
         [expr {[dict get $full gain_db] < [dict get $tool gain_db] - 1.0}] \
         [lmap figure [dict keys $worse] {expr {[dict get $figures $figure] == [dict get $worse $figure]}}]
 } -result {1 1 1 1 1 1 1 {1 1 1 1 1 1}}

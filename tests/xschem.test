@@ -218,4 +218,27 @@ test xschem-5.0 {xschem's hierarchical netlist holds the used cells and the inst
         [::lengthsizer::xschem::path $ports $instances $subcells]
 } -result {1 {1 1 1} {rfin a b d rfout}}
 
+# The whole PA drawn from its cells: xschem's hierarchical netlist must hold
+# the tool's own netlist of dpa, every cell included
+test xschem-5.1 {xschem's netlist of the whole PA equals the tool's, every subcircuit} -body {
+    set folder [scratch xschem_dpa]
+    foreach name [dict keys $cells] {
+        draw_cell $folder $name
+    }
+    set theirs [subcircuits [xschem_netlist $folder dpa]]
+    set ours [subcircuits [::lengthsizer::dpa::netlist $sizes]]
+    list [lsort [dict keys $theirs]] [lmap name [lsort [dict keys $ours]] {
+        expr {[dict get $theirs $name] eq [dict get $ours $name]}
+    }]
+} -result {{bias_dac carrier carrier_inverter divider dpa peaking tl1 tl2 tl3 trap} {1 1 1 1 1 1 1 1 1 1}}
+
+# The PA's symbol as a user places it: a test schematic with one dpa
+test xschem-5.2 {a test schematic that places the PA's symbol netlists it with its ports in order} -body {
+    set folder [file join $::root build tests xschem_dpa]
+    set ports {a b vcc vdd_lv en iref c0 c1 c2 c3 p0 p1 p2 p3 gnd}
+    draw $folder user $ports [list Xpa dpa $ports {}] [list ::lengthsizer::sizes::part $sizes dpa]
+    set netlist [subcircuits [xschem_netlist $folder user]]
+    list [dict get $netlist user] [dict exists $netlist dpa]
+} -result {{{a b vcc vdd_lv en iref c0 c1 c2 c3 p0 p1 p2 p3 gnd} {{Xpa a b vcc vdd_lv en iref c0 c1 c2 c3 p0 p1 p2 p3 gnd dpa}}} 1}
+
 cleanupTests

@@ -85,7 +85,7 @@ N 2800 -100 2800 -80 {lab=vcc}
 N 40 -400 40 -360 {lab=vcc}
 N 40 -360 80 -360 {lab=vcc}
 N 80 -360 80 -340 {lab=vcc}
-C {sg13g2_pr/inductor.sym} 330 0 3 1 {name=L1 device=inductor2 w=2e-6 s=2.1e-6 d=0.00010443 nr_r=1 m=1 spiceprefix=X}
+C {sg13g2_pr/inductor.sym} 330 0 3 1 {name=L1 device=inductor2 w=2e-6 s=2.1e-6 d=3.244e-5 nr_r=2 m=1 spiceprefix=X}
 C {gnd.sym} 360 30 0 0 {name=g1 lab=gnd}
 C {sg13g2_pr/rppd.sym} 630 0 3 1 {name=R1 model=rppd w=1.65e-5 l=5e-7 b=0 m=1 body=gnd spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 630 190 3 1 {name=C1 model=cap_cmim w=2.5655e-5 l=2.5655e-5 m=1 spiceprefix=X}
@@ -116,9 +116,9 @@ C {gnd.sym} 2460 30 0 0 {name=g17 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 2580 30 0 0 {name=QCB3 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 2540 30 0 0 {name=l18 sig_type=std_logic lab=cb}
 C {gnd.sym} 2620 30 0 0 {name=g19 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 120 50 0 0 {name=Cin model=cap_cmim w=1.1315e-5 l=1.1315e-5 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 50 0 0 {name=Cin model=cap_cmim w=1.1675e-5 l=1.1675e-5 m=1 spiceprefix=X}
 C {gnd.sym} 120 80 0 0 {name=g20 lab=gnd}
-C {sg13g2_pr/inductor.sym} 2800 -50 2 1 {name=L2 device=inductor2 w=6e-6 s=2.1e-6 d=6.767e-5 nr_r=2 m=1 spiceprefix=X}
+C {sg13g2_pr/inductor.sym} 2800 -50 2 1 {name=L2 device=inductor2 w=6e-6 s=2.1e-6 d=6.762e-5 nr_r=2 m=1 spiceprefix=X}
 C {gnd.sym} 2850 -80 0 0 {name=g21 lab=gnd}
 C {lab_pin.sym} 2800 -100 1 0 {name=l22 sig_type=std_logic lab=vcc}
 C {lab_wire.sym} 480 0 0 0 {name=w_x sig_type=std_logic lab=x}

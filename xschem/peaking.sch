@@ -124,7 +124,7 @@ N 4240 -100 4240 -80 {lab=vcc}
 N 40 -400 40 -360 {lab=vcc}
 N 40 -360 80 -360 {lab=vcc}
 N 80 -360 80 -340 {lab=vcc}
-C {sg13g2_pr/inductor.sym} 330 0 3 1 {name=L1 device=inductor2 w=2e-6 s=2.1e-6 d=0.00010759 nr_r=1 m=1 spiceprefix=X}
+C {sg13g2_pr/inductor.sym} 330 0 3 1 {name=L1 device=inductor2 w=2e-6 s=2.1e-6 d=3.335e-5 nr_r=2 m=1 spiceprefix=X}
 C {gnd.sym} 360 30 0 0 {name=g1 lab=gnd}
 C {sg13g2_pr/rppd.sym} 630 0 3 1 {name=R1 model=rppd w=1e-5 l=5.2e-7 b=0 m=1 body=gnd spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 630 190 3 1 {name=C1 model=cap_cmim w=1.9705e-5 l=1.9705e-5 m=1 spiceprefix=X}
@@ -182,7 +182,7 @@ C {gnd.sym} 3900 30 0 0 {name=g35 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 4020 30 0 0 {name=QCB6 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 3980 30 0 0 {name=l36 sig_type=std_logic lab=cb}
 C {gnd.sym} 4060 30 0 0 {name=g37 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 120 50 0 0 {name=Cin model=cap_cmim w=1.1235e-5 l=1.1235e-5 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 50 0 0 {name=Cin model=cap_cmim w=1.1635e-5 l=1.1635e-5 m=1 spiceprefix=X}
 C {gnd.sym} 120 80 0 0 {name=g38 lab=gnd}
 C {sg13g2_pr/inductor.sym} 4240 -50 2 1 {name=L2 device=inductor2 w=3e-6 s=2.1e-6 d=3.734e-5 nr_r=2 m=1 spiceprefix=X}
 C {gnd.sym} 4290 -80 0 0 {name=g39 lab=gnd}

@@ -177,7 +177,8 @@ proc ::lengthsizer::bench::dpa_sp {sizes generator} {
     set f_high [dict get $sizes spec.f_high]
     set z_rfin [format %.6g [dict get $sizes spec.z_rfin]]
     set z_load [format %.6g [dict get $sizes spec.z_load]]
-    set z_peaking [format %.6g [dict get $sizes divider.z_peaking]]
+    set block_c [dict get $sizes dpa.block_c.value]
+    set block_p [dict get $sizes dpa.block_p.value]
     set code_max [dict get $sizes bias.code_max]
     if {![string is entier -strict $code_max] || $code_max < 1 || $code_max > 15} {
         error "bias.code_max '$code_max' does not fit four code bits"
@@ -217,12 +218,17 @@ proc ::lengthsizer::bench::dpa_sp {sizes generator} {
 
     # The output port must not drive in the ac run, so its source is
     # silenced until the reset below. The port source's ac 1 is its
-    # open-circuit amplitude behind z0.
+    # open-circuit amplitude behind z0. The power into each stage is the
+    # branch voltage times the current through the stage's DC block, taken
+    # from the block's typical admittance. Both blocks move alike over the
+    # corners, so their ratio, the imbalance, holds at every corner.
     lappend lines "" "* STAGE INPUT SPLITS" \
         "alter V2 acmag = 0" \
         "ac lin 1 $f0 $f0" \
-        "let split_c_db = 10*log10(mag(v(xdut.br_c))^2/(2*$z_peaking)/$available)" \
-        "let split_p_db = 10*log10(mag(v(xdut.br_p))^2/(2*$z_peaking)/$available)" \
+        "let block_c = 1/($::lengthsizer::devices::cmim_rs + 1/j(2*pi*$f0*[format %.6g $block_c]))" \
+        "let block_p = 1/($::lengthsizer::devices::cmim_rs + 1/j(2*pi*$f0*[format %.6g $block_p]))" \
+        "let split_c_db = 10*log10(real(v(xdut.br_c)*conj(block_c*(v(xdut.br_c) - v(xdut.in_c))))/2/$available)" \
+        "let split_p_db = 10*log10(real(v(xdut.br_p)*conj(block_p*(v(xdut.br_p) - v(xdut.in_p))))/2/$available)" \
         "let split_imbalance_db = abs(split_c_db - split_p_db)" \
         "print split_c_db split_p_db split_imbalance_db"
 
@@ -249,10 +255,7 @@ proc ::lengthsizer::bench::dpa_sp {sizes generator} {
 # Operating point of dpa at codes 0, 8 and 15 of both DACs with en high and
 # low, then at the tool's codes. The lv nodes are every drain of an lv
 # device in bias_dac; the DAC margin is Vds over the saturation voltage of
-# each lv device that carries current at the state's code. With en low the
-# mirror and replica nodes hang between devices that are all off, and the
-# operating point at -40 C needs a gmin of 1e-10 S, 0.1 nA a volt, against
-# a peaking LSB of 2 uA at the replica.
+# each lv device that carries current at the state's code.
 namespace eval ::lengthsizer::bench {
     variable bias_codes {0 8 15}
 }
@@ -319,7 +322,6 @@ proc ::lengthsizer::bench::dpa_bias {sizes generator} {
         {*}[code_sources peaking_code p] \
         "Rin rfin 0 50" \
         "Rout rfout 0 50" \
-        ".option gmin=1e-10" \
         ".control" \
         "set num_threads=1" \
         "let lv_high = vector($states)" \

@@ -22,6 +22,9 @@ namespace eval ::lengthsizer::bias {
     variable gate_current 50e-6
     variable gate_diode {w 0.6e-6 l 0.6e-6 ng 1 m 1}
     variable gate_off   {w 20e-6 l 0.45e-6 ng 1 m 1}
+    # With en low the replica node would hang between devices that are all
+    # off and could hold the follower on, so it is pulled down as well
+    variable replica_off {w 1e-6 l 0.45e-6 ng 1 m 1}
     variable cascode    {w 10e-6 l 0.45e-6 ng 1}
     variable cascode_m  {carrier 24 peaking 3}
     variable inverter_n {w 0.5e-6 l 0.13e-6 ng 1 m 1}
@@ -145,6 +148,7 @@ proc ::lengthsizer::bias::devices {sizes} {
     variable gate_current
     variable gate_diode
     variable gate_off
+    variable replica_off
     variable cascode
     variable cascode_m
     variable inverter_n
@@ -162,6 +166,7 @@ proc ::lengthsizer::bias::devices {sizes} {
     set sizes [mos $sizes inverter_p $inverter_p 1]
     set sizes [put $sizes gate_diode $gate_diode]
     set sizes [put $sizes gate_off $gate_off]
+    set sizes [put $sizes replica_off $replica_off]
     set vcc [dict get $sizes spec.vcc]
     set sizes [put $sizes r_gate [::lengthsizer::devices::rppd_size [expr {($vcc - 1.5)/$gate_current}]]]
 
@@ -229,6 +234,7 @@ proc ::lengthsizer::bias::instances {sizes} {
             M${letter}_cascode sg13_hv_nmos [list ${letter}_mirror gate ${letter}_dac gnd] ${letter}_cascode \
             M${letter}_mirror_in sg13_hv_pmos [list ${letter}_mirror ${letter}_mirror vcc vcc] ${letter}_mirror_in \
             M${letter}_mirror_out sg13_hv_pmos [list ${letter}_replica ${letter}_mirror vcc vcc] ${letter}_mirror_out \
+            M${letter}_off sg13_hv_nmos [list ${letter}_replica en_b gnd gnd] replica_off \
             Q${letter}_helper npn13G2 [list cb ${letter}_replica ${letter}_drive gnd] ${letter}_device \
             R${letter}_helper rppd [list ${letter}_drive gnd] ${letter}_helper_load \
             C${letter}_bypass cap_cmim [list ${letter}_drive gnd] ${letter}_bypass \

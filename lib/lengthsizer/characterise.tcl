@@ -176,3 +176,112 @@ proc ::lengthsizer::characterise::stage_report {sizes results} {
     lappend lines "" "runs: [join [dict keys $results] {, }]"
     join $lines \n
 }
+
+# WHOLE PA
+# dpa_sp and dpa_bias on one netlist at every run. The locked corners take
+# their own Vcc and vdd_lv, the library runs those of the typical corner.
+namespace eval ::lengthsizer::characterise {
+    # own rows beside the specification's: the stage-input split of design
+    # review finding 3, lv drains at or below vdd_lv within ngspice's 1 uV,
+    # the DAC saturation margin, and the CE current left with en low
+    variable own_rows {
+        {split_imbalance dpa_sp.split_imbalance_db {} 0.5}
+        {lv_headroom dpa_bias.lv_headroom_v -1e-6 {}}
+        {dac_margin dpa_bias.dac_margin_v 0.2 {}}
+        {iq_off dpa_bias.iq_off_a {} 1e-6}
+    }
+    variable dpa_benches {dpa_sp dpa_bias}
+}
+
+proc ::lengthsizer::characterise::supplies {tables name} {
+    set typical ""
+    foreach corner [dict get $tables corner] {
+        if {[dict get $corner name] eq "tt"} {
+            set typical $corner
+        }
+    }
+    if {$typical eq ""} {
+        error "the limits name no tt corner"
+    }
+    set chosen $typical
+    foreach corner [dict get $tables corner] {
+        if {[dict get $corner name] eq $name} {
+            set chosen $corner
+        }
+    }
+    if {![dict exists $chosen params] || ![regexp {vdd_lv\s*=\s*([0-9.eE+-]+)} [dict get $chosen params] -> vdd_lv]} {
+        error "corner [dict get $chosen name] sets no vdd_lv"
+    }
+    list [dict get $chosen vdd] $vdd_lv
+}
+
+proc ::lengthsizer::characterise::dpa {sizes tables netlist folder} {
+    variable dpa_benches
+    set model [::lengthsizer::spiral_model]
+    foreach path [list $netlist $model] {
+        if {![file readable $path]} {
+            error "characterisation input '$path' not found"
+        }
+    }
+    set wanted [dict create \
+        dpa_sp [::lengthsizer::bench::dpa_figures] \
+        dpa_bias {iq_error_pct iq_carrier_a iq_peaking_a cb_v lv_drain_max_v lv_headroom_v dac_margin_v iq_off_a}]
+    set results [dict create]
+    foreach run [runs $tables] {
+        lassign $run name settings temp
+        lassign [supplies $tables $name] vdd vdd_lv
+        set header [join [list [header $settings $temp] ".param vdd=$vdd vdd_lv=$vdd_lv"] \n]
+        set figures [dict create]
+        foreach bench $dpa_benches {
+            set run_folder [file join $folder $name]
+            set text [::lengthsizer::bench::$bench $sizes "bin/lengthsizer dpa"]
+            ::lengthsizer::spill [file join $run_folder $bench.sp] "[deck $text $header [list $model $netlist]]\n"
+            set log [::lengthsizer::ngspice::run $run_folder $bench.sp]
+            set figures [dict merge $figures [::lengthsizer::ngspice::figures $log [dict get $wanted $bench]]]
+        }
+        dict set results $name $figures
+    }
+    return $results
+}
+
+# The specification's rows that the two benches print, then the own rows
+proc ::lengthsizer::characterise::dpa_rows {tables} {
+    variable own_rows
+    variable dpa_benches
+    set rows {}
+    foreach row [::lengthsizer::limits::rows $tables dpa] {
+        if {[lindex [split [lindex $row 1] .] 0] in $dpa_benches} {
+            lappend rows $row
+        }
+    }
+    concat $rows $own_rows
+}
+
+proc ::lengthsizer::characterise::dpa_report {verdicts results netlist} {
+    set columns {
+        gain_db gain %6.2f s11_db s11 %7.2f k_band k_band %7.2f delta_band d_band %6.3f
+        k_wide k_wide %7.2f delta_wide d_wide %6.3f split_imbalance_db split %6.2f
+        iq_carrier_a iq_mA %6.3f iq_error_pct err_% %6.2f cb_v cb_V %6.3f dac_margin_v dac_V %6.3f
+        lv_headroom_v lv_V %8.1e iq_off_a off_A %8.1e
+    }
+    set head [format %-10s run]
+    foreach {name label form} $columns {
+        regexp {%(\d+)} $form -> width
+        append head " " [format "%${width}s" $label]
+    }
+    set lines [list [report $verdicts $results "dpa_sp and dpa_bias on $netlist"] "" $head]
+    dict for {run figures} $results {
+        set line [format %-10s $run]
+        foreach {name label form} $columns {
+            set value [dict get $figures $name]
+            if {$name eq "iq_carrier_a"} {
+                set value [expr {$value*1e3}]
+            }
+            append line " " [format $form $value]
+        }
+        lappend lines $line
+    }
+    lappend lines "" "split is the stage-input imbalance in dB, iq the carrier's CE current, err its error against the" \
+        "prediction, dac the least DAC saturation margin, lv vdd_lv less the highest lv drain, off the CE current with en low"
+    join $lines \n
+}

@@ -110,6 +110,7 @@ proc ::lengthsizer::stage::put {sizes prefix size} {
 # on the network model of the built devices.
 proc ::lengthsizer::stage::input {sizes name z_dev} {
     variable stabiliser_min
+    variable stabiliser_q
     variable input_low
     set omega [omega $sizes]
     set target [dict get $sizes spec.z_peaking]
@@ -118,12 +119,17 @@ proc ::lengthsizer::stage::input {sizes name z_dev} {
     }
     set added [expr {max($input_low - [re $z_dev], $stabiliser_min)}]
     set low [expr {[re $z_dev] + $added}]
-    dict set sizes $name.z_dev_guess_re [re $z_dev]
-    dict set sizes $name.z_dev_guess_im [im $z_dev]
     set q [expr {sqrt($target/$low - 1.0)}]
     set shunt [expr {$q/($omega*$target)}]
-    set sizes [input_parts $sizes $name $added "" $shunt]
-    set inductance [expr {[dict get $sizes $name.l1.value] + $q*$low/$omega}]
+    # L1 first resonates the device and the stabiliser, then adds the
+    # section's own reactance; the spiral's geometry is chosen for this value
+    set resistor [::lengthsizer::devices::rppd_size [expr {$added*(1.0 + $stabiliser_q**2)}]]
+    set capacitor [::lengthsizer::devices::cmim_size [expr {$stabiliser_q/($omega*[dict get $resistor value])}]]
+    set reactance [expr {[im $z_dev] + [im [stabiliser_z $resistor $capacitor $omega]]}]
+    if {$reactance >= 0} {
+        error [format "%s: the input is inductive (%.1f ohm) before L1" $name $reactance]
+    }
+    set inductance [expr {(-$reactance + $q*$low)/$omega}]
 
     for {set pass 0} {$pass < 12} {incr pass} {
         set sizes [input_parts $sizes $name $added $inductance $shunt]
@@ -150,21 +156,12 @@ proc ::lengthsizer::stage::input {sizes name z_dev} {
     error [format "%s: the input network misses Z_peaking by %.3f ohm" $name [abs $error]]
 }
 
-# Stabiliser for ADDED ohm at f0, Cin, and L1; with no INDUCTANCE L1 only
-# resonates the device, the stabiliser and the DC block
+# Stabiliser for ADDED ohm at f0, Cin and L1
 proc ::lengthsizer::stage::input_parts {sizes name added inductance shunt} {
     variable stabiliser_q
     set omega [omega $sizes]
     set resistor [::lengthsizer::devices::rppd_size [expr {$added*(1.0 + $stabiliser_q**2)}]]
     set capacitor [::lengthsizer::devices::cmim_size [expr {$stabiliser_q/($omega*[dict get $resistor value])}]]
-    if {$inductance eq ""} {
-        set z_dev [list [dict get $sizes $name.z_dev_guess_re] [dict get $sizes $name.z_dev_guess_im]]
-        set reactance [expr {[im $z_dev] + [im [stabiliser_z $resistor $capacitor $omega]]}]
-        if {$reactance >= 0} {
-            error [format "%s: the input is inductive (%.1f ohm) before L1" $name $reactance]
-        }
-        set inductance [expr {-$reactance/$omega}]
-    }
     set sizes [put $sizes $name.r1 $resistor]
     set sizes [put $sizes $name.c1 $capacitor]
     set sizes [put $sizes $name.c_in [::lengthsizer::devices::cmim_size $shunt]]
@@ -209,17 +206,20 @@ proc ::lengthsizer::stage::output {sizes name c_out} {
 # The spiral of the lines' rule for inductance L. Once a width and turn count
 # are chosen for KEY they are kept and only d follows L, because the rule
 # can flip between two geometries near its outer limit and the bench loop
-# would then never settle.
+# would then never settle. A value 25 % away from the one they were chosen
+# for chooses them again.
 proc ::lengthsizer::stage::spiral {sizes what key l} {
     variable outer_limit
     variable widths
-    if {[dict exists $sizes $key.w] && [dict exists $sizes $key.nr_r]} {
+    if {[dict exists $sizes $key.w] && [dict exists $sizes $key.nr_r]
+            && abs($l/[dict get $sizes $key.chosen] - 1.0) < 0.25} {
         set w [dict get $sizes $key.w]
         set s [dict get $sizes $key.s]
         set n [dict get $sizes $key.nr_r]
         if {![catch {::lengthsizer::spiral::diameter_total $l $w $s $n} d]
                 && [::lengthsizer::spiral::outer $w $s $d $n] <= $outer_limit} {
-            return [dict create value $l w $w s $s d $d nr_r $n drawn [::lengthsizer::spiral::total $w $s $d $n]]
+            return [dict create value $l w $w s $s d $d nr_r $n chosen [dict get $sizes $key.chosen] \
+                drawn [::lengthsizer::spiral::total $w $s $d $n]]
         }
     }
     if {[string match *.l1 $key]} {
@@ -227,7 +227,7 @@ proc ::lengthsizer::stage::spiral {sizes what key l} {
     } else {
         lassign [::lengthsizer::lines::spiral $what $l [dict get $sizes spec.f0] 27.0 $outer_limit $widths] w s d n
     }
-    dict create value $l w $w s $s d $d nr_r $n drawn [::lengthsizer::spiral::total $w $s $d $n]
+    dict create value $l w $w s $s d $d nr_r $n chosen $l drawn [::lengthsizer::spiral::total $w $s $d $n]
 }
 
 proc ::lengthsizer::stage::compact {what l} {

@@ -178,7 +178,7 @@ proc ::lengthsizer::xschem::elements {instances part subcells} {
         set attributes ""
         if {$part ne ""} {
             set size [{*}$part $key]
-            foreach derived {value drawn coil lead outer q} {
+            foreach derived {value drawn coil lead outer q chosen} {
                 dict unset size $derived
             }
             set extra [expr {$kind eq "rppd" ? {body gnd} : {}}]

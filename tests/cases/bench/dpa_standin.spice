@@ -1,9 +1,14 @@
 .subckt dpa rfin rfout vcc vdd_lv en iref c0 c1 c2 c3 p0 p1 p2 p3 gnd
-* 6 dB pi pad, its input shunt split between br_c and a half-voltage tap
+* 6 dB pi pad, its input shunt split between br_c and a half-voltage tap,
+* each behind a DC block of 1 uF and 55 mohm
 Vtie rfin br_c 0
-Rc br_c gnd 300.96
+Cc br_c block_c 1u
+Rbc block_c in_c 0.055
+Rc in_c gnd 300.96
 Rp1 rfin br_p 150.48
-Rp2 br_p gnd 150.48
+Cp br_p block_p 1u
+Rbp block_p in_p 0.055
+Rp2 in_p gnd 150.48
 Rseries rfin rfout 37.35
 Rout rfout gnd 150.48
 
