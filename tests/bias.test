@@ -79,7 +79,7 @@ test bias-4.0 {dpa_bias holds the prediction of the tool's code and every CE dev
     list [regexp -- "iq_carrier_a/$predicted - 1" $text] \
         [llength [lsort -unique [regexp -all -inline {xcarrier\.xqce\d[a-d]\.} $text]]] \
         [regexp -all {alterparam enable = 0} $text]
-} -result {1 6 3}
+} -result {1 12 3}
 
 test bias-4.1 {dpa_bias fails on sizes without the carrier code} -body {
     ::lengthsizer::bench::dpa_bias [dict remove $sizes bias.carrier_code] test

@@ -26,8 +26,8 @@ namespace eval ::lengthsizer::stage {
 
     # The kit draws a 10 % area mismatch for each npn13G2 instance whatever
     # its Nx, and the carrier's bias error against its replica averages over
-    # the CE instances, so each unit's CE device is split in two
-    variable ce_split 2
+    # the CE instances, so each unit's CE device is split in four
+    variable ce_split 4
 
     # L2 takes the lines' spiral rule with a smaller coil and widths down to
     # the PCell's 2 um, because four stage spirals of up to 160 um would leave
@@ -134,7 +134,7 @@ proc ::lengthsizer::stage::input {sizes name z_dev} {
     for {set pass 0} {$pass < 12} {incr pass} {
         set sizes [input_parts $sizes $name $added $inductance $shunt]
         set error [sub [predict_input $sizes $name $z_dev] [list $target 0.0]]
-        if {[abs $error] < 0.01} {
+        if {[abs $error] < 0.05} {
             return $sizes
         }
         # Newton step on the two values, with the slopes from 1 % steps
