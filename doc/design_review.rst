@@ -2,11 +2,15 @@ Design review
 =============
 
 Rows 1 to 10 are the findings of the design review of the plan, rows 11 to
-14 the cases of its second review, rows 15 to 20 and 26 to 30 on what building the
-divider and the stages showed, and rows 21 to 25 the findings of the review of the changed
-plan. Each row keeps its failing case and the test or run that covers it.
-Where the part is not built yet, the row names the part that will carry the
-test, and the rule stands on signoff/pending until then.
+14 the cases of its second review, and rows 21 to 25 the findings of the
+review of the changed plan. Rows 15 to 20 and 26 to 30 are what building the
+divider and the stages showed, and rows 31 to 39 what building the whole PA
+and its bias DAC at schematic level showed. Each row keeps its failing case
+and the test or run that covers it. Where the part is not built yet, the
+row names the part that will carry the test, and the rule stands on
+signoff/pending until then. Unless a row says otherwise, its figures come
+from build/characterise/dpa.txt of `make` of 2026-12-20, the own corner run
+of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
 
 .. list-table::
    :header-rows: 1
@@ -24,9 +28,13 @@ test, and the rule stands on signoff/pending until then.
        on vdd_lv of 1.08 to 1.32 V left the CE base at 0.46 V.
      - high
      - The lv DAC sinks a current that an hv PMOS mirror on Vcc sources into
-       the replica stack on Vcc.
-     - Not built. The bias DAC will carry the operating-point run at all
-       three corners, codes 0 and 15 (lengthsizer:cell:bias_dac).
+       the replica and beta-helper stack on Vcc (cell bias_dac).
+     - dpa_bias at the eleven runs, at codes 0, 8 and 15 of both DACs with en
+       high and low, then at the tool's codes. The carrier's CE current is
+       within 1.81 % of the prediction at the tool's code (mos_ss), and the
+       least DAC margin is 0.274 V at slow_hot. The current is compared with
+       the prediction at the tool's code only. tests/bias.test (bias-1.0,
+       bias-1.1) holds the prediction to hand calculations.
    * - 2
      - A quarter-wave pi section was a 60 degree section
      - Shunt C of 1/(wZ) split in two gave -60.3 degrees and s11 of -18 dB.
@@ -41,8 +49,10 @@ test, and the rule stands on signoff/pending until then.
      - high
      - TL1 is built at Z_peaking.
      - The sizing builds TL1 at the Z_peaking that the peaking stage bench
-       measures (tests/stage.test, stage-1.2). The split imbalance waits for
-       dpa_sp (lengthsizer:cell:dpa).
+       measures (tests/stage.test, stage-1.2). dpa_sp prints the power into
+       each stage input, and over the eleven runs the split imbalance is at
+       most 0.22 dB (fast_cold) and s11 at most -11.20 dB (cap_bcs).
+       tests/bench.test (bench-3.3) checks the splits against hand values.
    * - 4
      - Trim search per frequency and at the wrong back-off
      - Each frequency searched its own code, and two fixed drive levels put
@@ -64,7 +74,11 @@ test, and the rule stands on signoff/pending until then.
      - K of -0.61 at 65 GHz with the peaking stage biased at 11 mA.
      - medium
      - dpa_sp runs at the trimmed codes and with the peaking code at 15.
-     - Not built (lengthsizer:fault:stabiliser_removed).
+     - dpa_sp runs at the tool's codes and with the peaking code at 15, and
+       each row takes the worse state (tests/bench.test, bench-2.0 to
+       bench-2.3). The least K from 1 to 80 GHz is 5.28 at fast_cold. The
+       fault stabiliser_removed escapes (row 37) and stands as the listed
+       miss faults-2.1 and on signoff/pending.
    * - 7
      - Load line drives the CB device into avalanche
      - A swing of Vcc - Vknee put CB Vce at 4.5 to 4.8 V.
@@ -105,11 +119,11 @@ test, and the rule stands on signoff/pending until then.
        towards 3.465 V with en low or code 0. The 1.2 V drains see it, and no
        row measures it.
      - high
-     - An sg13_hv NMOS cascode with its gate on vdd_lv between each DAC
-       output and the mirror. dpa_bias checks the lv drain voltages with en
-       high and low.
-     - Not built. The rule stands in lengthsizer:sizing:bias_dac and
-       lengthsizer:cell:bias_dac.
+     - An sg13_hv NMOS cascode between each DAC output and the mirror. Its
+       gate on vdd_lv is replaced by row 21.
+     - dpa_bias shows every lv drain at or below vdd_lv in all six states at
+       the eleven runs (least headroom 23 nV at mos_ss, against the own
+       row's -1 uV).
    * - 12
      - The carrier's quarter-wave inverter cannot be built around L2C (second
        review, case 2)
@@ -177,8 +191,10 @@ test, and the rule stands on signoff/pending until then.
        sits between the class AB and the class C base voltages.
      - high
      - A DC block between each branch port and its stage.
-     - Not built. The rule stands in lengthsizer:cell:dpa; dpa_bias will
-       show both base voltages.
+     - The 2 pF blocks Cblock_c and Cblock_p in dpa, with a 5 kohm bleed on
+       each branch port (row 32). In the tt deck of dpa_bias, run again with
+       extra prints on 2026-12-20, the carrier's bases sit at 0.796 V and
+       the peaking stage's at 0.677 V.
    * - 18
      - The cap corners detune the divider's match
      - The MIM area term moves 10 %. With the capacitors at their equation
@@ -214,7 +230,7 @@ test, and the rule stands on signoff/pending until then.
      - signoff's spec items divider_s11 to divider_isolation at the three
        corners, and its fault divider_cap_halved caught by divider_s11. Its
        figures agree with `make characterise` at the three corners within
-       1e-4 dB (doc/divider.md).
+       1e-4 dB (the note Compact power divider).
    * - 21
      - The hv cascode gate on vdd_lv leaves the lv DAC no headroom (review of
        the changed plan)
@@ -222,12 +238,15 @@ test, and the rule stands on signoff/pending until then.
        0.84 V, so the DAC node sits at 0.24 V and the lv source gives 259 uA
        against 284 uA at tt.
      - high
-     - Each cascode gate gets its own bias of about 1.4 V from Vcc (an hv
-       diode at the unit current), pulled to ground when en is low, and each
-       DAC node has a small sink that holds it below vdd_lv at code 0. This
-       replaces the gate on vdd_lv of row 11.
-     - Not built. dpa_bias at slow_hot, vdd_lv 1.08 V, codes 0 and 15, en
-       high and low (lengthsizer:sizing:bias_dac, lengthsizer:cell:bias_dac).
+     - The cascode gates get their own bias from Vcc, an hv diode fed through
+       36.0 kohm (1.54 V at tt), pulled to ground when en is low, and each
+       DAC node has a one-unit sink that holds it below vdd_lv at code 0. The
+       carrier's cascode is 24 devices of w 10 um. This replaces the gate on
+       vdd_lv of row 11.
+     - dpa_bias at slow_hot with vdd_lv 1.08 V, codes 0, 8 and 15: the least
+       DAC margin is 0.274 V against 0.2 V, and every lv drain is at or
+       below vdd_lv with en high and low. The same holds at the other ten
+       runs.
    * - 22
      - A written-back wire inductor makes signoff refuse the extracted netlist
      - signoff takes only kit devices, resistors and capacitors in a given
@@ -266,8 +285,9 @@ test, and the rule stands on signoff/pending until then.
      - A row with a maximum takes the greatest of the three frequencies, and
        the stage swing is set at the band edge with the highest carrier load.
      - The load line takes the swing at the band edge and divides it by
-       edge_load (1.3) at f0 (tests/loadline.test, loadline-1.0). The band
-       reduction of dpa_pwr is not built (lengthsizer:stretch:vce_peak).
+       edge_load (1.3) at f0 (tests/loadline.test, loadline-1.0), as before.
+       The band reduction waits for dpa_pwr, which is not built
+       (lengthsizer:stretch:vce_peak).
    * - 26
      - The isolation resistor's body floats in the extracted netlist
      - Magic extracts the rppd body as a node of its own (0.24 fF to ground,
@@ -286,24 +306,26 @@ test, and the rule stands on signoff/pending until then.
        bases, and six in class C 2.7 - j33 ohm. The divider's band match
        needs about 25 ohm (its s11 over the band is -11 dB at 25 ohm).
      - medium
-     - The RC stabiliser in series with the bases adds what the device lacks
-       (R1 about 68 ohm with omega R1 C1 = 2), and the carrier bench gives
-       10.1 dB. The same bench sized for 15 ohm (R1 22 ohm, a run of
-       stage::design on 2026-12-20) gave 12.3 dB. An L-section at each stage
-       input would keep that gain and is the first change if the gain row
-       falls short.
+     - Fixed by an L-section (shunt Cin, series L1) at each stage input. The
+       stabiliser brings the bases only up to 7 ohm (2.42 ohm added in the
+       carrier, 4.26 ohm in the peaking stage), and the L-section takes 7 ohm
+       to Z_peaking. The carrier bench gives 14.46 dB at 3.06 mA
+       (build/ka_dpa/sizes.tcl of `make` of 2026-12-20), against 10.1 dB
+       with the stabiliser alone at 2.40 mA. See row 31.
      - The stage benches in `lengthsizer size` and `lengthsizer check`
-       (tests/stage.test, stage-1.0), and `lengthsizer stages` over the
-       corners, where the carrier gives 7.44 dB at slow_hot. The gain row
-       waits for dpa_sp.
+       (tests/stage.test, stage-1.0, stage-2.0), `lengthsizer stages` over
+       the corners, where the carrier gives 11.24 dB at slow_hot, and the
+       gain row of dpa_sp, least 7.90 dB at slow_hot.
    * - 28
      - The trap's reactance at f0 detunes the carrier's load
      - The trap is inductive at f0, so at full power the carrier sees
        38.1 + j10.5 ohm through trap and inverter against R_opt 36.2 ohm.
      - medium
      - None yet. L2C or the inverter's first capacitor has to take the
-       trap's reactance out once the whole PA is assembled.
-     - tests/stage.test (stage-7.0), a listed miss.
+       trap's reactance out. The whole PA is assembled, but dpa_sp is a
+       small-signal bench and does not show the full-power load.
+     - tests/stage.test (stage-7.0), a listed miss, with the same figure on
+       the sizes of `make` of 2026-12-20. dpa_pwr will show the effect.
    * - 29
      - A line below about 18 ohm cannot meet the section's s11
      - A 90 degree section reflects about 1/Q, so -25 dB needs Q near 18,
@@ -321,3 +343,119 @@ test, and the rule stands on signoff/pending until then.
      - A stage spiral keeps its width and turns once chosen, and L1 is the
        smallest coil, since its loss replaces part of the stabiliser.
      - tests/stage.test (stage-1.0, stage-6.0).
+   * - 31
+     - The stabiliser-only input match leaves the PA short of gain
+     - R1 of 68 ohm in the carrier burnt most of the input power. With it and
+       the carrier's first code at 8, the whole PA gave 3.86 dB at slow_hot
+       against the gain row's 6 dB. With the L-section at code 8 it gave
+       6.3 dB (own corner runs of 2026-12-20 on the earlier builds).
+     - high
+     - The L-section of row 27, and the carrier's first code raised to 10
+       (3.06 mA). The stage benches run at the current of the first codes.
+     - The gain row over the eleven runs, least 7.90 dB at slow_hot, and
+       `signoff sim signoff/dpa.toml dpa_sp --schematic --corner slow_hot` of
+       2026-12-20 (7.90 dB). tests/stage.test (stage-1.0, stage-2.0) and
+       tests/bias.test (bias-3.0).
+   * - 32
+     - The DC blocks leave the divider's branch ports floating
+     - With the blocks in place the branch ports and the isolation resistor
+       had no DC path, and the operating point at slow_hot failed with a
+       singular matrix at the branch node.
+     - high
+     - A 5 kohm rppd bleed from each branch port to ground, which takes
+       about 0.5 % of a 25 ohm branch's power by hand.
+     - dpa_sp and dpa_bias reach their operating point at all eleven runs.
+   * - 33
+     - The beta helper's collector on Vcc avalanches
+     - On Vcc the helpers have 2.5 to 2.6 V of Vce, and their base current
+       reverses. At tt and the first codes the peaking helper's base current
+       was -2.53 uA, and the peaking stage drew 136.1 uA against 74.0 uA with
+       the collector on cb (the tt deck of dpa_bias on a copy of the netlist
+       with both helper collectors on vcc, run on 2026-12-20).
+     - medium
+     - Both helper collectors are on cb, which leaves them 1.35 V (carrier)
+       and 1.47 V (peaking) of Vce at tt.
+     - dpa_bias at tt: carrier within 0.36 % of the prediction and the
+       peaking stage at 74.0 uA against 72 uA. No row judges the peaking
+       stage's current.
+   * - 34
+     - The kit draws an area mismatch for each HBT instance
+     - The kit draws a 10 % area mismatch for every npn13G2 instance whatever
+       its Nx. In 20 samples at tt, one CE device of Nx 8 a unit with four
+       carrier replicas gave -11.4 % to +17.6 % (one sample outside
+       +-15 %), and two CE parts of Nx 4 with six replicas gave -15.1 % to
+       +11.4 % (one outside). These are `signoff sim signoff/dpa.toml
+       dpa_bias --schematic --corner tt --samples 20` on copies of the
+       project built that way, on 2026-12-20.
+     - high
+     - Each unit's CE device is four npn13G2 of Nx = 2, and the carrier's
+       replica six of Nx = 1 (the peaking stage's two).
+     - `signoff sim signoff/dpa.toml dpa_bias --schematic --corner tt
+       --samples 20` of 2026-12-20: -9.6 % to +7.7 %. tests/bias.test
+       (bias-4.0) counts the 12 carrier CE devices in the deck.
+   * - 35
+     - With en low the replica node floats
+     - With en low every device on the replica node is off. Without its
+       pull-down, the operating point with en low did not converge at
+       fast_cold, and at hbt_bcs the followers held 0.52 V on the carrier's
+       CE bases, with 0.76 uA of CE current (the decks of dpa_bias on a copy
+       of the netlist without Mc_off and Mp_off, run on 2026-12-20).
+     - medium
+     - An hv NMOS on each replica node, gated by en_b.
+     - The own row on the CE current with en low, at most 67 pA over the
+       eleven runs against 1 uA, and the operating points with en low at
+       every run.
+   * - 36
+     - A split read from the branch voltages misreads the imbalance
+     - The stage inputs differ, so equal voltages do not mean equal power. At
+       fast_cold the branch-port voltages differ by 0.86 dB where the power
+       split differs by 0.22 dB (the fast_cold deck of dpa_sp with the
+       voltage ratio printed, run on 2026-12-20).
+     - medium
+     - The split is the power through each DC block, the branch voltage
+       times the block current from the block's typical admittance.
+     - tests/bench.test (bench-3.3) against hand values on a stand-in with
+       unequal branches, and the own split row, at most 0.22 dB.
+   * - 37
+     - The planted removed-stabiliser fault escapes
+     - Without the peaking stage's R1 and C1 the least K from 1 to 80 GHz is
+       still 4.88 at fast_cold, and the own corner run misses only the
+       split imbalance (1.44 dB at slow_hot). signoff cannot judge the fault
+       while k_wide fails for want of a layout (own corner run on a patched
+       copy of the project, 2026-12-20).
+     - medium
+     - None yet. The DC block and the 600 ohm ballast terminate the bases
+       below f0 (a reasoning, in the note Whole PA), so removing the
+       stabiliser does not make this PA unstable. A fault that does is
+       still to be found.
+     - tests/faults.test (faults-2.1), a listed miss, and the pending row
+       dpa:faults:stabiliser_removed.
+   * - 38
+     - A stage spiral kept the geometry chosen for a far-off first guess
+     - The peaking L1 was chosen as one turn for the first guess of 225 pH
+       and kept it while L grew to 315 pH, which drew d = 107.2 um
+       (111.2 um across) and raised the keep-out sum from 183,334 to
+       198,428 um2 (`lengthsizer size` and the keep-out step on a copy of
+       the project without the rule below, 2026-12-20).
+     - low
+     - A stage spiral chooses its width and turns again when L moves more
+       than 25 % from the value they were chosen for.
+     - The keep-out step of `make` (peaking.l1 45.43 um across, 183,334 um2
+       in all), and tests/stage.test (stage-6.1 and stage-6.2, 20 % and
+       40 % on either side of the chosen value).
+   * - 39
+     - The CB base follows Vcc, so the CE device gets less than vce_ce on
+       paper at slow_hot
+     - The CB base is 2.017 V at slow_hot. With the load line's Vbe of
+       0.901 V (2 mA an emitter) the CE collector would sit at 1.116 V,
+       below vce_ce of 1.2 V.
+     - low
+     - None needed at the quiescent point. At the quiescent current the CB
+       device's Vbe is lower, and the CE collector (node mid) sits at
+       1.269 V in the carrier and 1.414 V in the peaking stage at slow_hot,
+       1.413 V and 1.502 V at fast_cold (operating points of the dpa_bias
+       deck at the tool's codes, run on 2026-12-20). At full drive the CB
+       device's Vbe rises; the power bench has to show the CE device's
+       trough.
+     - The operating points above. The trough at full drive waits for
+       dpa_pwr (lengthsizer:stretch:vce_peak).

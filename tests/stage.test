@@ -154,6 +154,25 @@ test stage-6.0 {a bench loop that cannot settle is an error, not a size} -body {
     }
 } -returnCodes error -match glob -result {*did not settle in 1 passes*}
 
+# SPIRAL GEOMETRY
+# A stage spiral keeps its width and turns while L stays within 25 % of the
+# value they were chosen for, and chooses them again past that
+test stage-6.1 {L 20 % above the chosen value keeps the geometry, 40 % above chooses it again} -body {
+    set chosen [dict get $sizes carrier.l1.chosen]
+    set near [::lengthsizer::stage::spiral $sizes "carrier L1" carrier.l1 [expr {1.2*$chosen}]]
+    set far [::lengthsizer::stage::spiral $sizes "carrier L1" carrier.l1 [expr {1.4*$chosen}]]
+    list [expr {[dict get $near chosen] == $chosen}] \
+        [expr {[dict get $near w] == [dict get $sizes carrier.l1.w] && [dict get $near nr_r] == [dict get $sizes carrier.l1.nr_r]}] \
+        [expr {[dict get $far chosen] == 1.4*$chosen}]
+} -result {1 1 1}
+
+test stage-6.2 {L 20 % below keeps the geometry, 40 % below chooses it again} -body {
+    set chosen [dict get $sizes carrier.l1.chosen]
+    set near [::lengthsizer::stage::spiral $sizes "carrier L1" carrier.l1 [expr {0.8*$chosen}]]
+    set far [::lengthsizer::stage::spiral $sizes "carrier L1" carrier.l1 [expr {0.6*$chosen}]]
+    list [expr {[dict get $near chosen] == $chosen}] [expr {[dict get $far chosen] == 0.6*$chosen}]
+} -result {1 1}
+
 # CARRIER LOAD
 # At full power the carrier's share of CN is 2 R_CN = R_opt, and the
 # inverter at R_opt gives R_opt back; the trap in series adds its reactance

@@ -10,13 +10,23 @@ tool sizes it from the specification, writes its schematic and bench, and
 checks its own prediction against an independent ngspice run. Magic and
 KLayout scripts in layout/ draw and extract it, and `signoff run` judges it.
 
-Release 0.1 also sizes the carrier and peaking stages, the third-harmonic
-trap, the delay lines and the carrier's inverter at schematic level (see
-the note Stages, trap and lines). `lengthsizer size` runs both stage
-benches in ngspice and sizes the divider at the peaking stage's measured
-input. The cells are divider, carrier, peaking, trap, tl1, tl2, tl3 and
-carrier_inverter, each with its schematic in xschem/. Only the divider has
-a layout.
+Release 0.1 added the carrier and peaking stages, the third-harmonic trap,
+the delay lines and the carrier's inverter at schematic level (see the note
+Stages, trap and lines). `lengthsizer size` runs both stage benches in
+ngspice and sizes the divider at the peaking stage's measured input.
+
+Release 0.2 assembles the whole PA at schematic level with its bias DAC
+(see the note Whole PA). The cell dpa holds the divider, both stages behind
+their DC blocks, the traps, the carrier inverter, the lines, the output DC
+block and bias_dac, the two 4-bit DACs that set the quiescent current of
+both stages and the CB bias. The benches dpa_sp and dpa_bias run on it at
+the eleven corner runs, and signoff judges it on the schematic. Its ports
+are listed in the note Whole PA, section Ports.
+
+The cells are divider, carrier, peaking, trap, tl1, tl2, tl3,
+carrier_inverter, bias_dac and dpa, each with its schematic and symbol in
+xschem/ and a rendering in doc/schematics/. Only the divider has a
+layout.
 
 ## Commands
 
@@ -24,12 +34,13 @@ a layout.
 |---|---|
 | `make` | sizes spec/ka_dpa.tcl into build/ka_dpa/sizes.tcl, writes and netlists every cell's schematic, writes the benches, runs the divider proof and `lengthsizer check`, draws and extracts the divider's layout, and runs the checks below |
 | `make test` | runs the tcltest suites in tests/ and ends with "tests: N passed, N failed" |
+| `make views` | copies every rebuilt schematic, symbol and bench over the committed ones in xschem/ and benches/, and renders each schematic to doc/schematics/NAME.svg with xschem, headless |
 
-Both commands do their own set-up on a fresh machine (tests/setup.sh installs
-tcllib and patch from Debian where they are missing, and makes ~/.xschem).
-`make views` copies every cell's rebuilt schematic and the benches
-(divider_sp, carrier_ac and peaking_ac) over the committed ones in xschem/
-and benches/. `make cells` builds every view without the checks.
+`make` and `make test` do their own set-up on a fresh machine
+(tests/setup.sh installs tcllib and patch from Debian where they are
+missing, and makes ~/.xschem). The benches that `make views` copies are
+divider_sp, carrier_ac, peaking_ac, dpa_sp and dpa_bias. `make cells`
+builds every view without the checks.
 
 The checks that `make` runs fail the build when they are not met. keepout
 is a stretch report (`--stretch`), so an excess over the box is printed and
@@ -44,6 +55,7 @@ does not fail the build.
 | estimates | the drawn RF wires and the extracted node capacitances against the estimates the sizing used |
 | stages | both stage benches on xschem's netlists at the same eleven runs as characterise, a report with no limits of its own that fails only when a run fails |
 | characterise | every divider row of signoff/dpa.limits.toml at the three corners and at each model library's two extremes, on the schematic, the extracted netlist, and the extracted netlist with its RF wires put back as series L and R |
+| dpa | dpa_sp and dpa_bias on xschem's netlist of dpa at the same eleven runs, against the rows gain, s11, k_band, delta_band, k_wide, delta_wide and bias_mismatch (nominal) of signoff/dpa.limits.toml and four own rows: split imbalance of the stage inputs at most 0.5 dB, lv drains at most 1 uV above vdd_lv, DAC saturation margin at least 0.2 V, and CE current with en low at most 1 uA |
 
 The command itself is `bin/lengthsizer`:
 
@@ -55,6 +67,7 @@ The command itself is `bin/lengthsizer`:
     tclsh bin/lengthsizer check build/ka_dpa/sizes.tcl build/xschem
     tclsh bin/lengthsizer characterise build/ka_dpa/sizes.tcl NETLIST signoff/dpa.limits.toml
     tclsh bin/lengthsizer stages build/ka_dpa/sizes.tcl build/xschem signoff/dpa.limits.toml
+    tclsh bin/lengthsizer dpa build/ka_dpa/sizes.tcl build/xschem/dpa.spice signoff/dpa.limits.toml
     tclsh bin/lengthsizer wires NETLIST build/layout/divider_wires.txt -o WIRED_NETLIST
     tclsh bin/lengthsizer estimates build/ka_dpa/sizes.tcl build/layout/divider_wires.txt NETLIST
 
@@ -88,9 +101,9 @@ its own name (tcllib and patch from Debian); none is replaced by another.
 | lib/lengthsizer/ | the Tcl package |
 | spec/ | Doherty specifications, ka_dpa.tcl the default |
 | models/ | the inductor2 spiral model |
-| xschem/ | generated schematics |
+| xschem/ | generated schematics and symbols |
 | benches/ | ngspice decks for signoff |
 | layout/ | Magic Tcl and KLayout Python |
 | signoff/ | dpa.toml, the locked limits and the pending list |
 | tests/ | tcltest suites, cases/, fixtures/ and faults/ |
-| doc/ | design review and method notes |
+| doc/ | design review, method notes and schematic renderings (doc/schematics/) |

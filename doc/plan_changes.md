@@ -1,9 +1,9 @@
 # Changes to the plan
 
-These rules come from building the divider and from the second review of the
-plan. Each has its row in doc/design_review.rst, and each rule for a block
-that is not built yet stands on signoff/pending until that block is built and
-shows it.
+These rules come from building the divider, the stages and the whole PA at
+schematic level, and from the reviews of the plan. Each has its row in the
+project's Design review, and each rule for a block that is not built yet
+stands on signoff/pending until that block is built and shows it.
 
 ## Divider and spirals
 
@@ -21,22 +21,40 @@ shows it.
   default specification, in place of the paper's Z_iso.
 - The divider's capacitors are scaled together for the best worst-case
   margin over the MIM corners, with the layout's wires and node
-  capacitances counted (doc/divider.md).
+  capacitances counted (the note Compact power divider).
 - The isolation resistor joins the two branch ports. In the PA each branch
   port reaches a CE base through TL1 or L1P, and the two bases sit at the
-  class AB and class C bias. A DC block between each branch port and its
-  stage keeps the two bias points apart, and the stage sizing has to absorb
-  its series capacitance.
+  class AB and class C bias. A 2 pF DC block between each branch port and
+  its stage keeps the two bias points apart. The stage bench drives through
+  the same block, so L1 and the L-section absorb its series capacitance.
 
 ## Bias and trim
 
 - Each sg13_lv DAC output is separated from the sg13_hv PMOS mirror on Vcc by
-  an sg13_hv NMOS cascode. Its gate has its own bias of about 1.4 V from Vcc,
-  pulled to ground when en is low, because a gate on vdd_lv leaves the lv
-  source out of saturation at slow_hot. A small sink on each DAC node keeps
-  it below vdd_lv at code 0, so no lv drain sees more than vdd_lv with en
-  high or low. dpa_bias checks the lv drain voltages with
-  en high and low.
+  an sg13_hv NMOS cascode. Its gate has its own bias from Vcc, an hv diode
+  fed through 36 kohm at 1.54 V at tt, pulled to ground when en is low,
+  because a gate on vdd_lv leaves the lv source out of saturation at
+  slow_hot. A one-unit sink on each DAC node keeps the node below vdd_lv at
+  code 0, so no lv drain sees more than vdd_lv with en high or low.
+  dpa_bias checks the lv drain voltages with en high and low.
+- The replica is several npn13G2 of Nx = 1 in parallel, six for the carrier
+  and two for the peaking stage, in place of one device at 1/N of the
+  stage's area. The kit draws its area mismatch for each instance whatever
+  its Nx, so more instances average it out.
+- The beta-helper follower's collector is on cb, not on Vcc. On Vcc its Vce
+  of 2.6 V made its base current reverse, which added to the peaking
+  replica's current in class C.
+- With en low an hv NMOS pulls each replica node to ground as well. Left
+  alone the node floated, the operating point with en low failed at
+  fast_cold, and at hbt_bcs the follower held 0.52 V on the CE bases.
+- The CB follower's base sits on an rppd divider from Vcc with a
+  diode-connected npn13G2 in its lower leg, refined by an ngspice operating
+  point to the load line's CB base at tt. The CB base then follows Vcc,
+  which moves the crest at fast_cold and the trough at slow_hot the right
+  way. Its pull-down sinks 0.25 mA for each CB device.
+- The first codes are 10 for the carrier (3.06 mA, deep class AB) and 1 for
+  the peaking stage (72 uA, class C). Both stage benches run at the
+  predicted current of these codes.
 - The trim code of the peaking DAC and of the brown-out divider is searched
   with the corner's process libraries at 27 C and nominal supplies, and then
   held while the figures are measured at the corner's temperature and
@@ -62,17 +80,35 @@ shows it.
 
 ## Stages
 
-- The stage's input real part is set by the RC stabiliser in series with the
-  CE bases, sized so that the input after L1 is the specification's
-  z_peaking. The value the peaking stage bench then measures is the divider's
+- The stage input is an L-section, a shunt Cin and the series L1, in front
+  of the RC stabiliser. The stabiliser brings the CE bases up to 7 ohm (at
+  least 2 ohm added), and the L-section takes 7 ohm up to the
+  specification's z_peaking. The stabiliser alone, sized to reach z_peaking,
+  burnt most of the input power and left the PA short of the gain row at
+  slow_hot. The value the peaking stage bench measures is the divider's
   Z_peaking.
-- The stage bench sizes L1, the stabiliser and L2 in a loop: the bench
+- Each unit's CE device is four npn13G2 of Nx = 2 in parallel, because the
+  carrier's bias error against its replica averages over the CE instances.
+  The CB device stays one of Nx = 8.
+- The stage bench sizes Cin, L1, the stabiliser and L2 in a loop: the bench
   measures the stage, the tool de-embeds the device at the bases and at the
   collectors through its own models of the spirals and MIMs, and resizes.
-  Two passes settle both stages.
+  Two passes settle both stages. A stage spiral keeps its width and turns
+  between passes, and chooses them again when L moves more than 25 % from
+  the value they were chosen for.
 - The CB base voltage balances the crest at the fast corner against the
   trough at the slow corner, and is raised where the CE device would have
   less than vce_ce (1.2 V) of collector-emitter voltage.
+
+## Whole PA
+
+- A 5 kohm rppd bleed from each divider branch port to ground gives the
+  branch ports and the isolation resistor the DC path that the DC blocks
+  take away.
+- The collectors sit at Vcc through L2C and L2P, and the lines and traps pass
+  DC, so a 2 pF DC block stands between TL3 and rfout.
+- dpa_sp takes the stage-input split from the power through each DC block,
+  not from the branch voltages, because the two stage inputs differ.
 
 ## RF wiring
 

@@ -1,13 +1,15 @@
 # Stages, trap and lines
 
-Release 0.1 sizes the carrier and peaking stages, the third-harmonic trap,
-the delay lines TL1 to TL3 and the carrier's inverter at schematic level, as
-in the compact SiGe Doherty paper (sections II.A, II.B and II.D) and the
-plan (Ka-band Doherty PA and the lengthsizer flow, section Sizing
-equations). `lengthsizer size` sets the load line first and then runs both
-stages through their bench in ngspice. The trap and the lines are sized from
-the figures the benches measured, and the divider comes last, at the input
-impedance of the peaking bench.
+The tool sizes the carrier and peaking stages, the third-harmonic trap, the
+delay lines TL1 to TL3 and the carrier's inverter at schematic level, as in
+the compact SiGe Doherty paper (sections II.A, II.B and II.D) and the plan
+(Ka-band Doherty PA and the lengthsizer flow, section Sizing equations).
+`lengthsizer size` sets the load line first, sizes the bias DAC, and then
+runs both stages through their bench in ngspice at the quiescent currents
+of the DAC's first codes. The trap and the lines are sized from the figures
+the benches measured, and the divider comes last, at the input impedance of
+the peaking bench. The note Whole PA describes how the cells are assembled
+and biased.
 
 ## Load line
 
@@ -61,37 +63,74 @@ The figures are those of build/ka_dpa/sizes.tcl from `make` of 2026-12-20.
 `lengthsizer size` prints the two swings, the CB base, R_opt, R_CN and the
 unit counts in its summary.
 
+In the PA the CB base comes from a follower whose base divider runs from Vcc
+(the note Whole PA), so it follows Vcc. The corner runs of the whole PA put
+it at 2.017 V at slow_hot and 2.264 V at fast_cold
+(build/characterise/dpa.txt from `make` of 2026-12-20). Both bounds then move
+the right way. The crest at fast_cold is 3.465 + 1.391 - (2.264 - 0.945) =
+3.537 V against 3.8 V, and the trough at slow_hot is 3.135 - 1.391 -
+(2.017 - 0.901) = 0.628 V against 0.5 V. The CE device, however, is left
+2.017 - 0.901 = 1.116 V at slow_hot, less than vce_ce, which the load line
+holds only for a fixed CB base.
+
 ## Stages
 
-Both stages are the same cascode of npn13G2 units. The input reaches the CE
-bases through the series spiral L1 and the RC stabiliser, R1 in parallel
-with C1. The CB bases sit on the decoupled node cb. L2 runs from the
-collectors to the decoupled node vcc, where it resonates the output
-capacitance and feeds Vcc, so no separate choke is drawn. The cell's ports
-are in, out, vcc, bias, cb and gnd, and every substrate pin and the rppd
-body are on gnd.
+Both stages are the same cascode of npn13G2 units. The input network has a
+shunt Cin at the stage input, the series spiral L1 and the RC stabiliser,
+R1 in parallel with C1, in series with the CE bases. The CB bases sit on the
+decoupled node cb. L2 runs from the collectors to the decoupled node vcc,
+where it resonates the output capacitance and feeds Vcc, so no separate
+choke is drawn. The cell's ports are in, out, vcc, bias, cb and gnd, and
+every substrate pin and the rppd body are on gnd. In the PA a 2 pF DC block
+stands between the divider's branch port and each stage, and the stage bench
+drives through the same cap_cmim, so that L1 takes up its reactance.
+
+Each unit's CE device is split into four npn13G2 of Nx = 2, and the CB
+device is one of Nx = 8. The kit draws a 10 % area mismatch for every
+npn13G2 instance whatever its Nx, and the carrier's bias error against its
+replica averages over the CE instances (the project's Design review,
+row 34).
 
 | element | device | between | carrier | peaking |
 |---|---|---|---|---|
-| L1 | inductor2 | in, x | w 2 um, s 2.1 um, d 39.19 um, 2 turns, 375.1 pH | w 2 um, s 2.1 um, d 40.61 um, 2 turns, 389.5 pH |
-| R1 | rppd | x, bias | w 3 um, l 0.52 um, 68.31 ohm | w 2.5 um, l 0.515 um, 81.43 ohm |
-| C1 | cap_cmim | x, bias | 10.775 x 10.775 um, 175.9 fF | 9.865 x 9.865 um, 147.6 fF |
-| QCE1 to QCEn | npn13G2 | c mid, b bias, e gnd | Nx 8, n = 3 | Nx 8, n = 6 |
+| Cin | cap_cmim | in, gnd | 11.685 x 11.685 um, 206.7 fF | 11.645 x 11.645 um, 205.3 fF |
+| L1 | inductor2 | in, x | w 2 um, s 2.1 um, d 32.32 um, 2 turns, 306.4 pH | w 2 um, s 2.1 um, d 33.23 um, 2 turns, 315.5 pH |
+| R1 | rppd | x, bias | w 16.5 um, l 0.5 um, 12.12 ohm | w 9.5 um, l 0.51 um, 21.32 ohm |
+| C1 | cap_cmim | x, bias | 25.655 x 25.655 um, 991.4 fF | 19.33 x 19.33 um, 563.6 fF |
+| QCE1a to QCEnd | npn13G2 | c mid, b bias, e gnd | Nx 2, four a unit, 12 | Nx 2, four a unit, 24 |
 | QCB1 to QCBn | npn13G2 | c out, b cb, e mid | Nx 8, n = 3 | Nx 8, n = 6 |
 | C2 | cap_cmim | cb, gnd | 36.46 x 36.46 um, 2.00 pF | 36.46 x 36.46 um, 2.00 pF |
-| L2 | inductor2 | out, vcc | w 6 um, s 2.1 um, d 68.23 um, 2 turns, 602.5 pH | w 3 um, s 2.1 um, d 37.35 um, 2 turns, 341.0 pH |
+| L2 | inductor2 | out, vcc | w 6 um, s 2.1 um, d 67.60 um, 2 turns, 596.5 pH | w 3 um, s 2.1 um, d 37.34 um, 2 turns, 340.9 pH |
 | C3 | cap_cmim | vcc, gnd | 36.46 x 36.46 um, 2.00 pF | 36.46 x 36.46 um, 2.00 pF |
+| DC block, in dpa and the bench | cap_cmim | branch port, in | 36.46 x 36.46 um, 2.00 pF | 36.46 x 36.46 um, 2.00 pF |
 
 The sizes are those of build/ka_dpa/sizes.tcl from `make` of 2026-12-20.
 
-The stabiliser has omega R1 C1 = 2. It then adds R1/5 of resistance at f0,
-which makes up what the device lacks of Z_peaking (at least 2 ohm), and
-nearly all of R1 far below f0, where the cascode's gain would otherwise make
-it unstable. L1 resonates the rest of the input. It is the most compact spiral
-down to the PCell's 2 um width, because its loss is in series with the
-stabiliser and the sizing shortens the stabiliser by as much. L2 is the
-highest-Q spiral within 120 um outer diameter, also down to 2 um, because
-four stage spirals of up to 160 um would leave the keep-out budget no room.
+The stabiliser has omega R1 C1 = 2. It then adds R1/5 of resistance at f0
+and nearly all of R1 far below f0, where the cascode's gain would otherwise
+make it unstable. It brings the bases up to 7 ohm (input_low) and adds at
+least 2 ohm, which is 2.42 ohm for the carrier (4.61 ohm at its bases) and
+4.26 ohm for the peaking stage (2.74 ohm). The L-section of Cin and L1 then
+takes 7 ohm up to Z_peaking. L1 first resonates the reactance of the device
+and the stabiliser and then adds the section's own. The spiral's loss and
+substrate capacitance and the DC block move both values, so Cin and L1 are
+solved by Newton steps on the network model of the built devices, to within
+0.05 ohm of Z_peaking.
+
+The L-section replaced a match by the stabiliser alone (R1 of 68 ohm in the
+carrier), which burnt most of the input power. With that match and the
+carrier's first code at 8, the whole PA gave 3.86 dB of gain at slow_hot.
+With the L-section it gave 6.3 dB at code 8, and with the first code at 10
+it gives 7.90 dB (the project's Design review, row 31).
+
+L1 is the most compact spiral down to the PCell's 2 um width, because its
+loss is in series with the stabiliser. L2 is the highest-Q spiral within
+120 um outer diameter, also down to 2 um, because four stage spirals of up
+to 160 um would leave the keep-out budget no room. A stage spiral keeps its
+width and turns once they are chosen, so that the bench loop settles, and
+chooses them again when L moves more than 25 % from the value they were
+chosen for. Without that, the peaking L1 kept the single turn chosen for
+its first guess (the project's Design review, row 38).
 
 ### Stage bench
 
@@ -99,19 +138,21 @@ four stage spirals of up to 160 um would leave the keep-out budget no room.
 bench of it at f0 in ngspice, with the kit's typical models at 27 C. The
 bench feeds the stage from ideal sources: Vcc at 3.3 V, the CB base at
 2.145 V, and the CE bias through a 100 nH choke from a source that a DC
-sweep sets for the quiescent current. The carrier is biased in deep class
-AB at 0.1 mA an emitter and the peaking stage at 1 uA an emitter, which is
-its off state in class C. Port 1 is at the specification's Z_peaking of
-25 ohm and port 2 at R_opt, each behind a 100 pF block. `lengthsizer bench`
-writes the same deck as carrier_ac and peaking_ac.
+sweep sets for the quiescent current. That current is the bias DAC's
+prediction at its first code, 3.06 mA for the carrier at code 10 (127.5 uA
+an emitter, deep class AB) and 72 uA for the peaking stage at code 1
+(1.5 uA an emitter, its off state in class C). Port 1 is at the
+specification's Z_peaking of 25 ohm behind the 2 pF DC block of the PA, and
+port 2 at R_opt behind a 100 pF block. `lengthsizer bench` writes the same
+deck as carrier_ac and peaking_ac.
 
 The first guess is one unit's input of 17 - j108 ohm and output of 17.3 fF
 (an .sp run of an Nx = 8 cascode at 0.8 mA), scaled by the unit count. Each
 pass measures the input impedance, the output admittance and s21. The tool
 then de-embeds the device impedance at the CE bases through the ABCD matrix
-of L1 and the stabiliser, and the device admittance at the collectors by
-taking away L2's own admittance. From these it resizes the stabiliser and
-L1 to put the input at Z_peaking, and L2 to resonate the output
+of the DC block and the input network, and the device admittance at the
+collectors by taking away L2's own admittance. From these it resizes the
+input network to put the input at Z_peaking, and L2 to resonate the output
 capacitance. The loop stops when the input is within 0.25 ohm (real) and
 0.5 ohm (imaginary) of Z_peaking with less than 0.2 fF left at the output,
 and the sizing fails after six passes. Both stages settled on the second
@@ -119,27 +160,28 @@ pass.
 
 | figure | carrier | peaking |
 |---|---|---|
-| quiescent current | 2.40 mA | 48.0 uA |
-| CE bias source | 0.789 V | 0.665 V |
-| input impedance | 24.99 - j0.00 ohm | 25.04 - j0.19 ohm |
-| device at the CE bases | 5.37 - j35.88 ohm | 2.69 - j33.33 ohm |
-| device output capacitance | 52.9 fF | 102.9 fF |
-| device output conductance | 0.31 mS | 0.74 mS |
-| output admittance with L2 | 0.654 + j0.003 mS | 2.093 - j0.013 mS |
-| s21, 25 ohm to R_opt | 10.09 dB | -33.32 dB |
+| quiescent current | 3.060 mA | 72.0 uA |
+| CE bias source | 0.796 V | 0.676 V |
+| input impedance | 24.79 - j0.11 ohm | 24.96 - j0.03 ohm |
+| device at the CE bases | 4.61 - j33.97 ohm | 2.74 - j31.72 ohm |
+| device output capacitance | 53.4 fF | 102.9 fF |
+| device output conductance | 0.17 mS | 0.75 mS |
+| output admittance with L2 | 0.521 - j0.017 mS | 2.096 - j0.013 mS |
+| s21, 25 ohm to R_opt | 14.46 dB | -27.50 dB |
 | passes | 2 | 2 |
 
 These are the stage benches of `lengthsizer size` in `make` of 2026-12-20
 (build/ka_dpa/stage/, the bias source from each run.log and the rest from
-build/ka_dpa/sizes.tcl).
+build/ka_dpa/sizes.tcl). With the stabiliser-only match and 2.40 mA the
+carrier's bench gave 10.09 dB in the sizing of release 0.1.
 
-The real part of the peaking input, 25.04 ohm, replaces the provisional
+The real part of the peaking input, 24.96 ohm, replaces the provisional
 Z_peaking of the specification. The divider is sized at it, and TL1 is
 built at it.
 
 `lengthsizer check` runs the same bench on xschem's netlist of each stage
 and holds its input to the sizing within the bench's tolerances. In `make`
-of 2026-12-20 it gave 24.99 - j0.00 ohm for the carrier and 25.04 - j0.19
+of 2026-12-20 it gave 24.79 - j0.11 ohm for the carrier and 24.96 - j0.03
 ohm for the peaking stage, the sizing's own figures (build/proof/cells.txt).
 
 ### Over the corners
@@ -150,24 +192,26 @@ corners and at each model library alone at both extremes
 every run, and each locked corner takes its own Vcc. The report has no
 limits of its own, because no specification row belongs to a stage alone.
 
-| run | carrier input, ohm | carrier s21, dB | peaking input, ohm | peaking Cout, fF |
-|---|---|---|---|---|
-| tt | 24.99 - j0.00 | 10.09 | 25.04 - j0.19 | 102.9 |
-| slow_hot | 24.82 + j4.84 | 7.44 | 23.36 + j5.27 | 113.7 |
-| fast_cold | 25.37 - j5.55 | 13.28 | 27.48 - j6.58 | 92.2 |
-| cap_wcs | 23.14 + j1.56 | 10.42 | 22.85 + j1.66 | 102.9 |
-| cap_bcs | 27.28 - j1.65 | 9.69 | 27.77 - j2.16 | 102.9 |
-| res_wcs | 24.46 - j0.64 | 10.18 | 24.42 - j0.95 | 102.9 |
-| res_bcs | 25.53 + j0.73 | 10.00 | 25.69 + j0.68 | 102.9 |
-| hbt_wcs | 25.50 + j3.48 | 8.79 | 25.19 + j3.88 | 111.4 |
-| hbt_bcs | 24.49 - j4.36 | 11.43 | 25.04 - j5.56 | 94.3 |
-| mos_ss, mos_ff | as tt | as tt | as tt | as tt |
+| run | carrier input, ohm | carrier s21, dB | carrier Iq, mA | peaking input, ohm | peaking Cout, fF |
+|---|---|---|---|---|---|
+| tt | 24.79 - j0.11 | 14.46 | 3.060 | 24.96 - j0.03 | 102.9 |
+| slow_hot | 32.60 - j6.09 | 11.24 | 3.060 | 35.07 - j2.95 | 113.8 |
+| fast_cold | 16.37 - j0.26 | 18.11 | 3.059 | 17.46 - j2.97 | 92.2 |
+| cap_wcs | 25.59 - j1.24 | 14.57 | 3.060 | 26.16 - j0.60 | 102.9 |
+| cap_bcs | 23.96 + j0.63 | 14.32 | 3.060 | 23.97 + j0.04 | 102.9 |
+| res_wcs | 24.54 - j0.00 | 14.49 | 3.060 | 24.50 + j0.16 | 102.9 |
+| res_bcs | 25.08 - j0.22 | 14.43 | 3.060 | 25.48 - j0.24 | 102.9 |
+| hbt_wcs | 31.93 - j0.33 | 13.02 | 3.060 | 33.68 + j0.96 | 111.4 |
+| hbt_bcs | 18.08 - j1.87 | 15.81 | 3.060 | 17.38 - j3.28 | 94.3 |
+| mos_ss, mos_ff | as tt | as tt | as tt | as tt | as tt |
 
 The figures are those of build/characterise/stages.txt from `make` of
-2026-12-20. The carrier's gain falls to 7.44 dB at slow_hot, where the HBT
-library and the temperature both slow the device, and its input turns
-inductive by about 5 ohm. That is the corner the gain row of the whole PA
-will be decided at.
+2026-12-20. The carrier's gain falls to 11.24 dB at slow_hot, where the HBT
+library and the temperature both slow the device. By hand, the L-section
+raises the 7 ohm at the bases by about 25/7, so a change of the device's
+real part shows about 3.6 times larger at the input than at the bases. The
+input spreads from 16.4 ohm at fast_cold to 32.6 ohm at slow_hot, and the
+whole PA still meets its s11 row at every run (the note Whole PA).
 
 ## Third-harmonic trap
 
@@ -216,11 +260,11 @@ inductor2 at f0 of the widths from 10 to 4 um and one to three turns within
 The lengths and impedances follow the plan (section Signal path).
 
 - lambda/x comes from the peaking stage's off-state output. The peaking
-  bench at 1 uA an emitter gives 477.7 + j3.0 ohm at the collectors with L2,
-  and 475.6 - j38.0 ohm through the trap (the tool's network model on
-  build/ka_dpa/sizes.tcl). lambda/x is the length that, added to a quarter
-  wave on a line at R_opt, turns this reflection into an open circuit at
-  CN. It comes to 89.65 deg.
+  bench at code 1 (1.5 uA an emitter) gives 477.2 + j2.9 ohm at the
+  collectors with L2, and 475.1 - j37.9 ohm through the trap (the tool's
+  network model on build/ka_dpa/sizes.tcl). lambda/x is the length that,
+  added to a quarter wave on a line at R_opt, turns this reflection into an
+  open circuit at CN. It comes to 89.65 deg.
 - TL1 is lambda/x at Z_peaking, so that it delays the carrier input without
   transforming it (the design review of the plan, finding 3).
 - TL2 is 90 deg + lambda/x at R_opt, in two sections.
@@ -231,7 +275,7 @@ The lengths and impedances follow the plan (section Signal path).
 
 | line | Z | theta | sections | spiral, each | L, each | end MIMs | inner MIM |
 |---|---|---|---|---|---|---|---|
-| tl1 | 25.04 ohm | 89.65 deg | 1 | w 10 um, d 61.09 um, one turn | 150.4 pH | 12.42 x 12.42 um, 233.4 fF | none |
+| tl1 | 24.96 ohm | 89.65 deg | 1 | w 10 um, d 60.88 um, one turn | 149.9 pH | 12.44 x 12.44 um, 234.1 fF | none |
 | tl2 | 36.20 ohm | 179.65 deg | 2 | w 10 um, d 87.12 um, one turn | 217.4 pH | 10.24 x 10.24 um, 158.9 fF | 14.505 x 14.505 um, 317.9 fF |
 | tl3 | 30.09 ohm | 90.00 deg | 1 | w 10 um, d 72.98 um, one turn | 180.7 pH | 11.32 x 11.32 um, 194.0 fF | none |
 | carrier_inverter | 36.20 ohm | 90.00 deg | 1 | w 10 um, d 87.12 um, one turn | 217.4 pH | 10.255 x 10.255 um, 159.4 fF | none |
@@ -247,8 +291,8 @@ of its length and below -25 dB of s11 at f0.
 
 | line | part | s21 phase | length | s11 | s21 |
 |---|---|---|---|---|---|
-| tl1 | section 1 | -89.65 deg | 89.65 deg | -29.0 dB | |
-| tl1 | whole | -89.65 deg | 89.65 deg | -29.0 dB | -0.33 dB |
+| tl1 | section 1 | -89.63 deg | 89.65 deg | -29.0 dB | |
+| tl1 | whole | -89.63 deg | 89.65 deg | -29.0 dB | -0.33 dB |
 | tl2 | section 1 | -89.82 deg | 89.83 deg | -29.9 dB | |
 | tl2 | section 2 | -89.82 deg | 89.83 deg | -29.9 dB | |
 | tl2 | whole | -179.65 deg | 179.65 deg | -52.7 dB | -0.61 dB |
@@ -269,36 +313,37 @@ and fails nothing.
 
 | spiral | outer diameter | keep-out across | keep-out area |
 |---|---|---|---|
-| divider.l_shunt | 81.03 um | 141.03 um | 16,477 um2 |
-| carrier.l1 | 51.39 um | 111.39 um | 10,279 um2 |
-| carrier.l2 | 96.43 um | 156.43 um | 20,272 um2 |
-| peaking.l1 | 52.81 um | 112.81 um | 10,543 um2 |
-| peaking.l2 | 53.55 um | 113.55 um | 10,681 um2 |
+| divider.l_shunt | 80.93 um | 140.93 um | 16,454 um2 |
+| carrier.l1 | 44.52 um | 104.52 um | 9,050 um2 |
+| carrier.l2 | 95.80 um | 155.80 um | 20,109 um2 |
+| peaking.l1 | 45.43 um | 105.43 um | 9,208 um2 |
+| peaking.l2 | 53.54 um | 113.54 um | 10,680 um2 |
 | trap.l, two drawn | 27.18 um | 87.18 um | 6,296 um2 each |
-| tl1.l1 | 81.09 um | 141.09 um | 16,491 um2 |
+| tl1.l1 | 80.88 um | 140.88 um | 16,442 um2 |
 | tl2.l1 | 107.12 um | 167.12 um | 23,137 um2 |
 | tl2.l2 | 107.12 um | 167.12 um | 23,137 um2 |
 | tl3.l1 | 92.98 um | 152.98 um | 19,388 um2 |
 | carrier_inverter.l1 | 107.12 um | 167.12 um | 23,137 um2 |
 
-The twelve spirals take 186,135 um2 of 237,600 um2, which leaves a margin of
-51,465 um2 (21.7 %). The figures are from the keep-out step of `make` of
-2026-12-20 (`python3 layout/keepout.py --stretch build/ka_dpa/sizes.tcl`).
+The twelve spirals take 183,334 um2 of 237,600 um2, which leaves a margin of
+54,266 um2 (22.8 %). The figures are those of the keep-out step
+(`python3 layout/keepout.py --stretch build/ka_dpa/sizes.tcl`) on the sizes
+of `make` of 2026-12-20.
 
 ## Not done yet
 
-- The trap's series impedance at f0, about 1.9 + j13.2 ohm in the tool's
-  network model, is not yet absorbed in the carrier's load. lambda/x counts
-  it only for the peaking stage's off state. The whole-PA bench will show
-  its effect.
+- The trap's series impedance at f0, 1.9 + j13.2 ohm in the tool's network
+  model, is not absorbed in the carrier's load. lambda/x counts it only for
+  the peaking stage's off state. At full power the carrier sees
+  38.1 + j10.5 ohm through its trap and inverter against R_opt of 36.2 ohm
+  (the listed miss stage-7.0). dpa_sp is a small-signal bench and does not
+  show the full-power load, and dpa_pwr does not exist yet.
 - The stages are sized at the typical corner only, and characterised over
-  the corners above. The trap and the lines are checked at the typical
-  corner only.
-- The stabiliser burns most of the input power. Three Nx = 8 units present
-  5.37 ohm at the CE bases against the 25 ohm that the divider's band
-  needs, so the stabiliser adds 13.7 ohm and L1's loss 6.5 ohm in series
-  (the tool's network model on build/ka_dpa/sizes.tcl). The carrier's gain
-  in its bench is 10.09 dB.
+  the corners above. The trap and the lines alone are checked at the
+  typical corner only, and inside the whole PA at the eleven runs of
+  `lengthsizer dpa`.
+- The CB base of the PA follows Vcc, which the load line does not count
+  (see Load line above).
 - No layout of these cells exists. The divider is the only cell drawn and
   extracted.
 - A quarter-wave line below about 17 ohm cannot reach -25 dB of s11 with one
@@ -306,4 +351,4 @@ The twelve spirals take 186,135 um2 of 237,600 um2, which leaves a margin of
   by `lines::size` and run in ngspice on 2026-12-20, a line at 18 ohm gave
   -25.7 dB (w 7 um, Q 18.1), at 17 ohm -25.5 dB (w 7 um, Q 17.8) and at
   16.5 ohm -24.4 dB (w 6 um, Q 15.6). No line of the default specification
-  is that low, but R_CN of 18.10 ohm is close.
+  is that low, but R_CN of 18.10 ohm is close (the listed miss lines-4.5).
