@@ -126,17 +126,11 @@ proc ::lengthsizer::bias::predict {sizes name code} {
 
 # DEVICE SIZES
 proc ::lengthsizer::bias::mos {sizes key geometry m} {
-    dict for {field value} [dict merge $geometry [dict create m $m]] {
-        dict set sizes bias_dac.$key.$field $value
-    }
-    return $sizes
+    put $sizes $key [dict merge $geometry [dict create m $m]]
 }
 
 proc ::lengthsizer::bias::put {sizes key size} {
-    dict for {field value} $size {
-        dict set sizes bias_dac.$key.$field $value
-    }
-    return $sizes
+    ::lengthsizer::stage::put $sizes bias_dac.$key $size
 }
 
 proc ::lengthsizer::bias::devices {sizes} {

@@ -21,9 +21,7 @@ proc ::lengthsizer::dpa::size {sizes} {
             [::lengthsizer::sizes::part $sizes peaking c_block] \
             [::lengthsizer::devices::cmim_size $output_block] \
             [::lengthsizer::devices::rppd_size $bleed]] {
-        dict for {field value} $size {
-            dict set sizes dpa.$key.$field $value
-        }
+        set sizes [::lengthsizer::stage::put $sizes dpa.$key $size]
     }
     return $sizes
 }
