@@ -11,7 +11,7 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
-.PHONY: all cells setup sizes schematics netlists benches proof layout extract checks keepout spiral_check estimates characterise views renders test clean
+.PHONY: all cells setup sizes schematics netlists benches proof layout extract checks keepout spiral_check estimates characterise power-corners views renders test clean
 
 all: setup cells proof checks
 
@@ -30,7 +30,7 @@ $(SIZES): $(SPEC) $(LIB) bin/lengthsizer
 
 # SCHEMATICS AND NETLISTS
 CELLS    := divider carrier peaking trap tl1 tl2 tl3 carrier_inverter bias_dac dpa
-BENCHES  := divider_sp carrier_ac peaking_ac dpa_sp dpa_bias
+BENCHES  := divider_sp carrier_ac peaking_ac dpa_sp dpa_bias dpa_pwr
 
 schematics: build/xschem/schematics.stamp
 
@@ -121,7 +121,7 @@ estimates: $(SIZES) build/layout/divider_wires.txt build/extracted/divider.spice
 
 # OWN CORNER RUNS
 characterise: build/characterise/schematic.txt build/characterise/extracted.txt build/characterise/wired.txt \
-    build/characterise/stages.txt build/characterise/dpa.txt
+    build/characterise/stages.txt build/characterise/dpa.txt build/characterise/power.txt
 
 # a corner run of one netlist; the report is kept only when every row is met
 CHARACTERISE = mkdir -p build/characterise && \
@@ -153,6 +153,21 @@ build/characterise/dpa.txt: build/xschem/dpa.spice $(SIZES) models/inductor2.lib
 	    || { cat $@.part; exit 1; }
 	mv $@.part $@
 	cat $@
+
+# the power staircases at the three locked corners, as many at once as
+# nproc gives; power-corners runs them at all eleven, outside `make`
+build/characterise/power.txt: build/xschem/dpa.spice $(SIZES) models/inductor2.lib
+	mkdir -p build/characterise
+	tclsh bin/lengthsizer power $(SIZES) $< signoff/dpa.limits.toml -o build/characterise/power > $@.part \
+	    || { cat $@.part; exit 1; }
+	mv $@.part $@
+	cat $@
+
+power-corners: build/xschem/dpa.spice $(SIZES) models/inductor2.lib
+	mkdir -p build/characterise
+	tclsh bin/lengthsizer power $(SIZES) $< signoff/dpa.limits.toml -o build/characterise/power_all -all \
+	    > build/characterise/power_all.txt || { cat build/characterise/power_all.txt; exit 1; }
+	cat build/characterise/power_all.txt
 
 # COMMITTED VIEWS
 views: schematics benches

@@ -4,8 +4,9 @@ Design review
 Rows 1 to 10 are the findings of the design review of the plan, rows 11 to
 14 the cases of its second review, and rows 21 to 25 the findings of the
 review of the changed plan. Rows 15 to 20 and 26 to 30 are what building the
-divider and the stages showed, and rows 31 to 39 what building the whole PA
-and its bias DAC at schematic level showed. Each row keeps its failing case
+divider and the stages showed, rows 31 to 39 what building the whole PA
+and its bias DAC at schematic level showed, and rows 40 to 42 what its
+power bench showed. Each row keeps its failing case
 and the test or run that covers it. Where the part is not built yet, the
 row names the part that will carry the test, and the rule stands on
 signoff/pending until then. Unless a row says otherwise, its figures come
@@ -68,7 +69,9 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
      - Band-worst figures from one run per corner, five-code in-deck search,
        4 mismatch samples, thermal presets.
      - CI's own run time is printed by .ci/run and given in each closing
-       note. The dpa_pwr budget is measured once the PA exists.
+       note. One run of dpa_pwr at tt on the schematic takes about 3.2
+       CPU-minutes (the note Power bench, section Budget); the extracted
+       netlist does not exist yet.
    * - 6
      - Stability only checked with the peaking stage off
      - K of -0.61 at 65 GHz with the peaking stage biased at 11 mA.
@@ -85,9 +88,9 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
      - high
      - Swing set by Vce <= 3.8 V at fast_cold, Psat reached with current.
      - tests/loadline.test against a hand calculation, with psat out of
-       reach one unit short and a bound above the kit's BVCBO refused. The
-       CB base shift at full drive waits for dpa_pwr
-       (lengthsizer:stretch:vce_peak).
+       reach one unit short and a bound above the kit's BVCBO refused.
+       dpa_pwr prints the CB base shift at full drive and vce_peak_v, and
+       both are missed (rows 40 and 41).
    * - 8
      - Spiral loss modelled at DC
      - R_dc gave Q of 37 for a 300 pH spiral where skin effect limits it to
@@ -286,8 +289,9 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
        the stage swing is set at the band edge with the highest carrier load.
      - The load line takes the swing at the band edge and divides it by
        edge_load (1.3) at f0 (tests/loadline.test, loadline-1.0), as before.
-       The band reduction waits for dpa_pwr, which is not built
-       (lengthsizer:stretch:vce_peak).
+       dpa_pwr takes vce_peak_v as the greatest of the three frequencies
+       (tests/power.test, power-2.0 and power-2.1, worst frequency first and
+       last).
    * - 26
      - The isolation resistor's body floats in the extracted netlist
      - Magic extracts the rppd body as a node of its own (0.24 fF to ground,
@@ -459,3 +463,38 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
        trough.
      - The operating points above. The trough at full drive waits for
        dpa_pwr (lengthsizer:stretch:vce_peak).
+   * - 40
+     - The power staircase drives the output devices past BVCBO
+     - At 8 dBm in the greatest Vce of the CB and CE devices is 6.65 V at
+       tt, 4.76 V at slow_hot and 7.70 V at fast_cold, against the kit's
+       least BVCBO of 3.8 V and the plan's budget of Vcb at most 3.8 V. The
+       npn13G2 model does not stop at ICMAX, so the swing grows with drive
+       and Psat follows the top step (build/characterise/power.txt of
+       `make` of 2026-12-20).
+     - high
+     - None yet. The top step has to be bounded by the voltage budget, and
+       Psat and the back-off point then measured below it.
+     - dpa_pwr prints vce_peak_v at every corner (stretch row, missed), and
+       the pending row lengthsizer:stretch:vce_peak.
+   * - 41
+     - The CB base moves more than 50 mV at full drive
+     - The CB base falls 64 mV at slow_hot and 31 mV at tt and rises 36 mV at
+       fast_cold at 8 dBm in, against the 50 mV of finding 7. Its follower's
+       base divider has 2.6 kohm on top, which the follower's base current at
+       full drive pulls down.
+     - medium
+     - None yet. A stiffer divider or a second follower in the base, each
+       paid for in Pdc.
+     - dpa_pwr's cb_shift_v at every corner (the note Power bench), and the
+       pending row lengthsizer:check:cb_shift.
+   * - 42
+     - Steps of 1.2 ns do not settle
+     - The step to -4 dBm at 24.25 GHz moved 0.10 dB between its two
+       12-cycle windows, because the base bias follows a new drive level
+       with a time constant of about a nanosecond (the tt deck of dpa_pwr on
+       its own, 2026-12-20).
+     - medium
+     - Steps of 2.4 ns, which moved 0.018 dB, and five steps rather than
+       eight to keep the run near 3 CPU-minutes at tt.
+     - The settling check in every dpa_pwr run, held just inside and just
+       past its limit by tests/power.test (power-3.0, power-3.1).

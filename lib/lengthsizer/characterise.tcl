@@ -285,3 +285,101 @@ proc ::lengthsizer::characterise::dpa_report {verdicts results netlist} {
         "prediction, dac the least DAC saturation margin, lv vdd_lv less the highest lv drain, off the CE current with en low"
     join $lines \n
 }
+
+# POWER
+# dpa_pwr on one netlist at the locked corners, or at every run with ALL,
+# as many runs at once as nproc gives; the figures come from each log as
+# signoff's post step takes them. At tt dpa_sp runs too, because the gain
+# of the first step must agree with its s21 within gain_agreement.
+namespace eval ::lengthsizer::characterise {
+    variable gain_agreement 0.3         ;# dB
+}
+
+proc ::lengthsizer::characterise::power {sizes tables netlist folder {all 0}} {
+    set model [::lengthsizer::spiral_model]
+    foreach path [list $netlist $model] {
+        if {![file readable $path]} {
+            error "characterisation input '$path' not found"
+        }
+    }
+    set locked [lmap corner [dict get $tables corner] {dict get $corner name}]
+    set names {}
+    set jobs {}
+    foreach run [runs $tables] {
+        lassign $run name settings temp
+        if {!$all && $name ni $locked} {
+            continue
+        }
+        lassign [supplies $tables $name] vdd vdd_lv
+        set header [join [list [header $settings $temp] ".param vdd=$vdd vdd_lv=$vdd_lv"] \n]
+        set run_folder [file join $folder $name]
+        set text [::lengthsizer::power::dpa_pwr $sizes "bin/lengthsizer power"]
+        ::lengthsizer::spill [file join $run_folder dpa_pwr.sp] "[deck $text $header [list $model $netlist]]\n"
+        lappend names $name
+        lappend jobs [list $run_folder dpa_pwr.sp]
+        if {$name eq "tt"} {
+            set text [::lengthsizer::bench::dpa_sp $sizes "bin/lengthsizer power"]
+            ::lengthsizer::spill [file join $folder tt_sp dpa_sp.sp] "[deck $text $header [list $model $netlist]]\n"
+            lappend names tt_sp
+            lappend jobs [list [file join $folder tt_sp] dpa_sp.sp]
+        }
+    }
+    set results [dict create]
+    set small ""
+    foreach name $names log [::lengthsizer::ngspice::run_many $jobs] {
+        if {$name eq "tt_sp"} {
+            set small [dict get [::lengthsizer::ngspice::figures $log [::lengthsizer::bench::dpa_figures]] gain_db_tool]
+        } else {
+            dict set results $name [::lengthsizer::power::figures $log [dict get $sizes spec.f0]]
+        }
+    }
+    if {$small ne ""} {
+        dict set results tt gain_sp_db $small
+    }
+    return $results
+}
+
+proc ::lengthsizer::characterise::power_rows {tables} {
+    set rows {}
+    foreach spec [dict get $tables spec] {
+        if {[dict exists $spec samples] || ![string match dpa_pwr.* [dict get $spec figure]]} {
+            continue
+        }
+        if {[dict exists $spec stretch] && [dict get $spec stretch]} {
+            continue
+        }
+        set min [expr {[dict exists $spec min] ? [dict get $spec min] : ""}]
+        set max [expr {[dict exists $spec max] ? [dict get $spec max] : ""}]
+        lappend rows [list [dict get $spec name] [dict get $spec figure] $min $max]
+    }
+    return $rows
+}
+
+# The first step's gain at tt against dpa_sp's s21, {pass text}
+proc ::lengthsizer::characterise::gain_check {results} {
+    variable gain_agreement
+    if {![dict exists $results tt gain_sp_db]} {
+        error "no tt run to hold the first step's gain against dpa_sp"
+    }
+    set power [dict get $results tt gain_low_db]
+    set small [dict get $results tt gain_sp_db]
+    set pass [expr {abs($power - $small) <= $gain_agreement}]
+    list $pass [format "gain of the first step at tt %.3f dB against dpa_sp's s21 %.3f dB, within %g dB: %s" \
+        $power $small $gain_agreement [expr {$pass ? "met" : "NOT MET"}]]
+}
+
+proc ::lengthsizer::characterise::power_report {verdicts results netlist} {
+    set lines [list [report $verdicts $results "dpa_pwr on $netlist"] "" [lindex [gain_check $results] 1] "" \
+        [format "%-10s %8s %8s %8s %8s %8s %8s %8s %5s" run psat pae_pk pae_bo5 op1db vce_pk cb_shift gain_lo code]]
+    dict for {run figures} $results {
+        set op1db [expr {[dict exists $figures op1db_dbm] ? [format %.2f [dict get $figures op1db_dbm]] : "none"}]
+        lappend lines [format "%-10s %8.2f %8.2f %8.2f %8s %8.3f %8.3f %8.2f %5d" $run \
+            {*}[lmap name {psat_dbm pae_peak_pct pae_bo5_pct} {dict get $figures $name}] $op1db \
+            {*}[lmap name {vce_peak_v cb_shift_v gain_low_db trim_code} {dict get $figures $name}]]
+    }
+    lappend lines "" "psat and op1db in dBm, PAE in %, vce_pk the greatest Vce of the output HBTs in V, cb_shift the CB" \
+        "base at full drive less its quiescent value in V, gain_lo the gain of the first step at f0 in dB" \
+        "and code the peaking code the staircases ran at; op1db and vce_peak are stretch rows, printed only," \
+        "and op1db is none where the gain at f0 never falls 1 dB within the staircase"
+    join $lines \n
+}

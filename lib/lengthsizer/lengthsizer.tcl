@@ -45,7 +45,7 @@ proc ::lengthsizer::spiral_model {} {
     file join [file dirname [file dirname $::lengthsizer::libdir]] models inductor2.lib
 }
 
-foreach part {complex network spec devices divider lines trap loadline stage bias dpa sizes cells xschem ngspice proof bench limits characterise wires} {
+foreach part {complex network spec devices divider lines trap loadline stage bias dpa sizes cells xschem ngspice proof bench power limits characterise wires} {
     source [file join $::lengthsizer::libdir $part.tcl]
 }
 package require lengthsizer::spiral

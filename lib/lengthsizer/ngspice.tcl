@@ -57,3 +57,39 @@ proc ::lengthsizer::ngspice::figures {text wanted} {
     }
     return $found
 }
+
+# Runs each {folder deck} of JOBS, as many at once as nproc gives, one
+# thread each; returns their logs in order. A failed run is an error.
+proc ::lengthsizer::ngspice::run_many {jobs} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice not found on PATH"
+    }
+    set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    set lines {}
+    foreach job $jobs {
+        lassign $job folder deck
+        file copy -force $spiceinit [file join $folder .spiceinit]
+        file delete [file join $folder run.log]
+        lappend lines "[file normalize $folder] $deck"
+    }
+    set list [file join [lindex [lindex $jobs 0] 0] .. jobs.txt]
+    ::lengthsizer::spill $list "[join $lines \n]\n"
+    # nproc honours OMP_NUM_THREADS, which the runs themselves set to 1
+    set count [string trim [exec env -u OMP_NUM_THREADS nproc]]
+    set ::env(PDK) ihp-sg13g2
+    set ::env(OMP_NUM_THREADS) 1
+    catch {exec sh -c "xargs -P $count -L 1 sh -c 'cd \"\$0\" && exec ngspice -b -o run.log \"\$1\"' < '$list'" </dev/null}
+    set logs {}
+    foreach job $jobs {
+        set log [file join [lindex $job 0] run.log]
+        if {![file exists $log]} {
+            error "ngspice failed in [lindex $job 0]"
+        }
+        set text [read_log $log]
+        if {[regexp -line {^.*(Error|error:|fatal).*$} $text line]} {
+            error "ngspice reported in [lindex $job 0]: [string trim $line]"
+        }
+        lappend logs $text
+    }
+    return $logs
+}

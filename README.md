@@ -21,7 +21,9 @@ their DC blocks, the traps, the carrier inverter, the lines, the output DC
 block and bias_dac, the two 4-bit DACs that set the quiescent current of
 both stages and the CB bias. The benches dpa_sp and dpa_bias run on it at
 the eleven corner runs, and signoff judges it on the schematic. Its ports
-are listed in the note Whole PA, section Ports.
+are listed in the note Whole PA, section Ports. The power bench dpa_pwr
+(the note Power bench) runs drive staircases at the three locked corners,
+at the first peaking code, because the trim search is not written yet.
 
 The cells are divider, carrier, peaking, trap, tl1, tl2, tl3,
 carrier_inverter, bias_dac and dpa, each with its schematic and symbol in
@@ -55,6 +57,7 @@ does not fail the build.
 | estimates | the drawn RF wires and the extracted node capacitances against the estimates the sizing used |
 | stages | both stage benches on xschem's netlists at the same eleven runs as characterise, a report with no limits of its own that fails only when a run fails |
 | characterise | every divider row of signoff/dpa.limits.toml at the three corners and at each model library's two extremes, on the schematic, the extracted netlist, and the extracted netlist with its RF wires put back as series L and R |
+| power | dpa_pwr at the three locked corners on xschem's netlist of dpa, against the rows psat, pae_peak and pae_bo5, and the gain of the first step at tt against dpa_sp's s21 within 0.3 dB; `make power-corners` runs all eleven runs outside `make` |
 | dpa | dpa_sp and dpa_bias on xschem's netlist of dpa at the same eleven runs, against the rows gain, s11, k_band, delta_band, k_wide, delta_wide and bias_mismatch (nominal) of signoff/dpa.limits.toml and four own rows: split imbalance of the stage inputs at most 0.5 dB, lv drains at most 1 uV above vdd_lv, DAC saturation margin at least 0.2 V, and CE current with en low at most 1 uA |
 
 The command itself is `bin/lengthsizer`:
@@ -68,6 +71,8 @@ The command itself is `bin/lengthsizer`:
     tclsh bin/lengthsizer characterise build/ka_dpa/sizes.tcl NETLIST signoff/dpa.limits.toml
     tclsh bin/lengthsizer stages build/ka_dpa/sizes.tcl build/xschem signoff/dpa.limits.toml
     tclsh bin/lengthsizer dpa build/ka_dpa/sizes.tcl build/xschem/dpa.spice signoff/dpa.limits.toml
+    tclsh bin/lengthsizer power build/ka_dpa/sizes.tcl build/xschem/dpa.spice signoff/dpa.limits.toml [-all]
+    tclsh bin/lengthsizer pwr-figures build/ka_dpa/sizes.tcl [LOG]
     tclsh bin/lengthsizer wires NETLIST build/layout/divider_wires.txt -o WIRED_NETLIST
     tclsh bin/lengthsizer estimates build/ka_dpa/sizes.tcl build/layout/divider_wires.txt NETLIST
 
