@@ -69,7 +69,7 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
      - Band-worst figures from one run per corner, five-code in-deck search,
        4 mismatch samples, thermal presets.
      - CI's own run time is printed by .ci/run and given in each closing
-       note. One run of dpa_pwr at tt on the schematic takes about 3.2
+       note. One run of dpa_pwr at tt on the schematic takes about 2.4
        CPU-minutes (the note Power bench, section Budget); the extracted
        netlist does not exist yet.
    * - 6

@@ -74,7 +74,9 @@ binding row is missed or the gain check fails.
 | fast_cold | 20.26 | 24.42 | 24.24 | 20.04 | 7.70 | +36 |
 
 The figures are those of build/characterise/power.txt from `make` of
-2026-12-20. psat (at least 13 dBm), pae_peak (12 %) and pae_bo5 (10 %) are
+2026-12-20, and at tt `signoff sim signoff/dpa.toml dpa_pwr --schematic
+--corner tt` of the same day gave the same psat, 18.597 dBm, and PAE at
+back-off from 22.39 % to 23.12 % in its four mismatch samples. psat (at least 13 dBm), pae_peak (12 %) and pae_bo5 (10 %) are
 met at every corner, at the first peaking code. vce_peak (at most 3.8 V, a
 stretch row) is missed everywhere.
 
@@ -99,9 +101,9 @@ follower's base current at full drive pulls it down.
 
 | item | figure |
 |---|---|
-| one dpa_pwr run at tt on the schematic | about 3.2 CPU-minutes (`signoff sim signoff/dpa.toml dpa_pwr --schematic --corner tt`, 16.2 CPU-minutes for the nominal run and four mismatch samples of an earlier staircase with a sixth step at 12 dBm, 2026-12-20) |
+| one dpa_pwr run at tt on the schematic | about 2.4 CPU-minutes (`signoff sim signoff/dpa.toml dpa_pwr --schematic --corner tt` took 11.9 CPU-minutes for the nominal run and four mismatch samples, 2026-12-20) |
 | transient cost | 6.4 CPU-seconds for each simulated ns at tt, 60 % of it in the 32 PSP MOS devices of the bias DAC (a 2 ns run took 13.1 CPU-s, and 5.3 CPU-s with the DAC replaced by ideal sources) |
-| `make` with the three power runs | 10 min 8 s of wall time on the 8 cores of this machine, the fast_cold run the longest |
+| `make` with the three power runs | 5 min 25 s of wall time and 9 min 54 s of CPU on the 8 cores of this machine, the fast_cold run the longest (2026-12-20) |
 
 The plan's figure for one run is 5 CPU-minutes on the extracted netlist.
 No extracted netlist of the PA exists yet, so that figure is not measured.
