@@ -138,36 +138,27 @@ build/characterise/extracted.txt: build/extracted/divider.spice $(SIZES) models/
 build/characterise/wired.txt: build/extracted/divider_wired.spice $(SIZES) models/inductor2.lib
 	$(CHARACTERISE)
 
+# a report of the tool into the target, kept only when the tool passes
+REPORT = mkdir -p build/characterise && tclsh bin/lengthsizer $(1) > $@.part || { cat $@.part; exit 1; }; \
+	mv $@.part $@; cat $@
+
 # both stage benches at every run, a report with no limits of its own
 build/characterise/stages.txt: build/xschem/carrier.spice build/xschem/peaking.spice $(SIZES) models/inductor2.lib
-	mkdir -p build/characterise
-	tclsh bin/lengthsizer stages $(SIZES) build/xschem signoff/dpa.limits.toml -o build/characterise/stages \
-	    > $@.part || { cat $@.part; exit 1; }
-	mv $@.part $@
-	cat $@
+	$(call REPORT,stages $(SIZES) build/xschem signoff/dpa.limits.toml -o build/characterise/stages)
 
 # the whole PA's small-signal and bias benches at every run, on xschem's netlist
 build/characterise/dpa.txt: build/xschem/dpa.spice $(SIZES) models/inductor2.lib
-	mkdir -p build/characterise
-	tclsh bin/lengthsizer dpa $(SIZES) $< signoff/dpa.limits.toml -o build/characterise/dpa > $@.part \
-	    || { cat $@.part; exit 1; }
-	mv $@.part $@
-	cat $@
+	$(call REPORT,dpa $(SIZES) $< signoff/dpa.limits.toml -o build/characterise/dpa)
 
 # the power staircases at the three locked corners, as many at once as
 # nproc gives; power-corners runs them at all eleven, outside `make`
 build/characterise/power.txt: build/xschem/dpa.spice $(SIZES) models/inductor2.lib
-	mkdir -p build/characterise
-	tclsh bin/lengthsizer power $(SIZES) $< signoff/dpa.limits.toml -o build/characterise/power > $@.part \
-	    || { cat $@.part; exit 1; }
-	mv $@.part $@
-	cat $@
+	$(call REPORT,power $(SIZES) $< signoff/dpa.limits.toml -o build/characterise/power)
 
-power-corners: build/xschem/dpa.spice $(SIZES) models/inductor2.lib
-	mkdir -p build/characterise
-	tclsh bin/lengthsizer power $(SIZES) $< signoff/dpa.limits.toml -o build/characterise/power_all -all \
-	    > build/characterise/power_all.txt || { cat build/characterise/power_all.txt; exit 1; }
-	cat build/characterise/power_all.txt
+power-corners: build/characterise/power_all.txt
+
+build/characterise/power_all.txt: build/xschem/dpa.spice $(SIZES) models/inductor2.lib
+	$(call REPORT,power $(SIZES) $< signoff/dpa.limits.toml -o build/characterise/power_all -all)
 
 # COMMITTED VIEWS
 views: schematics benches

@@ -465,8 +465,8 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
        dpa_pwr (lengthsizer:stretch:vce_peak).
    * - 40
      - The power staircase drives the output devices past BVCBO
-     - At 8 dBm in the greatest Vce of the CB and CE devices is 6.65 V at
-       tt, 4.76 V at slow_hot and 7.70 V at fast_cold, against the kit's
+     - At 8 dBm in the greatest Vce of the CB and CE devices is 6.64 V at
+       tt, 4.72 V at slow_hot and 7.74 V at fast_cold, against the kit's
        least BVCBO of 3.8 V and the plan's budget of Vcb at most 3.8 V. The
        npn13G2 model does not stop at ICMAX, so the swing grows with drive
        and Psat follows the top step (build/characterise/power.txt of
@@ -478,7 +478,7 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
        the pending row lengthsizer:stretch:vce_peak.
    * - 41
      - The CB base moves more than 50 mV at full drive
-     - The CB base falls 64 mV at slow_hot and 31 mV at tt and rises 36 mV at
+     - The CB base falls 63 mV at slow_hot and 31 mV at tt and rises 35 mV at
        fast_cold at 8 dBm in, against the 50 mV of finding 7. Its follower's
        base divider has 2.6 kohm on top, which the follower's base current at
        full drive pulls down.
@@ -494,7 +494,8 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
        with a time constant of about a nanosecond (the tt deck of dpa_pwr on
        its own, 2026-12-20).
      - medium
-     - Steps of 2.4 ns, which moved 0.018 dB, and five steps rather than
-       eight to keep the run near 3 CPU-minutes at tt.
+     - Steps of 3.0 ns and five steps rather than eight. At 2.4 ns the
+       step moved 0.018 dB, but the hbt_wcs run of the characterisation
+       moved 0.052 dB at 0 dBm and 24.25 GHz.
      - The settling check in every dpa_pwr run, held just inside and just
        past its limit by tests/power.test (power-3.0, power-3.1).

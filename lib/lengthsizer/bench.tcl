@@ -306,6 +306,16 @@ proc ::lengthsizer::bench::ce_current {sizes name} {
     join $terms " + "
 }
 
+# Control lines that leave in TARGET the greatest or least of TERMS
+proc ::lengthsizer::bench::extreme_lines {target which terms} {
+    set sign [expr {$which eq "greatest" ? "" : "-"}]
+    set lines [list "let $target = [lindex $terms 0]"]
+    foreach term [lrange $terms 1 end] {
+        lappend lines "let $target = $target + pos(${sign}(($term) - $target))*(($term) - $target)"
+    }
+    return $lines
+}
+
 proc ::lengthsizer::bench::dpa_bias {sizes generator} {
     variable bias_codes
     set code_max [dict get $sizes bias.code_max]
@@ -338,16 +348,9 @@ proc ::lengthsizer::bench::dpa_bias {sizes generator} {
                 "alterparam enable = $enable" \
                 "reset" \
                 "op" \
-                "let lv_high\[$state\] = [lindex $lv 0]"
-            foreach node [lrange $lv 1 end] {
-                lappend lines "let lv_high\[$state\] = lv_high\[$state\] + (($node - lv_high\[$state\]) gt 0)*($node - lv_high\[$state\])"
-            }
+                {*}[extreme_lines "lv_high\[$state\]" greatest $lv]
             if {$enable} {
-                set margins [margin_devices $code]
-                lappend lines "let dac_least\[$state\] = [lindex $margins 0]"
-                foreach margin [lrange $margins 1 end] {
-                    lappend lines "let dac_least\[$state\] = dac_least\[$state\] - ((dac_least\[$state\] - ($margin)) gt 0)*(dac_least\[$state\] - ($margin))"
-                }
+                lappend lines {*}[extreme_lines "dac_least\[$state\]" least [margin_devices $code]]
                 lappend lines "let off_current\[$state\] = 0"
             } else {
                 lappend lines "let dac_least\[$state\] = 10" \

@@ -6,7 +6,7 @@ namespace eval ::lengthsizer::power {
     # drive. Each step ends with two Fourier windows of whole cycles; an even
     # count of cycles holds f/2 and the other lines below whole too.
     variable first_hold 1.6e-9
-    variable hold 2.4e-9
+    variable hold 3.0e-9
     variable cycles 12
     variable step 1e-12
 
@@ -113,11 +113,7 @@ namespace eval ::lengthsizer::power {
 }
 
 proc ::lengthsizer::power::vce_lines {terms} {
-    set lines [list "let vce_all = [lindex $terms 0]"]
-    foreach term [lrange $terms 1 end] {
-        lappend lines "let vce_term = $term" "let vce_all = vce_all + pos(vce_term - vce_all)*(vce_term - vce_all)"
-    }
-    return $lines
+    ::lengthsizer::bench::extreme_lines vce_all greatest $terms
 }
 
 # The signoff deck: the PA driven from a 50 ohm source at the tool's codes,

@@ -13,7 +13,7 @@ not written yet, so every figure here is at the first peaking code.
 |---|---|
 | steps, available input power | -20, -6, 0, 4 and 8 dBm |
 | first step | 1.6 ns, from the operating point |
-| later steps | 2.4 ns each |
+| later steps | 3.0 ns each |
 | Fourier windows | the last two windows of 12 cycles of each step |
 | time step | at most 1 ps |
 
@@ -32,8 +32,10 @@ A step fails the run, and gives no figure, when its fundamental moves more
 than 0.05 dB between its two windows, or when a line comes within 30 dB of
 the fundamental. With steps of 1.2 ns the step to -4 dBm at 24.25 GHz moved
 0.10 dB, because the base bias takes a new drive level with a time constant
-of about a nanosecond. With 2.4 ns it moved 0.018 dB (both from the tt deck
-of the bench run on its own on 2026-12-20).
+of about a nanosecond, and with 2.4 ns it moved 0.018 dB (both from the tt
+deck of the bench run on its own on 2026-12-20). At 2.4 ns the hbt_wcs run
+of the characterisation still failed, its step to 0 dBm at 24.25 GHz moving
+0.052 dB, so the steps are 3.0 ns.
 
 For each frequency, Psat is the largest Pout of the staircase, the PAE at
 back-off is interpolated on the Pout axis at that frequency's own Psat -
@@ -69,21 +71,22 @@ binding row is missed or the gain check fails.
 
 | corner | psat, dBm | PAE peak, % | PAE at Psat - 5 dB, % | op1db, dBm | vce_peak, V | CB shift, mV |
 |---|---|---|---|---|---|---|
-| tt | 18.60 | 23.75 | 22.95 | 18.54 | 6.65 | -31 |
-| slow_hot | 16.09 | 21.15 | 16.51 | none | 4.76 | -64 |
-| fast_cold | 20.26 | 24.42 | 24.24 | 20.04 | 7.70 | +36 |
+| tt | 18.59 | 23.73 | 22.94 | 18.53 | 6.64 | -31 |
+| slow_hot | 16.08 | 21.08 | 16.42 | none | 4.72 | -63 |
+| fast_cold | 20.29 | 24.41 | 24.27 | 20.05 | 7.74 | +35 |
 
 The figures are those of build/characterise/power.txt from `make` of
-2026-12-20, and at tt `signoff sim signoff/dpa.toml dpa_pwr --schematic
---corner tt` of the same day gave the same psat, 18.597 dBm, and PAE at
-back-off from 22.39 % to 23.12 % in its four mismatch samples. psat (at least 13 dBm), pae_peak (12 %) and pae_bo5 (10 %) are
+2026-12-20. With steps of 2.4 ns, `signoff sim signoff/dpa.toml dpa_pwr
+--schematic --corner tt` of the same day gave psat 18.597 dBm against
+18.60 dBm from the own run of that staircase, and PAE at back-off from
+22.39 % to 23.12 % in its four mismatch samples. psat (at least 13 dBm), pae_peak (12 %) and pae_bo5 (10 %) are
 met at every corner, at the first peaking code. vce_peak (at most 3.8 V, a
 stretch row) is missed everywhere.
 
 ## What the figures show
 
 The staircase overdrives the output devices. At 8 dBm in, the greatest Vce
-is 6.65 V at tt and 7.70 V at fast_cold, far above the kit's least BVCBO of
+is 6.64 V at tt and 7.74 V at fast_cold, far above the kit's least BVCBO of
 3.8 V, and the plan's budget of Vcb at most 3.8 V is broken at every corner.
 The load line assumed that Psat is reached with current within the
 collector window, but the npn13G2 model does not stop at ICMAX, so the
@@ -92,7 +95,7 @@ Psat, and the back-off point with it, therefore depend on where the
 staircase stops. The next step is to bound the top step by the voltage
 budget (design review row 40).
 
-The CB base moves by -64 mV at full drive at slow_hot, more than the 50 mV
+The CB base moves by -63 mV at full drive at slow_hot, more than the 50 mV
 that design review of the plan allows in finding 7 (row 41). The CB base
 comes through a follower whose base divider has 2.6 kohm on top, so the
 follower's base current at full drive pulls it down.
@@ -101,9 +104,9 @@ follower's base current at full drive pulls it down.
 
 | item | figure |
 |---|---|
-| one dpa_pwr run at tt on the schematic | about 2.4 CPU-minutes (`signoff sim signoff/dpa.toml dpa_pwr --schematic --corner tt` took 11.9 CPU-minutes for the nominal run and four mismatch samples, 2026-12-20) |
+| one dpa_pwr run at tt on the schematic | about 2.4 CPU-minutes with steps of 2.4 ns (`signoff sim signoff/dpa.toml dpa_pwr --schematic --corner tt` took 11.9 CPU-minutes for the nominal run and four mismatch samples, 2026-12-20); steps of 3.0 ns lengthen each staircase from 11.2 to 13.6 ns |
 | transient cost | 6.4 CPU-seconds for each simulated ns at tt, 60 % of it in the 32 PSP MOS devices of the bias DAC (a 2 ns run took 13.1 CPU-s, and 5.3 CPU-s with the DAC replaced by ideal sources) |
-| `make` with the three power runs | 5 min 25 s of wall time and 9 min 54 s of CPU on the 8 cores of this machine, the fast_cold run the longest (2026-12-20) |
+| `make` with the three power runs | 5 min 25 s of wall time and 9 min 54 s of CPU on the 8 cores of this machine with steps of 2.4 ns, the fast_cold run the longest (2026-12-20) |
 
 The plan's figure for one run is 5 CPU-minutes on the extracted netlist.
 No extracted netlist of the PA exists yet, so that figure is not measured.
