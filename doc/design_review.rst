@@ -486,7 +486,7 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
      - None yet. A stiffer divider or a second follower in the base, each
        paid for in Pdc.
      - dpa_pwr's cb_shift_v at every corner (the note Power bench), and the
-       pending row lengthsizer:check:cb_shift.
+       pending row lengthsizer:stretch:vce_peak, which carries finding 7.
    * - 42
      - Steps of 1.2 ns do not settle
      - The step to -4 dBm at 24.25 GHz moved 0.10 dB between its two

@@ -76,12 +76,39 @@ binding row is missed or the gain check fails.
 | fast_cold | 20.29 | 24.41 | 24.27 | 20.05 | 7.74 | +35 |
 
 The figures are those of build/characterise/power.txt from `make` of
-2026-12-20. With steps of 2.4 ns, `signoff sim signoff/dpa.toml dpa_pwr
---schematic --corner tt` of the same day gave psat 18.597 dBm against
-18.60 dBm from the own run of that staircase, and PAE at back-off from
-22.39 % to 23.12 % in its four mismatch samples. psat (at least 13 dBm), pae_peak (12 %) and pae_bo5 (10 %) are
+2026-12-20. signoff's run of the same day on the schematic (`signoff run
+signoff/dpa.toml` in .ci/run) gave the same figures to the digits above at
+all three corners, and PAE at back-off from 22.42 % to 23.14 % in the four
+mismatch samples at tt, untrimmed. psat (at least 13 dBm), pae_peak (12 %) and pae_bo5 (10 %) are
 met at every corner, at the first peaking code. vce_peak (at most 3.8 V, a
 stretch row) is missed everywhere.
+
+## Eleven runs
+
+`make power-corners` runs the same bench at every run of the
+characterisation, each model library alone at both extremes besides the
+three locked corners, outside `make` because it takes about 45 CPU-minutes.
+
+| run | psat, dBm | PAE peak, % | PAE at Psat - 5 dB, % | op1db, dBm | vce_peak, V | CB shift, mV | peaking code |
+|---|---|---|---|---|---|---|---|
+| tt | 18.59 | 23.73 | 22.94 | 18.53 | 6.64 | -31 | 1 |
+| slow_hot | 16.08 | 21.08 | 16.42 | none | 4.72 | -63 | 1 |
+| fast_cold | 20.29 | 24.41 | 24.27 | 20.05 | 7.74 | +35 | 1 |
+| cap_wcs | 18.78 | 23.88 | 22.17 | none | 6.84 | -26 | 1 |
+| cap_bcs | 18.51 | 24.98 | 23.94 | none | 5.91 | -24 | 1 |
+| res_wcs | 18.55 | 23.85 | 23.00 | 18.42 | 6.63 | -32 | 1 |
+| res_bcs | 18.64 | 23.62 | 22.87 | none | 6.66 | -29 | 1 |
+| hbt_wcs | 17.47 | 23.03 | 21.29 | none | 5.42 | -42 | 1 |
+| hbt_bcs | 19.45 | 24.13 | 22.56 | 19.14 | 7.98 | -15 | 1 |
+| mos_ss | 18.59 | 23.73 | 22.96 | none | 6.65 | -31 | 1 |
+| mos_ff | 18.59 | 23.73 | 22.93 | 18.45 | 6.65 | -32 | 1 |
+
+These are the figures of `tclsh bin/lengthsizer power ... -all`, the
+command of `make power-corners`, run on the sizes and netlist of `make` of
+2026-12-20 with steps of 3.0 ns. Every run meets psat, pae_peak and pae_bo5,
+and the gain of the first step at tt agrees with dpa_sp's s21 (11.657 dB
+against 11.582 dB). The peaking code is the first one at every run, because
+the trim search is not written.
 
 ## What the figures show
 
@@ -117,5 +144,3 @@ No extracted netlist of the PA exists yet, so that figure is not measured.
   27 C rule after every reset and its 85 C test deck.
 - The faults bias_codes_swapped and peaking_fingers_halved.
 - A top step bounded by the Vcb budget, and the CB follower's base shift.
-- The power runs at all eleven runs of the characterisation are a target
-  outside `make` (`make power-corners`); their report is not committed yet.
