@@ -110,7 +110,6 @@ proc ::lengthsizer::stage::put {sizes prefix size} {
 # on the network model of the built devices.
 proc ::lengthsizer::stage::input {sizes name z_dev} {
     variable stabiliser_min
-    variable stabiliser_q
     variable input_low
     set omega [omega $sizes]
     set target [dict get $sizes spec.z_peaking]
@@ -123,8 +122,7 @@ proc ::lengthsizer::stage::input {sizes name z_dev} {
     set shunt [expr {$q/($omega*$target)}]
     # L1 first resonates the device and the stabiliser, then adds the
     # section's own reactance; the spiral's geometry is chosen for this value
-    set resistor [::lengthsizer::devices::rppd_size [expr {$added*(1.0 + $stabiliser_q**2)}]]
-    set capacitor [::lengthsizer::devices::cmim_size [expr {$stabiliser_q/($omega*[dict get $resistor value])}]]
+    lassign [stabiliser $sizes $added] resistor capacitor
     set reactance [expr {[im $z_dev] + [im [stabiliser_z $resistor $capacitor $omega]]}]
     if {$reactance >= 0} {
         error [format "%s: the input is inductive (%.1f ohm) before L1" $name $reactance]
@@ -156,12 +154,18 @@ proc ::lengthsizer::stage::input {sizes name z_dev} {
     error [format "%s: the input network misses Z_peaking by %.3f ohm" $name [abs $error]]
 }
 
+# R1 and C1 of the stabiliser that adds ADDED ohm at f0
+proc ::lengthsizer::stage::stabiliser {sizes added} {
+    variable stabiliser_q
+    set resistor [::lengthsizer::devices::rppd_size [expr {$added*(1.0 + $stabiliser_q**2)}]]
+    set capacitor [::lengthsizer::devices::cmim_size \
+        [expr {$stabiliser_q/([omega $sizes]*[dict get $resistor value])}]]
+    list $resistor $capacitor
+}
+
 # Stabiliser for ADDED ohm at f0, Cin and L1
 proc ::lengthsizer::stage::input_parts {sizes name added inductance shunt} {
-    variable stabiliser_q
-    set omega [omega $sizes]
-    set resistor [::lengthsizer::devices::rppd_size [expr {$added*(1.0 + $stabiliser_q**2)}]]
-    set capacitor [::lengthsizer::devices::cmim_size [expr {$stabiliser_q/($omega*[dict get $resistor value])}]]
+    lassign [stabiliser $sizes $added] resistor capacitor
     set sizes [put $sizes $name.r1 $resistor]
     set sizes [put $sizes $name.c1 $capacitor]
     set sizes [put $sizes $name.c_in [::lengthsizer::devices::cmim_size $shunt]]
