@@ -42,15 +42,15 @@ back-off is interpolated on the Pout axis at that frequency's own Psat -
 5 dB, PAE is (Pout - Pin)/Pdc, and op1db is the Pout where the gain has
 fallen 1 dB from that of the first step. Each band row takes the worst of the
 three frequencies, the least for a row with a minimum and the greatest for
-vce_peak_v. op1db, the gain of the first step and the CB base shift are
-taken at f0. A staircase whose gain at f0 never falls 1 dB leaves op1db out,
+vce_peak_v. op1db and the gain of the first step are taken at f0, and the
+CB base shift is the largest in size of the three frequencies. A staircase whose gain at f0 never falls 1 dB leaves op1db out,
 and that stretch row stands as not measured.
 
 ## Checks of the bench
 
 - tests/power.test (power-5.0) runs the deck on a matched 6.02 dB resistive
   pad with 33 ohm on Vcc. The load takes a quarter of the available power
-  at every step within 0.1 %, and the supply power is the hand value
+  at the first and the top step within 0.1 %, and the supply power is the hand value
   3.3^2/33 + 3.3^2/3k + 1.2 x 10 uA within 1 uW.
 - power-5.1 adds a product of the output with cos(pi f t) in series, which
   puts lines at f/2 and 3f/2 21 dB below the fundamental, and the run fails.
