@@ -337,7 +337,7 @@ of `make` of 2026-12-20.
   the peaking stage's off state. At full power the carrier sees
   38.1 + j10.5 ohm through its trap and inverter against R_opt of 36.2 ohm
   (the listed miss stage-7.0). dpa_sp is a small-signal bench and does not
-  show the full-power load, and dpa_pwr does not exist yet.
+  show the full-power load; the power bench runs with the trap as it is.
 - The stages are sized at the typical corner only, and characterised over
   the corners above. The trap and the lines alone are checked at the
   typical corner only, and inside the whole PA at the eleven runs of
