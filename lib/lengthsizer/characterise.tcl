@@ -65,7 +65,8 @@ proc ::lengthsizer::characterise::deck {bench header includes} {
     join [concat $body [lrange $lines 1 end]] \n
 }
 
-proc ::lengthsizer::characterise::divider {sizes tables netlist folder {model ""}} {
+# The model to run NETLIST with, after both are found readable
+proc ::lengthsizer::characterise::inputs {netlist {model ""}} {
     if {$model eq ""} {
         set model [::lengthsizer::spiral_model]
     }
@@ -74,6 +75,18 @@ proc ::lengthsizer::characterise::divider {sizes tables netlist folder {model ""
             error "characterisation input '$path' not found"
         }
     }
+    return $model
+}
+
+# Model libraries, temperature and supplies of RUN in front of a deck
+proc ::lengthsizer::characterise::run_header {tables run} {
+    lassign $run name settings temp
+    lassign [supplies $tables $name] vdd vdd_lv
+    join [list [header $settings $temp] ".param vdd=$vdd vdd_lv=$vdd_lv"] \n
+}
+
+proc ::lengthsizer::characterise::divider {sizes tables netlist folder {model ""}} {
+    set model [inputs $netlist $model]
     set bench [::lengthsizer::bench::divider_sp $sizes "bin/lengthsizer characterise"]
     set wanted {s11_db s11_band_db s21_db s31_db balance_db phase_deg s23_db}
     set results [dict create]
@@ -217,20 +230,14 @@ proc ::lengthsizer::characterise::supplies {tables name} {
 
 proc ::lengthsizer::characterise::dpa {sizes tables netlist folder} {
     variable dpa_benches
-    set model [::lengthsizer::spiral_model]
-    foreach path [list $netlist $model] {
-        if {![file readable $path]} {
-            error "characterisation input '$path' not found"
-        }
-    }
+    set model [inputs $netlist]
     set wanted [dict create \
         dpa_sp [::lengthsizer::bench::dpa_figures] \
         dpa_bias {iq_error_pct iq_carrier_a iq_peaking_a cb_v lv_drain_max_v lv_headroom_v dac_margin_v iq_off_a}]
     set results [dict create]
     foreach run [runs $tables] {
-        lassign $run name settings temp
-        lassign [supplies $tables $name] vdd vdd_lv
-        set header [join [list [header $settings $temp] ".param vdd=$vdd vdd_lv=$vdd_lv"] \n]
+        set name [lindex $run 0]
+        set header [run_header $tables $run]
         set figures [dict create]
         foreach bench $dpa_benches {
             set run_folder [file join $folder $name]
@@ -296,22 +303,16 @@ namespace eval ::lengthsizer::characterise {
 }
 
 proc ::lengthsizer::characterise::power {sizes tables netlist folder {all 0}} {
-    set model [::lengthsizer::spiral_model]
-    foreach path [list $netlist $model] {
-        if {![file readable $path]} {
-            error "characterisation input '$path' not found"
-        }
-    }
+    set model [inputs $netlist]
     set locked [lmap corner [dict get $tables corner] {dict get $corner name}]
     set names {}
     set jobs {}
     foreach run [runs $tables] {
-        lassign $run name settings temp
+        set name [lindex $run 0]
         if {!$all && $name ni $locked} {
             continue
         }
-        lassign [supplies $tables $name] vdd vdd_lv
-        set header [join [list [header $settings $temp] ".param vdd=$vdd vdd_lv=$vdd_lv"] \n]
+        set header [run_header $tables $run]
         set run_folder [file join $folder $name]
         set text [::lengthsizer::power::dpa_pwr $sizes "bin/lengthsizer power"]
         ::lengthsizer::spill [file join $run_folder dpa_pwr.sp] "[deck $text $header [list $model $netlist]]\n"

@@ -1,6 +1,5 @@
 namespace eval ::lengthsizer::dpa {
     variable ports {rfin rfout vcc vdd_lv en iref c0 c1 c2 c3 p0 p1 p2 p3 gnd}
-    variable cells {divider tl1 carrier peaking trap carrier_inverter tl2 tl3 bias_dac}
 
     # The collectors are at Vcc through L2C and L2P and the lines and the
     # traps pass DC, so the output needs its own block
