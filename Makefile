@@ -2,6 +2,7 @@ SPEC     ?= spec/ka_dpa.tcl
 NAME     := $(basename $(notdir $(SPEC)))
 BUILD    := build/$(NAME)
 SIZES    := $(BUILD)/sizes.tcl
+TRIM     := $(BUILD)/trim.csv
 LIB      := $(wildcard lib/lengthsizer/*.tcl)
 
 export PDK_ROOT ?= /opt/pdk
@@ -11,12 +12,12 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
-.PHONY: all cells setup sizes schematics netlists benches proof layout extract checks keepout spiral_check estimates characterise power-corners views renders test clean
+.PHONY: all cells setup sizes schematics netlists trim benches proof layout extract checks keepout spiral_check estimates characterise power-corners views renders test clean
 
 all: setup cells proof checks
 
 # everything drawn and netlisted, with no check that can refuse it
-cells: sizes schematics netlists benches layout extract
+cells: sizes schematics netlists trim benches layout extract
 
 # SET-UP
 setup:
@@ -49,8 +50,21 @@ build/xschem/%.spice: build/xschem/schematics.stamp
 
 benches: build/benches/benches.stamp
 
-build/benches/benches.stamp: $(SIZES)
-	tclsh bin/lengthsizer bench $(SIZES) -o build/benches
+# TRIM
+# The peaking code search at the locked corners on xschem's netlist of the
+# PA, which dpa_pwr's trim table takes. A planted fault's build keeps the
+# clean build's table (make -B cells -o $(TRIM), design review finding 23).
+trim: $(TRIM)
+
+$(TRIM): build/xschem/dpa.spice $(SIZES) models/inductor2.lib
+	mkdir -p build/characterise
+	tclsh bin/lengthsizer trim $(SIZES) $< signoff/dpa.limits.toml -csv $@ -o build/characterise/trim \
+	    > build/characterise/trim.txt.part || { cat build/characterise/trim.txt.part; exit 1; }
+	mv build/characterise/trim.txt.part build/characterise/trim.txt
+	cat build/characterise/trim.txt
+
+build/benches/benches.stamp: $(SIZES) $(TRIM)
+	tclsh bin/lengthsizer bench $(SIZES) $(TRIM) -o build/benches
 	touch $@
 
 # PROOF
@@ -150,10 +164,11 @@ build/characterise/stages.txt: build/xschem/carrier.spice build/xschem/peaking.s
 build/characterise/dpa.txt: build/xschem/dpa.spice $(SIZES) models/inductor2.lib
 	$(call REPORT,dpa $(SIZES) $< signoff/dpa.limits.toml -o build/characterise/dpa)
 
-# the power staircases at the three locked corners, as many at once as
-# nproc gives; power-corners runs them at all eleven, outside `make`
-build/characterise/power.txt: build/xschem/dpa.spice $(SIZES) models/inductor2.lib
-	$(call REPORT,power $(SIZES) $< signoff/dpa.limits.toml -o build/characterise/power)
+# the power staircases at the three locked corners with the trim table, as
+# many at once as nproc gives; power-corners searches and runs them at all
+# eleven, outside `make`
+build/characterise/power.txt: build/xschem/dpa.spice $(SIZES) $(TRIM) models/inductor2.lib
+	$(call REPORT,power $(SIZES) $< signoff/dpa.limits.toml $(TRIM) -o build/characterise/power)
 
 power-corners: build/characterise/power_all.txt
 

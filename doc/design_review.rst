@@ -5,8 +5,8 @@ Rows 1 to 10 are the findings of the design review of the plan, rows 11 to
 14 the cases of its second review, and rows 21 to 25 the findings of the
 review of the changed plan. Rows 15 to 20 and 26 to 30 are what building the
 divider and the stages showed, rows 31 to 39 what building the whole PA
-and its bias DAC at schematic level showed, and rows 40 to 42 what its
-power bench showed. Each row keeps its failing case
+and its bias DAC at schematic level showed, and rows 40 to 46 what its
+power bench, its trim search and its faults showed. Each row keeps its failing case
 and the test or run that covers it. Where the part is not built yet, the
 row names the part that will carry the test, and the rule stands on
 signoff/pending until then. Unless a row says otherwise, its figures come
@@ -61,7 +61,15 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
      - high
      - One search per corner at 26.5 GHz, scored at each code's own
        Psat - 5 dB, one code at all three frequencies.
-     - Not built (lengthsizer:trim:peaking_code).
+     - `lengthsizer trim` in `make` searches each locked corner at 26.5 GHz
+       and writes build/ka_dpa/trim.csv; dpa_pwr searches the table's code
+       and its neighbours in its deck and holds the chosen code at all three
+       frequencies. tests/trim.test holds the rule (trim-1.0 to trim-1.5,
+       unequal values in both orders, the tie of 0.1 PAE points just inside
+       and past), the search on a tabulated PAE surface (trim-2.0 to
+       trim-2.2, the back-off point within 0.2 dB) and the checks of the
+       in-deck search (trim-4.0 to trim-4.6). The searches of `make` are in
+       build/characterise/trim.txt, and the note Power bench gives them.
    * - 5
      - CI time over twice the budget
      - 35 transient runs of about 540 ns gave 2.3 to 3.1 hours on 2 cores.
@@ -69,9 +77,10 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
      - Band-worst figures from one run per corner, five-code in-deck search,
        4 mismatch samples, thermal presets.
      - CI's own run time is printed by .ci/run and given in each closing
-       note. One run of dpa_pwr at tt on the schematic takes about 2.4
-       CPU-minutes (the note Power bench, section Budget); the extracted
-       netlist does not exist yet.
+       note. The in-deck window is three codes, not five (row 23). One
+       `signoff sim` of dpa_pwr at tt on the schematic is timed in the note
+       Power bench, section Budget; the extracted netlist of the PA does not
+       exist yet, so the plan's 5 CPU-minutes on it are not measured.
    * - 6
      - Stability only checked with the peaking stage off
      - K of -0.61 at 65 GHz with the peaking stage biased at 11 mA.
@@ -268,8 +277,12 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
      - The faults' builds reuse the clean build's trim.csv, the schematic
        search is coarse then fine (at most seven staircases a corner) and the
        in-deck window is the chosen code and its two neighbours.
-     - Not built (lengthsizer:trim:peaking_code). One `signoff sim` of
-       dpa_pwr and .ci/run on 2 cores will be timed into the budget table.
+     - The fault entries in signoff/dpa.toml build with
+       `make -B cells -o build/ka_dpa/trim.csv`, which keeps the clean
+       table. power::search makes at most seven staircases a run
+       (tests/trim.test, trim-2.0 counts them). The budget table of the note
+       Power bench gives one `signoff sim` of dpa_pwr and the time of
+       .ci/run on 2 cores.
    * - 24
      - `reset` restores the corner's temperature in the middle of the search
      - At slow_hot the deck holds .temp 85, and an option temp=27 set once
@@ -278,7 +291,13 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
      - option temp=27 after every reset of the search, and the deck prints
        the temperature of every analysis and fails when a search analysis was
        not at 27 C.
-     - Not built. A test deck at 85 C (lengthsizer:trim:peaking_code).
+     - dpa_pwr issues `option temp=27` after every reset of its search and
+       prints the temperature of every analysis from a B source of
+       `temper`; pwr-figures fails a run whose search ran away from 27 C or
+       whose staircases ran away from the run's temperature. tests/power.test
+       runs the deck at .temp 85 (power-6.0: search at 27 C, staircases at
+       85 C) and a copy without the `option temp=27` lines, which fails
+       (power-6.1).
    * - 25
      - vce_peak taken as the least of three frequencies
      - The carrier's load at peak power is 1.31 R_opt at 24.25 GHz against
@@ -499,3 +518,58 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
        moved 0.052 dB at 0 dBm and 24.25 GHz.
      - The settling check in every dpa_pwr run, held just inside and just
        past its limit by tests/power.test (power-3.0, power-3.1).
+   * - 43
+     - The settling check holds the bias network, not the HBTs' heating
+     - The kit's npn13G2 has rth x cth of about 5.0 ns, so after a step the
+       fundamental keeps drifting by about 0.015 dB a window. At slow_hot
+       and 24.25 GHz the step to 0 dBm still lay 0.09 dB above its value
+       at 5.8 ns when 3.1 ns into the step (slow_hot deck of dpa_pwr at
+       code 0 with 6 ns steps, run on its own on 2026-12-20). Steps of
+       1.8 ns failed the check at slow_hot (0.125 dB at 0 dBm).
+     - low
+     - The later steps stay 3.0 ns, the first one 1.2 ns from the
+       operating point. Steps of four thermal time constants, about 20 ns,
+       would make each staircase 6 times longer than the budget allows, so
+       the figures are the PA 3 ns after each change of drive, up to about
+       0.1 dB from the thermally settled one.
+     - The settling check of every dpa_pwr run (tests/power.test,
+       power-3.0 and power-3.1), and the note Power bench, section Settling.
+   * - 44
+     - bias_codes_swapped does not fail pae_bo5
+     - With the code buses swapped at the bias DAC, the carrier runs on the
+       searched code and the peaking stage on code 10. pae_bo5 is 20.75 % at
+       tt and 24.77 % at fast_cold, and at slow_hot the first step moved
+       0.085 dB and gave no figure (signoff's fault run of 2026-12-20). The
+       gain of the first step falls from 11.6 to -7.5 dB at tt.
+     - medium
+     - None to the design. At Psat - 5 dB both stages conduct whichever code
+       each holds, so the PAE there hardly sees the swap; the small-signal
+       gain does. The fault stands on signoff/pending until pae_bo5 can be
+       judged, and the gain row would catch it once the PA has a layout.
+     - The fault entry bias_codes_swapped in signoff/dpa.toml, and the
+       pending row dpa:faults:bias_codes_swapped.
+   * - 45
+     - peaking_fingers_halved does not fail psat
+     - With half the peaking fingers psat is 19.26 dBm at tt, 16.24 dBm at
+       slow_hot and 20.63 dBm at fast_cold, above the clean PA's 18.46, 15.81
+       and 20.17 dBm, against the row's 13 dBm (signoff's fault run of
+       2026-12-20).
+     - medium
+     - None to the design. Psat follows how far the top step overdrives
+       the output devices (row 40), and the row has 2.8 dB of margin at the
+       worst corner. Why half the fingers gives more Psat is not studied
+       yet.
+     - The fault entry peaking_fingers_halved in signoff/dpa.toml, and the
+       pending row dpa:faults:peaking_fingers_halved.
+   * - 46
+     - The deck finds its trim code by the run's temperature and Vcc
+     - The deck cannot read the corner's name, so a run at a temperature
+       and Vcc pair that trim.csv does not hold (a `signoff sim --at`, or a
+       new corner) has no code.
+     - low
+     - Such a run prints no figure and fails, rather than measuring at some
+       other code. read_trim refuses two rows that share a temperature and
+       Vcc, which the library runs of the characterisation do, so each of
+       their decks holds its own row alone.
+     - tests/power.test (power-6.2, a run at 85 C with no row for it) and
+       tests/trim.test (trim-3.2, two rows at 27 C and 3.3 V).

@@ -143,12 +143,18 @@ test power-4.3 {a figure printed as nan fails} -body {
 # The 6.02 dB pad is matched, so the load takes a quarter of the available
 # power at every step. The supplies draw 3.3^2/33 + 3.3^2/3k from vcc and
 # the 10 uA of iref from vdd_lv, 0.33364 W.
-proc pad_log {name} {
+# The trim table holds code 1 for a run at TEMP and 3.3 V, so that the
+# deck searches codes 0 to 2; every code gives the pad the same figures, all
+# under the psat row, and the tie goes to code 0. EDIT maps the deck's text.
+proc pad_log {name {temp 27} {edit {}}} {
     set sizes [dict create spec.f0 26.5e9 spec.f_low 24.25e9 spec.f_high 27.5e9 \
         bias.carrier_code 10 bias.peaking_code 1 bias.code_max 15 bias.iref 10e-6]
-    set folder [scratch power_$name]
-    set text [::lengthsizer::power::dpa_pwr $sizes "power.test" {v(rfout) v(rfin)}]
-    set deck [::lengthsizer::characterise::deck $text ".param vdd=3.3 vdd_lv=1.2" \
+    set trim [::lengthsizer::power::read_trim [::lengthsizer::power::trim_csv [list [dict create \
+        corner run temp_c $temp vdd_v 3.3 vdd_lv_v 1.2 code 1 psat_dbm 2 pae_bo5_pct 1 search_temp_c 27 \
+        search_vdd_v 3.3 search_vdd_lv_v 1.2 psat_min_dbm 13 staircases 1 scores 1:2:1]]] 15]
+    set folder [scratch power_$name$temp]
+    set text [string map $edit [::lengthsizer::power::dpa_pwr $sizes "power.test" $trim {v(rfout) v(rfin)}]]
+    set deck [::lengthsizer::characterise::deck $text ".param vdd=3.3 vdd_lv=1.2\n.temp $temp" \
         [list [file join $::root tests cases power $name.spice]]]
     write_file [file join $folder dpa_pwr.sp] "$deck\n"
     ::lengthsizer::ngspice::run $folder dpa_pwr.sp
@@ -170,5 +176,34 @@ test power-5.0 {Fourier and power arithmetic on a resistive pad against the hand
 test power-5.1 {a line at f/2 21 dB down fails the run} -body {
     ::lengthsizer::power::figures [pad_log subharmonic] 26.5e9
 } -returnCodes error -match glob -result {*holds a line 2?.? dB below the fundamental*}
+
+# TEMPERATURE OF THE SEARCH (design review finding 24)
+# At .temp 85 the deck's search must run at 27 C and its staircases at
+# 85 C. ngspice's reset brings the deck's .temp back while alterparam
+# values persist, so a deck without 'option temp=27' after its resets
+# searches at 85 C, and the run fails.
+test power-6.0 {at .temp 85 the search runs at 27 C and the staircases at 85 C} -body {
+    set run [::lengthsizer::power::steps [pad_log pad 85]]
+    list [lsort -unique [lmap {code conditions} [dict get $run search_temps] {lindex $conditions 0}]] \
+        [lsort -unique [lmap {frequency conditions} [dict get $run hold_temps] {lindex $conditions 0}]] \
+        [dict get [::lengthsizer::power::figures [pad_log pad 85] 26.5e9] trim_code]
+} -result {27 85 0}
+
+test power-6.1 {a deck without 'option temp=27' after its resets searches at 85 C and fails} -body {
+    ::lengthsizer::power::figures [pad_log pad 85 [list "option temp=27\n" ""]] 26.5e9
+} -returnCodes error -match glob -result {*search at code 0 ran at 85 C and Vcc 3.3 V, not 27 C*}
+
+test power-6.2 {a run at a temperature that the trim table does not hold fails} -body {
+    ::lengthsizer::power::figures [pad_log pad 85 [list "abs(tc - (85))" "abs(tc - (86))"]] 26.5e9
+} -returnCodes error -match glob -result {*holds no code for a run at 85 C*}
+
+# The deck takes a row within 0.5 C and 1 mV of the run: a row at 85.4 C
+# finds a run at 85 C, one at 85.6 C does not
+test power-6.3 {the trim table's row is found within 0.5 C and missed just past it} -body {
+    list [dict get [::lengthsizer::power::figures [pad_log pad 85 [list "abs(tc - (85))" "abs(tc - (85.4))"]] \
+            26.5e9] trim_code] \
+        [catch {::lengthsizer::power::figures [pad_log pad 85 [list "abs(tc - (85))" "abs(tc - (85.6))"]] \
+            26.5e9} message] [string match {*holds no code*} $message]
+} -result {0 1 1}
 
 cleanupTests

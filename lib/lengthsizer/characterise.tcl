@@ -294,27 +294,134 @@ proc ::lengthsizer::characterise::dpa_report {verdicts results netlist} {
 }
 
 # POWER
-# dpa_pwr on one netlist at the locked corners, or at every run with ALL,
-# as many runs at once as nproc gives; the figures come from each log as
-# signoff's post step takes them. At tt dpa_sp runs too, because the gain
-# of the first step must agree with its s21 within gain_agreement.
 namespace eval ::lengthsizer::characterise {
     variable gain_agreement 0.3         ;# dB
 }
 
-proc ::lengthsizer::characterise::power {sizes tables netlist folder {all 0}} {
-    set model [inputs $netlist]
+# The runs of the power benches: the locked corners, or every run with ALL
+proc ::lengthsizer::characterise::power_runs {tables all} {
     set locked [lmap corner [dict get $tables corner] {dict get $corner name}]
+    set chosen {}
+    foreach run [runs $tables] {
+        if {$all || [lindex $run 0] in $locked} {
+            lappend chosen $run
+        }
+    }
+    return $chosen
+}
+
+# The search conditions: the tt corner's temperature and supplies, and the
+# least Psat of the psat row
+proc ::lengthsizer::characterise::search_conditions {tables} {
+    set psat_min ""
+    foreach spec [dict get $tables spec] {
+        if {[dict get $spec figure] eq "dpa_pwr.psat_dbm" && [dict exists $spec min]} {
+            set psat_min [dict get $spec min]
+        }
+    }
+    if {$psat_min eq ""} {
+        error "the limits hold no psat row with a minimum for the trim search"
+    }
+    set temp ""
+    foreach corner [dict get $tables corner] {
+        if {[dict get $corner name] eq "tt"} {
+            set temp [dict get $corner temp]
+        }
+    }
+    lassign [supplies $tables tt] vdd vdd_lv
+    dict create temp $temp vdd $vdd vdd_lv $vdd_lv psat_min $psat_min
+}
+
+# The peaking code search of issue 9 at each run: the run's model
+# libraries at the search temperature and nominal supplies, one staircase
+# at f0 a code, coarse then fine (power::search). Returns the trim rows,
+# one a run, as trim_csv takes them.
+proc ::lengthsizer::characterise::trim {sizes tables netlist folder {all 0}} {
+    set model [inputs $netlist]
+    set search [search_conditions $tables]
+    set runs [power_runs $tables $all]
+    set named [dict create]
+    foreach run $runs {
+        dict set named [lindex $run 0] $run
+    }
+    set evaluate [list ::lengthsizer::characterise::search_staircases $sizes $search $named $model $netlist $folder]
+    set found [::lengthsizer::power::search [dict keys $named] $evaluate [dict get $search psat_min] \
+        [dict get $sizes bias.code_max]]
+    set rows {}
+    dict for {name result} $found {
+        lassign [run_header_parts $tables [dict get $named $name]] temp vdd vdd_lv
+        set code [dict get $result code]
+        set scores [dict get $result scores]
+        lappend rows [dict create corner $name temp_c $temp vdd_v $vdd vdd_lv_v $vdd_lv code $code \
+            psat_dbm [format %.3f [dict get $scores $code psat_dbm]] \
+            pae_bo5_pct [format %.3f [dict get $scores $code pae_bo5_pct]] \
+            search_temp_c [dict get $search temp] search_vdd_v [dict get $search vdd] \
+            search_vdd_lv_v [dict get $search vdd_lv] psat_min_dbm [dict get $search psat_min] \
+            staircases [dict size $scores] \
+            scores [join [lmap c [lsort -integer [dict keys $scores]] {format %d:%.3f:%.3f $c \
+                [dict get $scores $c psat_dbm] [dict get $scores $c pae_bo5_pct]}] { }]]
+    }
+    return $rows
+}
+
+# A run's temperature and supplies
+proc ::lengthsizer::characterise::run_header_parts {tables run} {
+    lassign $run name settings temp
+    list $temp {*}[supplies $tables $name]
+}
+
+# The evaluator of the search: one staircase for each {run code} of JOBS,
+# all at once as nproc gives, each under its run's libraries at the search
+# temperature and supplies
+proc ::lengthsizer::characterise::search_staircases {sizes search named model netlist folder jobs} {
+    set list {}
+    foreach job $jobs {
+        lassign $job name code
+        lassign [dict get $named $name] name settings
+        set header [join [list [header $settings [dict get $search temp]] \
+            ".param vdd=[dict get $search vdd] vdd_lv=[dict get $search vdd_lv]"] \n]
+        set text [::lengthsizer::power::search_deck $sizes "bin/lengthsizer trim" $code]
+        set run_folder [file join $folder $name code$code]
+        ::lengthsizer::spill [file join $run_folder dpa_pwr.sp] "[deck $text $header [list $model $netlist]]\n"
+        lappend list [list $run_folder dpa_pwr.sp]
+    }
+    lmap log [::lengthsizer::ngspice::run_many $list] {
+        ::lengthsizer::power::search_figures $log [dict get $sizes spec.f0] [dict get $search temp] [dict get $search vdd]
+    }
+}
+
+proc ::lengthsizer::characterise::trim_report {rows} {
+    set lines [list "peaking code search at 26.5 GHz, 27 C and nominal supplies, coarse then fine" "" \
+        [format "%-10s %5s %9s %9s %5s  %s" run code psat pae_bo5 runs "code:psat:pae_bo5 of each staircase"]]
+    foreach row $rows {
+        lappend lines [format "%-10s %5d %9.2f %9.2f %5d  %s" [dict get $row corner] [dict get $row code] \
+            [dict get $row psat_dbm] [dict get $row pae_bo5_pct] [dict get $row staircases] [dict get $row scores]]
+    }
+    lappend lines "" "psat in dBm and pae_bo5 in % at 26.5 GHz in the search; a code that meets the psat row's\
+        [dict get [lindex $rows 0] psat_min_dbm] dBm" "is scored by its PAE at its own Psat - 5 dB, and a tie of\
+        $::lengthsizer::power::tie PAE points goes to the lower code"
+    join $lines \n
+}
+
+# dpa_pwr on one netlist at the locked corners, or at every run with ALL,
+# each run's deck with its trim table from TRIMS (run name to the table as
+# read_trim gives it), as many runs at once as nproc gives; the figures
+# come from each log as signoff's post step takes them. At tt dpa_sp runs
+# too, because the gain of the first step must agree with its s21 within
+# gain_agreement.
+proc ::lengthsizer::characterise::power {sizes tables netlist folder trims {all 0}} {
+    set model [inputs $netlist]
     set names {}
     set jobs {}
-    foreach run [runs $tables] {
+    foreach run [power_runs $tables $all] {
         set name [lindex $run 0]
-        if {!$all && $name ni $locked} {
-            continue
-        }
         set header [run_header $tables $run]
         set run_folder [file join $folder $name]
-        set text [::lengthsizer::power::dpa_pwr $sizes "bin/lengthsizer power"]
+        if {![dict exists $trims $name]} {
+            error "no trim table for run $name"
+        }
+        set table [dict get $trims $name]
+        set text [::lengthsizer::power::dpa_pwr $sizes "bin/lengthsizer power" $table]
         ::lengthsizer::spill [file join $run_folder dpa_pwr.sp] "[deck $text $header [list $model $netlist]]\n"
         lappend names $name
         lappend jobs [list $run_folder dpa_pwr.sp]
@@ -371,16 +478,17 @@ proc ::lengthsizer::characterise::gain_check {results} {
 
 proc ::lengthsizer::characterise::power_report {verdicts results netlist} {
     set lines [list [report $verdicts $results "dpa_pwr on $netlist"] "" [lindex [gain_check $results] 1] "" \
-        [format "%-10s %8s %8s %8s %8s %8s %8s %8s %5s" run psat pae_pk pae_bo5 op1db vce_pk cb_shift gain_lo code]]
+        [format "%-10s %8s %8s %8s %8s %8s %8s %8s %5s %5s" run psat pae_pk pae_bo5 op1db vce_pk cb_shift gain_lo table code]]
     dict for {run figures} $results {
         set op1db [expr {[dict exists $figures op1db_dbm] ? [format %.2f [dict get $figures op1db_dbm]] : "none"}]
-        lappend lines [format "%-10s %8.2f %8.2f %8.2f %8s %8.3f %8.3f %8.2f %5d" $run \
+        lappend lines [format "%-10s %8.2f %8.2f %8.2f %8s %8.3f %8.3f %8.2f %5d %5d" $run \
             {*}[lmap name {psat_dbm pae_peak_pct pae_bo5_pct} {dict get $figures $name}] $op1db \
-            {*}[lmap name {vce_peak_v cb_shift_v gain_low_db trim_code} {dict get $figures $name}]]
+            {*}[lmap name {vce_peak_v cb_shift_v gain_low_db trim_table_code trim_code} {dict get $figures $name}]]
     }
     lappend lines "" "psat and op1db in dBm, PAE in %, vce_pk the greatest Vce of the output HBTs in V, cb_shift the CB" \
         "base at full drive less its quiescent value in V, gain_lo the gain of the first step at f0 in dB" \
-        "and code the peaking code the staircases ran at; op1db and vce_peak are stretch rows, printed only," \
+        "table the peaking code of the trim table for the run, code the one that the deck's search chose" \
+        "and the staircases ran at; op1db and vce_peak are stretch rows, printed only," \
         "and op1db is none where the gain at f0 never falls 1 dB within the staircase"
     join $lines \n
 }

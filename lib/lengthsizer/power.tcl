@@ -4,8 +4,13 @@ namespace eval ::lengthsizer::power {
 
     # The first step also takes the PA from its operating point to steady
     # drive. Each step ends with two Fourier windows of whole cycles; an even
-    # count of cycles holds f/2 and the other lines below whole too.
-    variable first_hold 1.6e-9
+    # count of cycles holds f/2 and the other lines below whole too. After a
+    # step the fundamental settles in two parts: the bias network within
+    # about 2.5 ns, then the HBTs' self-heating with the kit's rth*cth of
+    # about 5 ns, at some 0.02 dB a window (doc/power.md, section Settling).
+    # With 1.8 ns the step to 0 dBm at slow_hot moved 0.13 dB and with
+    # 2.4 ns hbt_wcs moved 0.052 dB, so the later steps are 3.0 ns.
+    variable first_hold 1.2e-9
     variable hold 3.0e-9
     variable cycles 12
     variable step 1e-12
@@ -18,6 +23,17 @@ namespace eval ::lengthsizer::power {
     variable sixths {1 2 3 4 5 7 8 9 10 11}
     variable backoff 5.0                ;# dB below each frequency's Psat
     variable compression 1.0            ;# dB, op1db
+
+    # Trim search: a code must beat the best one so far by more than tie
+    # PAE points, so that a tie goes to the lower code. An analysis must
+    # run within temp_tolerance of the temperature it is meant for, and
+    # within supply_tolerance of its supplies.
+    variable tie 0.1                    ;# % PAE
+    variable temp_tolerance 0.01        ;# C
+    variable supply_tolerance 1e-4      ;# V
+    # the deck's trim table finds a run's row by its temperature and Vcc
+    variable match_temp 0.5             ;# C
+    variable match_vdd 1e-3             ;# V
 }
 
 # STAIRCASE
@@ -48,11 +64,13 @@ proc ::lengthsizer::power::staircase {} {
     return $points
 }
 
-# Control lines for one frequency: the transient, then for each step the
-# fundamental over its two last windows, the lines at sixths of f over both,
-# the supply power over the last window and the greatest Vce of the output
-# devices over the step. Each step is printed as one pwr_level line.
-proc ::lengthsizer::power::sweep_lines {frequency terms} {
+# Control lines for one staircase at FREQUENCY: the transient, the
+# temperature and Vcc it ran at as a TEMP line, then for each step the
+# fundamental over its two last windows, the lines at sixths of f over
+# both, the supply power over the last window and the greatest Vce of the
+# output devices over the step, printed as one HEAD line a step. With SCORE
+# the steps' Pout (dBm) and PAE (%) are also kept in pouts and paes.
+proc ::lengthsizer::power::sweep_lines {frequency terms head temp {score 0}} {
     variable levels
     variable cycles
     variable step
@@ -60,15 +78,19 @@ proc ::lengthsizer::power::sweep_lines {frequency terms} {
     set window [expr {$cycles/$frequency}]
     set stop [level_end [expr {[llength $levels] - 1}]]
     set lines [list \
-        "alterparam freq = [format %.6g $frequency]" \
-        "reset" \
         "tran [format %g $step] [format %.6g $stop] 0 [format %g $step]" \
+        "let tsense0 = v(tsense)\[0\]" \
+        "let vcc0 = v(vcc)\[0\]" \
+        "echo \"$temp \$&tsense0 \$&vcc0\"" \
         {*}[vce_lines $terms] \
         "let c1 = v(rfout)*cos(2*pi*[format %.6g $frequency]*time)" \
         "let s1 = v(rfout)*sin(2*pi*[format %.6g $frequency]*time)"]
     foreach sixth $sixths {
         set f [format %.6g [expr {$frequency*$sixth/6.0}]]
         lappend lines "let lc$sixth = v(rfout)*cos(2*pi*$f*time)" "let ls$sixth = v(rfout)*sin(2*pi*$f*time)"
+    }
+    if {$score} {
+        lappend lines "let pouts = vector([llength $levels])" "let paes = vector([llength $levels])"
     }
     set k 0
     foreach level $levels {
@@ -97,7 +119,11 @@ proc ::lengthsizer::power::sweep_lines {frequency terms} {
             "meas tran cbv avg v(xdut.cb) from=$t1 to=$t2" \
             "let pdc = -(mean(v(vcc))*icc + mean(v(vdd_lv))*ilv)" \
             "let ratio = 10*log10(100*p2/(line + 1e-30))" \
-            "echo \"pwr_level [format %.6g $frequency] $k $level \$&p1 \$&p2 \$&ratio \$&pdc \$&vce \$&cbv\""
+            "echo \"$head $k $level \$&p1 \$&p2 \$&ratio \$&pdc \$&vce \$&cbv\""
+        if {$score} {
+            lappend lines "let pouts\[$k\] = 10*log10(p2/1e-3)" \
+                "let paes\[$k\] = 100*(p2 - [format %.9g [expr {1e-3*10.0**($level/10.0)}]])/pdc"
+        }
         incr k
     }
     return $lines
@@ -116,9 +142,153 @@ proc ::lengthsizer::power::vce_lines {terms} {
     ::lengthsizer::bench::extreme_lines vce_all greatest $terms
 }
 
-# The signoff deck: the PA driven from a 50 ohm source at the tool's codes,
-# one staircase at each of the three frequencies
-proc ::lengthsizer::power::dpa_pwr {sizes generator {terms ""}} {
+# The score of the staircase just run, kept in the const plot when it beats
+# the best so far, by the rule of choose: a code that meets psat_min beats
+# one that does not; between two that do, the PAE at Psat - 5 dB decides,
+# and between two that do not, Psat; the later (higher) code must be
+# better by more than tie. It is printed as a pwr_score line.
+proc ::lengthsizer::power::score_lines {psat_min} {
+    variable levels
+    variable backoff
+    variable tie
+    set count [llength $levels]
+    list \
+        "let psat = vecmax(pouts)" \
+        "let at = -1" \
+        "let ix = 0" \
+        "while ix < $count" \
+        "  if at < 0 & pouts\[ix\] >= psat" \
+        "    let at = ix" \
+        "  end" \
+        "  let ix = ix + 1" \
+        "end" \
+        "let target = psat - [format %g $backoff]" \
+        "let bo5 = -1e9" \
+        "let ix = 0" \
+        "while ix < at" \
+        "  let x0 = pouts\[ix\]" \
+        "  let x1 = pouts\[ix + 1\]" \
+        "  if bo5 < -1e8 & ((x0 <= target & target <= x1) | (x1 <= target & target <= x0))" \
+        "    let bo5 = paes\[ix\]" \
+        "    if abs(x1 - x0) > 0" \
+        "      let bo5 = paes\[ix\] + (paes\[ix + 1\] - paes\[ix\])*(target - x0)/(x1 - x0)" \
+        "    end" \
+        "  end" \
+        "  let ix = ix + 1" \
+        "end" \
+        "let meets = 0" \
+        "if psat >= [format %g $psat_min]" \
+        "  let meets = 1" \
+        "end" \
+        "let value = psat" \
+        "if meets > 0" \
+        "  let value = bo5" \
+        "end" \
+        "if meets > best_meets | (abs(meets - best_meets) < 0.5 & value > best_value + [format %g $tie])" \
+        "  let const.best_code = \$code" \
+        "  let const.best_meets = meets" \
+        "  let const.best_value = value" \
+        "end" \
+        "echo \"pwr_score \$code \$&psat \$&bo5 \$&meets\""
+}
+
+# The signoff deck: the PA driven from a 50 ohm source. The operating point
+# gives the run's temperature and supplies, which find its row of TRIM (as
+# read_trim gives it) and so its code. The deck searches the peaking code
+# over that code and its two neighbours at 26.5 GHz, the search temperature
+# and the nominal supplies, issuing 'option temp' after every reset
+# (design review finding 24), then restores the run's supplies and, through
+# reset, its temperature, and runs one staircase at each of the three
+# frequencies at the chosen code.
+proc ::lengthsizer::power::dpa_pwr {sizes generator trim {terms ""}} {
+    variable vce_terms
+    variable levels
+    variable match_temp
+    variable match_vdd
+    if {$terms eq ""} {
+        set terms $vce_terms
+    }
+    set code_max [dict get $sizes bias.code_max]
+    set carrier_code [::lengthsizer::bench::check_code $sizes bias.carrier_code $code_max]
+    set peaking_code [::lengthsizer::bench::check_code $sizes bias.peaking_code $code_max]
+    set f0 [dict get $sizes spec.f0]
+    set search [dict get $trim search]
+    dict with search {}
+    set lines [list "dpa_pwr bench, generated by $generator; do not edit" \
+        ".param carrier_code=$carrier_code peaking_code=$peaking_code freq=[format %.6g $f0]" \
+        {*}[::lengthsizer::bench::supplies $sizes {vdd_lv}] \
+        "Vamp amp 0 pwl([join [staircase] { }])" \
+        "Bsource source 0 V = v(amp)*sin(2*pi*freq*time)" \
+        "Rsource source rfin 50" \
+        "Rload rfout 0 50" \
+        "* the analysis temperature, printed with every analysis" \
+        "Btemp tsense 0 V = temper" \
+        ".control" \
+        "set num_threads=1" \
+        "op" \
+        "let tc = v(tsense)" \
+        "let vc = v(vcc)" \
+        "let vl = v(vdd_lv)" \
+        "echo \"pwr_corner \$&tc \$&vc \$&vl\"" \
+        "set vdd_run = \"\$&vc\"" \
+        "set vlv_run = \"\$&vl\"" \
+        "let table_code = -1"]
+    foreach row [dict get $trim rows] {
+        lappend lines \
+            "if abs(tc - ([format %g [dict get $row temp]])) < $match_temp & abs(vc - ([format %g [dict get $row vdd]])) < $match_vdd" \
+            "  let table_code = [dict get $row code]" \
+            "end"
+    }
+    lappend lines \
+        "echo \"pwr_table \$&table_code\"" \
+        "set table_code = \"\$&table_code\"" \
+        "echo \"pwr_rule [format %g $psat_min] [format %g $temp] [format %g $vdd] [format %g $vdd_lv] $code_max\"" \
+        "echo \"pwr_steps [llength $levels]\"" \
+        "if table_code >= 0" \
+        "setplot const" \
+        "let best_code = -1" \
+        "let best_meets = -1" \
+        "let best_value = -1e9" \
+        "foreach delta -1 0 1" \
+        "let code = \$table_code + (\$delta)" \
+        "set code = \"\$&code\"" \
+        "if code >= 0 & code <= $code_max" \
+        "" "* search at [format %.2f [expr {$f0*1e-9}]] GHz, [format %g $temp] C and nominal supplies" \
+        "alterparam peaking_code = \$code" \
+        "alterparam vdd = [format %g $vdd]" \
+        "alterparam vdd_lv = [format %g $vdd_lv]" \
+        "alterparam freq = [format %.6g $f0]" \
+        "reset" \
+        "option temp=[format %g $temp]" \
+        {*}[sweep_lines $f0 $terms "pwr_search \$code" "pwr_search_temp \$code" 1] \
+        {*}[score_lines $psat_min] \
+        "end" \
+        "end" \
+        "echo \"pwr_trim \$&best_code\"" \
+        "set best_code = \"\$&best_code\"" \
+        "" "* the run's own supplies and, through reset, its temperature, at the chosen code" \
+        "alterparam peaking_code = \$best_code" \
+        "alterparam vdd = \$vdd_run" \
+        "alterparam vdd_lv = \$vlv_run" \
+        "reset" \
+        "op" \
+        "let cb_quiescent = v(xdut.cb)" \
+        "echo \"pwr_quiescent \$&cb_quiescent\"" \
+        "echo \"pwr_codes $carrier_code \$best_code\""
+    foreach frequency [frequencies $sizes] {
+        lappend lines "" "* [format %.2f [expr {$frequency*1e-9}]] GHZ" \
+            "alterparam freq = [format %.6g $frequency]" \
+            "reset" \
+            {*}[sweep_lines $frequency $terms "pwr_level [format %.6g $frequency]" \
+                "pwr_hold_temp [format %.6g $frequency]"]
+    }
+    lappend lines "end" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# The tool's search deck: one staircase at f0 at CODE, under a header that
+# sets the run's libraries, the search temperature and the nominal supplies
+proc ::lengthsizer::power::search_deck {sizes generator code {terms ""}} {
     variable vce_terms
     variable levels
     if {$terms eq ""} {
@@ -126,25 +296,27 @@ proc ::lengthsizer::power::dpa_pwr {sizes generator {terms ""}} {
     }
     set code_max [dict get $sizes bias.code_max]
     set carrier_code [::lengthsizer::bench::check_code $sizes bias.carrier_code $code_max]
-    set peaking_code [::lengthsizer::bench::check_code $sizes bias.peaking_code $code_max]
-    set lines [list "dpa_pwr bench, generated by $generator; do not edit" \
-        ".param carrier_code=$carrier_code peaking_code=$peaking_code freq=[format %.6g [dict get $sizes spec.f0]]" \
+    if {![string is entier -strict $code] || $code < 0 || $code > $code_max} {
+        error "peaking code '$code' is not a code from 0 to $code_max"
+    }
+    set f0 [dict get $sizes spec.f0]
+    set lines [list "dpa_pwr search staircase, generated by $generator; do not edit" \
+        ".param carrier_code=$carrier_code peaking_code=$code freq=[format %.6g $f0]" \
         {*}[::lengthsizer::bench::supplies $sizes {vdd_lv}] \
         "Vamp amp 0 pwl([join [staircase] { }])" \
         "Bsource source 0 V = v(amp)*sin(2*pi*freq*time)" \
         "Rsource source rfin 50" \
         "Rload rfout 0 50" \
+        "Btemp tsense 0 V = temper" \
         ".control" \
         "set num_threads=1" \
         "op" \
         "let cb_quiescent = v(xdut.cb)" \
         "echo \"pwr_quiescent \$&cb_quiescent\"" \
-        "echo \"pwr_codes $carrier_code $peaking_code\"" \
-        "echo \"pwr_steps [llength $levels]\""]
-    foreach frequency [frequencies $sizes] {
-        lappend lines "" "* [format %.2f [expr {$frequency*1e-9}]] GHZ" {*}[sweep_lines $frequency $terms]
-    }
-    lappend lines ".endc" ".end"
+        "echo \"pwr_codes $carrier_code $code\"" \
+        "echo \"pwr_steps [llength $levels]\"" \
+        {*}[sweep_lines $f0 $terms "pwr_level [format %.6g $f0]" "pwr_hold_temp [format %.6g $f0]"] \
+        ".endc" ".end"]
     return "[join $lines \n]\n"
 }
 
@@ -153,60 +325,75 @@ proc ::lengthsizer::power::frequencies {sizes} {
 }
 
 # FIGURES
-# The pwr_ lines of a run's log: the quiescent CB base, the codes, the
-# step count of the deck and one line a step, as a dict of frequency to its
-# steps in order
+# The pwr_ lines of a run's log as a dict: quiescent (the CB base), codes
+# (carrier and peaking), count (steps a staircase), steps (frequency to its
+# steps in order) and, from a deck with the in-deck search, corner
+# {temp vcc vdd_lv}, table (the trim table's code), rule {psat_min temp vdd
+# vdd_lv code_max}, search (code to its steps), search_temps and hold_temps
+# (code or frequency to {temp vcc}), scores (code to {psat bo5 meets}) and
+# trim (the chosen code). A line that cannot be read fails.
 proc ::lengthsizer::power::steps {text} {
-    set found [dict create]
-    set quiescent ""
-    set codes ""
-    set count ""
+    set run [dict create steps {} search {} search_temps {} hold_temps {} scores {}]
+    # keyword, count of numbers after it
+    set shapes {pwr_quiescent 1 pwr_codes 2 pwr_steps 1 pwr_level 9 pwr_search 9 pwr_corner 3
+        pwr_table 1 pwr_rule 5 pwr_search_temp 3 pwr_hold_temp 3 pwr_score 4 pwr_trim 1}
     foreach line [split $text \n] {
         set line [string trim $line]
         if {![string match pwr_* $line]} {
             continue
         }
         set words [regexp -all -inline {\S+} $line]
+        set key [lindex $words 0]
+        if {![dict exists $shapes $key] || [llength $words] != [dict get $shapes $key] + 1} {
+            error "power: cannot read '$line'"
+        }
         foreach word [lrange $words 1 end] {
             if {![::lengthsizer::ngspice::number $word]} {
                 error "power: '$word' in '$line' is not a number"
             }
         }
-        switch -- [lindex $words 0] {
-            pwr_quiescent {
-                set quiescent [lindex $words 1]
+        set values [lrange $words 1 end]
+        switch -- $key {
+            pwr_quiescent { dict set run quiescent [lindex $values 0] }
+            pwr_codes { dict set run codes $values }
+            pwr_steps { dict set run count [lindex $values 0] }
+            pwr_corner { dict set run corner $values }
+            pwr_table { dict set run table [lindex $values 0] }
+            pwr_rule { dict set run rule $values }
+            pwr_trim { dict set run trim [lindex $values 0] }
+            pwr_level - pwr_search {
+                lassign $values where k pin p1 p2 ratio pdc vce cb
+                set field [expr {$key eq "pwr_level" ? "steps" : "search"}]
+                set list [expr {[dict exists $run $field $where] ? [dict get $run $field $where] : {}}]
+                lappend list [dict create k $k pin $pin p1 $p1 p2 $p2 ratio $ratio pdc $pdc vce $vce cb $cb]
+                dict set run $field $where $list
             }
-            pwr_codes {
-                set codes [lrange $words 1 2]
-            }
-            pwr_steps {
-                set count [lindex $words 1]
-            }
-            pwr_level {
-                if {[llength $words] != 10} {
-                    error "power: cannot read '$line'"
-                }
-                lassign [lrange $words 1 end] frequency k pin p1 p2 ratio pdc vce cb
-                dict lappend found $frequency [dict create k $k pin $pin p1 $p1 p2 $p2 ratio $ratio \
-                    pdc $pdc vce $vce cb $cb]
-            }
-            default {
-                error "power: cannot read '$line'"
-            }
+            pwr_search_temp { dict set run search_temps [lindex $values 0] [lrange $values 1 2] }
+            pwr_hold_temp { dict set run hold_temps [lindex $values 0] [lrange $values 1 2] }
+            pwr_score { dict set run scores [lindex $values 0] [lrange $values 1 3] }
         }
     }
-    if {$quiescent eq "" || $codes eq "" || $count eq ""} {
-        error "power: the log holds no quiescent point, codes or step count"
+    # a run that the trim table holds no code for stops after the table
+    if {[dict exists $run table] && [dict get $run table] < 0} {
+        no_code $run
     }
-    if {[dict size $found] == 0} {
+    foreach key {quiescent codes count} {
+        if {![dict exists $run $key]} {
+            error "power: the log holds no quiescent point, codes or step count"
+        }
+    }
+    if {[dict size [dict get $run steps]] == 0} {
         error "power: the log holds no step"
     }
-    dict for {frequency list} $found {
-        if {[llength $list] != $count} {
-            error "power: [format %.4g $frequency] Hz has [llength $list] steps, not $count"
+    foreach field {steps search} {
+        dict for {where list} [dict get $run $field] {
+            if {[llength $list] != [dict get $run count]} {
+                error "power: [expr {$field eq "steps" ? "[format %.4g $where] Hz" : "search code $where"}] has\
+                    [llength $list] steps, not [dict get $run count]"
+            }
         }
     }
-    dict create quiescent $quiescent codes $codes steps $found
+    return $run
 }
 
 # Linear interpolation of Y at X on the first segment of XS that brackets it
@@ -302,9 +489,168 @@ proc ::lengthsizer::power::band {per_frequency f0} {
     return $result
 }
 
+# TRIM
+# The trim rule over SCORES, a dict of code to a dict with psat_dbm and
+# pae_bo5_pct: a code that meets PSAT_MIN beats one that does not; between
+# two that do, the PAE at Psat - 5 dB decides, and between two that do not,
+# Psat. Codes are taken from the lowest up and a higher code must be better
+# by more than tie, so that a tie goes to the lower code. The deck's
+# score_lines hold the same rule.
+proc ::lengthsizer::power::choose {scores psat_min} {
+    variable tie
+    set best ""
+    foreach code [lsort -integer [dict keys $scores]] {
+        set psat [dict get $scores $code psat_dbm]
+        set value [dict get $scores $code pae_bo5_pct]
+        set meets [expr {$psat >= $psat_min}]
+        if {!$meets} {
+            set value $psat
+        }
+        if {$best eq "" || $meets > $best_meets || ($meets == $best_meets && $value > $best_value + $tie)} {
+            lassign [list $code $meets $value] best best_meets best_value
+        }
+    }
+    if {$best eq ""} {
+        error "power: no code to choose from"
+    }
+    return $best
+}
+
+# Coarse then fine search of the peaking code, at most seven staircases a
+# run: the coarse codes, then two codes stride 2 either side of the best,
+# then two codes stride 1 either side of the best. RUNS are searched side
+# by side; EVALUATE is a command prefix called with a list of {run code}
+# pairs that returns, in the same order, a dict with psat_dbm and
+# pae_bo5_pct for each. Returns a dict of run to {code C scores S}.
+namespace eval ::lengthsizer::power {
+    variable coarse {2 7 12}
+    variable strides {2 1}
+}
+
+proc ::lengthsizer::power::search {runs evaluate psat_min code_max} {
+    variable coarse
+    variable strides
+    set scores [dict create]
+    set best [dict create]
+    foreach stage [list coarse {*}$strides] {
+        set jobs {}
+        foreach run $runs {
+            if {$stage eq "coarse"} {
+                set codes $coarse
+            } else {
+                set middle [dict get $best $run]
+                set codes [list [expr {$middle - $stage}] [expr {$middle + $stage}]]
+            }
+            foreach code $codes {
+                if {$code >= 0 && $code <= $code_max && ![dict exists $scores $run $code]} {
+                    lappend jobs [list $run $code]
+                }
+            }
+        }
+        if {[llength $jobs] > 0} {
+            set results [{*}$evaluate $jobs]
+            if {[llength $results] != [llength $jobs]} {
+                error "power: the search asked for [llength $jobs] staircases and got [llength $results]"
+            }
+            foreach job $jobs result $results {
+                dict set scores {*}$job [dict filter $result key psat_dbm pae_bo5_pct]
+            }
+        }
+        foreach run $runs {
+            dict set best $run [choose [dict get $scores $run] $psat_min]
+        }
+    }
+    set result [dict create]
+    foreach run $runs {
+        dict set result $run [dict create code [dict get $best $run] scores [dict get $scores $run]]
+    }
+    return $result
+}
+
+proc ::lengthsizer::power::no_code {run} {
+    set where ""
+    if {[dict exists $run corner]} {
+        lassign [dict get $run corner] temp vdd
+        set where [format " at %g C and Vcc %g V" $temp $vdd]
+    }
+    error "power: the deck's trim table holds no code for a run$where"
+}
+
+# An analysis's {temp vcc} against the temperature and Vcc it must run at
+proc ::lengthsizer::power::check_conditions {what measured temp vdd} {
+    variable temp_tolerance
+    variable supply_tolerance
+    lassign $measured t v
+    if {abs($t - $temp) > $temp_tolerance || abs($v - $vdd) > $supply_tolerance} {
+        error [format "power: %s ran at %g C and Vcc %g V, not %g C and %g V" $what $t $v $temp $vdd]
+    }
+}
+
+# The in-deck search of a run's log: the table held a code for the run, the
+# window is that code and its neighbours, every search staircase ran at the
+# search temperature and nominal supplies (design review finding 24) and
+# passes the step checks, the deck's scores agree with the tool's reading
+# of the same steps, and the chosen code is the rule's. Returns the code.
+proc ::lengthsizer::power::check_search {run f0} {
+    foreach key {corner table rule trim} {
+        if {![dict exists $run $key]} {
+            error "power: the log holds no trim search ($key)"
+        }
+    }
+    lassign [dict get $run corner] temp vdd vdd_lv
+    lassign [dict get $run rule] psat_min search_temp search_vdd search_vdd_lv code_max
+    set table [dict get $run table]
+    if {$table < 0} {
+        no_code $run
+    }
+    set window {}
+    foreach code [list [expr {$table - 1}] $table [expr {$table + 1}]] {
+        if {$code >= 0 && $code <= $code_max} {
+            lappend window [expr {int($code)}]
+        }
+    }
+    set searched [lsort -integer [lmap code [dict keys [dict get $run search]] {expr {int($code)}}]]
+    if {$searched ne $window} {
+        error "power: the deck searched codes {$searched}, not {$window}"
+    }
+    set scores [dict create]
+    foreach code $window {
+        if {![dict exists $run search_temps $code]} {
+            error "power: the search at code $code printed no temperature"
+        }
+        check_conditions "the search at code $code" [dict get $run search_temps $code] $search_temp $search_vdd
+        set figures [frequency_figures $f0 [dict get $run search $code]]
+        if {![dict exists $run scores $code]} {
+            error "power: the deck printed no score for code $code"
+        }
+        lassign [dict get $run scores $code] psat bo5
+        if {abs($psat - [dict get $figures psat_dbm]) > 1e-3 || abs($bo5 - [dict get $figures pae_bo5_pct]) > 1e-3} {
+            error [format "power: the deck scored code %d at %.4f dBm and %.4f %%, the tool at %.4f dBm and %.4f %%" \
+                $code $psat $bo5 [dict get $figures psat_dbm] [dict get $figures pae_bo5_pct]]
+        }
+        dict set scores $code $figures
+    }
+    set chosen [choose $scores $psat_min]
+    set trim [expr {int([dict get $run trim])}]
+    if {$chosen != $trim} {
+        error "power: the deck chose code $trim where the rule chooses $chosen"
+    }
+    if {[lindex [dict get $run codes] 1] != $trim} {
+        error "power: the staircases ran at code [lindex [dict get $run codes] 1], not the chosen $trim"
+    }
+    dict for {frequency list} [dict get $run steps] {
+        if {![dict exists $run hold_temps $frequency]} {
+            error "power: the staircase at [format %.4g $frequency] Hz printed no temperature"
+        }
+        check_conditions "the staircase at [format %.4g $frequency] Hz" [dict get $run hold_temps $frequency] $temp $vdd
+    }
+    return $trim
+}
+
 # Every figure of a run's log, as dpa_pwr's post step prints them
 proc ::lengthsizer::power::figures {text f0} {
     set run [steps $text]
+    set trim [check_search $run $f0]
     set per_frequency [dict create]
     dict for {frequency list} [dict get $run steps] {
         dict set per_frequency $frequency [frequency_figures $frequency $list]
@@ -323,6 +669,123 @@ proc ::lengthsizer::power::figures {text f0} {
         }
     }
     dict set result cb_shift_v $shift
-    dict set result trim_code [lindex [dict get $run codes] 1]
+    dict set result trim_code $trim
+    dict set result trim_table_code [expr {int([dict get $run table])}]
     return $result
+}
+
+# The figures of one of the tool's search staircases at f0, which must have
+# run at TEMP and VDD
+proc ::lengthsizer::power::search_figures {text f0 temp vdd} {
+    set run [steps $text]
+    set frequencies [dict keys [dict get $run steps]]
+    if {[llength $frequencies] != 1 || abs([lindex $frequencies 0] - $f0) > 1e-6*$f0} {
+        error "power: a search log holds staircases at {$frequencies}, not at f0 alone"
+    }
+    set frequency [lindex $frequencies 0]
+    if {![dict exists $run hold_temps $frequency]} {
+        error "power: the search staircase printed no temperature"
+    }
+    check_conditions "the search staircase at code [lindex [dict get $run codes] 1]" \
+        [dict get $run hold_temps $frequency] $temp $vdd
+    frequency_figures $frequency [dict get $run steps $frequency]
+}
+
+# TRIM TABLE
+# build/SPEC/trim.csv: a header line, then one row a run with the run's
+# temperature and supplies, its code, that code's Psat and PAE at back-off
+# in the search, the conditions of the search, the psat limit it held, the
+# count of staircases and each code's scores as code:psat:pae
+namespace eval ::lengthsizer::power {
+    variable trim_columns {corner temp_c vdd_v vdd_lv_v code psat_dbm pae_bo5_pct search_temp_c
+        search_vdd_v search_vdd_lv_v psat_min_dbm staircases scores}
+}
+
+proc ::lengthsizer::power::trim_csv {rows} {
+    variable trim_columns
+    set lines [list [join $trim_columns ,]]
+    foreach row $rows {
+        set fields {}
+        foreach column $trim_columns {
+            if {![dict exists $row $column]} {
+                error "power: a trim row holds no $column"
+            }
+            set value [dict get $row $column]
+            if {[string first , $value] >= 0} {
+                error "power: trim field $column '$value' holds a comma"
+            }
+            lappend fields $value
+        }
+        lappend lines [join $fields ,]
+    }
+    return "[join $lines \n]\n"
+}
+
+# The trim table of TEXT as the deck generator takes it: rows (corner,
+# temp, vdd, vdd_lv, code) and search (temp, vdd, vdd_lv, psat_min), the
+# same for every row. A missing column, a field that is no number, a code
+# outside 0 to CODE_MAX or rows that disagree on the search fail.
+proc ::lengthsizer::power::read_trim {text code_max} {
+    variable trim_columns
+    variable match_temp
+    variable match_vdd
+    set lines [lmap line [split [string trim $text] \n] {string trim $line}]
+    if {[lindex $lines 0] ne [join $trim_columns ,]} {
+        error "power: the trim table's header is not '[join $trim_columns ,]'"
+    }
+    set rows {}
+    set search ""
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $trim_columns]} {
+            error "power: cannot read trim row '$line'"
+        }
+        set row [dict create]
+        foreach column $trim_columns field $fields {
+            if {$column ni {corner scores} && ![string is double -strict $field]} {
+                error "power: trim field $column '$field' is not a number"
+            }
+            dict set row $column $field
+        }
+        set code [dict get $row code]
+        if {![string is entier -strict $code] || $code < 0 || $code > $code_max} {
+            error "power: trim code '$code' of [dict get $row corner] is not a code from 0 to $code_max"
+        }
+        set here [dict create temp [dict get $row search_temp_c] vdd [dict get $row search_vdd_v] \
+            vdd_lv [dict get $row search_vdd_lv_v] psat_min [dict get $row psat_min_dbm]]
+        if {$search ne "" && $here ne $search} {
+            error "power: trim rows disagree on the search conditions"
+        }
+        set search $here
+        foreach other $rows {
+            if {abs([dict get $other temp] - [dict get $row temp_c]) < $match_temp
+                    && abs([dict get $other vdd] - [dict get $row vdd_v]) < $match_vdd} {
+                error "power: trim rows [dict get $other corner] and [dict get $row corner] share a temperature and Vcc"
+            }
+        }
+        lappend rows [dict create corner [dict get $row corner] temp [dict get $row temp_c] \
+            vdd [dict get $row vdd_v] vdd_lv [dict get $row vdd_lv_v] code $code]
+    }
+    if {[llength $rows] == 0} {
+        error "power: the trim table holds no row"
+    }
+    dict create rows $rows search $search
+}
+
+# The trim table for the datasheet, in Markdown: the code of each run with
+# the run's conditions and its figures in the search
+proc ::lengthsizer::power::trim_table {rows generator} {
+    set lines [list "<!-- Generated by $generator; do not edit -->" "" \
+        "| run | temperature, C | Vcc, V | vdd_lv, V | peaking code | Psat in the search, dBm | PAE at Psat - 5 dB in the search, % |" \
+        "|---|---|---|---|---|---|---|"]
+    foreach row $rows {
+        lappend lines [format "| %s | %s | %s | %s | %d | %.2f | %.2f |" [dict get $row corner] [dict get $row temp_c] \
+            [dict get $row vdd_v] [dict get $row vdd_lv_v] [dict get $row code] [dict get $row psat_dbm] \
+            [dict get $row pae_bo5_pct]]
+    }
+    set first [lindex $rows 0]
+    lappend lines "" [format "The code of each run was searched at 26.5 GHz at %s C, Vcc %s V and vdd_lv %s V with the\
+        run's model libraries, and is held at the run's own temperature and supplies at all three frequencies." \
+        [dict get $first search_temp_c] [dict get $first search_vdd_v] [dict get $first search_vdd_lv_v]]
+    return "[join $lines \n]\n"
 }

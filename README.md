@@ -22,8 +22,11 @@ block and bias_dac, the two 4-bit DACs that set the quiescent current of
 both stages and the CB bias. The benches dpa_sp and dpa_bias run on it at
 the eleven corner runs, and signoff judges it on the schematic. Its ports
 are listed in the note Whole PA, section Ports. The power bench dpa_pwr
-(the note Power bench) runs drive staircases at the three locked corners,
-at the first peaking code, because the trim search is not written yet.
+(the note Power bench) runs drive staircases at the three locked corners.
+`lengthsizer trim` searches the peaking bias code of each corner at
+26.5 GHz, 27 C and nominal supplies into build/ka_dpa/trim.csv, and
+dpa_pwr repeats the search over that code and its two neighbours inside
+its deck before it holds the chosen code at all three frequencies.
 
 The cells are divider, carrier, peaking, trap, tl1, tl2, tl3,
 carrier_inverter, bias_dac and dpa, each with its schematic and symbol in
@@ -41,8 +44,10 @@ layout.
 `make` and `make test` do their own set-up on a fresh machine
 (tests/setup.sh installs tcllib and patch from Debian where they are
 missing, and makes ~/.xschem). The benches that `make views` copies are
-divider_sp, carrier_ac, peaking_ac, dpa_sp and dpa_bias. `make cells`
-builds every view without the checks.
+divider_sp, carrier_ac, peaking_ac, dpa_sp, dpa_bias and dpa_pwr. `make
+cells` builds every view without the checks, and with them the trim table
+that dpa_pwr holds; `make -B cells -o build/ka_dpa/trim.csv` rebuilds them
+and keeps the table, as the planted faults' builds do.
 
 The checks that `make` runs fail the build when they are not met. keepout
 is a stretch report (`--stretch`), so an excess over the box is printed and
@@ -57,21 +62,24 @@ does not fail the build.
 | estimates | the drawn RF wires and the extracted node capacitances against the estimates the sizing used |
 | stages | both stage benches on xschem's netlists at the same eleven runs as characterise, a report with no limits of its own that fails only when a run fails |
 | characterise | every divider row of signoff/dpa.limits.toml at the three corners and at each model library's two extremes, on the schematic, the extracted netlist, and the extracted netlist with its RF wires put back as series L and R |
-| power | dpa_pwr at the three locked corners on xschem's netlist of dpa, against the rows psat, pae_peak and pae_bo5, and the gain of the first step at tt against dpa_sp's s21 within 0.3 dB; `make power-corners` runs all eleven runs outside `make` |
+| trim | the peaking code search of each locked corner on xschem's netlist of dpa, coarse then fine, at most seven staircases a corner, into build/ka_dpa/trim.csv and the datasheet's table build/ka_dpa/trim_table.md; it fails when a staircase fails its settling or line check |
+| power | dpa_pwr with the trim table at the three locked corners on xschem's netlist of dpa, against the rows psat, pae_peak and pae_bo5, and the gain of the first step at tt against dpa_sp's s21 within 0.3 dB; `make power-corners` searches and runs all eleven runs outside `make` |
 | dpa | dpa_sp and dpa_bias on xschem's netlist of dpa at the same eleven runs, against the rows gain, s11, k_band, delta_band, k_wide, delta_wide and bias_mismatch (nominal) of signoff/dpa.limits.toml and four own rows: split imbalance of the stage inputs at most 0.5 dB, lv drains at most 1 uV above vdd_lv, DAC saturation margin at least 0.2 V, and CE current with en low at most 1 uA |
 
 The command itself is `bin/lengthsizer`:
 
     tclsh bin/lengthsizer size spec/ka_dpa.tcl -o build/ka_dpa
     tclsh bin/lengthsizer schematic build/ka_dpa/sizes.tcl -o build/xschem
-    tclsh bin/lengthsizer bench build/ka_dpa/sizes.tcl -o build/benches
+    tclsh bin/lengthsizer bench build/ka_dpa/sizes.tcl build/ka_dpa/trim.csv -o build/benches
     tclsh bin/lengthsizer predict build/ka_dpa/sizes.tcl
     tclsh bin/lengthsizer proof build/ka_dpa/sizes.tcl build/xschem/divider.spice
     tclsh bin/lengthsizer check build/ka_dpa/sizes.tcl build/xschem
     tclsh bin/lengthsizer characterise build/ka_dpa/sizes.tcl NETLIST signoff/dpa.limits.toml
     tclsh bin/lengthsizer stages build/ka_dpa/sizes.tcl build/xschem signoff/dpa.limits.toml
     tclsh bin/lengthsizer dpa build/ka_dpa/sizes.tcl build/xschem/dpa.spice signoff/dpa.limits.toml
-    tclsh bin/lengthsizer power build/ka_dpa/sizes.tcl build/xschem/dpa.spice signoff/dpa.limits.toml [-all]
+    tclsh bin/lengthsizer trim build/ka_dpa/sizes.tcl build/xschem/dpa.spice signoff/dpa.limits.toml -csv build/ka_dpa/trim.csv
+    tclsh bin/lengthsizer power build/ka_dpa/sizes.tcl build/xschem/dpa.spice signoff/dpa.limits.toml build/ka_dpa/trim.csv
+    tclsh bin/lengthsizer power build/ka_dpa/sizes.tcl build/xschem/dpa.spice signoff/dpa.limits.toml -all
     tclsh bin/lengthsizer pwr-figures build/ka_dpa/sizes.tcl [LOG]
     tclsh bin/lengthsizer wires NETLIST build/layout/divider_wires.txt -o WIRED_NETLIST
     tclsh bin/lengthsizer estimates build/ka_dpa/sizes.tcl build/layout/divider_wires.txt NETLIST

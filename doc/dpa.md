@@ -329,9 +329,9 @@ lines.
 
 - No cell but the divider has a layout, so every dpa row that the two
   benches print stands on signoff/pending with its schematic figure.
-- There is no trim search. The power bench (the note Power bench) measures
-  psat, the PAE rows, op1db and vce_peak at the first peaking code, not a
-  trimmed one.
+- The peaking code is trimmed (the note Power bench, section Trim), and
+  every corner and mismatch sample lands on code 0. dpa_sp and dpa_bias
+  still run at the tool's first peaking code 1, not at the trimmed one.
 - The trap's reactance at f0 is not absorbed. At full power the carrier sees
   38.1 + j10.5 ohm through its trap and inverter against R_opt of 36.2 ohm
   (the tool's network model on build/ka_dpa/sizes.tcl), the listed miss

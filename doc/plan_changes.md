@@ -59,6 +59,18 @@ stands on signoff/pending until that block is built and shows it.
   with the corner's process libraries at 27 C and nominal supplies, and then
   held while the figures are measured at the corner's temperature and
   supplies, as a part trimmed once on the tester.
+- The deck of dpa_pwr finds the corner's code in its trim table by the
+  run's temperature and Vcc, which it reads at its operating point, because
+  a deck cannot read the corner's name; a run that the table does not hold
+  fails. A higher code must beat the best so far by more than 0.1 PAE
+  points, so that the tie of the plan goes to the lower code also in the
+  noise of a transient, and where no code meets psat the greatest Psat wins
+  (the note Power bench, section Trim).
+- The staircase's steps are 3.0 ns after a first one of 1.2 ns, with no
+  thermal preset: the settling check holds the bias network, and the HBTs'
+  heating (rth x cth of about 5 ns) leaves the figures up to about 0.1 dB
+  from the thermally settled ones at slow_hot (the note Power bench,
+  section Settling).
 
 ## Output network
 
