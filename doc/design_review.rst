@@ -484,12 +484,15 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
        dpa_pwr (lengthsizer:stretch:vce_peak).
    * - 40
      - The power staircase drives the output devices past BVCBO
-     - At 8 dBm in the greatest Vce of the CB and CE devices is 6.64 V at
-       tt, 4.72 V at slow_hot and 7.74 V at fast_cold, against the kit's
-       least BVCBO of 3.8 V and the plan's budget of Vcb at most 3.8 V. The
-       npn13G2 model does not stop at ICMAX, so the swing grows with drive
-       and Psat follows the top step (build/characterise/power.txt of
-       `make` of 2026-12-20).
+     - At 8 dBm in the greatest Vce of the CB and CE devices is 6.65 V at
+       tt, 4.80 V at slow_hot and 7.69 V at fast_cold at the trimmed code,
+       against the kit's least BVCBO of 3.8 V and the plan's budget of Vcb
+       at most 3.8 V. The npn13G2 model does not stop at ICMAX, so the swing
+       grows with drive and Psat follows the top step (build/characterise/
+       power.txt of `make` of 2026-12-20). At 26.5 GHz the last step that
+       stays below 3.8 V gives 7.68 dBm at tt (-6 dBm in; the step to 0 dBm
+       gives 14.05 dBm at 3.86 V), 13.52 dBm at slow_hot (4 dBm in) and
+       12.95 dBm at fast_cold (-6 dBm in).
      - high
      - None yet. The top step has to be bounded by the voltage budget, and
        Psat and the back-off point then measured below it.
@@ -497,8 +500,9 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
        the pending row lengthsizer:stretch:vce_peak.
    * - 41
      - The CB base moves more than 50 mV at full drive
-     - The CB base falls 63 mV at slow_hot and 31 mV at tt and rises 35 mV at
-       fast_cold at 8 dBm in, against the 50 mV of finding 7. Its follower's
+     - The CB base falls 66 mV at slow_hot and 29 mV at tt and rises 34 mV at
+       fast_cold at 8 dBm in, at the trimmed code, against the 50 mV of
+       finding 7. Its follower's
        base divider has 2.6 kohm on top, which the follower's base current at
        full drive pulls down.
      - medium

@@ -78,10 +78,15 @@ proc ::lengthsizer::characterise::inputs {netlist {model ""}} {
     return $model
 }
 
-# Model libraries, temperature and supplies of RUN in front of a deck
-proc ::lengthsizer::characterise::run_header {tables run} {
+# Model libraries, temperature and supplies of RUN in front of a deck; with
+# CONDITIONS (a dict with temp, vdd and vdd_lv) the run's libraries at
+# those
+proc ::lengthsizer::characterise::run_header {tables run {conditions ""}} {
     lassign $run name settings temp
     lassign [supplies $tables $name] vdd vdd_lv
+    if {$conditions ne ""} {
+        lassign [lmap key {temp vdd vdd_lv} {dict get $conditions $key}] temp vdd vdd_lv
+    }
     join [list [header $settings $temp] ".param vdd=$vdd vdd_lv=$vdd_lv"] \n
 }
 
@@ -344,12 +349,13 @@ proc ::lengthsizer::characterise::trim {sizes tables netlist folder {all 0}} {
     foreach run $runs {
         dict set named [lindex $run 0] $run
     }
-    set evaluate [list ::lengthsizer::characterise::search_staircases $sizes $search $named $model $netlist $folder]
+    set evaluate [list ::lengthsizer::characterise::search_staircases $sizes $tables $search $named $model $netlist $folder]
     set found [::lengthsizer::power::search [dict keys $named] $evaluate [dict get $search psat_min] \
         [dict get $sizes bias.code_max]]
     set rows {}
     dict for {name result} $found {
-        lassign [run_header_parts $tables [dict get $named $name]] temp vdd vdd_lv
+        set temp [lindex [dict get $named $name] 2]
+        lassign [supplies $tables $name] vdd vdd_lv
         set code [dict get $result code]
         set scores [dict get $result scores]
         lappend rows [dict create corner $name temp_c $temp vdd_v $vdd vdd_lv_v $vdd_lv code $code \
@@ -364,22 +370,14 @@ proc ::lengthsizer::characterise::trim {sizes tables netlist folder {all 0}} {
     return $rows
 }
 
-# A run's temperature and supplies
-proc ::lengthsizer::characterise::run_header_parts {tables run} {
-    lassign $run name settings temp
-    list $temp {*}[supplies $tables $name]
-}
-
 # The evaluator of the search: one staircase for each {run code} of JOBS,
 # all at once as nproc gives, each under its run's libraries at the search
 # temperature and supplies
-proc ::lengthsizer::characterise::search_staircases {sizes search named model netlist folder jobs} {
+proc ::lengthsizer::characterise::search_staircases {sizes tables search named model netlist folder jobs} {
     set list {}
     foreach job $jobs {
         lassign $job name code
-        lassign [dict get $named $name] name settings
-        set header [join [list [header $settings [dict get $search temp]] \
-            ".param vdd=[dict get $search vdd] vdd_lv=[dict get $search vdd_lv]"] \n]
+        set header [run_header $tables [dict get $named $name] $search]
         set text [::lengthsizer::power::search_deck $sizes "bin/lengthsizer trim" $code]
         set run_folder [file join $folder $name code$code]
         ::lengthsizer::spill [file join $run_folder dpa_pwr.sp] "[deck $text $header [list $model $netlist]]\n"
@@ -391,14 +389,16 @@ proc ::lengthsizer::characterise::search_staircases {sizes search named model ne
 }
 
 proc ::lengthsizer::characterise::trim_report {rows} {
-    set lines [list "peaking code search at 26.5 GHz, 27 C and nominal supplies, coarse then fine" "" \
+    set first [lindex $rows 0]
+    set lines [list [format "peaking code search at f0, %s C, Vcc %s V and vdd_lv %s V, coarse then fine" \
+        [dict get $first search_temp_c] [dict get $first search_vdd_v] [dict get $first search_vdd_lv_v]] "" \
         [format "%-10s %5s %9s %9s %5s  %s" run code psat pae_bo5 runs "code:psat:pae_bo5 of each staircase"]]
     foreach row $rows {
         lappend lines [format "%-10s %5d %9.2f %9.2f %5d  %s" [dict get $row corner] [dict get $row code] \
             [dict get $row psat_dbm] [dict get $row pae_bo5_pct] [dict get $row staircases] [dict get $row scores]]
     }
-    lappend lines "" "psat in dBm and pae_bo5 in % at 26.5 GHz in the search; a code that meets the psat row's\
-        [dict get [lindex $rows 0] psat_min_dbm] dBm" "is scored by its PAE at its own Psat - 5 dB, and a tie of\
+    lappend lines "" "psat in dBm and pae_bo5 in % at f0 in the search; a code that meets the psat row's\
+        [dict get $first psat_min_dbm] dBm" "is scored by its PAE at its own Psat - 5 dB, and a tie of\
         $::lengthsizer::power::tie PAE points goes to the lower code"
     join $lines \n
 }
