@@ -160,9 +160,11 @@ REPORT = mkdir -p build/characterise && tclsh bin/lengthsizer $(1) > $@.part || 
 build/characterise/stages.txt: build/xschem/carrier.spice build/xschem/peaking.spice $(SIZES) models/inductor2.lib
 	$(call REPORT,stages $(SIZES) build/xschem signoff/dpa.limits.toml -o build/characterise/stages)
 
-# the whole PA's small-signal and bias benches at every run, on xschem's netlist
-build/characterise/dpa.txt: build/xschem/dpa.spice $(SIZES) models/inductor2.lib
-	$(call REPORT,dpa $(SIZES) $< signoff/dpa.limits.toml -o build/characterise/dpa)
+# the whole PA's small-signal and bias benches at every run, on xschem's
+# netlist; dpa_sp takes its peaking code from the trim table, where the
+# library runs find tt's row
+build/characterise/dpa.txt: build/xschem/dpa.spice $(SIZES) $(TRIM) models/inductor2.lib
+	$(call REPORT,dpa $(SIZES) $< signoff/dpa.limits.toml $(TRIM) -o build/characterise/dpa)
 
 # the power staircases at the three locked corners with the trim table, as
 # many at once as nproc gives; power-corners searches and runs them at all

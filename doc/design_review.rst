@@ -5,7 +5,7 @@ Rows 1 to 10 are the findings of the design review of the plan, rows 11 to
 14 the cases of its second review, and rows 21 to 25 the findings of the
 review of the changed plan. Rows 15 to 20 and 26 to 30 are what building the
 divider and the stages showed, rows 31 to 39 what building the whole PA
-and its bias DAC at schematic level showed, and rows 40 to 46 what its
+and its bias DAC at schematic level showed, and rows 40 to 47 what its
 power bench, its trim search and its faults showed. Each row keeps its failing case
 and the test or run that covers it. Where the part is not built yet, the
 row names the part that will carry the test, and the rule stands on
@@ -51,8 +51,9 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
      - TL1 is built at Z_peaking.
      - The sizing builds TL1 at the Z_peaking that the peaking stage bench
        measures (tests/stage.test, stage-1.2). dpa_sp prints the power into
-       each stage input, and over the eleven runs the split imbalance is at
-       most 0.22 dB (fast_cold) and s11 at most -11.20 dB (cap_bcs).
+       each stage input, and over the eleven runs at the trimmed code the
+       split imbalance is at most 0.26 dB (fast_cold) and s11 at most
+       -11.17 dB (cap_bcs and fast_cold).
        tests/bench.test (bench-3.3) checks the splits against hand values.
    * - 4
      - Trim search per frequency and at the wrong back-off
@@ -86,9 +87,10 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
      - K of -0.61 at 65 GHz with the peaking stage biased at 11 mA.
      - medium
      - dpa_sp runs at the trimmed codes and with the peaking code at 15.
-     - dpa_sp runs at the tool's codes and with the peaking code at 15, and
-       each row takes the worse state (tests/bench.test, bench-2.0 to
-       bench-2.3). The least K from 1 to 80 GHz is 5.28 at fast_cold. The
+     - dpa_sp runs at the carrier's code and the trimmed peaking code, which
+       it finds in the trim table (tests/bench.test, bench-3.4 and
+       bench-3.5), and with the peaking code at 15, and each row takes the
+       worse state (bench-2.0 to bench-2.3). The least K from 1 to 80 GHz is 5.28 at fast_cold. The
        fault stabiliser_removed escapes (row 37) and stands as the listed
        miss faults-2.1 and on signoff/pending.
    * - 7
@@ -438,14 +440,16 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
      - The split is the power through each DC block, the branch voltage
        times the block current from the block's typical admittance.
      - tests/bench.test (bench-3.3) against hand values on a stand-in with
-       unequal branches, and the own split row, at most 0.22 dB.
+       unequal branches, and the own split row, at most 0.26 dB at the
+       trimmed code (0.22 dB at the first peaking code).
    * - 37
      - The planted removed-stabiliser fault escapes
      - Without the peaking stage's R1 and C1 the least K from 1 to 80 GHz is
        still 4.88 at fast_cold, and the own corner run misses only the
-       split imbalance (1.44 dB at slow_hot). signoff cannot judge the fault
-       while k_wide fails for want of a layout (own corner run on a patched
-       copy of the project, 2026-12-20).
+       split imbalance (1.44 dB at slow_hot at the first peaking code, 1.36 dB
+       at the trimmed code 0). signoff cannot judge the fault while k_wide
+       fails for want of a layout (own corner runs on a patched copy of the
+       project, 2026-12-20).
      - medium
      - None yet. The DC block and the 600 ohm ballast terminate the bases
        below f0 (a reasoning, in the note Whole PA), so removing the
@@ -577,3 +581,17 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
        their decks holds its own row alone.
      - tests/power.test (power-6.2, a run at 85 C with no row for it) and
        tests/trim.test (trim-3.2, two rows at 27 C and 3.3 V).
+   * - 47
+     - The five-step staircase reads the back-off PAE low at tt
+     - At tt the steps around Psat - 5 dB are 6.4 dB apart in Pout, across
+       the knee where the peaking stage turns on. Eleven steps gave 24.29 %
+       at Psat - 5 dB where five gave 23.60 %, the five-step figure lying
+       0.6 dB early on the eleven-step curve (the note Power bench, section
+       Back-off point on the staircase, 2026-12-20).
+     - low
+     - None yet. The error reads PAE low, on the safe side of pae_bo5, and
+       alike for every code of the search. A step at -3 dBm would close the
+       gap at 3 ns more a staircase, about a fifth more power-bench time.
+     - The eleven-step run above; tests/trim.test (trim-2.1) holds the
+       interpolation within 0.2 dB only on a tabulated surface with no
+       Doherty knee, where it reads 0.13 dB off.

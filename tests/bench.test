@@ -8,6 +8,14 @@ proc standin_sizes {carrier_code peaking_code} {
         bias.iref 10e-6 bias.code_max 15 dpa.block_c.value 1e-6 dpa.block_p.value 1e-6
 }
 
+# A trim table that gives CODE to a run at 27 C and 3.3 V, where run_deck
+# runs
+proc standin_trim {code} {
+    ::lengthsizer::power::read_trim [::lengthsizer::power::trim_csv [list [dict create corner tt temp_c 27 \
+        vdd_v 3.3 vdd_lv_v 1.2 code $code psat_dbm 17 pae_bo5_pct 20 search_temp_c 27 search_vdd_v 3.3 \
+        search_vdd_lv_v 1.2 psat_min_dbm 13 staircases 1 scores $code:17:20]]] 15
+}
+
 # Log of TEXT run with the supplies that signoff would give
 proc run_deck {name text {includes {}}} {
     set folder [scratch bench_$name]
@@ -110,7 +118,7 @@ set printed_figures {
 }
 
 test bench-3.0 {the deck prints every figure once and switches the peaking code to full scale} -body {
-    set text [::lengthsizer::bench::dpa_sp [standin_sizes 8 5] "bench.test"]
+    set text [::lengthsizer::bench::dpa_sp [standin_sizes 8 5] "bench.test" [standin_trim 5]]
     set names {}
     foreach {line list} [regexp -all -inline -line {^print (.*)$} $text] {
         lappend names {*}$list
@@ -123,10 +131,12 @@ test bench-3.0 {the deck prints every figure once and switches the peaking code 
     [lsort $printed_figures] 1 1 0 1]
 
 # The bits are printed after each op, LSB first, with the enable and the
-# reference pin; 10 uA into the stand-in's 10 kohm gives 0.1 V at iref
+# reference pin; 10 uA into the stand-in's 10 kohm gives 0.1 V at iref. The
+# first op finds the trim code, so the second and third give the two states.
 proc standin_bits {carrier_code peaking_code} {
     set probes "print v(c0) v(c1) v(c2) v(c3) v(p0) v(p1) v(p2) v(p3) v(en) v(iref)"
-    set bench [::lengthsizer::bench::dpa_sp [standin_sizes $carrier_code $peaking_code] "bench.test"]
+    set bench [::lengthsizer::bench::dpa_sp [standin_sizes $carrier_code $peaking_code] "bench.test" \
+        [standin_trim $peaking_code]]
     set text [run_deck bits_$carrier_code$peaking_code [string map [list "\nop\n" "\nop\n$probes\n"] $bench] \
         [list $::standin]]
     set values {}
@@ -136,7 +146,7 @@ proc standin_bits {carrier_code peaking_code} {
         }
     }
     set figures [::lengthsizer::ngspice::figures $text {carrier_code peaking_code peaking_code_full}]
-    list [lrange $values 0 9] [lrange $values 10 end] \
+    list [lrange $values 10 19] [lrange $values 20 end] \
         [lmap name {carrier_code peaking_code peaking_code_full} {format %.0f [dict get $figures $name]}]
 }
 
@@ -173,7 +183,7 @@ proc standin_splits {} {
 proc standin_log {} {
     global standin_log_cache
     if {![info exists standin_log_cache]} {
-        set standin_log_cache [run_deck standin [::lengthsizer::bench::dpa_sp [standin_sizes 8 5] "bench.test"] \
+        set standin_log_cache [run_deck standin [::lengthsizer::bench::dpa_sp [standin_sizes 8 5] "bench.test" [standin_trim 5]] \
             [list $::standin]]
     }
     return $standin_log_cache
@@ -194,17 +204,35 @@ test bench-3.3 {stand-in figures: hand values, and the worse of the two states} 
         [lmap figure [dict keys $worse] {expr {[dict get $figures $figure] == [dict get $worse $figure]}}]
 } -result {1 1 1 1 1 1 1 {1 1 1 1 1 1}}
 
+# The peaking code comes from the trim table, found by the run's 27 C and
+# 3.3 V; a table without that row leaves the deck printing nothing
+test bench-3.4 {the deck runs at the trim table's peaking code, not at the sizes' one} -body {
+    set text [run_deck trim_code [::lengthsizer::bench::dpa_sp [standin_sizes 8 5] "bench.test" [standin_trim 2]] \
+        [list $::standin]]
+    format %.0f [dict get [::lengthsizer::ngspice::figures $text {peaking_code}] peaking_code]
+} -result 2
+
+test bench-3.5 {a run that the trim table holds no code for prints no figure} -body {
+    set trim [::lengthsizer::power::read_trim [string map {tt,27,3.3, hot,85,3.3,} \
+        [::lengthsizer::power::trim_csv [list [dict create corner tt temp_c 27 vdd_v 3.3 vdd_lv_v 1.2 code 5 \
+        psat_dbm 17 pae_bo5_pct 20 search_temp_c 27 search_vdd_v 3.3 search_vdd_lv_v 1.2 psat_min_dbm 13 \
+        staircases 1 scores 5:17:20]]]] 15]
+    set text [run_deck no_row [::lengthsizer::bench::dpa_sp [standin_sizes 8 5] "bench.test" $trim] [list $::standin]]
+    list [regexp -line {^pwr_table -1$} $text] [catch {::lengthsizer::ngspice::figures $text {gain_db}} message] \
+        [string match {*gain_db*} $message]
+} -result {1 1 1}
+
 # FAULTS
 test bench-4.0 {sizes without the peaking code fail} -body {
-    ::lengthsizer::bench::dpa_sp [dict remove [standin_sizes 8 5] bias.peaking_code] "bench.test"
+    ::lengthsizer::bench::dpa_sp [dict remove [standin_sizes 8 5] bias.peaking_code] "bench.test" [standin_trim 5]
 } -returnCodes error -match glob -result {*bias.peaking_code*}
 
 test bench-4.1 {a code past full scale fails} -body {
-    ::lengthsizer::bench::dpa_sp [standin_sizes 16 5] "bench.test"
+    ::lengthsizer::bench::dpa_sp [standin_sizes 16 5] "bench.test" [standin_trim 5]
 } -returnCodes error -match glob -result {*bias.carrier_code '16'*}
 
 test bench-4.2 {a garbled code fails} -body {
-    ::lengthsizer::bench::dpa_sp [standin_sizes 8 5x] "bench.test"
+    ::lengthsizer::bench::dpa_sp [standin_sizes 8 5x] "bench.test" [standin_trim 5]
 } -returnCodes error -match glob -result {*bias.peaking_code '5x'*}
 
 test bench-4.3 {a dpa figure missing from the output fails} -body {

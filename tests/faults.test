@@ -52,10 +52,19 @@ test faults-2.0 {removed stabiliser: the patch applies and the drawn peaking cel
         [regexp -line {^XR1 } $netlist]
 } -result {0 0 1 1}
 
+# The clean build's trim table, code 0 at every locked corner (the search of
+# `make` of 2026-12-20), written into the copy as a fault's build keeps it
 test faults-2.1 {removed stabiliser misses k_wide in the own corner run} -body {
     set folder [file join $root build tests fault_stabiliser_removed]
+    set rows {}
+    foreach {corner temp vdd vdd_lv} {tt 27 3.3 1.2 slow_hot 85 3.135 1.08 fast_cold -40 3.465 1.32} {
+        lappend rows [dict create corner $corner temp_c $temp vdd_v $vdd vdd_lv_v $vdd_lv code 0 \
+            psat_dbm 0 pae_bo5_pct 0 search_temp_c 27 search_vdd_v 3.3 search_vdd_lv_v 1.2 \
+            psat_min_dbm 13 staircases 0 scores none]
+    }
+    write_file [file join $folder build ka_dpa trim.csv] [::lengthsizer::power::trim_csv $rows]
     set status [catch {tool $folder dpa build/ka_dpa/sizes.tcl build/xschem/dpa.spice \
-        signoff/dpa.limits.toml -o build/characterise/dpa} report]
+        signoff/dpa.limits.toml build/ka_dpa/trim.csv -o build/characterise/dpa} report]
     regexp -line {^k_wide +(\S+) } $report -> k_wide
     puts "faults-2.1: least K from 1 to 80 GHz without the peaking stabiliser: $k_wide"
     list $status [regexp -line {^k_wide .*NOT MET$} $report]

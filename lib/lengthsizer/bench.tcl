@@ -188,7 +188,12 @@ proc ::lengthsizer::bench::sweep_lines {state f0 f_low f_high} {
         "print k_wide_$state delta_wide_$state"
 }
 
-proc ::lengthsizer::bench::dpa_sp {sizes generator} {
+# The small-signal deck. Its operating point finds the run's peaking code in
+# TRIM (as power::read_trim gives it) by the run's temperature and Vcc, and
+# the deck runs at the carrier's code and that peaking code (state tool),
+# then with the peaking code at full scale (state full). A run that the
+# table holds no code for prints no figure.
+proc ::lengthsizer::bench::dpa_sp {sizes generator trim} {
     variable worse
     set f0 [dict get $sizes spec.f0]
     set f_low [dict get $sizes spec.f_low]
@@ -212,10 +217,16 @@ proc ::lengthsizer::bench::dpa_sp {sizes generator} {
         {*}[supplies $sizes {vdd_lv}] \
         "V1 rfin 0 dc 0 ac 1 portnum 1 z0 $z_rfin" \
         "V2 rfout 0 dc 0 ac 1 portnum 2 z0 $z_load" \
+        "* the analysis temperature, which finds the run's trim code" \
+        "Btemp tsense 0 V = temper" \
         ".control" \
-        "set num_threads=1"]
+        "set num_threads=1" \
+        {*}[::lengthsizer::power::table_lines $trim] \
+        "if table_code >= 0"]
 
-    lappend lines "" "* TOOL'S CODES" \
+    lappend lines "" "* CARRIER CODE AND TRIMMED PEAKING CODE" \
+        "alterparam peaking_code = \$table_code" \
+        "reset" \
         "op" \
         "let carrier_code = $carrier_readback" \
         "let peaking_code = $peaking_readback" \
@@ -254,7 +265,7 @@ proc ::lengthsizer::bench::dpa_sp {sizes generator} {
         set sweep [dict get $sweeps $figure]
         lappend lines [worse_line $figure "{\$${sweep}_tool}.${figure}_tool" "{\$${sweep}_full}.${figure}_full"]
     }
-    lappend lines "print [dict keys $worse]" ".endc" ".end"
+    lappend lines "print [dict keys $worse]" "end" ".endc" ".end"
     return "[join $lines \n]\n"
 }
 

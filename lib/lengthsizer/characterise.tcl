@@ -233,7 +233,7 @@ proc ::lengthsizer::characterise::supplies {tables name} {
     list [dict get $chosen vdd] $vdd_lv
 }
 
-proc ::lengthsizer::characterise::dpa {sizes tables netlist folder} {
+proc ::lengthsizer::characterise::dpa {sizes tables netlist folder trim} {
     variable dpa_benches
     set model [inputs $netlist]
     set wanted [dict create \
@@ -246,7 +246,11 @@ proc ::lengthsizer::characterise::dpa {sizes tables netlist folder} {
         set figures [dict create]
         foreach bench $dpa_benches {
             set run_folder [file join $folder $name]
-            set text [::lengthsizer::bench::$bench $sizes "bin/lengthsizer dpa"]
+            if {$bench eq "dpa_sp"} {
+                set text [::lengthsizer::bench::dpa_sp $sizes "bin/lengthsizer dpa" $trim]
+            } else {
+                set text [::lengthsizer::bench::$bench $sizes "bin/lengthsizer dpa"]
+            }
             ::lengthsizer::spill [file join $run_folder $bench.sp] "[deck $text $header [list $model $netlist]]\n"
             set log [::lengthsizer::ngspice::run $run_folder $bench.sp]
             set figures [dict merge $figures [::lengthsizer::ngspice::figures $log [dict get $wanted $bench]]]
@@ -426,7 +430,7 @@ proc ::lengthsizer::characterise::power {sizes tables netlist folder trims {all 
         lappend names $name
         lappend jobs [list $run_folder dpa_pwr.sp]
         if {$name eq "tt"} {
-            set text [::lengthsizer::bench::dpa_sp $sizes "bin/lengthsizer power"]
+            set text [::lengthsizer::bench::dpa_sp $sizes "bin/lengthsizer power" $table]
             ::lengthsizer::spill [file join $folder tt_sp dpa_sp.sp] "[deck $text $header [list $model $netlist]]\n"
             lappend names tt_sp
             lappend jobs [list [file join $folder tt_sp] dpa_sp.sp]

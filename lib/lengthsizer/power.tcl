@@ -192,6 +192,32 @@ proc ::lengthsizer::power::score_lines {psat_min} {
         "echo \"pwr_score \$code \$&psat \$&bo5 \$&meets\""
 }
 
+# Control lines that find the run's code in TRIM (as read_trim gives it):
+# an operating point gives the run's temperature from the B source
+# tsense and its supplies, which are printed and kept in vdd_run and
+# vlv_run, and the row within match_temp and match_vdd gives table_code,
+# -1 where no row holds the run
+proc ::lengthsizer::power::table_lines {trim} {
+    variable match_temp
+    variable match_vdd
+    set lines [list \
+        "op" \
+        "let tc = v(tsense)" \
+        "let vc = v(vcc)" \
+        "let vl = v(vdd_lv)" \
+        "echo \"pwr_corner \$&tc \$&vc \$&vl\"" \
+        "set vdd_run = \"\$&vc\"" \
+        "set vlv_run = \"\$&vl\"" \
+        "let table_code = -1"]
+    foreach row [dict get $trim rows] {
+        lappend lines \
+            "if abs(tc - ([format %g [dict get $row temp]])) < $match_temp & abs(vc - ([format %g [dict get $row vdd]])) < $match_vdd" \
+            "  let table_code = [dict get $row code]" \
+            "end"
+    }
+    lappend lines "echo \"pwr_table \$&table_code\"" "set table_code = \"\$&table_code\""
+}
+
 # The title, parameters and circuit of a power deck at PEAKING_CODE: the PA
 # with its supplies and codes, the staircase's source behind 50 ohm, the
 # 50 ohm load, and a B source whose voltage is the analysis temperature
@@ -223,8 +249,6 @@ proc ::lengthsizer::power::circuit_lines {sizes title peaking_code} {
 proc ::lengthsizer::power::dpa_pwr {sizes generator trim {terms ""}} {
     variable vce_terms
     variable levels
-    variable match_temp
-    variable match_vdd
     if {$terms eq ""} {
         set terms $vce_terms
     }
@@ -238,23 +262,7 @@ proc ::lengthsizer::power::dpa_pwr {sizes generator trim {terms ""}} {
             [::lengthsizer::bench::check_code $sizes bias.peaking_code $code_max]] \
         ".control" \
         "set num_threads=1" \
-        "op" \
-        "let tc = v(tsense)" \
-        "let vc = v(vcc)" \
-        "let vl = v(vdd_lv)" \
-        "echo \"pwr_corner \$&tc \$&vc \$&vl\"" \
-        "set vdd_run = \"\$&vc\"" \
-        "set vlv_run = \"\$&vl\"" \
-        "let table_code = -1"]
-    foreach row [dict get $trim rows] {
-        lappend lines \
-            "if abs(tc - ([format %g [dict get $row temp]])) < $match_temp & abs(vc - ([format %g [dict get $row vdd]])) < $match_vdd" \
-            "  let table_code = [dict get $row code]" \
-            "end"
-    }
-    lappend lines \
-        "echo \"pwr_table \$&table_code\"" \
-        "set table_code = \"\$&table_code\"" \
+        {*}[table_lines $trim] \
         "echo \"pwr_rule [format %g $psat_min] [format %g $temp] [format %g $vdd] [format %g $vdd_lv] $code_max\"" \
         "echo \"pwr_steps [llength $levels]\"" \
         "if table_code >= 0" \
@@ -287,7 +295,7 @@ proc ::lengthsizer::power::dpa_pwr {sizes generator trim {terms ""}} {
         "op" \
         "let cb_quiescent = v(xdut.cb)" \
         "echo \"pwr_quiescent \$&cb_quiescent\"" \
-        "echo \"pwr_codes $carrier_code \$best_code\""
+        "echo \"pwr_codes $carrier_code \$best_code\""]
     foreach frequency [frequencies $sizes] {
         lappend lines "" "* [format %.2f [expr {$frequency*1e-9}]] GHZ" \
             "alterparam freq = [format %.6g $frequency]" \

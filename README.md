@@ -64,7 +64,7 @@ does not fail the build.
 | characterise | every divider row of signoff/dpa.limits.toml at the three corners and at each model library's two extremes, on the schematic, the extracted netlist, and the extracted netlist with its RF wires put back as series L and R |
 | trim | the peaking code search of each locked corner on xschem's netlist of dpa, coarse then fine, at most seven staircases a corner, into build/ka_dpa/trim.csv and the datasheet's table build/ka_dpa/trim_table.md; it fails when a staircase fails its settling or line check |
 | power | dpa_pwr with the trim table at the three locked corners on xschem's netlist of dpa, against the rows psat, pae_peak and pae_bo5, and the gain of the first step at tt against dpa_sp's s21 within 0.3 dB; `make power-corners` searches and runs all eleven runs outside `make` |
-| dpa | dpa_sp and dpa_bias on xschem's netlist of dpa at the same eleven runs, against the rows gain, s11, k_band, delta_band, k_wide, delta_wide and bias_mismatch (nominal) of signoff/dpa.limits.toml and four own rows: split imbalance of the stage inputs at most 0.5 dB, lv drains at most 1 uV above vdd_lv, DAC saturation margin at least 0.2 V, and CE current with en low at most 1 uA |
+| dpa | dpa_sp, at the carrier's code and the trimmed peaking code of build/ka_dpa/trim.csv (the library runs take tt's row), and dpa_bias on xschem's netlist of dpa at the same eleven runs, against the rows gain, s11, k_band, delta_band, k_wide, delta_wide and bias_mismatch (nominal) of signoff/dpa.limits.toml and four own rows: split imbalance of the stage inputs at most 0.5 dB, lv drains at most 1 uV above vdd_lv, DAC saturation margin at least 0.2 V, and CE current with en low at most 1 uA |
 
 The command itself is `bin/lengthsizer`:
 
@@ -76,7 +76,7 @@ The command itself is `bin/lengthsizer`:
     tclsh bin/lengthsizer check build/ka_dpa/sizes.tcl build/xschem
     tclsh bin/lengthsizer characterise build/ka_dpa/sizes.tcl NETLIST signoff/dpa.limits.toml
     tclsh bin/lengthsizer stages build/ka_dpa/sizes.tcl build/xschem signoff/dpa.limits.toml
-    tclsh bin/lengthsizer dpa build/ka_dpa/sizes.tcl build/xschem/dpa.spice signoff/dpa.limits.toml
+    tclsh bin/lengthsizer dpa build/ka_dpa/sizes.tcl build/xschem/dpa.spice signoff/dpa.limits.toml build/ka_dpa/trim.csv
     tclsh bin/lengthsizer trim build/ka_dpa/sizes.tcl build/xschem/dpa.spice signoff/dpa.limits.toml -csv build/ka_dpa/trim.csv
     tclsh bin/lengthsizer power build/ka_dpa/sizes.tcl build/xschem/dpa.spice signoff/dpa.limits.toml build/ka_dpa/trim.csv
     tclsh bin/lengthsizer power build/ka_dpa/sizes.tcl build/xschem/dpa.spice signoff/dpa.limits.toml -all

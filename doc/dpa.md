@@ -182,8 +182,10 @@ cells. Both drive the PA from a Vcc and a vdd_lv source, en
 at vdd_lv, 10 uA into iref and one source for each code bit.
 
 dpa_sp runs an .sp analysis at f0, over the band in 14 points and from 1 to
-80 GHz at 500 points a decade. It runs once at the tool's codes and again
-with the peaking code at 15. K and |delta| come from the four S-parameters
+80 GHz at 500 points a decade. It runs once at the carrier's code and the
+trimmed peaking code, which its operating point finds in the trim table by
+the run's temperature and Vcc as dpa_pwr does (the note Power bench,
+section Trim), and again with the peaking code at 15. K and |delta| come from the four S-parameters
 (tests/bench.test, bench-1.0, against a resistive pad by hand), and each
 figure is the worse of the two bias states. The deck also prints the power
 into each stage input, the branch voltage times the current through the
@@ -191,8 +193,8 @@ stage's DC block, with the current taken from the block's typical
 admittance. Both blocks move alike over the corners, so their ratio, and
 with it the imbalance, holds at every corner. A split read from the branch
 voltages alone misreads the imbalance. At fast_cold the two branch-port
-voltages differ by 0.86 dB where the power split differs by 0.22 dB (the
-project's Design review, row 36).
+voltages differ by 0.86 dB where the power split differs by 0.22 dB, at
+the first peaking code (the project's Design review, row 36).
 
 dpa_bias runs the operating point at codes 0, 8 and 15 of both DACs, each
 with en high and with en low, and then at the tool's codes.
@@ -212,21 +214,22 @@ with en high and with en low, and then at the tool's codes.
 
 `lengthsizer dpa` runs both benches on xschem's netlist at the eleven runs
 of the characterisation. The three locked corners take their own Vcc and
-vdd_lv, and each library run takes the typical supplies at 27 C. It judges
+vdd_lv, and each library run takes the typical supplies at 27 C, and with
+them tt's row of the trim table, code 0. It judges
 the specification's rows that these benches print, with bias_mismatch at
 the nominal point only, and four rows of its own. `make` writes the report
 to build/characterise/dpa.txt and fails when a row is not met.
 
 | row | limit | worst | run |
 |---|---|---|---|
-| gain | at least 6 dB | 7.90 dB | slow_hot |
-| s11 | at most -10 dB | -11.20 dB | cap_bcs |
+| gain | at least 6 dB | 7.87 dB | slow_hot |
+| s11 | at most -10 dB | -11.17 dB | cap_bcs |
 | k_band | at least 1.001 | 6.04 | fast_cold |
-| delta_band | at most 0.999 | 0.198 | fast_cold |
+| delta_band | at most 0.999 | 0.204 | fast_cold |
 | k_wide | at least 1.001 | 5.28 | fast_cold |
 | delta_wide | at most 0.999 | 0.986 | cap_wcs |
 | bias_mismatch, nominal | -15 % to 15 % | -1.81 % | mos_ss |
-| split imbalance (own) | at most 0.5 dB | 0.22 dB | fast_cold |
+| split imbalance (own) | at most 0.5 dB | 0.26 dB | fast_cold |
 | lv headroom (own) | at least -1 uV | 23 nV | mos_ss |
 | DAC margin (own) | at least 0.2 V | 0.274 V | slow_hot |
 | CE current with en low (own) | at most 1 uA | 67 pA | slow_hot |
@@ -236,20 +239,25 @@ headroom row allows ngspice's 1 uV, because en_b sits at vdd_lv with en low.
 
 | run | gain, dB | s11, dB | K band | delta band | K wide | delta wide | split, dB | carrier Iq, mA | error, % | cb, V | DAC margin, V | lv headroom, V | Iq en low, A |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 11.58 | -13.21 | 9.85 | 0.142 | 9.68 | 0.985 | 0.13 | 3.049 | -0.36 | 2.145 | 0.414 | 9.2e-08 | 6.6e-11 |
-| slow_hot | 7.90 | -15.64 | 15.77 | 0.100 | 15.76 | 0.986 | 0.14 | 3.018 | -1.37 | 2.017 | 0.274 | 4.8e-08 | 6.7e-11 |
-| fast_cold | 15.35 | -11.40 | 6.04 | 0.198 | 5.28 | 0.985 | 0.22 | 3.033 | -0.89 | 2.264 | 0.460 | 2.0e-07 | 6.4e-11 |
-| cap_wcs | 11.43 | -14.39 | 9.92 | 0.123 | 9.92 | 0.986 | 0.04 | 3.049 | -0.36 | 2.145 | 0.414 | 9.2e-08 | 6.6e-11 |
-| cap_bcs | 11.41 | -11.20 | 10.35 | 0.189 | 9.54 | 0.984 | 0.20 | 3.049 | -0.36 | 2.145 | 0.414 | 9.2e-08 | 6.6e-11 |
-| res_wcs | 11.63 | -13.29 | 9.71 | 0.141 | 9.53 | 0.985 | 0.18 | 3.045 | -0.49 | 2.150 | 0.394 | 9.2e-08 | 6.6e-11 |
-| res_bcs | 11.53 | -13.14 | 10.01 | 0.144 | 9.86 | 0.985 | 0.06 | 3.052 | -0.25 | 2.139 | 0.429 | 9.2e-08 | 6.5e-11 |
-| hbt_wcs | 10.23 | -12.50 | 11.16 | 0.153 | 11.14 | 0.985 | 0.03 | 3.037 | -0.76 | 2.122 | 0.414 | 9.2e-08 | 6.5e-11 |
-| hbt_bcs | 12.89 | -14.53 | 8.92 | 0.123 | 8.39 | 0.985 | 0.08 | 3.062 | 0.06 | 2.164 | 0.414 | 9.2e-08 | 6.7e-11 |
-| mos_ss | 11.47 | -13.26 | 9.97 | 0.142 | 9.80 | 0.985 | 0.13 | 3.005 | -1.81 | 2.145 | 0.381 | 2.3e-08 | 6.6e-11 |
-| mos_ff | 11.69 | -13.17 | 9.74 | 0.143 | 9.58 | 0.985 | 0.13 | 3.093 | 1.07 | 2.145 | 0.437 | 3.4e-07 | 6.6e-11 |
+| tt | 11.56 | -13.21 | 9.85 | 0.142 | 9.68 | 0.985 | 0.20 | 3.049 | -0.36 | 2.145 | 0.414 | 9.2e-08 | 6.6e-11 |
+| slow_hot | 7.87 | -15.64 | 15.77 | 0.100 | 15.76 | 0.986 | 0.06 | 3.018 | -1.37 | 2.017 | 0.274 | 4.8e-08 | 6.7e-11 |
+| fast_cold | 15.32 | -11.17 | 6.04 | 0.204 | 5.28 | 0.985 | 0.26 | 3.033 | -0.89 | 2.264 | 0.460 | 2.0e-07 | 6.4e-11 |
+| cap_wcs | 11.39 | -14.39 | 9.92 | 0.123 | 9.92 | 0.986 | 0.13 | 3.049 | -0.36 | 2.145 | 0.414 | 9.2e-08 | 6.6e-11 |
+| cap_bcs | 11.39 | -11.17 | 10.35 | 0.190 | 9.54 | 0.984 | 0.25 | 3.049 | -0.36 | 2.145 | 0.414 | 9.2e-08 | 6.6e-11 |
+| res_wcs | 11.61 | -13.29 | 9.71 | 0.141 | 9.53 | 0.985 | 0.25 | 3.045 | -0.49 | 2.150 | 0.394 | 9.2e-08 | 6.6e-11 |
+| res_bcs | 11.51 | -13.14 | 10.01 | 0.144 | 9.86 | 0.985 | 0.15 | 3.052 | -0.25 | 2.139 | 0.429 | 9.2e-08 | 6.5e-11 |
+| hbt_wcs | 10.21 | -12.50 | 11.16 | 0.153 | 11.14 | 0.985 | 0.05 | 3.037 | -0.76 | 2.122 | 0.414 | 9.2e-08 | 6.5e-11 |
+| hbt_bcs | 12.86 | -14.49 | 8.92 | 0.123 | 8.39 | 0.985 | 0.12 | 3.062 | 0.06 | 2.164 | 0.414 | 9.2e-08 | 6.7e-11 |
+| mos_ss | 11.45 | -13.26 | 9.97 | 0.142 | 9.80 | 0.985 | 0.20 | 3.005 | -1.81 | 2.145 | 0.381 | 2.3e-08 | 6.6e-11 |
+| mos_ff | 11.66 | -13.17 | 9.74 | 0.143 | 9.58 | 0.985 | 0.20 | 3.093 | 1.07 | 2.145 | 0.437 | 3.4e-07 | 6.6e-11 |
 
 The figures are those of build/characterise/dpa.txt from `make` of
-2026-12-20. Every row is met. The gain is least at slow_hot, where the HBT
+2026-12-20, with dpa_sp at the trimmed peaking code 0. Every row is met.
+Against the first peaking code 1, code 0 costs 0.02 to 0.05 dB of gain,
+takes s11 at fast_cold from -11.40 to -11.17 dB and the split imbalance
+there from 0.22 to 0.26 dB: the peaking stage's input network was sized at
+the predicted current of code 1 (the note Stages, trap and lines), and the
+search then chose code 0. The gain is least at slow_hot, where the HBT
 library and the temperature both slow the carrier, and K is least at
 fast_cold. The carrier's current stays within 1.81 % of the prediction over
 the runs, and the DAC margin is least at slow_hot, with vdd_lv at 1.08 V.
@@ -257,32 +265,28 @@ the runs, and the DAC margin is least at slow_hot, with vdd_lv at 1.08 V.
 ## Signoff on the schematic
 
 signoff judges dpa on the schematic (its ROW/schematic items) while the
-layout is missing. Each bench was run alone at the three corners on
-2026-12-20:
-
-    signoff sim signoff/dpa.toml dpa_sp --schematic --corner tt
-    signoff sim signoff/dpa.toml dpa_sp --schematic --corner slow_hot
-    signoff sim signoff/dpa.toml dpa_sp --schematic --corner fast_cold
-    signoff sim signoff/dpa.toml dpa_bias --schematic --corner tt --samples 20
+layout is missing. The figures below are those of `signoff run
+signoff/dpa.toml` on the build of `make` of 2026-12-20, with dpa_sp at the
+trimmed peaking code 0 at every corner (build/signoff/dpa/spec/dpa_sp).
 
 | row | limit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
-| gain | at least 6 dB | 11.58 | 7.90 | 15.35 |
-| s11 | at most -10 dB | -13.21 | -15.64 | -11.40 |
+| gain | at least 6 dB | 11.56 | 7.87 | 15.32 |
+| s11 | at most -10 dB | -13.21 | -15.64 | -11.17 |
 | k_band | at least 1.001 | 9.85 | 15.77 | 6.04 |
-| delta_band | at most 0.999 | 0.142 | 0.100 | 0.198 |
+| delta_band | at most 0.999 | 0.142 | 0.100 | 0.204 |
 | k_wide | at least 1.001 | 9.68 | 15.76 | 5.28 |
 | delta_wide | at most 0.999 | 0.985 | 0.986 | 0.985 |
 
 Every row is met on the schematic at the three corners, and the figures
-agree with the own corner runs above. At the tool's codes and with the
-peaking code at 15 the gain is 11.58 and 11.80 dB at tt, 7.90 and 8.19 dB at
-slow_hot, and 15.35 and 15.50 dB at fast_cold. The stage-input split
-imbalance is 0.13, 0.14 and 0.22 dB. The bias_mismatch row is met in the
+agree with the own corner runs above. At the trimmed code and with the
+peaking code at 15 the gain is 11.56 and 11.80 dB at tt, 7.87 and 8.19 dB at
+slow_hot, and 15.32 and 15.50 dB at fast_cold. The stage-input split
+imbalance is 0.20, 0.06 and 0.26 dB. The bias_mismatch row is met in the
 20 mismatch samples at tt, with the carrier's current from -9.6 % to +7.7 %
 of the prediction. The same samples keep the DAC margin between 0.404 and
-0.419 V and every lv drain at or below vdd_lv. These runs are not a
-sign-off, and `signoff run` itself was not run for this note. The rows stay
+0.419 V and every lv drain at least 80 nV below vdd_lv. These are figures
+on the schematic, not a sign-off. The rows stay
 on signoff/pending with these figures until the PA has a layout.
 
 ## Stabiliser and the planted fault
@@ -293,14 +297,16 @@ stabiliser_removed (tests/faults/stabiliser_removed.patch) draws the peaking
 cell without R1 and C1, with L1 ending on the CE bases, while the sizing
 still runs on the full stage. signoff cannot judge it, because k_wide fails
 without the fault for want of a layout. The own corner run on a copy of the
-project with the patch applied, on 2026-12-20, shows that the fault escapes.
+project with the patch applied (the copy that tests/faults.test builds,
+with the clean trim table, code 0), on 2026-12-20, shows that the fault
+escapes.
 
 | row, worst of the eleven runs | with the stabiliser | without it |
 |---|---|---|
 | k_wide | 5.28 (fast_cold) | 4.88 (fast_cold) |
 | k_band | 6.04 (fast_cold) | 5.47 (fast_cold) |
-| s11 | -11.20 dB (cap_bcs) | -10.08 dB (fast_cold) |
-| split imbalance | 0.22 dB (fast_cold) | 1.44 dB (slow_hot), not met |
+| s11 | -11.17 dB (cap_bcs) | -10.08 dB (fast_cold) |
+| split imbalance | 0.26 dB (fast_cold) | 1.36 dB (slow_hot), not met |
 
 The sizing still counts R1 and C1, so the peaking input moves once they are
 gone, and the run misses only the split imbalance. The fault stands as the

@@ -120,6 +120,30 @@ codes 1 to 4 score up to 0.08 points above code 0, inside the tie, so code
 alone for longer, which is what the Doherty's back-off efficiency needs;
 a higher one buys 0.3 to 0.4 dB of Psat.
 
+## Back-off point on the staircase
+
+The back-off PAE is interpolated between the two steps around Psat - 5 dB,
+and at tt these are the steps at -6 and 0 dBm in, 6.4 dB apart in Pout,
+across the knee where the peaking stage starts to conduct. A staircase of
+eleven steps (-20, -6, -4, -2, 0, 1, 2, 3, 4, 6 and 8 dBm) at tt, 26.5 GHz
+and code 0, run beside the five-step one on the same netlist (the search
+deck of `lengthsizer trim` with more levels, 2026-12-20), gave:
+
+| staircase | Psat, dBm | PAE at Psat - 5 dB, % |
+|---|---|---|
+| five steps | 18.503 | 23.60 |
+| eleven steps | 18.494 | 24.29 |
+
+The eleven-step PAE rises from 11.6 % at 7.7 dBm out to 23.8 % at 12.8 dBm
+and 24.7 % at 14.1 dBm, dips to 22.8 % at 16.3 dBm and rises again to
+23.5 % at 17.7 dBm, the two peaks of a Doherty. The five-step chord from
+7.7 to 14.1 dBm lies under that curve, so the five-step figure reads
+0.7 points low, the PAE that the eleven-step curve reaches 0.6 dB before
+the back-off point. The error is on the safe side of the pae_bo5 row, and
+every code of the trim search carries it alike, but it is larger than the
+0.2 dB that the search's test allows on a tabulated surface (design review
+row 47).
+
 ## Checks of the bench
 
 - tests/power.test (power-5.0) runs the deck on a matched 6.02 dB resistive
@@ -149,8 +173,8 @@ a higher one buys 0.3 to 0.4 dB of Psat.
   the rule's, a wrong window, a run without a row, a score that disagrees
   and a staircase at the wrong temperature each fail.
 - As a second simulation, the gain of the first step at tt, 11.624 dB, is
-  held to dpa_sp's s21, 11.582 dB, within 0.3 dB (build/characterise/power.txt
-  of `make` of 2026-12-20).
+  held to dpa_sp's s21 at the same trimmed code, 11.560 dB, within 0.3 dB
+  (build/characterise/power.txt of `make` of 2026-12-20).
 
 ## Figures
 
@@ -202,7 +226,7 @@ time and 65 CPU-minutes on 8 cores. The search of each run is in
 build/characterise/power_all/trim.csv. Every run meets psat, pae_peak and
 pae_bo5, every step of every staircase passed the settling and line checks,
 and the gain of the first step at tt agrees with dpa_sp's s21 (11.624 dB
-against 11.582 dB). Only hbt_bcs searched code 1: there code 1 scored
+against 11.582 dB, dpa_sp then still at peaking code 1). Only hbt_bcs searched code 1: there code 1 scored
 22.57 % against code 0's 22.45 %, 0.12 points and so past the tie; codes 2
 to 4 scored up to 0.09 points more than code 1, inside it. In every deck
 the in-deck search chose the code of its table.
@@ -255,7 +279,7 @@ dpa:faults:bias_codes_swapped and dpa:faults:peaking_fingers_halved
 | transient cost | 2.5 CPU-seconds for each simulated ns at tt in that run (66 ns in all) |
 | `make` | 7 min 3 s of wall time and 19 min 13 s of CPU on the 8 cores of this machine (2026-12-20), of which the trim search is 18 staircases and the power runs 15 staircases and one dpa_sp |
 | `signoff run signoff/dpa.toml` | 9 min 32 s of wall time and 36 min 35 s of CPU on 8 cores, while `make test` ran beside it (2026-12-20); signoff runs the corners and samples of a bench side by side |
-| .ci/run on 2 cores | CIRUN |
+| .ci/run on 2 cores | 2007 s (33.5 minutes) on a clean clone of commit 315956e with taskset -c 0,1 (2026-12-20), of which signoff's spec check took 617 s and its faults check 504 s; the budget is 60 minutes |
 
 The plan's figure for one run is 5 CPU-minutes on the extracted netlist.
 No extracted netlist of the PA exists yet, so that figure is not measured;
