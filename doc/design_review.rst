@@ -78,7 +78,9 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
      - Band-worst figures from one run per corner, five-code in-deck search,
        4 mismatch samples, thermal presets.
      - CI's own run time is printed by .ci/run and given in each closing
-       note. The in-deck window is three codes, not five (row 23). One
+       note: 2007 s on 2 cores with the trim search, the in-deck search and
+       the four faults (commit 315956e, 2026-12-20, the note Power bench,
+       section Budget). The in-deck window is three codes, not five (row 23). One
        `signoff sim` of dpa_pwr at tt on the schematic is timed in the note
        Power bench, section Budget; the extracted netlist of the PA does not
        exist yet, so the plan's 5 CPU-minutes on it are not measured.
