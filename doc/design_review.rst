@@ -567,8 +567,11 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
      - medium
      - None to the design. Psat follows how far the top step overdrives
        the output devices (row 40), and the row has 2.8 dB of margin at the
-       worst corner. Why half the fingers gives more Psat is not studied
-       yet.
+       worst corner. With half the fingers the greatest Vce at tt falls from
+       6.65 to 5.31 V while Psat rises, so the output stage delivers more
+       current at a lower swing; a reasoning, not a run, is that the smaller
+       peaking current modulates the carrier's load less, and a model that
+       does not stop at ICMAX lets the carrier take the current.
      - The fault entry peaking_fingers_halved in signoff/dpa.toml, and the
        pending row dpa:faults:peaking_fingers_halved.
    * - 46

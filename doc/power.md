@@ -266,8 +266,9 @@ the figures show that neither fault would fail its row on the schematic
 either. With the buses swapped, the carrier sits near cut-off and the
 peaking stage at code 10, and at Psat - 5 dB both conduct, so the PAE there
 hardly moves; the small-signal gain falls by 19 dB, which the gain row
-would catch. Half the peaking fingers raise Psat by 0.4 to 0.8 dB, which
-is not studied yet. Both stand on signoff/pending as
+would catch. Half the peaking fingers raise Psat by 0.4 to 0.8 dB while
+the greatest Vce at tt falls from 6.65 to 5.31 V; why is not studied by a
+run yet (design review row 45 gives a reasoning). Both stand on signoff/pending as
 dpa:faults:bias_codes_swapped and dpa:faults:peaking_fingers_halved
 (design review rows 44 and 45); the design is not weakened to catch them.
 
