@@ -99,8 +99,13 @@ checks: spiral_check estimates characterise
 keepout: $(SIZES) layout/keepout.py layout/spirals.py
 	$(PYTHON_EXE) layout/keepout.py --stretch $(SIZES)
 
+# KLayout's start-up loads the kit's PCell library, which writes each
+# preprocessed module to a fixed name in Python's temporary folder and
+# deletes it again, so two builds at once (signoff builds its planted faults
+# side by side) delete each other's files. Each build keeps its own folder.
 build/pcells/divider.stamp: $(SIZES) layout/pcells.py layout/spirals.py
-	klayout -zz -r layout/pcells.py -rd sizes=$(SIZES) -rd out=build/pcells
+	mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp klayout -zz -r layout/pcells.py -rd sizes=$(SIZES) -rd out=build/pcells
 	touch $@
 
 build/layout/divider.gds: build/pcells/divider.stamp layout/divider.tcl

@@ -5,8 +5,9 @@ Rows 1 to 10 are the findings of the design review of the plan, rows 11 to
 14 the cases of its second review, and rows 21 to 25 the findings of the
 review of the changed plan. Rows 15 to 20 and 26 to 30 are what building the
 divider and the stages showed, rows 31 to 39 what building the whole PA
-and its bias DAC at schematic level showed, and rows 40 to 47 what its
-power bench, its trim search and its faults showed. Each row keeps its failing case
+and its bias DAC at schematic level showed, rows 40 to 47 what its
+power bench, its trim search and its faults showed, and row 48 what a CI
+run showed. Each row keeps its failing case
 and the test or run that covers it. Where the part is not built yet, the
 row names the part that will carry the test, and the rule stands on
 signoff/pending until then. Unless a row says otherwise, its figures come
@@ -600,3 +601,20 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
      - The eleven-step run above; tests/trim.test (trim-2.1) holds the
        interpolation within 0.2 dB only on a tabulated surface with no
        Doherty knee, where it reads 0.13 dB off.
+   * - 48
+     - Two builds at once delete each other's PCell files
+     - KLayout's start-up loads the kit's sg13g2_pycell_lib, which writes
+       each preprocessed module to a fixed name in Python's temporary
+       folder, runs it and deletes it. signoff builds the planted faults side
+       by side, and a CI run on 2 cores ended SIGNOFF FAIL when the
+       divider_cap_halved build stopped at FileNotFoundError on
+       /tmp/rfcmim_code_pre.py (.ci/run on commit 7cb10d6, 2026-12-20); an
+       own signoff run beside a CI run had hit the same on
+       /tmp/via_stack_code_pre.py.
+     - high
+     - The Makefile runs the PCell step with TMPDIR set to the build's own
+       build/tmp, so each copy of the project writes its own files. The kit
+       is not changed.
+     - An strace of the PCell step with TMPDIR set showed every
+       *_code_pre.py written and removed in that folder; .ci/run on 2 cores,
+       whose faults check builds the four faults side by side.
