@@ -154,9 +154,13 @@ proc ::lengthsizer::bench::check_code {sizes key code_max} {
     if {![dict exists $sizes $key]} {
         error "sizes hold no $key"
     }
-    set code [dict get $sizes $key]
+    valid_code $key [dict get $sizes $key] $code_max
+}
+
+# CODE when it is a whole number from 0 to CODE_MAX; WHAT names it in the error
+proc ::lengthsizer::bench::valid_code {what code code_max} {
     if {![string is entier -strict $code] || $code < 0 || $code > $code_max} {
-        error "$key '$code' is not a code from 0 to $code_max"
+        error "$what '$code' is not a code from 0 to $code_max"
     }
     return $code
 }
