@@ -190,7 +190,10 @@ views: schematics benches
 
 # SVG exports of the committed schematics. xschem writes SVG with no display;
 # the image is sized to the extent of the instances and wires at one pixel a
-# unit, so that zoom_full fills it.
+# unit, so that zoom_full fills it. The kit's xschemrc sets autotrim_wires,
+# which merges wires that continue one another in a straight line when the
+# schematic loads; we clear it so that every wire of the .sch is drawn as its
+# own segment and the render can be counted against the schematic.
 renders: $(CELLS:%=doc/schematics/%.svg)
 
 EXTENT = awk '/^N / {x[++n] = $$2; y[n] = $$3; x[++n] = $$4; y[n] = $$5} /^C / {x[++n] = $$3; y[n] = $$4} \
@@ -200,7 +203,7 @@ EXTENT = awk '/^N / {x[++n] = $$2; y[n] = $$3; x[++n] = $$4; y[n] = $$5} /^C / {
 
 doc/schematics/%.svg: xschem/%.sch
 	mkdir -p doc/schematics $(HOME)/.xschem
-	cd xschem && xschem -x -q -r --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
+	cd xschem && xschem -x -q -r --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0; set autotrim_wires 0' \
 	    --command "xschem print svg $(CURDIR)/$@.part $$($(EXTENT) $*.sch)" $*.sch > $(CURDIR)/$@.log 2>&1 \
 	    || { cat $(CURDIR)/$@.log; exit 1; }
 	test -s $@.part

@@ -241,4 +241,61 @@ test xschem-5.2 {a test schematic that places the PA's symbol netlists it with i
     list [dict get $netlist user] [dict exists $netlist dpa]
 } -result {{{a b vcc vdd_lv en iref c0 c1 c2 c3 p0 p1 p2 p3 gnd} {{Xpa a b vcc vdd_lv en iref c0 c1 c2 c3 p0 p1 p2 p3 gnd dpa}}} 1}
 
+# COMMITTED RENDERS
+# A render shows every wire of its schematic as one segment
+test xschem-6.0 {the committed render of the PA draws every wire of its schematic} -body {
+    set drawn [::lengthsizer::xschem::schematic_wires [file join $root xschem dpa.sch]]
+    set rendered [::lengthsizer::xschem::rendered_wires [file join $root doc schematics dpa.svg]]
+    list [expr {$drawn > 0}] [expr {$rendered - $drawn}]
+} -result {1 0}
+
+# Two wires, one of them a bus, a junction dot on the wire layer and a symbol line
+test xschem-6.1 {a render's wire segments are its straight paths of the wire layer} -body {
+    set lines [list \
+        {<svg xmlns="http://www.w3.org/2000/svg" width="400" height="200" version="1.1">} \
+        {<style type="text/css">} \
+        ".l1\{" \
+        {  stroke: #0055ee;} \
+        "\}" \
+        {</style>} \
+        {<path class="l4" d="M10 10L10 50"/>} \
+        {<path class="l1" d="M10 50L200 50"/>} \
+        {<path class="l1" style="stroke-width:2.5;" d="M200 50L200 150"/>} \
+        {<circle class="l1" cx="200" cy="50" r="3.85"/>} \
+        {</svg>}]
+    set path [write_file [file join [scratch xschem_render] small.svg] "[join $lines \n]\n"]
+    ::lengthsizer::xschem::rendered_wires $path
+} -result 2
+
+test xschem-6.2 {a missing render fails} -body {
+    ::lengthsizer::xschem::rendered_wires [file join $root build none.svg]
+} -returnCodes error -match glob -result {*not found*}
+
+test xschem-6.3 {a render cut short fails} -body {
+    set text [read_file [file join $root doc schematics dpa.svg]]
+    set path [write_file [file join [scratch xschem_render] cut.svg] [string range $text 0 [expr {[string length $text]/2}]]]
+    ::lengthsizer::xschem::rendered_wires $path
+} -returnCodes error -match glob -result {*not a whole SVG document}
+
+test xschem-6.4 {a garbled wire segment in a render fails} -body {
+    set text [read_file [file join $root doc schematics dpa.svg]]
+    regexp -line {^<path class="l1" d="[^"]*"/>$} $text segment
+    set path [write_file [file join [scratch xschem_render] garbled.svg] \
+        [string map [list $segment {<path class="l1" d="M12 L7 9"/>}] $text]]
+    ::lengthsizer::xschem::rendered_wires $path
+} -returnCodes error -match glob -result {*not a wire segment*}
+
+test xschem-6.5 {a render with no wire layer fails} -body {
+    set path [write_file [file join [scratch xschem_render] text.svg] "<svg width=\"1\" height=\"1\">\n</svg>\n"]
+    ::lengthsizer::xschem::rendered_wires $path
+} -returnCodes error -match glob -result {*no style for xschem's wire layer*}
+
+test xschem-6.6 {a missing or foreign schematic fails} -body {
+    set path [write_file [file join [scratch xschem_render] foreign.sch] "N 0 0 10 0 {lab=a}\n"]
+    list [catch {::lengthsizer::xschem::schematic_wires [file join $root build none.sch]} message] \
+        [string match "*not found*" $message] \
+        [catch {::lengthsizer::xschem::schematic_wires $path} message] \
+        [string match "*not an xschem schematic*" $message]
+} -result {1 1 1 1}
+
 cleanupTests

@@ -1202,3 +1202,61 @@ proc ::lengthsizer::xschem::netlist {name ports instances part} {
     lappend lines ".ends $name"
     return "[join $lines \n]\n"
 }
+
+# RENDERS
+proc ::lengthsizer::xschem::numbers {values} {
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Wires of a schematic: its N lines
+proc ::lengthsizer::xschem::schematic_wires {path} {
+    set text [::lengthsizer::slurp $path schematic]
+    if {![regexp -line {^v \{xschem version=} $text]} {
+        error "'$path' is not an xschem schematic"
+    }
+    set count 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![string match "N *" $line]} {
+            continue
+        }
+        if {![regexp {^N (\S+) (\S+) (\S+) (\S+) \{} $line -> x1 y1 x2 y2] || ![numbers [list $x1 $y1 $x2 $y2]]} {
+            error "$path:$number: not a wire: $line"
+        }
+        incr count
+    }
+    return $count
+}
+
+# Wire segments of an xschem SVG export. xschem draws each wire as a path of
+# one straight segment in class l1, its wire layer, and the junction dots as
+# circles of that class; the symbols we place draw nothing on that layer.
+proc ::lengthsizer::xschem::rendered_wires {path} {
+    set text [::lengthsizer::slurp $path render]
+    if {![regexp {<svg [^>]*>} $text] || ![regexp {</svg>\s*$} $text]} {
+        error "'$path' is not a whole SVG document"
+    }
+    if {![regexp -line {^\.l1\{$} $text]} {
+        error "'$path' has no style for xschem's wire layer l1"
+    }
+    set count 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![string match {<path class="l1"*} $line]} {
+            continue
+        }
+        if {![regexp {^<path class="l1" (?:style="[^"]*" )?d="M(\S+) (\S+)L(\S+) (\S+)"/>$} $line -> x1 y1 x2 y2]
+            || ![numbers [list $x1 $y1 $x2 $y2]]} {
+            error "$path:$number: not a wire segment: $line"
+        }
+        incr count
+    }
+    return $count
+}
