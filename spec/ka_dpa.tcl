@@ -20,12 +20,17 @@ temp_max       85
 vcc_tolerance  0.05
 
 # Load line. vce_max is the kit's least BVCBO, held by the CB device at the
-# fast corner; psat_dbm keeps 0.5 dB over the psat row.
+# fast corner; psat_dbm keeps 0.5 dB over the psat row. vce_ce_max is the
+# same least BVCBO of npn13G2, 3.8 V (SG13G2 process specification, section
+# 3.1): the CE bases are driven through the bias network and the input match,
+# not left open, so the least open-base BVCEO of 1.4 V does not bound them;
+# the document gives no BVCER or BVCES.
 psat_dbm       13.5
 output_loss_db 1.5
 vce_max        3.8
 vce_sat        0.5
 vce_ce         1.2
+vce_ce_max     3.8
 edge_load      1.3
 
 # Stages

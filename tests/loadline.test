@@ -69,6 +69,22 @@ test loadline-1.8 {a conduction angle outside (0, 360] is refused} -body {
     ::lengthsizer::loadline::fundamental 0
 } -returnCodes error -match glob -result {*conduction angle*}
 
+# CE BOUND
+# Above vce_ce the CB base is (2 Vcc - 3.8 - 0.5 + 0.945 + 0.901)/2 =
+# Vcc - 1.227 V, the CE device's peak collector-emitter voltage, which meets
+# vce_ce_max 3.8 V at Vcc 5.027 V
+test loadline-1.9 {a supply just inside the CE bound is accepted} -body {
+    rounded [::lengthsizer::loadline::window [spec_with vcc 5.02]] {vb_cb} 3
+} -result 3.793
+
+test loadline-1.10 {a supply just past the CE bound is refused} -body {
+    ::lengthsizer::loadline::window [spec_with vcc 5.03]
+} -returnCodes error -match glob -result {loadline: the CE device's peak collector-emitter voltage 3.803 V*above vce_ce_max 3.800 V}
+
+test loadline-1.11 {the CE bound is the specification's} -body {
+    ::lengthsizer::loadline::window [spec_with vce_ce_max 2.14]
+} -returnCodes error -match glob -result {loadline: the CE device's peak collector-emitter voltage 2.145 V*above vce_ce_max 2.140 V}
+
 # SECOND SIMULATION OF THE KIT FACTS
 # Vbe of an Nx = 8 npn13G2 at 2 mA an emitter, diode-connected, self-heating on
 proc vbe_run {library temperature} {

@@ -89,6 +89,7 @@ set ranges {
     carrier_angle  0        361
     peaking_angle  0        361
     units_max      0        17
+    vce_ce_max     0.9      3.81
 }
 
 set number 0
@@ -122,5 +123,17 @@ test spec-3.21 {a breakdown bound past the kit's writes nothing} -body {
 test spec-3.22 {a psat out of reach writes nothing} -body {
     lengthsizer_size [edited {^units_max .*$} {units_max 2}]
 } -match glob -result {1 0 *psat cannot be reached*}
+
+test spec-3.23 {a negative CE bound is refused} -body {
+    ::lengthsizer::spec::parse [edited {^vce_ce_max .*$} {vce_ce_max -3.8}]
+} -returnCodes error -match glob -result {*vce_ce_max*must lie in*got -3.8}
+
+test spec-3.24 {a supply past the CE device's bound leaves no output folder} -body {
+    set folder [scratch spec_ce_bound]
+    set path [write_file [file join $folder spec.tcl] [edited {^vcc .*$} {vcc 10}]]
+    set out [file join $folder out]
+    set status [catch {exec tclsh [file join $root bin lengthsizer] size $path -o $out 2>@1} message]
+    list $status [file exists $out] $message
+} -match glob -result {1 0 *loadline: the CE device's peak collector-emitter voltage 8.773 V*above vce_ce_max 3.800 V*}
 
 cleanupTests

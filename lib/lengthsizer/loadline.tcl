@@ -29,7 +29,10 @@ proc ::lengthsizer::loadline::fundamental {angle} {
 # and so highest Vbe) the crest Vcc + swing - (vb - Vbe) must stay at or
 # below vce_max; at the slow corner the trough Vcc - swing - (vb - Vbe) must
 # keep vce_sat. The first rises with vb and the second falls, so the best vb
-# makes them equal, unless the CE device then has less than vce_ce.
+# makes them equal, unless the CE device then has less than vce_ce. The CE
+# collector is the CB emitter, vb - Vbe at rest, and it rises towards vb when
+# the CE current falls and the CB device turns off, so vb is the peak CE
+# collector-emitter voltage that vce_ce_max bounds.
 proc ::lengthsizer::loadline::window {spec} {
     variable bvcbo
     variable vbe_cold
@@ -46,6 +49,11 @@ proc ::lengthsizer::loadline::window {spec} {
 
     set vb [expr {($vcc_fast + $vcc_slow - $vce_max - $vce_sat + $vbe_cold + $vbe_hot)/2.0}]
     set vb [expr {max($vb, [dict get $spec vce_ce] + $vbe_cold)}]
+    set vce_ce_max [dict get $spec vce_ce_max]
+    if {$vb > $vce_ce_max} {
+        error [format "loadline: the CE device's peak collector-emitter voltage %.3f V (the CB base) is above vce_ce_max %.3f V" \
+            $vb $vce_ce_max]
+    }
     set crest [expr {$vce_max - $vcc_fast + $vb - $vbe_cold}]
     set trough [expr {$vcc_slow - $vce_sat - $vb + $vbe_hot}]
     set swing [expr {min($crest, $trough)}]

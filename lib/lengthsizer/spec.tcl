@@ -20,6 +20,7 @@ namespace eval ::lengthsizer::spec {
         vce_max        {number  "greatest CB collector-emitter voltage at the fast corner, V" 1 3.8}
         vce_sat        {number  "least CB collector-emitter voltage at the slow corner, V" 0.1 1.5}
         vce_ce         {number  "least CE collector-emitter voltage, V" 0.3 2.5}
+        vce_ce_max     {number  "greatest CE collector-emitter voltage, V" 1 3.8}
         edge_load      {number  "carrier load at the worst band edge over its load at f0" 1 2}
         fingers        {count   "emitters of each npn13G2 (Nx)" 1 10}
         peaking_ratio  {count   "peaking units for each carrier unit" 1 4}
