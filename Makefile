@@ -140,7 +140,7 @@ estimates: $(SIZES) build/layout/divider_wires.txt build/extracted/divider.spice
 
 # OWN CORNER RUNS
 characterise: build/characterise/schematic.txt build/characterise/extracted.txt build/characterise/wired.txt \
-    build/characterise/stages.txt build/characterise/dpa.txt build/characterise/power.txt
+    build/characterise/stages.txt build/characterise/dpa.txt
 
 # a corner run of one netlist; the report is kept only when every row is met
 CHARACTERISE = mkdir -p build/characterise && \
@@ -167,16 +167,15 @@ build/characterise/stages.txt: build/xschem/carrier.spice build/xschem/peaking.s
 
 # the whole PA's small-signal and bias benches at every run, on xschem's
 # netlist; dpa_sp takes its peaking code from the trim table, where the
-# library runs find tt's row
+# library runs find tt's row, and its gain at tt must agree with the first
+# step of the trim table's own staircase at tt
 build/characterise/dpa.txt: build/xschem/dpa.spice $(SIZES) $(TRIM) models/inductor2.lib
 	$(call REPORT,dpa $(SIZES) $< signoff/dpa.limits.toml $(TRIM) -o build/characterise/dpa)
 
-# the power staircases at the three locked corners with the trim table, as
-# many at once as nproc gives; power-corners searches and runs them at all
-# eleven, outside `make`
-build/characterise/power.txt: build/xschem/dpa.spice $(SIZES) $(TRIM) models/inductor2.lib
-	$(call REPORT,power $(SIZES) $< signoff/dpa.limits.toml $(TRIM) -o build/characterise/power)
-
+# the power staircases: signoff runs dpa_pwr at the locked corners and
+# samples, so `make` does not repeat it; power-corners searches and runs all
+# eleven runs with the wide steps up to 8 dBm in every staircase, outside
+# `make`
 power-corners: build/characterise/power_all.txt
 
 build/characterise/power_all.txt: build/xschem/dpa.spice $(SIZES) models/inductor2.lib

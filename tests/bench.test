@@ -11,9 +11,7 @@ proc standin_sizes {carrier_code peaking_code} {
 # A trim table that gives CODE to a run at 27 C and 3.3 V, where run_deck
 # runs
 proc standin_trim {code} {
-    ::lengthsizer::power::read_trim [::lengthsizer::power::trim_csv [list [dict create corner tt temp_c 27 \
-        vdd_v 3.3 vdd_lv_v 1.2 code $code psat_dbm 17 pae_bo5_pct 20 search_temp_c 27 search_vdd_v 3.3 \
-        search_vdd_lv_v 1.2 psat_min_dbm 13 staircases 1 scores $code:17:20]]] 15
+    ::lengthsizer::power::read_trim [::lengthsizer::power::trim_csv [list [trim_row tt 27 3.3 $code]]] 15
 }
 
 # Log of TEXT run with the supplies that signoff would give
@@ -213,10 +211,7 @@ test bench-3.4 {the deck runs at the trim table's peaking code, not at the sizes
 } -result 2
 
 test bench-3.5 {a run that the trim table holds no code for prints no figure} -body {
-    set trim [::lengthsizer::power::read_trim [string map {tt,27,3.3, hot,85,3.3,} \
-        [::lengthsizer::power::trim_csv [list [dict create corner tt temp_c 27 vdd_v 3.3 vdd_lv_v 1.2 code 5 \
-        psat_dbm 17 pae_bo5_pct 20 search_temp_c 27 search_vdd_v 3.3 search_vdd_lv_v 1.2 psat_min_dbm 13 \
-        staircases 1 scores 5:17:20]]]] 15]
+    set trim [::lengthsizer::power::read_trim [::lengthsizer::power::trim_csv [list [trim_row hot 85 3.3 5]]] 15]
     set text [run_deck no_row [::lengthsizer::bench::dpa_sp [standin_sizes 8 5] "bench.test" $trim] [list $::standin]]
     list [regexp -line {^pwr_table -1$} $text] [catch {::lengthsizer::ngspice::figures $text {gain_db}} message] \
         [string match {*gain_db*} $message]

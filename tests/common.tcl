@@ -46,3 +46,40 @@ proc default_sizes {} {
     }
     return $default_sizes_cache
 }
+
+# One step line of a power log under KEY (pwr_level or pwr_search) at
+# WHERE. VCB is the greatest Vcb of every device group, or a dict of group
+# to Vcb with the groups it leaves out at 1 V; every group's greatest Vce is
+# VCE, every CB group's lowest 0.8 V, and the stages carry 30 and 10 mA
+# with a 1.2 V carrier swing.
+proc step_line {key where k pin p1 p2 ratio pdc cb {vcb 3.0} {vce 3.0}} {
+    set volts {}
+    foreach group $::lengthsizer::power::groups {
+        if {[llength $vcb] == 1} {
+            set here $vcb
+        } elseif {[dict exists $vcb $group]} {
+            set here [dict get $vcb $group]
+        } else {
+            set here 1.0
+        }
+        lappend volts $here $vce
+        if {$group in $::lengthsizer::power::lowest} {
+            lappend volts 0.8
+        }
+    }
+    return "$key $where $k $pin $p1 $p2 $ratio $pdc $cb [join $volts { }] 0.03 0.01 1.2"
+}
+
+# The line of a step as steps gives it back
+proc step_again {key where step} {
+    dict with step {}
+    step_line $key $where $k $pin $p1 $p2 $ratio $pdc $cb $vcb [lindex [::lengthsizer::power::greatest $vce] 1]
+}
+
+# A row of trim.csv for CORNER at TEMP and VDD with CODE; ARGS set other
+# columns
+proc trim_row {corner temp vdd code args} {
+    dict merge [dict create corner $corner temp_c $temp vdd_v $vdd vdd_lv_v 1.2 code $code psat_dbm 17 \
+        pae_bo5_pct 20 search_cross_dbm none search_backoff_dbm -4 cross_dbm none backoff_dbm -4 gain_db 11.6 \
+        search_temp_c 27 search_vdd_v 3.3 search_vdd_lv_v 1.2 psat_min_dbm 13 staircases 1 scores $code:17:20] $args
+}

@@ -52,16 +52,18 @@ test trim-1.5 {an empty table fails} -body {
 # point then lies 5 dB below the top step's Pout, and the PAE there is
 # PEAK 10^(-5/20) 10^((Ptop - Psat)/20); the interpolated PAE must equal the
 # model's PAE at a Pout within 0.2 dB of that point.
-proc surface_steps {psat peak} {
+proc surface_steps {psat peak {vcbs {}}} {
     set gain 12.0
-    set lines [list "pwr_quiescent 2.1" "pwr_codes 10 0" "pwr_steps [llength $::lengthsizer::power::levels]"]
+    set levels [::lengthsizer::power::wide_levels]
+    set lines [list "pwr_quiescent 2.1" "pwr_codes 10 0" "pwr_steps [llength $levels]"]
     set k 0
-    foreach pin $::lengthsizer::power::levels {
+    foreach pin $levels {
         set pout [expr {$psat - 10.0*log10(1.0 + 10.0**(($psat - $pin - $gain)/10.0))}]
         set p [expr {1e-3*10.0**($pout/10.0)}]
         set pae [expr {$peak*sqrt(10.0**(($pout - $psat)/10.0))}]
         set pdc [expr {100.0*($p - 1e-3*10.0**($pin/10.0))/$pae}]
-        lappend lines "pwr_level 2.65e+10 $k $pin $p $p 60 $pdc 3 2.1"
+        set vcb [expr {$vcbs eq "" ? 3.0 : [lindex $vcbs $k]}]
+        lappend lines [step_line pwr_level 2.65e+10 $k $pin $p $p 60 $pdc 2.1 $vcb]
         incr k
     }
     dict get [::lengthsizer::power::steps [join $lines \n]] steps 2.65e+10
@@ -119,21 +121,35 @@ test trim-2.3 {an evaluator that returns too few results fails} -body {
     ::lengthsizer::power::search one [list apply {{jobs} {list}}] $psat_min 15
 } -returnCodes error -match glob -result {*asked for 3 staircases and got 0*}
 
+# Each code is scored over its own usable part. Code 2 has the higher Psat
+# and PAE over the whole staircase, but its greatest Vcb passes 3.8 V
+# between -2 and 0 dBm in, so its usable Psat of about 10 dBm misses the
+# 13 dBm row and code 3, which never crosses, wins; in the other order of
+# codes the same holds.
+test trim-2.4 {the search scores each code over its usable part, the crossing code first and last} -body {
+    set crossing {3.0 3.0 3.0 3.0 3.6 4.0 4.4 4.8 5.2 5.6}
+    set early [::lengthsizer::power::frequency_figures $f0 [surface_steps 17.0 40.0 $crossing]]
+    set late [::lengthsizer::power::frequency_figures $f0 [surface_steps 16.0 30.0]]
+    list [format %.2f [dict get $early cross_pin_dbm]] [expr {[dict get $early psat_dbm] < $psat_min}] \
+        [::lengthsizer::power::choose [dict create 2 $early 3 $late] $psat_min] \
+        [::lengthsizer::power::choose [dict create 2 $late 3 $early] $psat_min]
+} -result {-1.00 1 3 2}
+
 # TRIM TABLE
 proc trim_text {args} {
     set rows {}
     foreach {corner temp vdd code} $args {
-        lappend rows [dict create corner $corner temp_c $temp vdd_v $vdd vdd_lv_v 1.2 code $code \
-            psat_dbm 17 pae_bo5_pct 20 search_temp_c 27 search_vdd_v 3.3 search_vdd_lv_v 1.2 \
-            psat_min_dbm 13 staircases 5 scores "1:17:20 2:16:19"]
+        lappend rows [trim_row $corner $temp $vdd $code search_cross_dbm 2.27 search_backoff_dbm -4.15 \
+            backoff_dbm -3.5 staircases 5 scores "1:17:20 2:16:19"]
     }
     ::lengthsizer::power::trim_csv $rows
 }
 
 test trim-3.0 {the trim table is read back with its rows and search conditions} -body {
     set trim [::lengthsizer::power::read_trim [trim_text tt 27 3.3 1 slow_hot 85 3.135 3] 15]
-    list [lmap row [dict get $trim rows] {dict get $row code}] [dict get $trim search]
-} -result {{1 3} {temp 27 vdd 3.3 vdd_lv 1.2 psat_min 13}}
+    list [lmap row [dict get $trim rows] {dict get $row code}] [dict get $trim search] \
+        [dict filter [lindex [dict get $trim rows] 0] key search_cross search_backoff cross backoff gain]
+} -result {{1 3} {temp 27 vdd 3.3 vdd_lv 1.2 psat_min 13} {search_cross 2.27 search_backoff -4.15 cross none backoff -3.5 gain 11.6}}
 
 test trim-3.1 {a code of 16 fails, 15 passes} -body {
     list [catch {::lengthsizer::power::read_trim [trim_text tt 27 3.3 15] 15}] \
@@ -150,22 +166,26 @@ test trim-3.3 {a garbled field, a missing column and an empty table fail} -body 
         [catch {::lengthsizer::power::read_trim [regsub -all {,scores} [trim_text tt 27 3.3 1] {}] 15} b] \
         [string match {*header*} $b] \
         [catch {::lengthsizer::power::read_trim [lindex [split [trim_text tt 27 3.3 1] \n] 0] 15} c] \
-        [string match {*no row*} $c]
-} -result {1 1 1 1 1 1}
+        [string match {*no row*} $c] \
+        [catch {::lengthsizer::power::read_trim [string map {,none, ,high,} [trim_text tt 27 3.3 1]] 15} d] \
+        [string match {*cross_dbm 'high' is not a number*} $d] \
+        [catch {::lengthsizer::power::read_trim [string map {,-3.5, ,none,} [trim_text tt 27 3.3 1]] 15} e] \
+        [string match {*backoff_dbm 'none' is not a number*} $e]
+} -result {1 1 1 1 1 1 1 1 1 1}
 
 # CHECKS OF THE IN-DECK SEARCH
 # A log as the deck prints it: the run at TEMP and VDD, the table's code,
 # each searched code's staircase from the tabulated model with its
-# temperature, the deck's score and choice, then the three staircases
-proc search_log {temp vdd table searched chosen {search_temp 27} {scored ""}} {
+# temperature, the deck's score and choice, then the three staircases;
+# VCBS gives the greatest Vcb of each step of the searched staircases
+proc search_log {temp vdd table searched chosen {search_temp 27} {scored ""} {vcbs {}}} {
     set lines [list "pwr_corner $temp $vdd 1.2" "pwr_table $table" "pwr_rule 13 27 3.3 1.2 15" \
-        "pwr_steps [llength $::lengthsizer::power::levels]"]
+        "pwr_steps [llength [::lengthsizer::power::wide_levels]]"]
     foreach code $searched {
-        set steps [surface_steps 17.0 [expr {30.0 - abs($code - 2)}]]
+        set steps [surface_steps 17.0 [expr {30.0 - abs($code - 2)}] $vcbs]
         lappend lines "pwr_search_temp $code $search_temp 3.3"
         foreach step $steps {
-            dict with step {}
-            lappend lines "pwr_search $code $k $pin $p1 $p2 $ratio $pdc $vce $cb"
+            lappend lines [step_again pwr_search $code $step]
         }
         set figures [::lengthsizer::power::frequency_figures $::f0 $steps]
         set bo5 [expr {$scored ne "" ? $scored : [dict get $figures pae_bo5_pct]}]
@@ -175,8 +195,7 @@ proc search_log {temp vdd table searched chosen {search_temp 27} {scored ""}} {
     foreach frequency {2.425e+10 2.65e+10 2.75e+10} {
         lappend lines "pwr_hold_temp $frequency $temp $vdd"
         foreach step [surface_steps 17.0 30.0] {
-            dict with step {}
-            lappend lines "pwr_level $frequency $k $pin $p1 $p2 $ratio $pdc $vce $cb"
+            lappend lines [step_again pwr_level $frequency $step]
         }
     }
     join $lines \n
@@ -219,5 +238,16 @@ test trim-4.7 {an analysis within 0.01 C and 0.1 mV of its conditions passes, ju
         [catch {::lengthsizer::power::check_conditions search {27 3.30011} 27 3.3}] \
         [catch {::lengthsizer::power::check_conditions search {27 3.29989} 27 3.3}]
 } -result {0 1 1 1 1}
+
+# The same search with every searched staircase crossing 3.8 V between -2
+# and 0 dBm in: the deck's scores over the usable part pass, and a deck
+# that scored the whole staircase fails
+test trim-4.8 {the in-deck score over the usable part passes, one over the whole staircase fails} -body {
+    set crossing {3.0 3.0 3.0 3.0 3.6 4.0 4.4 4.8 5.2 5.6}
+    set whole [dict get [::lengthsizer::power::frequency_figures $f0 [surface_steps 17.0 30.0]] pae_bo5_pct]
+    list [dict get [::lengthsizer::power::figures [search_log 85 3.135 3 {2 3 4} 2 27 "" $crossing] $f0] trim_code] \
+        [catch {::lengthsizer::power::figures [search_log 85 3.135 3 {2 3 4} 2 27 $whole $crossing] $f0} message] \
+        [string match {*deck scored code 2*} $message]
+} -result {2 1 1}
 
 cleanupTests

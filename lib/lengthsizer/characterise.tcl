@@ -341,10 +341,13 @@ proc ::lengthsizer::characterise::search_conditions {tables} {
     dict create temp $temp vdd $vdd vdd_lv $vdd_lv psat_min $psat_min
 }
 
-# The peaking code search of issue 9 at each run: the run's model
-# libraries at the search temperature and nominal supplies, one staircase
-# at f0 a code, coarse then fine (power::search). Returns the trim rows,
-# one a run, as trim_csv takes them.
+# The peaking code search at each run: the run's model libraries at the
+# search temperature and nominal supplies, one staircase at f0 a code,
+# coarse then fine (power::search), each scored over its usable part. The
+# chosen code then runs once at the run's own temperature and supplies,
+# where they differ from the search's, for the crossing and back-off
+# drives of signoff's staircase. Returns the trim rows, one a run, as
+# trim_csv takes them.
 proc ::lengthsizer::characterise::trim {sizes tables netlist folder {all 0}} {
     set model [inputs $netlist]
     set search [search_conditions $tables]
@@ -356,40 +359,129 @@ proc ::lengthsizer::characterise::trim {sizes tables netlist folder {all 0}} {
     set evaluate [list ::lengthsizer::characterise::search_staircases $sizes $tables $search $named $model $netlist $folder]
     set found [::lengthsizer::power::search [dict keys $named] $evaluate [dict get $search psat_min] \
         [dict get $sizes bias.code_max]]
+    set own [own_staircases $sizes $tables $search $named $model $netlist $folder $found]
     set rows {}
     dict for {name result} $found {
         set temp [lindex [dict get $named $name] 2]
         lassign [supplies $tables $name] vdd vdd_lv
         set code [dict get $result code]
         set scores [dict get $result scores]
+        set chosen [dict get $scores $code]
+        set here [dict get $own $name]
         lappend rows [dict create corner $name temp_c $temp vdd_v $vdd vdd_lv_v $vdd_lv code $code \
-            psat_dbm [format %.3f [dict get $scores $code psat_dbm]] \
-            pae_bo5_pct [format %.3f [dict get $scores $code pae_bo5_pct]] \
+            psat_dbm [format %.3f [dict get $chosen psat_dbm]] \
+            pae_bo5_pct [format %.3f [dict get $chosen pae_bo5_pct]] \
+            search_cross_dbm [drive [dict get $chosen cross_pin_dbm]] \
+            search_backoff_dbm [drive [dict get $chosen backoff_pin_dbm]] \
+            cross_dbm [drive [dict get $here cross_pin_dbm]] backoff_dbm [drive [dict get $here backoff_pin_dbm]] \
+            gain_db [format %.3f [dict get $here gain_low_db]] \
             search_temp_c [dict get $search temp] search_vdd_v [dict get $search vdd] \
             search_vdd_lv_v [dict get $search vdd_lv] psat_min_dbm [dict get $search psat_min] \
-            staircases [dict size $scores] \
+            staircases [expr {[dict size $scores] + ([dict get $here own] ? 1 : 0)}] \
             scores [join [lmap c [lsort -integer [dict keys $scores]] {format %d:%.3f:%.3f $c \
                 [dict get $scores $c psat_dbm] [dict get $scores $c pae_bo5_pct]}] { }]]
     }
     return $rows
 }
 
-# The evaluator of the search: one staircase for each {run code} of JOBS,
-# all at once as nproc gives, each under its run's libraries at the search
-# temperature and supplies
-proc ::lengthsizer::characterise::search_staircases {sizes tables search named model netlist folder jobs} {
+# A drive of trim.csv: dBm to 0.01 dB, or none where no step crossed
+proc ::lengthsizer::characterise::drive {value} {
+    expr {$value eq "" ? "none" : [format %.2f $value]}
+}
+
+# The deck of one staircase at f0 of RUN at CODE over LEVELS in its folder
+# under FOLDER, at CONDITIONS (a dict with temp, vdd and vdd_lv) or, where
+# CONDITIONS is empty, at the run's own; returns {folder deck}
+proc ::lengthsizer::characterise::staircase_deck {sizes tables run code levels conditions model netlist folder} {
+    set header [run_header $tables $run $conditions]
+    set text [::lengthsizer::power::search_deck $sizes "bin/lengthsizer trim" $code $levels]
+    set run_folder [file join $folder [lindex $run 0] [expr {$conditions eq "" ? "own" : "code$code"}]]
+    ::lengthsizer::spill [file join $run_folder dpa_pwr.sp] "[deck $text $header [list $model $netlist]]\n"
+    list $run_folder dpa_pwr.sp
+}
+
+# The {temp vcc} that a staircase of RUN at CONDITIONS must print
+proc ::lengthsizer::characterise::staircase_hold {tables run conditions} {
+    if {$conditions ne ""} {
+        return [list [dict get $conditions temp] [dict get $conditions vdd]]
+    }
+    lassign [supplies $tables [lindex $run 0]] vdd
+    list [lindex $run 2] $vdd
+}
+
+# The staircase of each {run code} of JOBS at f0 over the wide levels, all
+# at once as nproc gives, each under its run's libraries at CONDITIONS (a
+# dict with temp, vdd and vdd_lv), or at its own where CONDITIONS is empty
+proc ::lengthsizer::characterise::staircases {sizes tables conditions named model netlist folder jobs} {
     set list {}
+    set holds {}
     foreach job $jobs {
         lassign $job name code
-        set header [run_header $tables [dict get $named $name] $search]
-        set text [::lengthsizer::power::search_deck $sizes "bin/lengthsizer trim" $code]
-        set run_folder [file join $folder $name code$code]
-        ::lengthsizer::spill [file join $run_folder dpa_pwr.sp] "[deck $text $header [list $model $netlist]]\n"
-        lappend list [list $run_folder dpa_pwr.sp]
+        set run [dict get $named $name]
+        lappend list [staircase_deck $sizes $tables $run $code [::lengthsizer::power::wide_levels] $conditions \
+            $model $netlist $folder]
+        lappend holds [staircase_hold $tables $run $conditions]
     }
-    lmap log [::lengthsizer::ngspice::run_many $list] {
-        ::lengthsizer::power::search_figures $log [dict get $sizes spec.f0] [dict get $search temp] [dict get $search vdd]
+    lmap log [::lengthsizer::ngspice::run_many $list] hold $holds {
+        ::lengthsizer::power::search_figures $log [dict get $sizes spec.f0] {*}$hold
     }
+}
+
+# One staircase at f0 of the run NAME at CODE over LEVELS at the run's own
+# temperature and supplies, for a study; returns its log after the checks
+# of the search's staircases
+proc ::lengthsizer::characterise::staircase {sizes tables netlist folder name code levels} {
+    set model [inputs $netlist]
+    set found ""
+    foreach run [runs $tables] {
+        if {[lindex $run 0] eq $name} {
+            set found $run
+        }
+    }
+    if {$found eq ""} {
+        error "no run named '$name'"
+    }
+    ::lengthsizer::bench::valid_code "peaking code" $code [dict get $sizes bias.code_max]
+    foreach level $levels {
+        if {![string is double -strict $level]} {
+            error "level '$level' is not a number"
+        }
+    }
+    set log [lindex [::lengthsizer::ngspice::run_many [list [staircase_deck $sizes $tables $found $code $levels "" \
+        $model $netlist $folder]]] 0]
+    ::lengthsizer::power::search_figures $log [dict get $sizes spec.f0] {*}[staircase_hold $tables $found ""]
+    return $log
+}
+
+# The evaluator of the search: the staircases at the search conditions
+proc ::lengthsizer::characterise::search_staircases {sizes tables search named model netlist folder jobs} {
+    staircases $sizes $tables $search $named $model $netlist $folder $jobs
+}
+
+# The figures of the chosen code of each run of FOUND at the run's own
+# temperature and supplies, with own 1 where that took a staircase of its
+# own and 0 where the run's conditions are the search's and its search
+# staircase serves
+proc ::lengthsizer::characterise::own_staircases {sizes tables search named model netlist folder found} {
+    set jobs {}
+    set result [dict create]
+    dict for {name chosen} $found {
+        set run [dict get $named $name]
+        lassign [supplies $tables $name] vdd vdd_lv
+        if {[lindex $run 2] == [dict get $search temp] && $vdd == [dict get $search vdd]
+                && $vdd_lv == [dict get $search vdd_lv]} {
+            set code [dict get $chosen code]
+            dict set result $name [dict merge [dict get $chosen scores $code] {own 0}]
+        } else {
+            lappend jobs [list $name [dict get $chosen code]]
+        }
+    }
+    if {[llength $jobs] > 0} {
+        foreach job $jobs figures [staircases $sizes $tables "" $named $model $netlist $folder $jobs] {
+            dict set result [lindex $job 0] [dict merge $figures {own 1}]
+        }
+    }
+    return $result
 }
 
 proc ::lengthsizer::characterise::trim_report {rows} {
@@ -409,7 +501,8 @@ proc ::lengthsizer::characterise::trim_report {rows} {
 
 # dpa_pwr on one netlist at the locked corners, or at every run with ALL,
 # each run's deck with its trim table from TRIMS (run name to the table as
-# read_trim gives it), as many runs at once as nproc gives; the figures
+# read_trim gives it) and, with ALL, the wide steps up to 8 dBm in its
+# staircases, as many runs at once as nproc gives; the figures
 # come from each log as signoff's post step takes them. At tt dpa_sp runs
 # too, because the gain of the first step must agree with its s21 within
 # gain_agreement.
@@ -425,7 +518,8 @@ proc ::lengthsizer::characterise::power {sizes tables netlist folder trims {all 
             error "no trim table for run $name"
         }
         set table [dict get $trims $name]
-        set text [::lengthsizer::power::dpa_pwr $sizes "bin/lengthsizer power" $table]
+        set extra [expr {$all ? $::lengthsizer::power::wide : {}}]
+        set text [::lengthsizer::power::dpa_pwr $sizes "bin/lengthsizer power" $table "" $extra]
         ::lengthsizer::spill [file join $run_folder dpa_pwr.sp] "[deck $text $header [list $model $netlist]]\n"
         lappend names $name
         lappend jobs [list $run_folder dpa_pwr.sp]
@@ -480,19 +574,43 @@ proc ::lengthsizer::characterise::gain_check {results} {
         $power $small $gain_agreement [expr {$pass ? "met" : "NOT MET"}]]
 }
 
+# The first step's gain at tt in the trim table's own staircase against
+# dpa_sp's s21 of the same run in RESULTS, {pass text}
+proc ::lengthsizer::characterise::table_gain_check {trim results} {
+    set gain ""
+    foreach row [dict get $trim rows] {
+        if {[dict get $row corner] eq "tt"} {
+            set gain [dict get $row gain]
+        }
+    }
+    if {$gain eq ""} {
+        error "the trim table holds no tt row for the gain check"
+    }
+    if {![dict exists $results tt gain_db_tool]} {
+        error "no tt run of dpa_sp to hold the trim table's gain against"
+    }
+    gain_check [dict create tt [dict create gain_low_db $gain gain_sp_db [dict get $results tt gain_db_tool]]]
+}
+
 proc ::lengthsizer::characterise::power_report {verdicts results netlist} {
     set lines [list [report $verdicts $results "dpa_pwr on $netlist"] "" [lindex [gain_check $results] 1] "" \
-        [format "%-10s %8s %8s %8s %8s %8s %8s %8s %5s %5s" run psat pae_pk pae_bo5 op1db vce_pk cb_shift gain_lo table code]]
+        [format "%-10s %8s %8s %8s %8s %8s %8s %8s %8s %5s %5s" run psat pae_pk pae_bo5 op1db vce_pk cb_shift gain_lo \
+            cross table code]]
     dict for {run figures} $results {
         set op1db [expr {[dict exists $figures op1db_dbm] ? [format %.2f [dict get $figures op1db_dbm]] : "none"}]
-        lappend lines [format "%-10s %8.2f %8.2f %8.2f %8s %8.3f %8.3f %8.2f %5d %5d" $run \
+        set cross [expr {[dict exists $figures cross_pin_dbm] ? [format %.2f [dict get $figures cross_pin_dbm]] : "none"}]
+        lappend lines [format "%-10s %8.2f %8.2f %8.2f %8s %8.3f %8.3f %8.2f %8s %5d %5d" $run \
             {*}[lmap name {psat_dbm pae_peak_pct pae_bo5_pct} {dict get $figures $name}] $op1db \
-            {*}[lmap name {vce_peak_v cb_shift_v gain_low_db trim_table_code trim_code} {dict get $figures $name}]]
+            {*}[lmap name {vce_peak_v cb_shift_v gain_low_db} {dict get $figures $name}] $cross \
+            {*}[lmap name {trim_table_code trim_code} {dict get $figures $name}]]
     }
-    lappend lines "" "psat and op1db in dBm, PAE in %, vce_pk the greatest Vce of the output HBTs in V, cb_shift the CB" \
-        "base at full drive less its quiescent value in V, gain_lo the gain of the first step at f0 in dB" \
-        "table the peaking code of the trim table for the run, code the one that the deck's search chose" \
-        "and the staircases ran at; op1db and vce_peak are stretch rows, printed only," \
-        "and op1db is none where the gain at f0 never falls 1 dB within the staircase"
+    lappend lines "" "psat, pae_pk, pae_bo5 and vce_pk are read over the usable drive, where no HBT has more than\
+        $::lengthsizer::loadline::bvcbo V" \
+        "from collector to base; psat and op1db in dBm, PAE in %, vce_pk the greatest Vce of any HBT in V, cb_shift" \
+        "the largest CB base shift from its quiescent value over the usable steps in V, gain_lo the gain of the" \
+        "first step at f0 in dB, cross the least drive of the band at which the greatest Vcb reaches the limit" \
+        "in dBm (none where no staircase reaches it), table the peaking code of the trim table for the run, code" \
+        "the one that the deck's search chose and the staircases ran at; op1db and vce_peak are stretch rows," \
+        "printed only, and op1db is none where the gain at f0 never falls 1 dB within the staircase"
     join $lines \n
 }

@@ -22,11 +22,16 @@ block and bias_dac, the two 4-bit DACs that set the quiescent current of
 both stages and the CB bias. The benches dpa_sp and dpa_bias run on it at
 the eleven corner runs, and signoff judges it on the schematic. Its ports
 are listed in the note Whole PA, section Ports. The power bench dpa_pwr
-(the note Power bench) runs drive staircases at the three locked corners.
-`lengthsizer trim` searches the peaking bias code of each corner at
-26.5 GHz, 27 C and nominal supplies into build/ka_dpa/trim.csv, and
-dpa_pwr repeats the search over that code and its two neighbours inside
-its deck before it holds the chosen code at all three frequencies.
+(the note Power bench) drives it with staircases of input power and reads
+the large-signal rows over the usable drive, where no HBT has more than
+3.8 V from collector to base. `lengthsizer trim` searches the peaking bias
+code of each corner at 26.5 GHz, 27 C and nominal supplies into
+build/ka_dpa/trim.csv, with the drive at which each corner crosses 3.8 V,
+and dpa_pwr repeats the search over that code and its two neighbours
+inside its deck before it holds the chosen code at all three frequencies.
+
+A specification is refused before anything is written when the CE device
+of the cascode would see more than vce_ce_max from collector to emitter.
 
 The cells are divider, carrier, peaking, trap, tl1, tl2, tl3,
 carrier_inverter, bias_dac and dpa, each with its schematic and symbol in
@@ -62,9 +67,13 @@ does not fail the build.
 | estimates | the drawn RF wires and the extracted node capacitances against the estimates the sizing used |
 | stages | both stage benches on xschem's netlists at the same eleven runs as characterise, a report with no limits of its own that fails only when a run fails |
 | characterise | every divider row of signoff/dpa.limits.toml at the three corners and at each model library's two extremes, on the schematic, the extracted netlist, and the extracted netlist with its RF wires put back as series L and R |
-| trim | the peaking code search of each locked corner on xschem's netlist of dpa, coarse then fine, at most seven staircases a corner, into build/ka_dpa/trim.csv and the datasheet's table build/ka_dpa/trim_table.md; it fails when a staircase fails its settling or line check |
-| power | dpa_pwr with the trim table at the three locked corners on xschem's netlist of dpa, against the rows psat, pae_peak and pae_bo5, and the gain of the first step at tt against dpa_sp's s21 within 0.3 dB; `make power-corners` searches and runs all eleven runs outside `make` |
-| dpa | dpa_sp, at the carrier's code and the trimmed peaking code of build/ka_dpa/trim.csv (the library runs take tt's row), and dpa_bias on xschem's netlist of dpa at the same eleven runs, against the rows gain, s11, k_band, delta_band, k_wide, delta_wide and bias_mismatch (nominal) of signoff/dpa.limits.toml and four own rows: split imbalance of the stage inputs at most 0.5 dB, lv drains at most 1 uV above vdd_lv, DAC saturation margin at least 0.2 V, and CE current with en low at most 1 uA |
+| trim | the peaking code search of each locked corner on xschem's netlist of dpa, coarse then fine, at most seven staircases a corner scored over the usable drive, then the chosen code once at the corner's own temperature and supplies, into build/ka_dpa/trim.csv and the datasheet's table build/ka_dpa/trim_table.md; it fails when a staircase fails its settling or line check or has no usable part |
+| dpa | dpa_sp, at the carrier's code and the trimmed peaking code of build/ka_dpa/trim.csv (the library runs take tt's row), and dpa_bias on xschem's netlist of dpa at the same eleven runs, against the rows gain, s11, k_band, delta_band, k_wide, delta_wide and bias_mismatch (nominal) of signoff/dpa.limits.toml and five own rows: split imbalance of the stage inputs at most 0.5 dB, lv drains at most 1 uV above vdd_lv, DAC saturation margin at least 0.2 V, CE current with en low at most 1 uA, and dpa_sp's gain at tt against the first step of the trim table's own staircase at tt within 0.3 dB |
+
+signoff runs dpa_pwr at the locked corners and in its mismatch samples, so
+`make` does not run it again. `make power-corners` searches and runs
+dpa_pwr at all eleven runs, with the steps up to 8 dBm in every staircase,
+outside `make`.
 
 The command itself is `bin/lengthsizer`:
 
