@@ -2,6 +2,7 @@ source [file join [file dirname [info script]] common.tcl]
 
 set f0 26.5e9
 set frequencies {24.25e9 26.5e9 27.5e9}
+set levels {-20 -8 -6 -4 -2 0 2 4 6 8}
 
 # A log of pwr_ lines. STEPS is a dict of frequency to a list of
 # {pin pout pdc ?vcb?} in dBm, W, W and V (see step_line); both windows
@@ -28,12 +29,12 @@ proc synthetic {steps {quiescent 2.145} {move {}} {ratio 60.0} {vce 3.0}} {
     join $lines \n
 }
 
-# A staircase at the wide levels: gain G dB below the top step, PSAT dBm
+# A staircase at the levels above: gain G dB below the top step, PSAT dBm
 # at the top step, a fixed supply power and, where VCBS is given, each
 # step's greatest Vcb
 proc staircase {gain psat pdc {vcbs {}}} {
     set list {}
-    set levels [::lengthsizer::power::wide_levels]
+    set levels $::levels
     set top [lindex $levels end]
     set k 0
     foreach pin $levels {
@@ -50,7 +51,7 @@ proc one {list} {
 }
 
 # ARITHMETIC
-# Hand calculation at one frequency: the wide levels -20, -8 to 8 dBm in
+# Hand calculation at one frequency: the levels -20, -8 to 8 dBm in
 # 2 dB steps with 10 dB of gain give -10, 2 to 16 dBm, and the top step
 # 18 dBm. Psat is 18 dBm and the back-off point 13 dBm lies halfway
 # between 12 and 14 dBm. PAE of a step is (Pout - Pin)/Pdc: at 12 dBm out

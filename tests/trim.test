@@ -121,19 +121,38 @@ test trim-2.3 {an evaluator that returns too few results fails} -body {
     ::lengthsizer::power::search one [list apply {{jobs} {list}}] $psat_min 15
 } -returnCodes error -match glob -result {*asked for 3 staircases and got 0*}
 
+# The coarse stage runs the wide staircase; each fine stage runs a window
+# around the crossing and back-off drives of the best code so far, which
+# the evaluator gets with each job
+proc recorded {table calls jobs} {
+    upvar #0 $calls list
+    lappend list $jobs
+    tabulated $table ::counts $jobs
+}
+
+test trim-2.5 {the fine stages pass the best code's crossing and back-off drives with each job} -body {
+    set table [dict create one [surface 6]]
+    set ::jobs {}
+    set ::counts [dict create]
+    set found [::lengthsizer::power::search one [list recorded $table ::jobs] $psat_min 15]
+    set best [dict get $found one scores 7]
+    list [lmap stage $::jobs {llength [lindex $stage 0]}] \
+        [expr {[lindex $::jobs 1 0 2] eq [list [dict get $best cross_pin_dbm] [dict get $best backoff_pin_dbm]]}]
+} -result {{2 3 3} 1}
+
 # Each code is scored over its own usable part. Code 2 has the higher Psat
 # and PAE over the whole staircase, but its greatest Vcb passes 3.8 V
-# between -2 and 0 dBm in, so its usable Psat of about 10 dBm misses the
+# halfway between -1 and 2 dBm in, so its usable Psat of about 11 dBm misses the
 # 13 dBm row and code 3, which never crosses, wins; in the other order of
 # codes the same holds.
 test trim-2.4 {the search scores each code over its usable part, the crossing code first and last} -body {
-    set crossing {3.0 3.0 3.0 3.0 3.6 4.0 4.4 4.8 5.2 5.6}
+    set crossing {3.0 3.0 3.0 3.0 3.6 4.0 4.4 4.8}
     set early [::lengthsizer::power::frequency_figures $f0 [surface_steps 17.0 40.0 $crossing]]
     set late [::lengthsizer::power::frequency_figures $f0 [surface_steps 16.0 30.0]]
     list [format %.2f [dict get $early cross_pin_dbm]] [expr {[dict get $early psat_dbm] < $psat_min}] \
         [::lengthsizer::power::choose [dict create 2 $early 3 $late] $psat_min] \
         [::lengthsizer::power::choose [dict create 2 $late 3 $early] $psat_min]
-} -result {-1.00 1 3 2}
+} -result {0.50 1 3 2}
 
 # TRIM TABLE
 proc trim_text {args} {
@@ -239,11 +258,11 @@ test trim-4.7 {an analysis within 0.01 C and 0.1 mV of its conditions passes, ju
         [catch {::lengthsizer::power::check_conditions search {27 3.29989} 27 3.3}]
 } -result {0 1 1 1 1}
 
-# The same search with every searched staircase crossing 3.8 V between -2
-# and 0 dBm in: the deck's scores over the usable part pass, and a deck
+# The same search with every searched staircase crossing 3.8 V between -1
+# and 2 dBm in: the deck's scores over the usable part pass, and a deck
 # that scored the whole staircase fails
 test trim-4.8 {the in-deck score over the usable part passes, one over the whole staircase fails} -body {
-    set crossing {3.0 3.0 3.0 3.0 3.6 4.0 4.4 4.8 5.2 5.6}
+    set crossing {3.0 3.0 3.0 3.0 3.6 4.0 4.4 4.8}
     set whole [dict get [::lengthsizer::power::frequency_figures $f0 [surface_steps 17.0 30.0]] pae_bo5_pct]
     list [dict get [::lengthsizer::power::figures [search_log 85 3.135 3 {2 3 4} 2 27 "" $crossing] $f0] trim_code] \
         [catch {::lengthsizer::power::figures [search_log 85 3.135 3 {2 3 4} 2 27 $whole $crossing] $f0} message] \
