@@ -29,6 +29,10 @@ namespace eval ::lengthsizer::power {
     variable fine_hold 2.0e-9
     variable cycles 12
     variable step 1e-12
+    # With 1 ps edges the step from 5 to 8 dBm stopped tt's search at code 7
+    # 0.8 ns later on a time step too small in a carrier CE device; with
+    # 20 ps edges the same deck ran.
+    variable edge 20e-12
 
     # A step fails the run when its fundamental moves more than settle_limit
     # between the two windows, or when any line at a sixth of the drive
@@ -140,10 +144,11 @@ proc ::lengthsizer::power::window_levels {cross backoff {extra {}}} {
 }
 
 # Deck parameters pin0.. of the levels and amp0.. of the source's
-# open-circuit amplitude, and the PWL that steps through them with 1 ps
-# edges at the ends of HOLDS; alterparam on pin0.. and a reset change the
+# open-circuit amplitude, and the PWL that steps through them with edges
+# at the ends of HOLDS; alterparam on pin0.. and a reset change the
 # staircase
 proc ::lengthsizer::power::staircase_lines {levels holds} {
+    variable edge
     set count [llength $levels]
     set pins {}
     set amps {}
@@ -156,7 +161,7 @@ proc ::lengthsizer::power::staircase_lines {levels holds} {
         set end [level_end $holds $k]
         lappend points [format %.6g $end] "{amp$k}"
         if {$k + 1 < $count} {
-            lappend points [format %.6g [expr {$end + 1e-12}]] "{amp[expr {$k + 1}]}"
+            lappend points [format %.6g [expr {$end + $edge}]] "{amp[expr {$k + 1}]}"
         }
     }
     list ".param [join $pins { }]" ".param [join $amps { }]" "Vamp amp 0 pwl([join $points { }])"

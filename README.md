@@ -89,9 +89,15 @@ The command itself is `bin/lengthsizer`:
     tclsh bin/lengthsizer trim build/ka_dpa/sizes.tcl build/xschem/dpa.spice signoff/dpa.limits.toml -csv build/ka_dpa/trim.csv
     tclsh bin/lengthsizer power build/ka_dpa/sizes.tcl build/xschem/dpa.spice signoff/dpa.limits.toml build/ka_dpa/trim.csv
     tclsh bin/lengthsizer power build/ka_dpa/sizes.tcl build/xschem/dpa.spice signoff/dpa.limits.toml -all
+    tclsh bin/lengthsizer staircase build/ka_dpa/sizes.tcl build/xschem/dpa.spice signoff/dpa.limits.toml tt 7 -20 -4 -1 2 3 4
     tclsh bin/lengthsizer pwr-figures build/ka_dpa/sizes.tcl [LOG]
     tclsh bin/lengthsizer wires NETLIST build/layout/divider_wires.txt -o WIRED_NETLIST
     tclsh bin/lengthsizer estimates build/ka_dpa/sizes.tcl build/layout/divider_wires.txt NETLIST
+
+`staircase` runs one staircase at f0 of a named run at its own
+temperature and supplies, at the given peaking code and input levels in
+dBm, and prints its figures and its Doherty action, for studies of the
+design.
 
 A specification is a file of `key value` lines (see spec/ka_dpa.tcl). The
 reader refuses a missing or unknown key, a non-positive impedance or
