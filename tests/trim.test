@@ -121,25 +121,6 @@ test trim-2.3 {an evaluator that returns too few results fails} -body {
     ::lengthsizer::power::search one [list apply {{jobs} {list}}] $psat_min 15
 } -returnCodes error -match glob -result {*asked for 3 staircases and got 0*}
 
-# The coarse stage runs the wide staircase; each fine stage runs a window
-# around the crossing and back-off drives of the best code so far, which
-# the evaluator gets with each job
-proc recorded {table calls jobs} {
-    upvar #0 $calls list
-    lappend list $jobs
-    tabulated $table ::counts $jobs
-}
-
-test trim-2.5 {the fine stages pass the best code's crossing and back-off drives with each job} -body {
-    set table [dict create one [surface 6]]
-    set ::jobs {}
-    set ::counts [dict create]
-    set found [::lengthsizer::power::search one [list recorded $table ::jobs] $psat_min 15]
-    set best [dict get $found one scores 7]
-    list [lmap stage $::jobs {llength [lindex $stage 0]}] \
-        [expr {[lindex $::jobs 1 0 2] eq [list [dict get $best cross_pin_dbm] [dict get $best backoff_pin_dbm]]}]
-} -result {{2 3 3} 1}
-
 # Each code is scored over its own usable part. Code 2 has the higher Psat
 # and PAE over the whole staircase, but its greatest Vcb passes 3.8 V
 # halfway between -1 and 2 dBm in, so its usable Psat of about 11 dBm misses the

@@ -13,8 +13,11 @@ namespace eval ::lengthsizer::bias {
     variable switch {w 2e-6 l 0.13e-6 ng 1}
 
     # First codes: the carrier's class AB quiescent current at code 10, the
-    # peaking stage's class C one at code 1
-    variable codes {carrier 10 peaking 1}
+    # peaking stage's class C one at code 6. Read over the usable drive, the
+    # trim search found codes 2 to 9 at the locked corners, where the
+    # peaking input network sized at code 1 left the stage-input split
+    # 0.52 dB out of balance (design review row 57).
+    variable codes {carrier 10 peaking 6}
 
     # The hv cascode gates sit one hv diode above ground, fed from Vcc. The
     # cascodes are wide, so that the lv legs keep 0.2 V of saturation margin

@@ -409,20 +409,17 @@ proc ::lengthsizer::characterise::staircase_hold {tables run conditions} {
     list [lindex $run 2] $vdd
 }
 
-# The staircase of each {run code ?window?} of JOBS at f0, over the window
-# of the {crossing back-off} drives where a job gives them and the wide
-# levels elsewhere, all at once as nproc gives, each under its run's
-# libraries at CONDITIONS (a dict with temp, vdd and vdd_lv), or at its own
-# where CONDITIONS is empty
+# The staircase of each {run code} of JOBS at f0 over the wide levels, all
+# at once as nproc gives, each under its run's libraries at CONDITIONS (a
+# dict with temp, vdd and vdd_lv), or at its own where CONDITIONS is empty
 proc ::lengthsizer::characterise::staircases {sizes tables conditions named model netlist folder jobs} {
     set list {}
     set holds {}
     foreach job $jobs {
-        lassign $job name code window
+        lassign $job name code
         set run [dict get $named $name]
-        set levels [expr {$window eq "" ? [::lengthsizer::power::wide_levels] :
-            [::lengthsizer::power::window_levels {*}$window]}]
-        lappend list [staircase_deck $sizes $tables $run $code $levels $conditions $model $netlist $folder]
+        lappend list [staircase_deck $sizes $tables $run $code [::lengthsizer::power::wide_levels] $conditions \
+            $model $netlist $folder]
         lappend holds [staircase_hold $tables $run $conditions]
     }
     lmap log [::lengthsizer::ngspice::run_many $list] hold $holds {

@@ -953,10 +953,11 @@ proc ::lengthsizer::power::choose {scores psat_min} {
 # run: the coarse codes, then two codes stride 2 either side of the best,
 # then two codes stride 1 either side of the best. RUNS are searched side
 # by side; EVALUATE is a command prefix called with a list of {run code}
-# pairs, to which the fine stages add the best code's {crossing back-off}
-# drives for a window staircase, and returns, in the same order, a dict with
-# psat_dbm, pae_bo5_pct, cross_pin_dbm, backoff_pin_dbm and gain_low_db for
-# each. Returns a dict of run to {code C scores S}.
+# pairs and returns, in the same order, a dict with psat_dbm, pae_bo5_pct,
+# cross_pin_dbm, backoff_pin_dbm and gain_low_db for each. Every stage
+# runs the same staircase, because a code scored on a window of 1 dB steps
+# read up to 0.5 PAE points above its neighbours scored on the wide one
+# (design review row 56). Returns a dict of run to {code C scores S}.
 namespace eval ::lengthsizer::power {
     variable coarse {2 7 12}
     variable strides {2 1}
@@ -976,15 +977,9 @@ proc ::lengthsizer::power::search {runs evaluate psat_min code_max} {
                 set middle [dict get $best $run]
                 set codes [list [expr {$middle - $stage}] [expr {$middle + $stage}]]
             }
-            # the fine stages run a window around the best code's crossing
-            set window {}
-            if {$stage ne "coarse"} {
-                set window [list [dict get $scores $run $middle cross_pin_dbm] \
-                    [dict get $scores $run $middle backoff_pin_dbm]]
-            }
             foreach code $codes {
                 if {$code >= 0 && $code <= $code_max && ![dict exists $scores $run $code]} {
-                    lappend jobs [list $run $code {*}[expr {$window eq "" ? "" : [list $window]}]]
+                    lappend jobs [list $run $code]
                 }
             }
         }
@@ -994,7 +989,7 @@ proc ::lengthsizer::power::search {runs evaluate psat_min code_max} {
                 error "power: the search asked for [llength $jobs] staircases and got [llength $results]"
             }
             foreach job $jobs result $results {
-                dict set scores {*}[lrange $job 0 1] [dict filter $result key psat_dbm pae_bo5_pct cross_pin_dbm backoff_pin_dbm gain_low_db]
+                dict set scores {*}$job [dict filter $result key psat_dbm pae_bo5_pct cross_pin_dbm backoff_pin_dbm gain_low_db]
             }
         }
         foreach run $runs {

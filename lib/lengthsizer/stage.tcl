@@ -5,7 +5,7 @@ namespace eval ::lengthsizer::stage {
     # Quiescent current of each emitter at the first bias code: deep class AB
     # for the carrier, a few uA for the peaking stage in class C. The stage
     # bench runs at what the bias DAC gives at that code.
-    variable quiescent {carrier 0.125e-3 peaking 1e-6}
+    variable quiescent {carrier 0.125e-3 peaking 6e-6}
 
     # The RC stabiliser is R1 in parallel with C1 in series with the CE bases.
     # With omega R1 C1 = 2 it adds R1/5 of resistance at f0, which brings the
