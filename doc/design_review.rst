@@ -7,7 +7,10 @@ review of the changed plan. Rows 15 to 20 and 26 to 30 are what building the
 divider and the stages showed, rows 31 to 39 what building the whole PA
 and its bias DAC at schematic level showed, rows 40 to 47 what its
 power bench, its trim search and its faults showed, and row 48 what a CI
-run showed. Each row keeps its failing case
+run showed. Rows 49 to 55 are the review of release 0.2 and of the plan for
+release 1.0 (row 49 its measurement, row 50 a bad specification that the sizing took,
+rows 51 to 55 its findings), and rows 56 and 57 what reading the power
+rows over the usable drive showed. Each row keeps its failing case
 and the test or run that covers it. Where the part is not built yet, the
 row names the part that will carry the test, and the rule stands on
 signoff/pending until then. Unless a row says otherwise, its figures come
@@ -501,10 +504,13 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
        gives 14.05 dBm at 3.86 V), 13.52 dBm at slow_hot (4 dBm in) and
        12.95 dBm at fast_cold (-6 dBm in).
      - high
-     - None yet. The top step has to be bounded by the voltage budget, and
-       Psat and the back-off point then measured below it.
-     - dpa_pwr prints vce_peak_v at every corner (stretch row, missed), and
-       the pending row lengthsizer:stretch:vce_peak.
+     - The rows are read over the usable drive, up to the drive where the
+       greatest Vcb of any HBT reaches 3.8 V (row 49), and the staircase of
+       signoff's deck stops 2 dB above that drive. vce_peak stays a missed
+       stretch row: at a Vcb of 3.8 V the CB device's Vce is about 4.6 V.
+     - dpa_pwr prints the greatest Vcb and Vce of each group at every step
+       and vce_peak_v at every corner, and the pending row
+       lengthsizer:stretch:vce_peak.
    * - 41
      - The CB base moves more than 50 mV at full drive
      - The CB base falls 66 mV at slow_hot and 29 mV at tt and rises 34 mV at
@@ -517,6 +523,8 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
        paid for in Pdc.
      - dpa_pwr's cb_shift_v at every corner (the note Power bench), and the
        pending row lengthsizer:stretch:vce_peak, which carries finding 7.
+       Read over the usable steps, the shift is -62 mV at slow_hot, -10 mV
+       at tt and +6 mV at fast_cold (signoff's run of 2026-12-20).
    * - 42
      - Steps of 1.2 ns do not settle
      - The step to -4 dBm at 24.25 GHz moved 0.10 dB between its two
@@ -595,9 +603,10 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
        0.6 dB early on the eleven-step curve (the note Power bench, section
        Back-off point on the staircase, 2026-12-20).
      - low
-     - None yet. The error reads PAE low, on the safe side of pae_bo5, and
-       alike for every code of the search. A step at -3 dBm would close the
-       gap at 3 ns more a staircase, about a fifth more power-bench time.
+     - signoff's staircase puts a pair of steps 1 dB apart around each run's
+       back-off point (row 53). The wide staircase of the search in `make`
+       has 3 dB steps, so its scores keep an error of this kind, alike for
+       every code it compares.
      - The eleven-step run above; tests/trim.test (trim-2.1) holds the
        interpolation within 0.2 dB only on a tabulated surface with no
        Doherty knee, where it reads 0.13 dB off.
@@ -618,3 +627,144 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
      - An strace of the PCell step with TMPDIR set showed every
        *_code_pre.py written and removed in that folder; .ci/run on 2 cores,
        whose faults check builds the four faults side by side.
+   * - 49
+     - Psat read at a drive beyond BVCBO
+     - At tt, 26.5 GHz and peaking code 0 the largest Pout of the staircase,
+       18.47 dBm at 8 dBm in, had the carrier CB device at 6.10 V of Vce,
+       about 5.2 V from collector to base against the kit's least BVCBO of
+       3.8 V. Vce reached 3.8 V at 13.96 dBm out and Vcb at about 15.2 dBm
+       (the review of release 0.2, 0.25 dB steps near the crossing).
+     - high
+     - The rows are read over the usable drive. dpa_pwr prints the greatest
+       Vcb and Vce of each device group at every step, the crossing of 3.8 V
+       is interpolated on the Pin axis between the two steps around it, and
+       psat, pae_peak, pae_bo5 and vce_peak are read below it (the note
+       Power bench, section Usable drive). The locked rows say so.
+     - tests/power.test: power-7.0 (3.799 and 3.801 V), power-7.1 and
+       power-7.2 (the greatest over the groups, both orders), power-7.3 (a
+       crossing against the hand value), power-7.4 (no crossing), power-7.5
+       (past 3.8 V at the first step fails), power-7.6 (fine and coarse),
+       power-4.x (garbled and missing lines), power-5.2 (Vcb and Vce on the
+       pad by hand); signoff's run of 2026-12-20 reads psat over the usable
+       drive at 16.71, 15.97 and 16.72 dBm at tt, slow_hot and fast_cold.
+       At tt and 26.5 GHz a staircase of 0.25 dB steps around the crossing
+       gave Psat 0.09 dB above the window's interpolated one (the note
+       Power bench, section Figures).
+   * - 50
+     - A 10 V supply is sized
+     - vcc 10 lifted the window's CB base to about 8.8 V and left the CE
+       device near 7.8 V; the stage bench then failed in ngspice and left
+       build output.
+     - medium
+     - The specification has vce_ce_max, the least BVCBO of npn13G2 (SG13G2
+       process specification, section 3.1), and the load line refuses a CB
+       base above it before anything is written; the CE collector rises
+       towards the CB base when the CE device turns off.
+     - tests/loadline.test (loadline-1.9 and 1.10, Vcc 5.02 and 5.03 V
+       either side of the bound, loadline-1.11, the bound read from the
+       specification) and tests/spec.test (spec-3.15.x and spec-3.23, the key
+       missing or garbled, spec-3.24, vcc 10 refused with no output folder).
+   * - 51
+     - The usable drive bounds only the crest
+     - At the Vce crossing of the review the carrier swings 35.2 mA x 69 ohm
+       = 2.4 V and its CB trough is at 0.13 V of Vce, below the window's
+       0.5 V, so that Psat is a saturated carrier alone.
+     - high
+     - dpa_pwr prints the lowest Vce of each CB group at every step and the
+       Doherty action (both fundamental collector currents, the carrier's
+       swing and load). The Doherty repair is to keep the carrier's trough
+       at 0.5 V or more up to the back-off point. At tt and 26.5 GHz the
+       trough is 0.36 and 0.23 V on the steps either side of the back-off
+       point, and the carrier carries 44.4 mA against the peaking stage's
+       24.9 mA at the crossing (signoff's run of 2026-12-20).
+     - The Doherty action table of dpa_pwr at each locked corner (signoff's
+       post step prints it); the repair is the next issue.
+   * - 52
+     - No run sees the inductance inside a cell
+     - 40 pH in a CB decoupling path took K from 1.27 to -0.61 at 65 GHz
+       (row 6), and 80 um of lead at about 0.5 pH/um is 40 pH, yet only
+       spirals and the wires between cells were written back.
+     - high
+     - None yet. The emitter straps, the path from the CB bases through
+       their decoupling to ground and the collector bus are to be written
+       back from the drawn geometry into each stage's and the PA's wired
+       run.
+     - The stage layouts of release 1.0 will carry it: a wired-run case
+       with 40 pH on the CB decoupling that must fail k_wide, and the drawn
+       lead inductances in the layout note.
+   * - 53
+     - 1 dB steps around an unknown crossing break the run budget
+     - The crossing's drive follows the gain (7.9 dB at slow_hot to 15.3 dB
+       at fast_cold), so covering it in 1 dB steps adds about eight 3 ns
+       steps, 7.9 CPU-minutes a run on the schematic.
+     - high
+     - `lengthsizer trim` runs the chosen code once at each corner's own
+       temperature and supplies and stores the crossing and back-off drives
+       in trim.csv. signoff's staircase is the first step, a pair 1 dB apart
+       around the back-off point and 1 dB steps from 2 dB below to 2 dB above
+       the crossing, eight steps; a step 1 dB above the one before holds
+       2.0 ns, and at the search conditions the chosen code's search
+       staircase is the measurement at f0. The steps up to 8 dBm run in
+       `make power-corners`. A crossing outside the window is interpolated
+       between the coarser steps and marked. Every crossing of signoff's
+       run of 2026-12-20 lay between 1 dB steps. BUDGET
+     - tests/power.test (power-8.0 to power-8.3, the window and its holds,
+       power-5.3, the deck follows its row, power-6.4 to power-6.6, the
+       search staircase as the measurement); one `signoff sim` of dpa_pwr
+       and .ci/run on 2 cores, in the note Power bench, section Budget.
+   * - 54
+     - The wired run repeats every binding row in `make`
+     - Seven wired dpa_pwr runs at 5 CPU-minutes beside signoff's spec and
+       faults leave about one minute of the 60 for DRC, LVS and extraction.
+     - high
+     - `make` no longer runs dpa_pwr at the locked corners, which signoff
+       runs; the gain check of the first step against dpa_sp moves to
+       `lengthsizer dpa`, on the trim table's own staircase at tt. The wired
+       run of the whole PA is to be dpa_sp at the three corners and dpa_pwr
+       at slow_hot alone, with the trim.csv code.
+     - .ci/run timed on 2 cores in each closing note; the wired run comes
+       with the PA's layout.
+   * - 55
+     - The floorplan misses 660 um with every margin shared
+     - The peaking row's coils add up to 421 um, six units of at least 13 um
+       separate L1P from L2P, and five shared 30 um margins make at least
+       679 um up to CN and about 800 um with TL3, while the keep-out area sum
+       passes with 22.8 % to spare.
+     - medium (stretch)
+     - None yet. The check before layout is to sum keep-out widths along
+       each row and heights across them, and to read cell outlines once
+       drawn; the tool is to give the turns-against-Q trade of each line
+       spiral.
+     - The passive cells' layout of release 1.0 will carry it: the
+       row-length check with a case just over 660 um, and the width row
+       printed with its figure.
+   * - 56
+     - The trim search compared codes scored on two staircases
+     - With the fine stages of the search on a window of 1 dB steps around
+       the best code's crossing and the coarse stage on the wide staircase,
+       fast_cold's coarse code 12 scored 19.08 % on the wide staircase and
+       its neighbours 11 and 13 scored 18.42 and 18.48 % on the window, and
+       tt's code 7 scored 18.68 % on the wide one against code 8's 19.17 % on
+       the window (`make` of 2026-12-20 with that search), so the choice
+       followed the grid, not the code.
+     - medium
+     - Every stage of the search runs the same wide staircase of 3 dB
+       steps; the deck's own search over three codes runs one window for
+       all of them.
+     - tests/trim.test (trim-2.0 to trim-2.4) on a tabulated surface, and
+       build/characterise/trim.txt of `make`.
+   * - 57
+     - The stage-input split leaves 0.5 dB at the trimmed peaking codes
+     - Read over the usable drive, the trim search moves the peaking code
+       from 0 to between 2 and 9. The peaking input network was sized at
+       code 1, and the split imbalance of dpa_sp grew by about 0.06 dB a
+       code: 0.52 dB at cap_wcs with tt's code 8, against the own row's
+       0.5 dB (`lengthsizer dpa` of 2026-12-20 and a dpa_sp sweep of codes
+       0 to 8 at tt, cap_wcs, res_bcs and hbt_wcs).
+     - medium
+     - The peaking stage is sized at code 6 (6 uA an emitter), the middle of
+       the codes the search finds; the LSB is unchanged. The search then
+       finds codes 2, 1 and 5, and the split imbalance is at most 0.36 dB
+       (cap_bcs) over the eleven runs.
+     - build/characterise/dpa.txt of `make` at the eleven runs against the
+       own split row.

@@ -58,9 +58,8 @@ test faults-2.1 {removed stabiliser misses k_wide in the own corner run} -body {
     set folder [file join $root build tests fault_stabiliser_removed]
     set rows {}
     foreach {corner temp vdd vdd_lv} {tt 27 3.3 1.2 slow_hot 85 3.135 1.08 fast_cold -40 3.465 1.32} {
-        lappend rows [dict create corner $corner temp_c $temp vdd_v $vdd vdd_lv_v $vdd_lv code 0 \
-            psat_dbm 0 pae_bo5_pct 0 search_temp_c 27 search_vdd_v 3.3 search_vdd_lv_v 1.2 \
-            psat_min_dbm 13 staircases 0 scores none]
+        lappend rows [trim_row $corner $temp $vdd 0 vdd_lv_v $vdd_lv psat_dbm 0 pae_bo5_pct 0 staircases 0 \
+            scores none]
     }
     write_file [file join $folder build ka_dpa trim.csv] [::lengthsizer::power::trim_csv $rows]
     set status [catch {tool $folder dpa build/ka_dpa/sizes.tcl build/xschem/dpa.spice \

@@ -215,21 +215,23 @@ with en high and with en low, and then at the tool's codes.
 `lengthsizer dpa` runs both benches on xschem's netlist at the eleven runs
 of the characterisation. The three locked corners take their own Vcc and
 vdd_lv, and each library run takes the typical supplies at 27 C, and with
-them tt's row of the trim table, code 0. It judges
+them tt's row of the trim table, code 2. It judges
 the specification's rows that these benches print, with bias_mismatch at
 the nominal point only, and four rows of its own. `make` writes the report
-to build/characterise/dpa.txt and fails when a row is not met.
+to build/characterise/dpa.txt and fails when a row is not met. It also holds
+the gain of dpa_sp at tt against the first step of the trim table's own
+staircase at tt, within 0.3 dB: 11.489 dB against 11.562 dB.
 
 | row | limit | worst | run |
 |---|---|---|---|
-| gain | at least 6 dB | 7.87 dB | slow_hot |
-| s11 | at most -10 dB | -11.17 dB | cap_bcs |
-| k_band | at least 1.001 | 6.04 | fast_cold |
-| delta_band | at most 0.999 | 0.204 | fast_cold |
-| k_wide | at least 1.001 | 5.28 | fast_cold |
-| delta_wide | at most 0.999 | 0.986 | cap_wcs |
+| gain | at least 6 dB | 7.74 dB | slow_hot |
+| s11 | at most -10 dB | -11.48 dB | cap_bcs |
+| k_band | at least 1.001 | 5.97 | fast_cold |
+| delta_band | at most 0.999 | 0.183 | cap_bcs |
+| k_wide | at least 1.001 | 5.22 | fast_cold |
+| delta_wide | at most 0.999 | 0.985 | cap_wcs |
 | bias_mismatch, nominal | -15 % to 15 % | -1.81 % | mos_ss |
-| split imbalance (own) | at most 0.5 dB | 0.26 dB | fast_cold |
+| split imbalance (own) | at most 0.5 dB | 0.36 dB | cap_bcs |
 | lv headroom (own) | at least -1 uV | 23 nV | mos_ss |
 | DAC margin (own) | at least 0.2 V | 0.274 V | slow_hot |
 | CE current with en low (own) | at most 1 uA | 67 pA | slow_hot |
@@ -239,25 +241,26 @@ headroom row allows ngspice's 1 uV, because en_b sits at vdd_lv with en low.
 
 | run | gain, dB | s11, dB | K band | delta band | K wide | delta wide | split, dB | carrier Iq, mA | error, % | cb, V | DAC margin, V | lv headroom, V | Iq en low, A |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 11.56 | -13.21 | 9.85 | 0.142 | 9.68 | 0.985 | 0.20 | 3.049 | -0.36 | 2.145 | 0.414 | 9.2e-08 | 6.6e-11 |
-| slow_hot | 7.87 | -15.64 | 15.77 | 0.100 | 15.76 | 0.986 | 0.06 | 3.018 | -1.37 | 2.017 | 0.274 | 4.8e-08 | 6.7e-11 |
-| fast_cold | 15.32 | -11.17 | 6.04 | 0.204 | 5.28 | 0.985 | 0.26 | 3.033 | -0.89 | 2.264 | 0.460 | 2.0e-07 | 6.4e-11 |
-| cap_wcs | 11.39 | -14.39 | 9.92 | 0.123 | 9.92 | 0.986 | 0.13 | 3.049 | -0.36 | 2.145 | 0.414 | 9.2e-08 | 6.6e-11 |
-| cap_bcs | 11.39 | -11.17 | 10.35 | 0.190 | 9.54 | 0.984 | 0.25 | 3.049 | -0.36 | 2.145 | 0.414 | 9.2e-08 | 6.6e-11 |
-| res_wcs | 11.61 | -13.29 | 9.71 | 0.141 | 9.53 | 0.985 | 0.25 | 3.045 | -0.49 | 2.150 | 0.394 | 9.2e-08 | 6.6e-11 |
-| res_bcs | 11.51 | -13.14 | 10.01 | 0.144 | 9.86 | 0.985 | 0.15 | 3.052 | -0.25 | 2.139 | 0.429 | 9.2e-08 | 6.5e-11 |
-| hbt_wcs | 10.21 | -12.50 | 11.16 | 0.153 | 11.14 | 0.985 | 0.05 | 3.037 | -0.76 | 2.122 | 0.414 | 9.2e-08 | 6.5e-11 |
-| hbt_bcs | 12.86 | -14.49 | 8.92 | 0.123 | 8.39 | 0.985 | 0.12 | 3.062 | 0.06 | 2.164 | 0.414 | 9.2e-08 | 6.7e-11 |
-| mos_ss | 11.45 | -13.26 | 9.97 | 0.142 | 9.80 | 0.985 | 0.20 | 3.005 | -1.81 | 2.145 | 0.381 | 2.3e-08 | 6.6e-11 |
-| mos_ff | 11.66 | -13.17 | 9.74 | 0.143 | 9.58 | 0.985 | 0.20 | 3.093 | 1.07 | 2.145 | 0.437 | 3.4e-07 | 6.6e-11 |
+| tt | 11.49 | -15.07 | 9.75 | 0.112 | 9.58 | 0.984 | 0.32 | 3.049 | -0.36 | 2.145 | 0.414 | 9.2e-08 | 6.6e-11 |
+| slow_hot | 7.74 | -14.41 | 15.61 | 0.125 | 15.60 | 0.985 | 0.30 | 3.018 | -1.37 | 2.017 | 0.274 | 4.8e-08 | 6.7e-11 |
+| fast_cold | 15.35 | -12.60 | 5.97 | 0.170 | 5.22 | 0.984 | 0.29 | 3.033 | -0.88 | 2.264 | 0.460 | 2.0e-07 | 6.4e-11 |
+| cap_wcs | 11.32 | -16.42 | 9.88 | 0.107 | 9.88 | 0.985 | 0.27 | 3.049 | -0.36 | 2.145 | 0.414 | 9.2e-08 | 6.6e-11 |
+| cap_bcs | 11.32 | -11.48 | 10.19 | 0.183 | 9.37 | 0.983 | 0.36 | 3.049 | -0.36 | 2.145 | 0.414 | 9.2e-08 | 6.6e-11 |
+| res_wcs | 11.55 | -15.11 | 9.63 | 0.112 | 9.45 | 0.985 | 0.34 | 3.045 | -0.49 | 2.151 | 0.394 | 9.2e-08 | 6.6e-11 |
+| res_bcs | 11.43 | -15.04 | 9.89 | 0.113 | 9.73 | 0.984 | 0.29 | 3.052 | -0.25 | 2.139 | 0.429 | 9.2e-08 | 6.5e-11 |
+| hbt_wcs | 10.12 | -14.33 | 10.95 | 0.122 | 10.94 | 0.984 | 0.30 | 3.037 | -0.76 | 2.122 | 0.414 | 9.2e-08 | 6.5e-11 |
+| hbt_bcs | 12.83 | -14.80 | 8.90 | 0.118 | 8.38 | 0.984 | 0.12 | 3.062 | 0.07 | 2.164 | 0.414 | 9.2e-08 | 6.7e-11 |
+| mos_ss | 11.38 | -15.13 | 9.87 | 0.111 | 9.69 | 0.984 | 0.32 | 3.005 | -1.81 | 2.145 | 0.381 | 2.3e-08 | 6.6e-11 |
+| mos_ff | 11.59 | -15.02 | 9.63 | 0.113 | 9.47 | 0.984 | 0.32 | 3.093 | 1.07 | 2.145 | 0.437 | 3.4e-07 | 6.6e-11 |
 
 The figures are those of build/characterise/dpa.txt from `make` of
-2026-12-20, with dpa_sp at the trimmed peaking code 0. Every row is met.
-Against the first peaking code 1, code 0 costs 0.02 to 0.05 dB of gain,
-takes s11 at fast_cold from -11.40 to -11.17 dB and the split imbalance
-there from 0.22 to 0.26 dB: the peaking stage's input network was sized at
-the predicted current of code 1 (the note Stages, trap and lines), and the
-search then chose code 0. The gain is least at slow_hot, where the HBT
+2026-12-20, with dpa_sp at the trimmed peaking code of tt's row, code 2, at
+tt and the library runs, code 1 at slow_hot and code 5 at fast_cold. Every
+row is met. The peaking stage is sized at code 6, the middle of the codes
+that the trim search found over the usable drive with the stage sized at
+code 1 (design review row 57). With the stage sized at code 1 and tt's
+code 8, the split imbalance had reached 0.52 dB at cap_wcs, as each code
+moves it by about 0.06 dB. The gain is least at slow_hot, where the HBT
 library and the temperature both slow the carrier, and K is least at
 fast_cold. The carrier's current stays within 1.81 % of the prediction over
 the runs, and the DAC margin is least at slow_hot, with vdd_lv at 1.08 V.
@@ -267,27 +270,26 @@ the runs, and the DAC margin is least at slow_hot, with vdd_lv at 1.08 V.
 signoff judges dpa on the schematic (its ROW/schematic items) while the
 layout is missing. The figures below are those of `signoff run
 signoff/dpa.toml` on the build of `make` of 2026-12-20, with dpa_sp at the
-trimmed peaking code 0 at every corner (build/signoff/dpa/spec/dpa_sp).
+trimmed peaking code of each corner, 2 at tt, 1 at slow_hot and 5 at
+fast_cold (build/signoff/dpa/spec/dpa_sp).
 
 | row | limit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
-| gain | at least 6 dB | 11.56 | 7.87 | 15.32 |
-| s11 | at most -10 dB | -13.21 | -15.64 | -11.17 |
-| k_band | at least 1.001 | 9.85 | 15.77 | 6.04 |
-| delta_band | at most 0.999 | 0.142 | 0.100 | 0.204 |
-| k_wide | at least 1.001 | 9.68 | 15.76 | 5.28 |
-| delta_wide | at most 0.999 | 0.985 | 0.986 | 0.985 |
+| gain | at least 6 dB | 11.49 | 7.74 | 15.35 |
+| s11 | at most -10 dB | -15.07 | -14.41 | -12.60 |
+| k_band | at least 1.001 | 9.75 | 15.61 | 5.97 |
+| delta_band | at most 0.999 | 0.112 | 0.125 | 0.170 |
+| k_wide | at least 1.001 | 9.58 | 15.60 | 5.22 |
+| delta_wide | at most 0.999 | 0.984 | 0.985 | 0.984 |
 
 Every row is met on the schematic at the three corners, and the figures
 agree with the own corner runs above. At the trimmed code and with the
-peaking code at 15 the gain is 11.56 and 11.80 dB at tt, 7.87 and 8.19 dB at
-slow_hot, and 15.32 and 15.50 dB at fast_cold. The stage-input split
-imbalance is 0.20, 0.06 and 0.26 dB. The bias_mismatch row is met in the
+peaking code at 15 the gain is 11.49 and 11.73 dB at tt, 7.74 and 8.09 dB at
+slow_hot, and 15.35 and 15.44 dB at fast_cold. The stage-input split
+imbalance is 0.32, 0.30 and 0.29 dB. The bias_mismatch row is met in the
 20 mismatch samples at tt, with the carrier's current from -9.6 % to +7.7 %
-of the prediction. The same samples keep the DAC margin between 0.404 and
-0.419 V and every lv drain at least 80 nV below vdd_lv. These are figures
-on the schematic, not a sign-off. The rows stay
-on signoff/pending with these figures until the PA has a layout.
+of the prediction. These are figures on the schematic, not a sign-off. The
+rows stay on signoff/pending with these figures until the PA has a layout.
 
 ## Stabiliser and the planted fault
 
@@ -298,15 +300,16 @@ cell without R1 and C1, with L1 ending on the CE bases, while the sizing
 still runs on the full stage. signoff cannot judge it, because k_wide fails
 without the fault for want of a layout. The own corner run on a copy of the
 project with the patch applied (the copy that tests/faults.test builds,
-with the clean trim table, code 0), on 2026-12-20, shows that the fault
-escapes.
+with a trim table that holds code 0 at each corner), on 2026-12-20, shows
+that the fault escapes. The clean figures are those of the corner runs
+above, at the trimmed codes.
 
-| row, worst of the eleven runs | with the stabiliser | without it |
+| row, worst of the eleven runs | with the stabiliser | without it, code 0 |
 |---|---|---|
-| k_wide | 5.28 (fast_cold) | 4.88 (fast_cold) |
-| k_band | 6.04 (fast_cold) | 5.47 (fast_cold) |
-| s11 | -11.17 dB (cap_bcs) | -10.08 dB (fast_cold) |
-| split imbalance | 0.26 dB (fast_cold) | 1.36 dB (slow_hot), not met |
+| k_wide | 5.22 (fast_cold) | 4.92 (fast_cold) |
+| k_band | 5.97 (fast_cold) | 5.60 (fast_cold) |
+| s11 | -11.48 dB (cap_bcs) | -11.87 dB (fast_cold) |
+| split imbalance | 0.36 dB (cap_bcs) | 0.52 dB (res_wcs), not met |
 
 The sizing still counts R1 and C1, so the peaking input moves once they are
 gone, and the run misses only the split imbalance. The fault stands as the
@@ -325,8 +328,8 @@ larger DC block. The gain it costs at f0 has not been measured.
 ## Keep-out
 
 All twelve spirals of the PA, with the trap counted twice, sum to
-183,334 um2 of the 237,600 um2 box (660 x 360 um), which leaves a margin of
-54,266 um2 (22.8 %). This is the keep-out step of `make`
+194,271 um2 of the 237,600 um2 box (660 x 360 um), which leaves a margin of
+43,329 um2 (18.2 %). This is the keep-out step of `make`
 (`python3 layout/keepout.py --stretch build/ka_dpa/sizes.tcl`) on the sizes
 of `make` of 2026-12-20. Each spiral is listed in the note Stages, trap and
 lines.
@@ -335,9 +338,8 @@ lines.
 
 - No cell but the divider has a layout, so every dpa row that the two
   benches print stands on signoff/pending with its schematic figure.
-- The peaking code is trimmed (the note Power bench, section Trim), and
-  every corner and mismatch sample lands on code 0. dpa_sp and dpa_bias
-  still run at the tool's first peaking code 1, not at the trimmed one.
+- dpa_bias runs at the tool's first peaking code 6, not at the trimmed
+  one; dpa_sp runs at the trimmed code.
 - The trap's reactance at f0 is not absorbed. At full power the carrier sees
   38.1 + j10.5 ohm through its trap and inverter against R_opt of 36.2 ohm
   (the tool's network model on build/ka_dpa/sizes.tcl), the listed miss

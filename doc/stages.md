@@ -93,14 +93,14 @@ row 34).
 
 | element | device | between | carrier | peaking |
 |---|---|---|---|---|
-| Cin | cap_cmim | in, gnd | 11.685 x 11.685 um, 206.7 fF | 11.645 x 11.645 um, 205.3 fF |
-| L1 | inductor2 | in, x | w 2 um, s 2.1 um, d 32.32 um, 2 turns, 306.4 pH | w 2 um, s 2.1 um, d 33.23 um, 2 turns, 315.5 pH |
-| R1 | rppd | x, bias | w 16.5 um, l 0.5 um, 12.12 ohm | w 9.5 um, l 0.51 um, 21.32 ohm |
-| C1 | cap_cmim | x, bias | 25.655 x 25.655 um, 991.4 fF | 19.33 x 19.33 um, 563.6 fF |
+| Cin | cap_cmim | in, gnd | 11.685 x 11.685 um, 206.7 fF | 11.38 x 11.38 um, 196.1 fF |
+| L1 | inductor2 | in, x | w 2 um, s 2.1 um, d 32.32 um, 2 turns, 306.4 pH | w 2 um, s 2.1 um, d 91.87 um, one turn, 272.0 pH |
+| R1 | rppd | x, bias | w 16.5 um, l 0.5 um, 12.12 ohm | w 20 um, l 0.5 um, 10.00 ohm |
+| C1 | cap_cmim | x, bias | 25.655 x 25.655 um, 991.4 fF | 28.25 x 28.25 um, 1.202 pF |
 | QCE1a to QCEnd | npn13G2 | c mid, b bias, e gnd | Nx 2, four a unit, 12 | Nx 2, four a unit, 24 |
 | QCB1 to QCBn | npn13G2 | c out, b cb, e mid | Nx 8, n = 3 | Nx 8, n = 6 |
 | C2 | cap_cmim | cb, gnd | 36.46 x 36.46 um, 2.00 pF | 36.46 x 36.46 um, 2.00 pF |
-| L2 | inductor2 | out, vcc | w 6 um, s 2.1 um, d 67.60 um, 2 turns, 596.5 pH | w 3 um, s 2.1 um, d 37.34 um, 2 turns, 340.9 pH |
+| L2 | inductor2 | out, vcc | w 6 um, s 2.1 um, d 67.60 um, 2 turns, 596.5 pH | w 3 um, s 2.1 um, d 37.25 um, 2 turns, 340.0 pH |
 | C3 | cap_cmim | vcc, gnd | 36.46 x 36.46 um, 2.00 pF | 36.46 x 36.46 um, 2.00 pF |
 | DC block, in dpa and the bench | cap_cmim | branch port, in | 36.46 x 36.46 um, 2.00 pF | 36.46 x 36.46 um, 2.00 pF |
 
@@ -110,12 +110,12 @@ The stabiliser has omega R1 C1 = 2. It then adds R1/5 of resistance at f0
 and nearly all of R1 far below f0, where the cascode's gain would otherwise
 make it unstable. It brings the bases up to 7 ohm (input_low) and adds at
 least 2 ohm, which is 2.42 ohm for the carrier (4.61 ohm at its bases) and
-4.26 ohm for the peaking stage (2.74 ohm). The L-section of Cin and L1 then
-takes 7 ohm up to Z_peaking. L1 first resonates the reactance of the device
-and the stabiliser and then adds the section's own. The spiral's loss and
-substrate capacitance and the DC block move both values, so Cin and L1 are
-solved by Newton steps on the network model of the built devices, to within
-0.05 ohm of Z_peaking.
+2.00 ohm for the peaking stage (5.52 ohm), whose bases then sit at 7.52 ohm.
+The L-section of Cin and L1 then takes that resistance up to Z_peaking. L1
+first resonates the reactance of the device and the stabiliser and then
+adds the section's own. The spiral's loss and substrate capacitance and
+the DC block move both values, so Cin and L1 are solved by Newton steps on
+the network model of the built devices, to within 0.05 ohm of Z_peaking.
 
 The L-section replaced a match by the stabiliser alone (R1 of 68 ohm in the
 carrier), which burnt most of the input power. With that match and the
@@ -130,7 +130,9 @@ to 160 um would leave the keep-out budget no room. A stage spiral keeps its
 width and turns once they are chosen, so that the bench loop settles, and
 chooses them again when L moves more than 25 % from the value they were
 chosen for. Without that, the peaking L1 kept the single turn chosen for
-its first guess (the project's Design review, row 38).
+its first guess (the project's Design review, row 38). At code 6 the
+peaking L1 comes to 272.0 pH, within 25 % of the 225.2 pH it was chosen
+for, so it keeps one turn and is drawn 95.87 um across.
 
 ### Stage bench
 
@@ -140,11 +142,19 @@ bench feeds the stage from ideal sources: Vcc at 3.3 V, the CB base at
 2.145 V, and the CE bias through a 100 nH choke from a source that a DC
 sweep sets for the quiescent current. That current is the bias DAC's
 prediction at its first code, 3.06 mA for the carrier at code 10 (127.5 uA
-an emitter, deep class AB) and 72 uA for the peaking stage at code 1
-(1.5 uA an emitter, its off state in class C). Port 1 is at the
+an emitter, deep class AB) and 312 uA for the peaking stage at code 6
+(6.5 uA an emitter, its off state in class C). Port 1 is at the
 specification's Z_peaking of 25 ohm behind the 2 pF DC block of the PA, and
 port 2 at R_opt behind a 100 pF block. `lengthsizer bench` writes the same
 deck as carrier_ac and peaking_ac.
+
+The peaking stage was sized at code 1 (72 uA) before. Read over the usable
+drive, the trim search then found peaking codes 2 to 9 at the locked
+corners, where the input network sized at code 1 left the stage-input split
+0.52 dB out of balance (the project's Design review, row 57). The stage is
+therefore sized at code 6, in the middle of those codes, with the same LSB.
+With the stage sized there, the search finds code 2 at tt, code 1 at
+slow_hot and code 5 at fast_cold (build/ka_dpa/trim_table.md).
 
 The first guess is one unit's input of 17 - j108 ohm and output of 17.3 fF
 (an .sp run of an Nx = 8 cascode at 0.8 mA), scaled by the unit count. Each
@@ -155,33 +165,33 @@ collectors by taking away L2's own admittance. From these it resizes the
 input network to put the input at Z_peaking, and L2 to resonate the output
 capacitance. The loop stops when the input is within 0.25 ohm (real) and
 0.5 ohm (imaginary) of Z_peaking with less than 0.2 fF left at the output,
-and the sizing fails after six passes. Both stages settled on the second
-pass.
+and the sizing fails after six passes. The carrier settled on the second
+pass and the peaking stage on the third.
 
 | figure | carrier | peaking |
 |---|---|---|
-| quiescent current | 3.060 mA | 72.0 uA |
-| CE bias source | 0.796 V | 0.676 V |
-| input impedance | 24.79 - j0.11 ohm | 24.96 - j0.03 ohm |
-| device at the CE bases | 4.61 - j33.97 ohm | 2.74 - j31.72 ohm |
-| device output capacitance | 53.4 fF | 102.9 fF |
+| quiescent current | 3.060 mA | 312.0 uA |
+| CE bias source | 0.796 V | 0.715 V |
+| input impedance | 24.79 - j0.11 ohm | 25.00 - j0.01 ohm |
+| device at the CE bases | 4.61 - j33.97 ohm | 5.52 - j28.88 ohm |
+| device output capacitance | 53.4 fF | 103.2 fF |
 | device output conductance | 0.17 mS | 0.75 mS |
-| output admittance with L2 | 0.521 - j0.017 mS | 2.096 - j0.013 mS |
-| s21, 25 ohm to R_opt | 14.46 dB | -27.50 dB |
-| passes | 2 | 2 |
+| output admittance with L2 | 0.521 - j0.017 mS | 2.107 - j0.011 mS |
+| s21, 25 ohm to R_opt | 14.46 dB | -13.31 dB |
+| passes | 2 | 3 |
 
 These are the stage benches of `lengthsizer size` in `make` of 2026-12-20
 (build/ka_dpa/stage/, the bias source from each run.log and the rest from
 build/ka_dpa/sizes.tcl). With the stabiliser-only match and 2.40 mA the
 carrier's bench gave 10.09 dB in the sizing of release 0.1.
 
-The real part of the peaking input, 24.96 ohm, replaces the provisional
+The real part of the peaking input, 25.00 ohm, replaces the provisional
 Z_peaking of the specification. The divider is sized at it, and TL1 is
 built at it.
 
 `lengthsizer check` runs the same bench on xschem's netlist of each stage
 and holds its input to the sizing within the bench's tolerances. In `make`
-of 2026-12-20 it gave 24.79 - j0.11 ohm for the carrier and 24.96 - j0.03
+of 2026-12-20 it gave 24.79 - j0.11 ohm for the carrier and 25.00 - j0.01
 ohm for the peaking stage, the sizing's own figures (build/proof/cells.txt).
 
 ### Over the corners
@@ -194,15 +204,15 @@ limits of its own, because no specification row belongs to a stage alone.
 
 | run | carrier input, ohm | carrier s21, dB | carrier Iq, mA | peaking input, ohm | peaking Cout, fF |
 |---|---|---|---|---|---|
-| tt | 24.79 - j0.11 | 14.46 | 3.060 | 24.96 - j0.03 | 102.9 |
-| slow_hot | 32.60 - j6.09 | 11.24 | 3.060 | 35.07 - j2.95 | 113.8 |
-| fast_cold | 16.37 - j0.26 | 18.11 | 3.059 | 17.46 - j2.97 | 92.2 |
-| cap_wcs | 25.59 - j1.24 | 14.57 | 3.060 | 26.16 - j0.60 | 102.9 |
-| cap_bcs | 23.96 + j0.63 | 14.32 | 3.060 | 23.97 + j0.04 | 102.9 |
-| res_wcs | 24.54 - j0.00 | 14.49 | 3.060 | 24.50 + j0.16 | 102.9 |
-| res_bcs | 25.08 - j0.22 | 14.43 | 3.060 | 25.48 - j0.24 | 102.9 |
-| hbt_wcs | 31.93 - j0.33 | 13.02 | 3.060 | 33.68 + j0.96 | 111.4 |
-| hbt_bcs | 18.08 - j1.87 | 15.81 | 3.060 | 17.38 - j3.28 | 94.3 |
+| tt | 24.79 - j0.11 | 14.46 | 3.060 | 25.00 - j0.01 | 103.2 |
+| slow_hot | 32.60 - j6.09 | 11.24 | 3.060 | 32.12 - j0.69 | 114.1 |
+| fast_cold | 16.37 - j0.26 | 18.11 | 3.059 | 20.83 - j2.13 | 92.5 |
+| cap_wcs | 25.59 - j1.24 | 14.57 | 3.060 | 25.68 - j1.19 | 103.2 |
+| cap_bcs | 23.96 + j0.63 | 14.32 | 3.060 | 24.25 + j0.83 | 103.2 |
+| res_wcs | 24.54 - j0.00 | 14.49 | 3.060 | 24.79 + j0.06 | 103.2 |
+| res_bcs | 25.08 - j0.22 | 14.43 | 3.060 | 25.23 - j0.09 | 103.2 |
+| hbt_wcs | 31.93 - j0.33 | 13.02 | 3.060 | 31.45 + j2.76 | 111.7 |
+| hbt_bcs | 18.08 - j1.87 | 15.81 | 3.060 | 19.61 - j3.78 | 94.5 |
 | mos_ss, mos_ff | as tt | as tt | as tt | as tt | as tt |
 
 The figures are those of build/characterise/stages.txt from `make` of
@@ -260,9 +270,10 @@ inductor2 at f0 of the widths from 10 to 4 um and one to three turns within
 The lengths and impedances follow the plan (section Signal path).
 
 - lambda/x comes from the peaking stage's off-state output. The peaking
-  bench at code 1 (1.5 uA an emitter) gives 477.2 + j2.9 ohm at the
-  collectors with L2, and 475.1 - j37.9 ohm through the trap (the tool's
-  network model on build/ka_dpa/sizes.tcl). lambda/x is the length that,
+  bench at code 6 (6.5 uA an emitter) gives 474.6 + j2.5 ohm at the
+  collectors with L2. Through the trap it gave 475.1 - j37.9 ohm at code 1
+  (the tool's network model on the sizes of release 0.2); that figure was
+  not computed again at code 6. lambda/x is the length that,
   added to a quarter wave on a line at R_opt, turns this reflection into an
   open circuit at CN. It comes to 89.65 deg.
 - TL1 is lambda/x at Z_peaking, so that it delays the carrier input without
@@ -275,7 +286,7 @@ The lengths and impedances follow the plan (section Signal path).
 
 | line | Z | theta | sections | spiral, each | L, each | end MIMs | inner MIM |
 |---|---|---|---|---|---|---|---|
-| tl1 | 24.96 ohm | 89.65 deg | 1 | w 10 um, d 60.88 um, one turn | 149.9 pH | 12.44 x 12.44 um, 234.1 fF | none |
+| tl1 | 25.00 ohm | 89.65 deg | 1 | w 10 um, d 60.98 um, one turn | 150.1 pH | 12.43 x 12.43 um, 233.7 fF | none |
 | tl2 | 36.20 ohm | 179.65 deg | 2 | w 10 um, d 87.12 um, one turn | 217.4 pH | 10.24 x 10.24 um, 158.9 fF | 14.505 x 14.505 um, 317.9 fF |
 | tl3 | 30.09 ohm | 90.00 deg | 1 | w 10 um, d 72.98 um, one turn | 180.7 pH | 11.32 x 11.32 um, 194.0 fF | none |
 | carrier_inverter | 36.20 ohm | 90.00 deg | 1 | w 10 um, d 87.12 um, one turn | 217.4 pH | 10.255 x 10.255 um, 159.4 fF | none |
@@ -291,10 +302,10 @@ of its length and below -25 dB of s11 at f0.
 
 | line | part | s21 phase | length | s11 | s21 |
 |---|---|---|---|---|---|
-| tl1 | section 1 | -89.63 deg | 89.65 deg | -29.0 dB | |
-| tl1 | whole | -89.63 deg | 89.65 deg | -29.0 dB | -0.33 dB |
-| tl2 | section 1 | -89.82 deg | 89.83 deg | -29.9 dB | |
-| tl2 | section 2 | -89.82 deg | 89.83 deg | -29.9 dB | |
+| tl1 | section 1 | -89.64 deg | 89.65 deg | -29.0 dB | |
+| tl1 | whole | -89.64 deg | 89.65 deg | -29.0 dB | -0.33 dB |
+| tl2 | section 1 | -89.82 deg | 89.82 deg | -29.9 dB | |
+| tl2 | section 2 | -89.82 deg | 89.82 deg | -29.9 dB | |
 | tl2 | whole | -179.65 deg | 179.65 deg | -52.7 dB | -0.61 dB |
 | tl3 | section 1 | -90.01 deg | 90.00 deg | -29.4 dB | |
 | tl3 | whole | -90.01 deg | 90.00 deg | -29.4 dB | -0.31 dB |
@@ -313,20 +324,22 @@ and fails nothing.
 
 | spiral | outer diameter | keep-out across | keep-out area |
 |---|---|---|---|
-| divider.l_shunt | 80.93 um | 140.93 um | 16,454 um2 |
+| divider.l_shunt | 80.98 um | 140.98 um | 16,465 um2 |
 | carrier.l1 | 44.52 um | 104.52 um | 9,050 um2 |
 | carrier.l2 | 95.80 um | 155.80 um | 20,109 um2 |
-| peaking.l1 | 45.43 um | 105.43 um | 9,208 um2 |
-| peaking.l2 | 53.54 um | 113.54 um | 10,680 um2 |
+| peaking.l1 | 95.87 um | 155.87 um | 20,127 um2 |
+| peaking.l2 | 53.45 um | 113.45 um | 10,663 um2 |
 | trap.l, two drawn | 27.18 um | 87.18 um | 6,296 um2 each |
-| tl1.l1 | 80.88 um | 140.88 um | 16,442 um2 |
+| tl1.l1 | 80.98 um | 140.98 um | 16,465 um2 |
 | tl2.l1 | 107.12 um | 167.12 um | 23,137 um2 |
 | tl2.l2 | 107.12 um | 167.12 um | 23,137 um2 |
 | tl3.l1 | 92.98 um | 152.98 um | 19,388 um2 |
 | carrier_inverter.l1 | 107.12 um | 167.12 um | 23,137 um2 |
 
-The twelve spirals take 183,334 um2 of 237,600 um2, which leaves a margin of
-54,266 um2 (22.8 %). The figures are those of the keep-out step
+The twelve spirals take 194,271 um2 of 237,600 um2, which leaves a margin of
+43,329 um2 (18.2 %). That is 10,937 um2 more than with the peaking stage
+sized at code 1, nearly all of it in the one turn of peaking.l1 (see
+Stages). The figures are those of the keep-out step
 (`python3 layout/keepout.py --stretch build/ka_dpa/sizes.tcl`) on the sizes
 of `make` of 2026-12-20.
 
