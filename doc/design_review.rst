@@ -10,7 +10,8 @@ power bench, its trim search and its faults showed, and row 48 what a CI
 run showed. Rows 49 to 55 are the review of release 0.2 and of the plan for
 release 1.0 (row 49 its measurement, row 50 a bad specification that the sizing took,
 rows 51 to 55 its findings), and rows 56 and 57 what reading the power
-rows over the usable drive showed. Each row keeps its failing case
+rows over the usable drive showed; row 58 is the first attempt of the
+Doherty repair. Each row keeps its failing case
 and the test or run that covers it. Where the part is not built yet, the
 row names the part that will carry the test, and the rule stands on
 signoff/pending until then. Unless a row says otherwise, its figures come
@@ -768,3 +769,29 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
        (cap_bcs) over the eleven runs.
      - build/characterise/dpa.txt of `make` at the eleven runs against the
        own split row.
+   * - 58
+     - The carrier's trough is below 0.5 V at the back-off point, and nine
+       peaking units do not help
+     - On the design as it stands, at tt, 26.5 GHz and code 2 (`lengthsizer
+       staircase` with steps of 1 dB from -4 to 6 dBm, 2026-12-20), the
+       crossing gives 17.05 dBm out and pae_bo5 is 20.37 %; the carrier's
+       trough is 0.50 V at -4 dBm in (10.4 dBm out) and 0.31 V at -3 dBm
+       in, while the back-off point lies at -2.77 dBm in. At 3 dBm in, the
+       last step before the crossing at 3.57 dBm, the carrier swings 2.23 V
+       into 52.4 ohm and carries 42.5 mA against the peaking stage's
+       20.7 mA (33 % of the two). As a first
+       attempt of the Doherty repair, nine peaking units in place of six
+       (peaking_ratio 3, sized and run on a copy of the project) gave
+       15.34, 15.90 and 16.44 dBm at the crossing and 16.11, 17.09 and
+       17.93 % at back-off at codes 1, 3 and 6, with the peaking stage at
+       13.2 mA against the carrier's 40.2 mA (25 %) at 3 dBm in, just past
+       the crossing at code 3.
+     - high
+     - None yet. More peaking units lower the peaking input and with it the
+       drive at its bases, so the stage turns on later. The trough and the
+       crest of the carrier are bounded unequally: with the CB base at
+       2.145 V, 0.5 V of trough allows about 1.55 V of swing at tt and
+       3.8 V of Vcb about 2.65 V. The next attempts are the CB base level,
+       the peaking stage's drive and the class C bias range.
+     - The Doherty action table of dpa_pwr; the Doherty repair carries the
+       attempts.

@@ -250,4 +250,21 @@ test trim-4.8 {the in-deck score over the usable part passes, one over the whole
         [string match {*deck scored code 2*} $message]
 } -result {2 1 1}
 
+# STUDY STAIRCASE
+# lengthsizer staircase refuses a run the limits do not name, a code past
+# full scale and a level that is no number before it runs anything
+test trim-5.0 {a study staircase with an unknown run, a code of 16 or a garbled level fails} -body {
+    set sizes [dict create bias.code_max 15]
+    set tables [::lengthsizer::limits::read [file join $root signoff dpa.limits.toml]]
+    set netlist [file join $root tests cases power pad.spice]
+    set folder [scratch study]
+    list [catch {::lengthsizer::characterise::staircase $sizes $tables $netlist $folder nowhere 2 {-20 0}} a] \
+        [string match {*no run named 'nowhere'*} $a] \
+        [catch {::lengthsizer::characterise::staircase $sizes $tables $netlist $folder tt 16 {-20 0}} b] \
+        [string match {*not a code from 0 to 15*} $b] \
+        [catch {::lengthsizer::characterise::staircase $sizes $tables $netlist $folder tt 2 {-20 high}} c] \
+        [string match {*level 'high' is not a number*} $c] \
+        [llength [glob -nocomplain -directory $folder *]]
+} -result {1 1 1 1 1 1 0}
+
 cleanupTests

@@ -360,13 +360,15 @@ design is not weakened to catch them.
 
 | item | figure |
 |---|---|
-| one `signoff sim signoff/dpa.toml dpa_pwr --corner tt --schematic --samples 0` | SIMTT |
+| one `signoff sim signoff/dpa.toml dpa_pwr --corner tt --schematic --samples 0` | 268.6 CPU-seconds (4.5 CPU-minutes) and 270 s of wall time on one core, 2026-12-20: three search staircases (codes 1 to 3) and two measuring ones, 18.7 ns each, the search staircase of the chosen code standing in at 26.5 GHz; 2.9 CPU-seconds a simulated ns |
 | `make` | 8 min 10 s of wall time and 27 min 23 s of CPU on the 8 cores of this machine (2026-12-20), of which the trim search is 22 staircases of 23.7 ns; `make` runs no dpa_pwr |
 | `signoff run signoff/dpa.toml` | 23 min 25 s of wall time and 95 min 38 s of CPU on 8 cores (2026-12-20), of which the spec check took 523 s and the faults check 881 s |
 | .ci/run on 2 cores | CIRUN |
 
 The plan's figure for one run is 5 CPU-minutes on the extracted netlist.
-No extracted netlist of the PA exists yet, so that figure is not measured.
+No extracted netlist of the PA exists yet, so that figure is not measured,
+and the schematic already takes 4.5 CPU-minutes at tt and about a fifth
+more at slow_hot and fast_cold, which run a third measuring staircase.
 Reading the rows over the usable drive costs time in two places. A run of
 the deck holds three search staircases and two or three measuring ones of
 eight steps and 18.7 ns, where release 0.2 held five of five steps and
