@@ -460,12 +460,19 @@ proc ::lengthsizer::power::circuit_lines {sizes title peaking_code levels holds}
 }
 
 # The staircases of TRIM's rows, one list of levels a row, for the search
-# (SEARCH 1) or the measurement, with EXTRA steps merged into each; every
-# row must give the same count of steps
+# (SEARCH 1) or the measurement. With EXTRA steps, a row's search and
+# measuring staircases are one, its own window with the search window's
+# steps and EXTRA added, so that both share their timing; every row must
+# give the same count of steps
 proc ::lengthsizer::power::row_levels {trim search extra} {
     set prefix [expr {$search ? "search_" : ""}]
     set sets [lmap row [dict get $trim rows] {
-        window_levels [dict get $row ${prefix}cross] [dict get $row ${prefix}backoff] $extra
+        if {[llength $extra] > 0} {
+            set searched [window_levels [dict get $row search_cross] [dict get $row search_backoff]]
+            window_levels [dict get $row cross] [dict get $row backoff] [concat $extra [lrange $searched 1 end]]
+        } else {
+            window_levels [dict get $row ${prefix}cross] [dict get $row ${prefix}backoff]
+        }
     }]
     set count [llength [lindex $sets 0]]
     foreach levels $sets {
