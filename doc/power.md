@@ -22,7 +22,7 @@ does not know beforehand, take the wide steps.
 |---|---|---|
 | window | -20, then B - 0.5 and B + 0.5, then X - 2 to X + 2 in 1 dB steps | dpa_pwr in signoff |
 | wide | -20, -10, -7, -4, -1, 2, 5 and 8 | the search and the own-conditions run of `lengthsizer trim` |
-| window and wide | the two merged, steps within 0.25 dB of a window step dropped | `make power-corners` |
+| window and wide | the run's own window, with the wide steps and the search window's steps added where they lie 0.25 dB or more from every step already in; one staircase for the search and the measurement | `make power-corners` |
 
 X is the crossing drive and B the back-off drive of trim.csv. Where the
 back-off pair would come within 1 dB of X - 2 it continues the 1 dB steps
@@ -363,7 +363,7 @@ design is not weakened to catch them.
 | one `signoff sim signoff/dpa.toml dpa_pwr --corner tt --schematic --samples 0` | 268.6 CPU-seconds (4.5 CPU-minutes) and 270 s of wall time on one core, 2026-12-20: three search staircases (codes 1 to 3) and two measuring ones, 18.7 ns each, the search staircase of the chosen code standing in at 26.5 GHz; 2.9 CPU-seconds a simulated ns |
 | `make` | 8 min 10 s of wall time and 27 min 23 s of CPU on the 8 cores of this machine (2026-12-20), of which the trim search is 22 staircases of 23.7 ns; `make` runs no dpa_pwr |
 | `signoff run signoff/dpa.toml` | 23 min 25 s of wall time and 95 min 38 s of CPU on 8 cores (2026-12-20), of which the spec check took 523 s and the faults check 881 s |
-| .ci/run on 2 cores | CIRUN |
+| .ci/run on 2 cores | 3437 s (57.3 minutes) on a clean clone of commit 61c07ac with taskset -c 0,1 and an empty HOME (2026-12-20), while the other six cores ran `make power-corners`; `make test` 190 s, `make` 920 s (the trim search 825 s), signoff's spec check 1244 s and its faults check 1085 s; the budget is 60 minutes |
 
 The plan's figure for one run is 5 CPU-minutes on the extracted netlist.
 No extracted netlist of the PA exists yet, so that figure is not measured,
@@ -375,6 +375,13 @@ eight steps and 18.7 ns, where release 0.2 held five of five steps and
 13.2 ns, and the search in `make` holds seven wide staircases of 23.7 ns a
 corner and one at the corner's own conditions. `make` no longer runs
 dpa_pwr at the locked corners, which signoff runs.
+
+CI on 2 cores therefore went from 1890 s at release 0.2 to 3437 s, close to
+the 60 minutes. The levers, none of them taken yet, are shorter holds (a
+1 dB step moved at most 0.024 dB in 2.0 ns, so 1.6 ns may do), the
+search's wide staircase without its -10 dBm step, and one transient for
+the three measuring frequencies; each needs the settling and the figures
+checked again at every corner.
 
 ## Not done yet
 
