@@ -11,7 +11,7 @@ run showed. Rows 49 to 55 are the review of release 0.2 and of the plan for
 release 1.0 (row 49 its measurement, row 50 a bad specification that the sizing took,
 rows 51 to 55 its findings), and rows 56 and 57 what reading the power
 rows over the usable drive showed; row 58 is the first attempt of the
-Doherty repair. Each row keeps its failing case
+Doherty repair, and row 59 a failure of `make power-corners`. Each row keeps its failing case
 and the test or run that covers it. Where the part is not built yet, the
 row names the part that will carry the test, and the rule stands on
 signoff/pending until then. Unless a row says otherwise, its figures come
@@ -797,3 +797,18 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
        the peaking stage's drive and the class C bias range.
      - The Doherty action table of dpa_pwr; the Doherty repair carries the
        attempts.
+   * - 59
+     - A time step too small stops power-corners in overdrive
+     - `make power-corners` of 2026-12-20 stopped at hbt_wcs: its staircase
+       at 27.5 GHz, with the wide steps merged in, hit a time step too small
+       in a carrier CB device at 28.7 ns, on its top steps near 8 dBm and
+       past the crossing. The same had stopped tt's search at code 7 with
+       1 ps edges, and with 20 ps edges that deck ran. In signoff's fault
+       run, bias_codes_swapped stopped the same way at tt.
+     - medium
+     - None yet. The steps past the crossing give only op1db and the
+       absolute maximum drive, so the power-corners staircase can stop a
+       few dB past the crossing, or step there more gently; either has to
+       keep every figure below the crossing as it is.
+     - `make power-corners`, outside CI; the other ten runs in the note
+       Power bench, section Eleven runs.

@@ -330,6 +330,38 @@ In the four mismatch samples at tt, each trimmed in its own deck (codes 2,
 - The deck's own scores of the search agree with `pwr-figures`' reading of
   the same steps within 0.001, which every run checks.
 
+## Eleven runs
+
+`make power-corners` searches the code of every run of the
+characterisation (each model library alone at both extremes besides the
+three locked corners) and runs the deck at each with its own code and the
+wide steps merged into its window, outside `make`. Its run of 2026-12-20
+stopped at hbt_wcs: the staircase at 27.5 GHz hit a time step too small
+in a carrier CB device at 28.7 ns, on its top steps near 8 dBm, past the
+crossing, so the target failed and wrote no report (design review row 59).
+The other ten decks ran, and `lengthsizer pwr-figures` on their logs
+(build/characterise/power_all/RUN/run.log) gives:
+
+| run | code, table and deck | psat, dBm | pae_peak, % | pae_bo5, % | vce_peak, V | crossing of the band, dBm in | CB shift, mV |
+|---|---|---|---|---|---|---|---|
+| tt | 2, 3 | 16.72 | 24.57 | 19.33 | 4.56 | 3.34 | -9 |
+| slow_hot | 1, 0 | 15.98 | 20.87 | 16.79 | 4.48 | 7.94 | -62 |
+| fast_cold | 5, 6 | 16.72 | 27.25 | 15.26 | 4.62 | -2.71 | +6 |
+| cap_wcs | 2, 2 | 16.29 | 23.66 | 17.93 | 4.56 | 3.08 | -10 |
+| cap_bcs | 4, 4 | 17.39 | 26.00 | 17.94 | 4.56 | 3.33 | -9 |
+| res_wcs | 2, 2 | 16.67 | 24.54 | 19.45 | 4.56 | 3.24 | -12 |
+| res_bcs | 4, 3 | 16.72 | 24.48 | 18.95 | 4.56 | 3.19 | -9 |
+| hbt_wcs | 1, 1 | no figure | | | | | |
+| hbt_bcs | 4, 5 | 16.66 | 24.74 | 17.66 | 4.56 | 0.29 | +2 |
+| mos_ss | 2, 3 | 16.73 | 24.57 | 19.38 | 4.56 | 3.35 | -9 |
+| mos_ff | 2, 3 | 16.73 | 24.56 | 19.35 | 4.56 | 3.32 | -9 |
+
+At the locked corners psat agrees with signoff's run within 0.02 dB and
+the PAE figures within 0.13 points, although the staircases here hold the
+wide steps too. op1db comes at fast_cold
+(20.60 dBm) and hbt_bcs (20.03 dBm), where the staircase runs past 2 dB
+above the crossing. Every binding row is met at the ten runs.
+
 ## Faults
 
 Two planted faults guard the power rows, each a patch in tests/faults/
