@@ -262,8 +262,10 @@ window of three codes is for.
   past 3.8 V fails (7.5); and fine against coarse steps (7.6).
 - power-8.x hold the window against hand values, with its back-off pair
   moved below the crossing's steps and a run without a crossing, the wide
-  steps merged just past and inside 0.25 dB, garbled drives, and the holds
-  of one staircase and of two that share their timing, in both orders.
+  steps merged just past and inside 0.25 dB, garbled drives, the holds of
+  one staircase and of two that share their timing, in both orders, and
+  (power-8.4) the one staircase of power-corners for a row whose search and
+  own windows differ.
 - tests/trim.test holds the rule with unequal values in both orders, the
   tie just inside and just past 0.1 points, and psat just inside and past
   13 dBm (trim-1.x). On a tabulated PAE surface (Pout of a soft limiter,
@@ -277,7 +279,8 @@ window of three codes is for.
   85 C, a choice other than the rule's, a wrong window, a run without a
   row, a score that disagrees, a staircase at the wrong temperature, and
   (trim-4.8) a deck that scored the whole staircase rather than its usable
-  part each fail.
+  part each fail. trim-5.0 holds `lengthsizer staircase` to refusing an
+  unknown run, a code of 16 and a garbled level before it runs anything.
 
 ## Figures
 
