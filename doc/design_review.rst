@@ -709,8 +709,8 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
        `make power-corners`. A crossing outside the window is interpolated
        between the coarser steps and marked. Every crossing of signoff's
        run of 2026-12-20 lay between 1 dB steps. One dpa_pwr run at tt
-       takes 4.5 CPU-minutes on the schematic, and .ci/run took 3437 s on
-       2 cores, within the 60 minutes but with little to spare.
+       takes 4.5 CPU-minutes on the schematic, and .ci/run took 3437 and
+       3444 s on 2 cores, within the 60 minutes but with little to spare.
      - tests/power.test (power-8.0 to power-8.3, the window and its holds,
        power-5.3, the deck follows its row, power-6.4 to power-6.6, the
        search staircase as the measurement); one `signoff sim` of dpa_pwr

@@ -398,7 +398,7 @@ design is not weakened to catch them.
 | one `signoff sim signoff/dpa.toml dpa_pwr --corner tt --schematic --samples 0` | 268.6 CPU-seconds (4.5 CPU-minutes) and 270 s of wall time on one core, 2026-12-20: three search staircases (codes 1 to 3) and two measuring ones, 18.7 ns each, the search staircase of the chosen code standing in at 26.5 GHz; 2.9 CPU-seconds a simulated ns |
 | `make` | 8 min 10 s of wall time and 27 min 23 s of CPU on the 8 cores of this machine (2026-12-20), of which the trim search is 22 staircases of 23.7 ns; `make` runs no dpa_pwr |
 | `signoff run signoff/dpa.toml` | 23 min 25 s of wall time and 95 min 38 s of CPU on 8 cores (2026-12-20), of which the spec check took 523 s and the faults check 881 s |
-| .ci/run on 2 cores | 3437 s (57.3 minutes) on a clean clone of commit 61c07ac with taskset -c 0,1 and an empty HOME (2026-12-20), while the other six cores ran `make power-corners`; `make test` 190 s, `make` 920 s (the trim search 825 s), signoff's spec check 1244 s and its faults check 1085 s; the budget is 60 minutes |
+| .ci/run on 2 cores | 3437 s (57.3 minutes) on a clean clone of commit 61c07ac with taskset -c 0,1 and an empty HOME (2026-12-20), while the other six cores ran `make power-corners`; `make test` 190 s, `make` 920 s (the trim search 825 s), signoff's spec check 1244 s and its faults check 1085 s. 3444 s on commit 0001f2d with the other cores idle, of which the spec check 1215 s and the faults check 1023 s. The budget is 60 minutes |
 
 The plan's figure for one run is 5 CPU-minutes on the extracted netlist.
 No extracted netlist of the PA exists yet, so that figure is not measured,
@@ -411,8 +411,8 @@ eight steps and 18.7 ns, where release 0.2 held five of five steps and
 corner and one at the corner's own conditions. `make` no longer runs
 dpa_pwr at the locked corners, which signoff runs.
 
-CI on 2 cores therefore went from 1890 s at release 0.2 to 3437 s, close to
-the 60 minutes. The levers, none of them taken yet, are shorter holds (a
+CI on 2 cores therefore went from 1890 s at release 0.2 to about 3440 s,
+close to the 60 minutes. The levers, none of them taken yet, are shorter holds (a
 1 dB step moved at most 0.024 dB in 2.0 ns, so 1.6 ns may do), the
 search's wide staircase without its -10 dBm step, and one transient for
 the three measuring frequencies; each needs the settling and the figures
