@@ -356,7 +356,7 @@ proc ::lengthsizer::characterise::trim {sizes tables netlist folder {all 0}} {
     foreach run $runs {
         dict set named [lindex $run 0] $run
     }
-    set evaluate [list ::lengthsizer::characterise::search_staircases $sizes $tables $search $named $model $netlist $folder]
+    set evaluate [list ::lengthsizer::characterise::staircases $sizes $tables $search $named $model $netlist $folder]
     set found [::lengthsizer::power::search [dict keys $named] $evaluate [dict get $search psat_min] \
         [dict get $sizes bias.code_max]]
     set own [own_staircases $sizes $tables $search $named $model $netlist $folder $found]
@@ -453,11 +453,6 @@ proc ::lengthsizer::characterise::staircase {sizes tables netlist folder name co
     return $log
 }
 
-# The evaluator of the search: the staircases at the search conditions
-proc ::lengthsizer::characterise::search_staircases {sizes tables search named model netlist folder jobs} {
-    staircases $sizes $tables $search $named $model $netlist $folder $jobs
-}
-
 # The figures of the chosen code of each run of FOUND at the run's own
 # temperature and supplies, with own 1 where that took a staircase of its
 # own and 0 where the run's conditions are the search's and its search
@@ -466,10 +461,9 @@ proc ::lengthsizer::characterise::own_staircases {sizes tables search named mode
     set jobs {}
     set result [dict create]
     dict for {name chosen} $found {
-        set run [dict get $named $name]
         lassign [supplies $tables $name] vdd vdd_lv
-        if {[lindex $run 2] == [dict get $search temp] && $vdd == [dict get $search vdd]
-                && $vdd_lv == [dict get $search vdd_lv]} {
+        set conditions [dict create temp [lindex [dict get $named $name] 2] vdd $vdd vdd_lv $vdd_lv]
+        if {[::lengthsizer::power::same_conditions $conditions $search]} {
             set code [dict get $chosen code]
             dict set result $name [dict merge [dict get $chosen scores $code] {own 0}]
         } else {
