@@ -12,7 +12,7 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
-.PHONY: all cells setup sizes schematics netlists trim benches proof layout extract checks keepout spiral_check estimates characterise power-corners views renders test clean
+.PHONY: all cells setup sizes schematics netlists trim benches proof layout extract checks keepout spiral_check estimates characterise power-corners views renders action test clean
 
 all: setup cells proof checks
 
@@ -185,7 +185,22 @@ build/characterise/power_all.txt: build/xschem/dpa.spice $(SIZES) models/inducto
 views: schematics benches
 	cp $(CELLS:%=build/xschem/%.sch) $(CELLS:%=build/xschem/%.sym) xschem/
 	cp $(BENCHES:%=build/benches/%.sp) benches/
-	$(MAKE) --no-print-directory renders
+	$(MAKE) --no-print-directory renders action
+
+# The Doherty action at tt and f0, drawn from the log of signoff's dpa_pwr
+# run at tt (after `signoff run`); gnuplot comes from Debian where missing
+ACTION_LOG ?= build/signoff/dpa/spec/dpa_pwr/tt/run.log
+
+action: doc/views/doherty_action_tt.png
+
+doc/views/doherty_action_tt.dat: $(ACTION_LOG) $(SIZES)
+	tclsh bin/lengthsizer action-data $(SIZES) $(ACTION_LOG) > $@.part
+	mv $@.part $@
+
+doc/views/doherty_action_tt.png: doc/views/doherty_action_tt.dat doc/views/doherty_action.gp
+	command -v gnuplot >/dev/null 2>&1 || { apt-get update -qq && apt-get install -y -qq gnuplot-nox >/dev/null; }
+	gnuplot -e "data='$<'; out='$@.part'" doc/views/doherty_action.gp
+	mv $@.part $@
 
 # SVG exports of the committed schematics. xschem writes SVG with no display;
 # the image is sized to the extent of the instances and wires at one pixel a

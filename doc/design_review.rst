@@ -812,3 +812,34 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
        keep every figure below the crossing as it is.
      - `make power-corners`, outside CI; the other ten runs in the note
        Power bench, section Eleven runs.
+   * - 60
+     - The CB base sat 0.55 V above the balance of the usable drive
+     - The load line balanced the CB device's collector-emitter crest
+       (vce_max) against its trough, and vce_ce of 1.2 V then held the base
+       at 2.145 V. With the rows read up to a Vcb of 3.8 V, that base left
+       about 1.55 V of swing to the trough and 2.65 V to the crest at tt, so
+       the carrier's trough was 0.23 to 0.36 V at the back-off point at
+       every corner (row 51). Copies of the netlist with the base lowered
+       by the divider alone (`lengthsizer staircase` at tt, 26.5 GHz and
+       code 3, 2026-12-20) gave a trough at the back-off point of 0.28,
+       0.45, 0.57 and 0.67 V with the base near 2.15, 1.91, 1.80 and
+       1.68 V, and a peak PAE of 25.4, 28.1, 30.0 and 31.4 %, at a Psat
+       within 0.2 dB.
+     - high
+     - First attempt of the Doherty repair: the load line bounds the crest
+       by Vcb (the new vcb_max), which balances the base at 1.6005 V, with
+       vce_ce 0.6 V and psat_dbm 16.4 for three units at 36 ohm. Signoff's
+       run of 2026-12-20 on that build (on the schematic, over the usable
+       drive, band worst) gave: tt Psat 15.82 dBm (crossing 1.02 dBm in at
+       24.25 GHz), pae_bo5 15.45 %, trough 0.67 V; slow_hot 15.47 dBm,
+       15.67 %, 0.64 V, no crossing up to 8 dBm; fast_cold 14.01 dBm,
+       11.50 %, 1.26 V, crossing -4.32 dBm in. At 26.5 GHz at tt the
+       carrier swung 2.55 V into 56.1 ohm at Psat and the peaking stage
+       carried 29.3 % of both stages' current, 16.2 % at the back-off
+       point. fast_cold crossed with the carrier alone (16 to 22 % peaking
+       share) and with 1.26 V of trough to spare, the least of four
+       mismatch samples gave 14.78 %, and bias_mismatch reached -12.5 %
+       against 15 %. Row 61 moves the base up.
+     - dpa_pwr's action figures (trough_bo_v, share_bo_pct, share_psat_pct,
+       swing_psat_v, load_psat_ohm, pae_dip_pts) in signoff's post step;
+       tests/power.test power-9.x; tests/loadline.test loadline-1.0 and 1.1.

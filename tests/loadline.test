@@ -15,16 +15,16 @@ proc rounded {figures keys digits} {
 # HAND CALCULATION, DEFAULT SPECIFICATION
 # Vcc 3.465 V at the fast corner and 3.135 V at the slow one; Vbe 0.945 V
 # cold and 0.901 V hot. The balanced CB base (3.465 + 3.135 - 3.8 - 0.5 +
-# 0.945 + 0.901)/2 = 2.073 V leaves the CE device 2.073 - 0.945 = 1.128 V,
-# below vce_ce 1.2 V, so vb = 1.2 + 0.945 = 2.145 V. Crest bound
-# 3.8 - 3.465 + 2.145 - 0.945 = 1.535 V, trough bound
-# 3.135 - 0.5 - 2.145 + 0.901 = 1.391 V, swing at the edge 1.391 V and at f0
-# 1.391/1.3 = 1.070 V. Collector power 13.5 + 1.5 dBm = 31.62 mW; the carrier
-# gives half, so I1 = 31.62 mW/1.070 V = 29.55 mA. A unit gives
-# 0.5 x 8 x 3.5 mA = 14 mA at ICMAX, so 3 units at 29.55/12 = 2.463 mA an
-# emitter; the peaking stage's 6 units at 150 degrees (I1/Ipk 0.4548) need
-# 29.55/(48 x 0.4548) = 1.354 mA. R_opt = 1.0700/29.554 mA = 36.20 ohm,
-# R_CN = 18.10 ohm, TL3 sqrt(18.10 x 50) = 30.09 ohm.
+# 0.901)/2 = 1.6005 V leaves the CE device 1.6005 - 0.945 = 0.656 V at
+# -40 C, below vce_ce 0.7 V, so vb = 0.7 + 0.945 = 1.645 V. Crest bound
+# 3.8 - 3.465 + 1.645 = 1.980 V, trough bound 3.135 - 0.5 - 1.645 + 0.901 =
+# 1.891 V, swing at the edge 1.891 V and at f0 1.891/1.3 = 1.455 V.
+# Collector power 16.0 + 1.5 dBm = 56.23 mW; the carrier gives half, so
+# I1 = 56.23 mW/1.455 V = 38.66 mA. A unit gives 0.5 x 8 x 3.5 mA = 14 mA
+# at ICMAX, so 3 units at 38.66/12 = 3.222 mA an emitter; the peaking
+# stage's 6 units at 150 degrees (I1/Ipk 0.4548) need 38.66/(48 x 0.4548)
+# = 1.771 mA. R_opt = 1.4546 V/38.659 mA = 37.63 ohm, R_CN = 18.81 ohm, TL3
+# sqrt(18.81 x 50) = 30.67 ohm.
 test loadline-1.0 {the default load line against the hand calculation} -body {
     set figures [::lengthsizer::loadline::size [default_spec]]
     list [rounded $figures {vb_cb crest trough swing_edge swing} 3] \
@@ -33,13 +33,13 @@ test loadline-1.0 {the default load line against the hand calculation} -body {
         [format %.3f [expr {[dict get $figures carrier_peak]*1e3}]] \
         [format %.3f [expr {[dict get $figures peaking_peak]*1e3}]] \
         [rounded $figures {r_opt r_cn z_output} 2]
-} -result {{2.145 1.535 1.391 1.391 1.070} 29.55 3 6 2.463 1.354 {36.20 18.10 30.09}}
+} -result {{1.645 1.980 1.891 1.891 1.455} 38.66 3 6 3.222 1.771 {37.63 18.81 30.67}}
 
-# With vce_ce 0.8 V the balanced base 2.073 V holds, and crest and trough
-# both come to (3.8 - 3.465 - 0.945 + 3.135 - 0.5 + 0.901)/2 = 1.463 V
+# With vce_ce 0.6 V the balanced base 1.6005 V stands, and crest and trough
+# both come to 3.8 - 3.465 + 1.6005 = 1.9355 V
 test loadline-1.1 {a low CE bound lets the two corners balance} -body {
-    rounded [::lengthsizer::loadline::window [spec_with vce_ce 0.8]] {vb_cb crest trough swing} 3
-} -result {2.073 1.463 1.463 1.463}
+    rounded [::lengthsizer::loadline::window [spec_with vce_ce 0.6]] {vb_cb crest trough swing} 3
+} -result {1.600 1.935 1.935 1.935}
 
 test loadline-1.2 {fundamental over peak current of class A, B and C pulses} -body {
     lmap angle {360 180 150 120} {format %.4f [::lengthsizer::loadline::fundamental $angle]}
@@ -58,7 +58,7 @@ test loadline-1.5 {psat out of reach at 20 dBm} -body {
 } -returnCodes error -match glob -result {*psat cannot be reached*}
 
 test loadline-1.6 {a breakdown bound above the kit's BVCBO is refused} -body {
-    ::lengthsizer::loadline::window [spec_with vce_max 3.81]
+    ::lengthsizer::loadline::window [spec_with vcb_max 3.81]
 } -returnCodes error -match glob -result {*above the kit's least BVCBO*}
 
 test loadline-1.7 {a window with no swing left is refused} -body {
@@ -70,20 +70,20 @@ test loadline-1.8 {a conduction angle outside (0, 360] is refused} -body {
 } -returnCodes error -match glob -result {*conduction angle*}
 
 # CE BOUND
-# Above vce_ce the CB base is (2 Vcc - 3.8 - 0.5 + 0.945 + 0.901)/2 =
-# Vcc - 1.227 V, the CE device's peak collector-emitter voltage, which meets
-# vce_ce_max 3.8 V at Vcc 5.027 V
+# Above the CE bound the CB base is (2 Vcc - 3.8 - 0.5 + 0.901)/2 =
+# Vcc - 1.6995 V, the CE device's peak collector-emitter voltage, which
+# meets vce_ce_max 3.8 V at Vcc 5.4995 V
 test loadline-1.9 {a supply just inside the CE bound is accepted} -body {
-    rounded [::lengthsizer::loadline::window [spec_with vcc 5.02]] {vb_cb} 3
-} -result 3.793
+    rounded [::lengthsizer::loadline::window [spec_with vcc 5.499]] {vb_cb} 4
+} -result 3.7995
 
 test loadline-1.10 {a supply just past the CE bound is refused} -body {
-    ::lengthsizer::loadline::window [spec_with vcc 5.03]
-} -returnCodes error -match glob -result {loadline: the CE device's peak collector-emitter voltage 3.803 V*above vce_ce_max 3.800 V}
+    ::lengthsizer::loadline::window [spec_with vcc 5.502]
+} -returnCodes error -match glob -result {loadline: the CE device's peak collector-emitter voltage 3.802 V*above vce_ce_max 3.800 V}
 
 test loadline-1.11 {the CE bound is the specification's} -body {
-    ::lengthsizer::loadline::window [spec_with vce_ce_max 2.14]
-} -returnCodes error -match glob -result {loadline: the CE device's peak collector-emitter voltage 2.145 V*above vce_ce_max 2.140 V}
+    ::lengthsizer::loadline::window [spec_with vce_ce_max 1.64]
+} -returnCodes error -match glob -result {loadline: the CE device's peak collector-emitter voltage 1.645 V*above vce_ce_max 1.640 V}
 
 # SECOND SIMULATION OF THE KIT FACTS
 # Vbe of an Nx = 8 npn13G2 at 2 mA an emitter, diode-connected, self-heating on

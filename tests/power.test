@@ -85,24 +85,30 @@ test power-1.2 {a Psat 1 dB lower moves the back-off point down the PAE curve} -
 # BAND
 # Each minimum row takes the least of the three frequencies and vce_peak_v
 # the greatest, with the worst frequency first and then last
-test power-2.0 {the band takes the least Psat and PAE and the greatest Vce, worst frequency first} -body {
-    set figures [dict create \
-        24.25e9 {psat_dbm 15.0 pae_peak_pct 14.0 pae_bo5_pct 9.0 vce_peak_v 4.1 op1db_dbm 1 gain_low_db 1} \
-        26.5e9 {psat_dbm 17.0 pae_peak_pct 20.0 pae_bo5_pct 12.0 vce_peak_v 3.5 op1db_dbm 16 gain_low_db 12} \
-        27.5e9 {psat_dbm 16.0 pae_peak_pct 18.0 pae_bo5_pct 11.0 vce_peak_v 3.9 op1db_dbm 2 gain_low_db 2}]
-    ::lengthsizer::power::band $figures $f0
-} -result {psat_dbm 15.0 pae_peak_pct 14.0 pae_bo5_pct 9.0 vce_peak_v 4.1 op1db_dbm 16 gain_low_db 12}
+# the Doherty action figures of each frequency; the band takes the least
+# trough, the greatest dip and the rest at f0
+set action_low {trough_bo_v 0.40 share_bo_pct 11.0 share_psat_pct 21.0 swing_psat_v 2.1 load_psat_ohm 41.0 pae_dip_pts 2.0}
+set action_f0 {trough_bo_v 0.70 share_bo_pct 15.0 share_psat_pct 30.0 swing_psat_v 2.4 load_psat_ohm 55.0 pae_dip_pts 0.0}
+set action_high {trough_bo_v 0.60 share_bo_pct 12.0 share_psat_pct 22.0 swing_psat_v 2.2 load_psat_ohm 42.0 pae_dip_pts 1.0}
 
-test power-2.1 {the band takes the least Psat and PAE and the greatest Vce, worst frequency last} -body {
+test power-2.0 {the band takes the least Psat, PAE and trough and the greatest Vce and dip, worst frequency first} -body {
     set figures [dict create \
-        24.25e9 {psat_dbm 16.0 pae_peak_pct 18.0 pae_bo5_pct 11.0 vce_peak_v 3.9 op1db_dbm 1 gain_low_db 1} \
-        26.5e9 {psat_dbm 17.0 pae_peak_pct 20.0 pae_bo5_pct 12.0 vce_peak_v 3.5 op1db_dbm 16 gain_low_db 12} \
-        27.5e9 {psat_dbm 15.0 pae_peak_pct 14.0 pae_bo5_pct 9.0 vce_peak_v 4.1 op1db_dbm 2 gain_low_db 2}]
+        24.25e9 [dict merge {psat_dbm 15.0 pae_peak_pct 14.0 pae_bo5_pct 9.0 vce_peak_v 4.1 op1db_dbm 1 gain_low_db 1} $action_low] \
+        26.5e9 [dict merge {psat_dbm 17.0 pae_peak_pct 20.0 pae_bo5_pct 12.0 vce_peak_v 3.5 op1db_dbm 16 gain_low_db 12} $action_f0] \
+        27.5e9 [dict merge {psat_dbm 16.0 pae_peak_pct 18.0 pae_bo5_pct 11.0 vce_peak_v 3.9 op1db_dbm 2 gain_low_db 2} $action_high]]
     ::lengthsizer::power::band $figures $f0
-} -result {psat_dbm 15.0 pae_peak_pct 14.0 pae_bo5_pct 9.0 vce_peak_v 4.1 op1db_dbm 16 gain_low_db 12}
+} -result {psat_dbm 15.0 pae_peak_pct 14.0 pae_bo5_pct 9.0 vce_peak_v 4.1 trough_bo_v 0.4 pae_dip_pts 2.0 op1db_dbm 16 gain_low_db 12 share_bo_pct 15.0 share_psat_pct 30.0 swing_psat_v 2.4 load_psat_ohm 55.0}
+
+test power-2.1 {the band takes the least Psat, PAE and trough and the greatest Vce and dip, worst frequency last} -body {
+    set figures [dict create \
+        24.25e9 [dict merge {psat_dbm 16.0 pae_peak_pct 18.0 pae_bo5_pct 11.0 vce_peak_v 3.9 op1db_dbm 1 gain_low_db 1} $action_high] \
+        26.5e9 [dict merge {psat_dbm 17.0 pae_peak_pct 20.0 pae_bo5_pct 12.0 vce_peak_v 3.5 op1db_dbm 16 gain_low_db 12} $action_f0] \
+        27.5e9 [dict merge {psat_dbm 15.0 pae_peak_pct 14.0 pae_bo5_pct 9.0 vce_peak_v 4.1 op1db_dbm 2 gain_low_db 2} $action_low]]
+    ::lengthsizer::power::band $figures $f0
+} -result {psat_dbm 15.0 pae_peak_pct 14.0 pae_bo5_pct 9.0 vce_peak_v 4.1 trough_bo_v 0.4 pae_dip_pts 2.0 op1db_dbm 16 gain_low_db 12 share_bo_pct 15.0 share_psat_pct 30.0 swing_psat_v 2.4 load_psat_ohm 55.0}
 
 test power-2.2 {a band without f0 fails} -body {
-    ::lengthsizer::power::band [dict create 24.25e9 {psat_dbm 1 pae_peak_pct 1 pae_bo5_pct 1 vce_peak_v 1}] $f0
+    ::lengthsizer::power::band [dict create 24.25e9 [dict merge {psat_dbm 1 pae_peak_pct 1 pae_bo5_pct 1 vce_peak_v 1} $action_low]] $f0
 } -returnCodes error -match glob -result {*no staircase at f0*}
 
 # CHECKS OF A STEP
@@ -430,5 +436,87 @@ test power-6.5 {a log that takes its f0 staircase from a code it did not search 
 test power-6.6 {a trim row at the search conditions with its own staircase is refused} -body {
     pad_log pad 27 {} 2.0 -3.6
 } -returnCodes error -match glob -result {*runs at the search conditions with another staircase*}
+
+
+# DOHERTY ACTION
+# Hand calculation: steps at 0, 5, 10, 12, 14 and 15 dBm out, the last at
+# Psat, and the back-off point at 10.5 dBm. The carrier trough there is a
+# quarter of the way from 0.9 to 0.7 V, 0.85 V. The peaking shares are
+# 0/10, 2/12, 5/20, 8/28, 15/40 and 24/54: 0, 16.67, 25, 28.57, 37.5 and
+# 44.44 %, so 25 + (28.57 - 25)/4 = 25.89 % at back-off and 44.44 % at
+# Psat, where the carrier swings 2.0 V on 30 mA, 66.67 ohm.
+set pouts {0 5 10 12 14 15}
+set ics {0.010 0.010 0.015 0.020 0.025 0.030}
+set ips {0.0 0.002 0.005 0.008 0.015 0.024}
+set swings {0.5 0.9 1.3 1.6 1.9 2.0}
+
+proc rounded_action {figures} {
+    lmap {name value} $figures {format %s=%.4g $name $value}
+}
+
+test power-9.0 {the Doherty action against the hand calculation} -body {
+    rounded_action [::lengthsizer::power::action_figures $pouts {1.5 1.2 0.9 0.7 0.4 0.3} $ics $ips $swings \
+        {1 5 10 15 20 22} 10.5]
+} -result {trough_bo_v=0.85 share_bo_pct=25.89 share_psat_pct=44.44 swing_psat_v=2 load_psat_ohm=66.67 pae_dip_pts=0}
+
+test power-9.1 {a trough lower before the back-off point than at it is the least} -body {
+    dict get [::lengthsizer::power::action_figures $pouts {1.5 0.3 0.9 0.7 0.4 0.3} $ics $ips $swings \
+        {1 5 10 15 20 22} 10.5] trough_bo_v
+} -result 0.3
+
+test power-9.2 {a trough past the back-off point does not count} -body {
+    format %.4g [dict get [::lengthsizer::power::action_figures $pouts {1.5 1.2 0.9 0.7 0.1 0.1} $ics $ips $swings \
+        {1 5 10 15 20 22} 10.5] trough_bo_v]
+} -result 0.85
+
+# the deepest dip: 15 between peaks of 20 and 25 is 5 points deep, and the
+# same curve run backwards, 15 between 22 and 20, is 5 points too, against
+# a shallower dip of 2 next to it
+test power-9.3 {the PAE dip between two peaks, deep dip last} -body {
+    format %.2f [dict get [::lengthsizer::power::action_figures $pouts {1 1 1 1 1 1} $ics $ips $swings \
+        {5 20 18 15 22 25} 10.5] pae_dip_pts]
+} -result 5.00
+
+test power-9.4 {the PAE dip between two peaks, deep dip first} -body {
+    format %.2f [dict get [::lengthsizer::power::action_figures $pouts {1 1 1 1 1 1} $ics $ips $swings \
+        {5 22 15 18 20 10} 10.5] pae_dip_pts]
+} -result 5.00
+
+test power-9.5 {a PAE that only falls after its peak leaves no dip} -body {
+    format %.2f [dict get [::lengthsizer::power::action_figures $pouts {1 1 1 1 1 1} $ics $ips $swings \
+        {5 10 20 18 15 12} 10.5] pae_dip_pts]
+} -result 0.00
+
+test power-9.6 {a step with no collector current in either stage fails} -body {
+    ::lengthsizer::power::action_figures $pouts {1 1 1 1 1 1} {0 0.01 0.01 0.01 0.01 0.01} {0 0 0 0 0 0} $swings \
+        {1 2 3 4 5 6} 10.5
+} -returnCodes error -match glob -result {*no collector current in either stage*}
+
+test power-9.7 {a back-off point below the first step fails} -body {
+    ::lengthsizer::power::action_figures $pouts {1 1 1 1 1 1} $ics $ips $swings {1 2 3 4 5 6} -1.0
+} -returnCodes error -match glob -result {*back-off point at -1.00 dBm lies outside the usable steps*}
+
+# the synthetic log's steps hold 0.8 V of trough, 30 and 10 mA and a 1.2 V
+# swing: 25 % share and 40 ohm
+test power-9.8 {the Doherty action of a whole staircase through frequency_figures} -body {
+    set result [one [staircase 10.0 18.0 0.1]]
+    list [dict get $result trough_bo_v] [format %.2f [dict get $result share_bo_pct]] \
+        [format %.2f [dict get $result share_psat_pct]] [format %.1f [dict get $result load_psat_ohm]] \
+        [dict get $result pae_dip_pts]
+} -result {0.8 25.00 25.00 40.0 0.0}
+
+
+# the plot's columns: the synthetic staircase's first step, -20 dBm in and
+# -10 dBm out at 0.1 W of supply, PAE (0.1 mW - 0.01 mW)/0.1 W = 0.09 %,
+# 30 and 10 mA and 1.2 V/30 mA = 40 ohm
+test power-9.9 {the plot's columns of the staircase at f0} -body {
+    set lines [::lengthsizer::power::action_data [synthetic [dict create $f0 [staircase 10.0 18.0 0.1]]] $f0 test]
+    list [string match "# Generated by test*" [lindex $lines 0]] [lindex $lines 4] \
+        [expr {[llength $lines] - 4 == [llength $::levels]}]
+} -result {1 {-20.000 -10.000 0.090 30.000 10.000 40.00 1} 1}
+
+test power-9.10 {a log with no staircase at f0 gives no plot} -body {
+    ::lengthsizer::power::action_data [synthetic [dict create 24.25e9 [staircase 10.0 18.0 0.1]]] $f0 test
+} -returnCodes error -match glob -result {*no staircase at f0*}
 
 cleanupTests

@@ -80,7 +80,7 @@ set ranges {
     vcc_tolerance  -0.01    0.21
     psat_dbm       -0.1     30.1
     output_loss_db -0.1     6.1
-    vce_max        0.9      3.81
+    vcb_max        0.9      3.81
     vce_sat        0.09     1.51
     vce_ce         0.29     2.51
     edge_load      0.99     2.01
@@ -117,8 +117,8 @@ test spec-3.20 {a count that is not whole is refused} -body {
 } -returnCodes error -match glob -result {*fingers*must be a whole number*}
 
 test spec-3.21 {a breakdown bound past the kit's writes nothing} -body {
-    lengthsizer_size [edited {^vce_max .*$} {vce_max 3.85}]
-} -match glob -result {1 0 *vce_max*must lie in*}
+    lengthsizer_size [edited {^vcb_max .*$} {vcb_max 3.85}]
+} -match glob -result {1 0 *vcb_max*must lie in*}
 
 test spec-3.22 {a psat out of reach writes nothing} -body {
     lengthsizer_size [edited {^units_max .*$} {units_max 2}]
@@ -134,6 +134,6 @@ test spec-3.24 {a supply past the CE device's bound leaves no output folder} -bo
     set out [file join $folder out]
     set status [catch {exec tclsh [file join $root bin lengthsizer] size $path -o $out 2>@1} message]
     list $status [file exists $out] $message
-} -match glob -result {1 0 *loadline: the CE device's peak collector-emitter voltage 8.773 V*above vce_ce_max 3.800 V*}
+} -match glob -result {1 0 *loadline: the CE device's peak collector-emitter voltage 8.300 V*above vce_ce_max 3.800 V*}
 
 cleanupTests

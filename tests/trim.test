@@ -267,4 +267,23 @@ test trim-5.0 {a study staircase with an unknown run, a code of 16 or a garbled 
         [llength [glob -nocomplain -directory $folder *]]
 } -result {1 1 1 1 1 1 0}
 
+
+# THE TRIM REPORT
+set action_tt {psat_dbm 17.2 pae_bo5_pct 20.7 trough_bo_v 0.712 share_bo_pct 15.1 share_psat_pct 29.1 pae_dip_pts 0.0}
+set action_hot {psat_dbm 16.0 pae_bo5_pct 19.4 trough_bo_v 0.417 share_bo_pct 14.2 share_psat_pct 31.0 pae_dip_pts 1.25}
+
+test trim-6.0 {the report gives the Doherty action of the chosen code of every run} -body {
+    set text [::lengthsizer::characterise::trim_report [list \
+        [dict merge [trim_row tt 27 3.3 2] [dict create action $action_tt]] \
+        [dict merge [trim_row slow_hot 85 3.135 0] [dict create action $action_hot]]]]
+    list [regexp {\ntt +2 +17\.20 +20\.70 +0\.712 +15\.1 +29\.1 +0\.00\n} $text] \
+        [regexp {\nslow_hot +0 +16\.00 +19\.40 +0\.417 +14\.2 +31\.0 +1\.25\n} $text]
+} -result {1 1}
+
+test trim-6.1 {a row without its action leaves the action out of the report} -body {
+    set text [::lengthsizer::characterise::trim_report [list \
+        [dict merge [trim_row tt 27 3.3 2] [dict create action $action_tt]] [trim_row slow_hot 85 3.135 0]]]
+    string match "*Doherty action*" $text
+} -result 0
+
 cleanupTests

@@ -206,9 +206,9 @@ N 1340 1350 1340 1370 {lab=p_replica}
 N 1580 1350 1580 1370 {lab=p_replica}
 C {sg13g2_pr/rppd.sym} 80 -190 0 0 {name=Rgate model=rppd w=5e-7 l=6.979e-5 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 80 -140 0 1 {name=l1 sig_type=std_logic lab=gate}
-C {sg13g2_pr/rppd.sym} 240 -190 0 0 {name=Rcb_top model=rppd w=5e-7 l=4.775e-6 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 240 -190 0 0 {name=Rcb_top model=rppd w=5e-7 l=1.4425e-5 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 240 -140 0 1 {name=l2 sig_type=std_logic lab=cb_base}
-C {sg13g2_pr/rppd.sym} 2000 -190 0 0 {name=Rcb_pull model=rppd w=5e-7 l=1.585e-6 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2000 -190 0 0 {name=Rcb_pull model=rppd w=5e-7 l=1.15e-6 b=0 m=1 body=gnd spiceprefix=X}
 C {gnd.sym} 2000 -160 0 0 {name=g3 lab=gnd}
 C {lab_pin.sym} 2160 -240 0 0 {name=l4 sig_type=std_logic lab=c_drive}
 C {sg13g2_pr/rppd.sym} 2200 -190 0 0 {name=Rc_helper model=rppd w=5e-7 l=1.919e-5 b=0 m=1 body=gnd spiceprefix=X}
@@ -229,7 +229,7 @@ C {lab_pin.sym} 3200 -140 0 1 {name=l12 sig_type=std_logic lab=p_base}
 C {sg13g2_pr/rppd.sym} 3360 -190 0 0 {name=Rp_ballast model=rppd w=5e-7 l=8.95e-7 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 3360 -140 0 1 {name=l13 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 3520 -240 0 0 {name=l14 sig_type=std_logic lab=cb_base}
-C {sg13g2_pr/rppd.sym} 3560 -190 0 0 {name=Rcb_bottom model=rppd w=5e-7 l=4.3335e-5 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3560 -190 0 0 {name=Rcb_bottom model=rppd w=5e-7 l=3.3685e-5 b=0 m=1 body=gnd spiceprefix=X}
 C {lab_pin.sym} 3560 -140 0 1 {name=l15 sig_type=std_logic lab=cb_diode}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 200 0 0 {name=Minv_p model=sg13_lv_pmos w=1e-6 l=1.3e-7 ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 140 250 0 1 {name=l16 sig_type=std_logic lab=en_b}

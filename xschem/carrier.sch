@@ -109,10 +109,10 @@ N 3760 -100 3760 -80 {lab=vcc}
 N 40 -400 40 -360 {lab=vcc}
 N 40 -360 80 -360 {lab=vcc}
 N 80 -360 80 -340 {lab=vcc}
-C {sg13g2_pr/inductor.sym} 330 0 3 1 {name=L1 device=inductor2 w=2e-6 s=2.1e-6 d=3.232e-5 nr_r=2 m=1 spiceprefix=X}
+C {sg13g2_pr/inductor.sym} 330 0 3 1 {name=L1 device=inductor2 w=2e-6 s=2.1e-6 d=3.171e-5 nr_r=2 m=1 spiceprefix=X}
 C {gnd.sym} 360 30 0 0 {name=g1 lab=gnd}
-C {sg13g2_pr/rppd.sym} 630 0 3 1 {name=R1 model=rppd w=1.65e-5 l=5e-7 b=0 m=1 body=gnd spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 630 190 3 1 {name=C1 model=cap_cmim w=2.5655e-5 l=2.5655e-5 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 630 0 3 1 {name=R1 model=rppd w=1.75e-5 l=5.1e-7 b=0 m=1 body=gnd spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 630 190 3 1 {name=C1 model=cap_cmim w=2.625e-5 l=2.625e-5 m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 1080 30 0 0 {name=QCE1a model=npn13G2 spiceprefix=X Nx=2}
 C {gnd.sym} 1100 60 0 0 {name=g2 lab=gnd}
 C {gnd.sym} 1120 30 0 0 {name=g3 lab=gnd}
@@ -158,9 +158,9 @@ C {gnd.sym} 3420 30 0 0 {name=g29 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 3540 30 0 0 {name=QCB3 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 3500 30 0 0 {name=l30 sig_type=std_logic lab=cb}
 C {gnd.sym} 3580 30 0 0 {name=g31 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 120 50 0 0 {name=Cin model=cap_cmim w=1.1685e-5 l=1.1685e-5 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 50 0 0 {name=Cin model=cap_cmim w=1.1715e-5 l=1.1715e-5 m=1 spiceprefix=X}
 C {gnd.sym} 120 80 0 0 {name=g32 lab=gnd}
-C {sg13g2_pr/inductor.sym} 3760 -50 2 1 {name=L2 device=inductor2 w=6e-6 s=2.1e-6 d=6.76e-5 nr_r=2 m=1 spiceprefix=X}
+C {sg13g2_pr/inductor.sym} 3760 -50 2 1 {name=L2 device=inductor2 w=6e-6 s=2.1e-6 d=6.831e-5 nr_r=2 m=1 spiceprefix=X}
 C {gnd.sym} 3810 -80 0 0 {name=g33 lab=gnd}
 C {lab_pin.sym} 3760 -100 1 0 {name=l34 sig_type=std_logic lab=vcc}
 C {lab_wire.sym} 480 0 0 0 {name=w_x sig_type=std_logic lab=x}

@@ -31,7 +31,7 @@ N 0 500 0 520 {lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 230 0 3 1 {name=C1 model=cap_cmim w=1.215e-5 l=1.215e-5 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 630 0 3 1 {name=C2 model=cap_cmim w=8.575e-6 l=8.575e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 630 190 3 1 {name=C3 model=cap_cmim w=8.575e-6 l=8.575e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/inductor.sym} 420 50 0 0 {name=L1 device=inductor2 w=1e-5 s=2.1e-6 d=6.098e-5 nr_r=1 m=1 spiceprefix=X}
+C {sg13g2_pr/inductor.sym} 420 50 0 0 {name=L1 device=inductor2 w=1e-5 s=2.1e-6 d=6.099e-5 nr_r=1 m=1 spiceprefix=X}
 C {gnd.sym} 450 80 0 0 {name=g1 lab=gnd}
 C {gnd.sym} 420 80 0 0 {name=g2 lab=gnd}
 C {sg13g2_pr/rppd.sym} 840 50 0 0 {name=R1 model=rppd w=4.5e-6 l=5.05e-7 b=0 m=1 body=gnd spiceprefix=X}

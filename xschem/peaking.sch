@@ -172,7 +172,7 @@ N 6160 -100 6160 -80 {lab=vcc}
 N 40 -400 40 -360 {lab=vcc}
 N 40 -360 80 -360 {lab=vcc}
 N 80 -360 80 -340 {lab=vcc}
-C {sg13g2_pr/inductor.sym} 330 0 3 1 {name=L1 device=inductor2 w=2e-6 s=2.1e-6 d=9.187e-5 nr_r=1 m=1 spiceprefix=X}
+C {sg13g2_pr/inductor.sym} 330 0 3 1 {name=L1 device=inductor2 w=2e-6 s=2.1e-6 d=9.144e-5 nr_r=1 m=1 spiceprefix=X}
 C {gnd.sym} 360 30 0 0 {name=g1 lab=gnd}
 C {sg13g2_pr/rppd.sym} 630 0 3 1 {name=R1 model=rppd w=2e-5 l=5e-7 b=0 m=1 body=gnd spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 630 190 3 1 {name=C1 model=cap_cmim w=2.825e-5 l=2.825e-5 m=1 spiceprefix=X}
@@ -266,9 +266,9 @@ C {gnd.sym} 5820 30 0 0 {name=g59 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 5940 30 0 0 {name=QCB6 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 5900 30 0 0 {name=l60 sig_type=std_logic lab=cb}
 C {gnd.sym} 5980 30 0 0 {name=g61 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 120 50 0 0 {name=Cin model=cap_cmim w=1.138e-5 l=1.138e-5 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 50 0 0 {name=Cin model=cap_cmim w=1.1405e-5 l=1.1405e-5 m=1 spiceprefix=X}
 C {gnd.sym} 120 80 0 0 {name=g62 lab=gnd}
-C {sg13g2_pr/inductor.sym} 6160 -50 2 1 {name=L2 device=inductor2 w=3e-6 s=2.1e-6 d=3.725e-5 nr_r=2 m=1 spiceprefix=X}
+C {sg13g2_pr/inductor.sym} 6160 -50 2 1 {name=L2 device=inductor2 w=3e-6 s=2.1e-6 d=3.779e-5 nr_r=2 m=1 spiceprefix=X}
 C {gnd.sym} 6210 -80 0 0 {name=g63 lab=gnd}
 C {lab_pin.sym} 6160 -100 1 0 {name=l64 sig_type=std_logic lab=vcc}
 C {lab_wire.sym} 480 0 0 0 {name=w_x sig_type=std_logic lab=x}

@@ -16,10 +16,10 @@ N 400 0 520 0 {lab=out}
 N 520 0 680 0 {lab=out}
 N 520 0 520 20 {lab=out}
 N 0 190 0 210 {lab=gnd}
-C {sg13g2_pr/inductor.sym} 330 0 3 1 {name=L1 device=inductor2 w=1e-5 s=2.1e-6 d=7.298e-5 nr_r=1 m=1 spiceprefix=X}
+C {sg13g2_pr/inductor.sym} 330 0 3 1 {name=L1 device=inductor2 w=1e-5 s=2.1e-6 d=7.435e-5 nr_r=1 m=1 spiceprefix=X}
 C {gnd.sym} 360 30 0 0 {name=g1 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 120 50 0 0 {name=C0 model=cap_cmim w=1.132e-5 l=1.132e-5 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 50 0 0 {name=C0 model=cap_cmim w=1.1205e-5 l=1.1205e-5 m=1 spiceprefix=X}
 C {gnd.sym} 120 80 0 0 {name=g2 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 520 50 0 0 {name=C1 model=cap_cmim w=1.132e-5 l=1.132e-5 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 50 0 0 {name=C1 model=cap_cmim w=1.1205e-5 l=1.1205e-5 m=1 spiceprefix=X}
 C {gnd.sym} 520 80 0 0 {name=g3 lab=gnd}
 C {gnd.sym} 0 210 0 0 {name=g4 lab=gnd}

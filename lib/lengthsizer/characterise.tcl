@@ -368,7 +368,7 @@ proc ::lengthsizer::characterise::trim {sizes tables netlist folder {all 0}} {
         set scores [dict get $result scores]
         set chosen [dict get $scores $code]
         set here [dict get $own $name]
-        lappend rows [dict create corner $name temp_c $temp vdd_v $vdd vdd_lv_v $vdd_lv code $code \
+        set row [dict create corner $name temp_c $temp vdd_v $vdd vdd_lv_v $vdd_lv code $code \
             psat_dbm [format %.3f [dict get $chosen psat_dbm]] \
             pae_bo5_pct [format %.3f [dict get $chosen pae_bo5_pct]] \
             search_cross_dbm [drive [dict get $chosen cross_pin_dbm]] \
@@ -380,6 +380,13 @@ proc ::lengthsizer::characterise::trim {sizes tables netlist folder {all 0}} {
             staircases [expr {[dict size $scores] + ([dict get $here own] ? 1 : 0)}] \
             scores [join [lmap c [lsort -integer [dict keys $scores]] {format %d:%.3f:%.3f $c \
                 [dict get $scores $c psat_dbm] [dict get $scores $c pae_bo5_pct]}] { }]]
+        # the Doherty action of the chosen code at the run's own conditions,
+        # for the report
+        set action {psat_dbm pae_bo5_pct trough_bo_v share_bo_pct share_psat_pct pae_dip_pts}
+        if {[llength [dict keys [dict filter $here key {*}$action]]] == [llength $action]} {
+            dict set row action [dict create {*}[concat {*}[lmap figure $action {list $figure [dict get $here $figure]}]]]
+        }
+        lappend rows $row
     }
     return $rows
 }
@@ -490,6 +497,17 @@ proc ::lengthsizer::characterise::trim_report {rows} {
     lappend lines "" "psat in dBm and pae_bo5 in % at f0 in the search; a code that meets the psat row's\
         [dict get $first psat_min_dbm] dBm" "is scored by its PAE at its own Psat - 5 dB, and a tie of\
         $::lengthsizer::power::tie PAE points goes to the lower code"
+    if {[llength [lsearch -all -inline -not [lmap row $rows {dict exists $row action}] 1]] == 0} {
+        lappend lines "" "Doherty action of the chosen code at f0 at each run's own temperature and supplies" "" \
+            [format "%-10s %5s %9s %9s %9s %9s %9s %9s" run code psat pae_bo5 trough share_bo share_ps dip]
+        foreach row $rows {
+            lappend lines [format "%-10s %5d %9.2f %9.2f %9.3f %9.1f %9.1f %9.2f" [dict get $row corner] \
+                [dict get $row code] {*}[dict values [dict get $row action]]]
+        }
+        lappend lines "" "trough: the carrier CB's lowest Vce up to the back-off point, V; share_bo and share_ps:" \
+            "the peaking stage's share of both stages' fundamental collector current at the back-off point" \
+            "and at Psat, %; dip: the depth of the PAE dip between two efficiency peaks, points"
+    }
     join $lines \n
 }
 

@@ -25,13 +25,14 @@ proc ::lengthsizer::loadline::fundamental {angle} {
 }
 
 # The collector swing of the cascode, set by breakdown. The CB base voltage
-# vb puts the CB emitter at vb - Vbe. At the fast corner (highest Vcc, coldest
-# and so highest Vbe) the crest Vcc + swing - (vb - Vbe) must stay at or
-# below vce_max; at the slow corner the trough Vcc - swing - (vb - Vbe) must
-# keep vce_sat. The first rises with vb and the second falls, so the best vb
-# makes them equal, unless the CE device then has less than vce_ce. The CE
-# collector is the CB emitter, vb - Vbe at rest, and it rises towards vb when
-# the CE current falls and the CB device turns off, so vb is the peak CE
+# vb puts the CB emitter at vb - Vbe. At the fast corner (highest Vcc) the
+# crest Vcc + swing must stay within vcb_max of the CB base, the bound of the
+# usable drive; at the slow corner (lowest Vcc, hottest and so lowest Vbe)
+# the trough Vcc - swing - (vb - Vbe) must keep vce_sat across the CB device.
+# The first rises with vb and the second falls, so the best vb makes them
+# equal, unless the CE device then has less than vce_ce. The CE collector is
+# the CB emitter, vb - Vbe at rest, and it rises towards vb when the CE
+# current falls and the CB device turns off, so vb is the peak CE
 # collector-emitter voltage that vce_ce_max bounds.
 proc ::lengthsizer::loadline::window {spec} {
     variable bvcbo
@@ -39,22 +40,22 @@ proc ::lengthsizer::loadline::window {spec} {
     variable vbe_hot
     set vcc [dict get $spec vcc]
     set tolerance [dict get $spec vcc_tolerance]
-    set vce_max [dict get $spec vce_max]
+    set vcb_max [dict get $spec vcb_max]
     set vce_sat [dict get $spec vce_sat]
-    if {$vce_max > $bvcbo} {
-        error "loadline: vce_max $vce_max V is above the kit's least BVCBO of $bvcbo V"
+    if {$vcb_max > $bvcbo} {
+        error "loadline: vcb_max $vcb_max V is above the kit's least BVCBO of $bvcbo V"
     }
     set vcc_fast [expr {$vcc*(1.0 + $tolerance)}]
     set vcc_slow [expr {$vcc*(1.0 - $tolerance)}]
 
-    set vb [expr {($vcc_fast + $vcc_slow - $vce_max - $vce_sat + $vbe_cold + $vbe_hot)/2.0}]
+    set vb [expr {($vcc_fast + $vcc_slow - $vcb_max - $vce_sat + $vbe_hot)/2.0}]
     set vb [expr {max($vb, [dict get $spec vce_ce] + $vbe_cold)}]
     set vce_ce_max [dict get $spec vce_ce_max]
     if {$vb > $vce_ce_max} {
         error [format "loadline: the CE device's peak collector-emitter voltage %.3f V (the CB base) is above vce_ce_max %.3f V" \
             $vb $vce_ce_max]
     }
-    set crest [expr {$vce_max - $vcc_fast + $vb - $vbe_cold}]
+    set crest [expr {$vcb_max - $vcc_fast + $vb}]
     set trough [expr {$vcc_slow - $vce_sat - $vb + $vbe_hot}]
     set swing [expr {min($crest, $trough)}]
     if {$swing <= 0} {

@@ -799,6 +799,10 @@ proc ::lengthsizer::power::frequency_figures {frequency steps} {
     set vcbs {}
     set vces {}
     set cbs {}
+    set troughs {}
+    set ics {}
+    set ips {}
+    set swings {}
     foreach step $steps {
         dict with step {}
         if {$p1 <= 0 || $p2 <= 0 || $pdc <= 0} {
@@ -821,17 +825,24 @@ proc ::lengthsizer::power::frequency_figures {frequency steps} {
         lappend vcbs [lindex [greatest $vcb] 1]
         lappend vces [lindex [greatest $vce] 1]
         lappend cbs $cb
+        lappend troughs [dict get $low carrier_cb]
+        lappend ics $i_carrier
+        lappend ips $i_peaking
+        lappend swings $swing
     }
     lassign [usable $pins $vcbs $limit] count share
     set use_pins [lrange $pins 0 $count-1]
     set use_pouts [lrange $pouts 0 $count-1]
     set use_paes [lrange $paes 0 $count-1]
     set use_vces [lrange $vces 0 $count-1]
+    foreach name {troughs ics ips swings} {
+        set use_$name [lrange [set $name] 0 $count-1]
+    }
     set cross ""
     set cross_pout ""
     set cross_fine ""
     if {$share ne ""} {
-        foreach name {pins pouts paes vces} {
+        foreach name {pins pouts paes vces troughs ics ips swings} {
             set list [set $name]
             set y0 [lindex $list $count-1]
             lappend use_$name [expr {$y0 + $share*([lindex $list $count] - $y0)}]
@@ -851,18 +862,71 @@ proc ::lengthsizer::power::frequency_figures {frequency steps} {
     }
     set backoff_pin [interpolate [lrange $use_pouts 0 $at] [lrange $use_pins 0 $at] $target]
     set op1db [interpolate $gains $pouts [expr {[lindex $gains 0] - $compression}]]
+    set action [action_figures [lrange $use_pouts 0 $at] [lrange $use_troughs 0 $at] [lrange $use_ics 0 $at] \
+        [lrange $use_ips 0 $at] [lrange $use_swings 0 $at] $use_paes $target]
     dict create psat_dbm $psat pae_peak_pct [tcl::mathfunc::max {*}$use_paes] pae_bo5_pct $bo5 \
         op1db_dbm $op1db vce_peak_v [tcl::mathfunc::max {*}$use_vces] gain_low_db [lindex $gains 0] \
         cross_pin_dbm $cross cross_pout_dbm $cross_pout cross_fine $cross_fine backoff_pin_dbm $backoff_pin \
-        usable $count cbs [lrange $cbs 0 $count-1] pins $pins pouts $pouts gains $gains paes $paes vcbs $vcbs
+        usable $count cbs [lrange $cbs 0 $count-1] pins $pins pouts $pouts gains $gains paes $paes vcbs $vcbs \
+        {*}$action
+}
+
+# The Doherty action of the usable part up to Psat. POUTS, TROUGHS (the
+# carrier CB's lowest Vce), ICS and IPS (both stages' fundamental collector
+# currents) and SWINGS (the carrier's swing) hold one value a step, the last
+# at Psat; PAES holds the PAE of every usable step and TARGET is the
+# back-off point in dBm out. trough_bo_v is the least carrier trough over
+# the steps up to the back-off point and at that point, interpolated on
+# Pout; share_bo_pct and share_psat_pct the peaking stage's share of both
+# stages' current there and at Psat; swing_psat_v and load_psat_ohm the
+# carrier's swing and load at Psat. pae_dip_pts is the depth of the deepest
+# fall of PAE between two higher points of the curve, 0 where PAE never
+# falls and rises again.
+proc ::lengthsizer::power::action_figures {pouts troughs ics ips swings paes target} {
+    set shares [lmap ic $ics ip $ips {
+        if {$ic + $ip <= 0} {
+            error "power: a step carries no collector current in either stage"
+        }
+        expr {100.0*$ip/($ic + $ip)}
+    }]
+    set trough_bo [interpolate $pouts $troughs $target]
+    set share_bo [interpolate $pouts $shares $target]
+    if {$trough_bo eq "" || $share_bo eq ""} {
+        error [format "power: the back-off point at %.2f dBm lies outside the usable steps" $target]
+    }
+    set least $trough_bo
+    foreach pout $pouts trough $troughs {
+        if {$pout <= $target && $trough < $least} {
+            set least $trough
+        }
+    }
+    set ic [lindex $ics end]
+    if {$ic <= 0} {
+        error "power: the carrier carries no current at Psat"
+    }
+    set dip 0.0
+    set count [llength $paes]
+    for {set k 1} {$k + 1 < $count} {incr k} {
+        set before [tcl::mathfunc::max {*}[lrange $paes 0 $k-1]]
+        set after [tcl::mathfunc::max {*}[lrange $paes $k+1 end]]
+        set here [expr {min($before, $after) - [lindex $paes $k]}]
+        if {$here > $dip} {
+            set dip $here
+        }
+    }
+    dict create trough_bo_v $least share_bo_pct $share_bo share_psat_pct [lindex $shares end] \
+        swing_psat_v [lindex $swings end] load_psat_ohm [expr {[lindex $swings end]/$ic}] pae_dip_pts $dip
 }
 
 # The band's figures: each row takes the worst of the three frequencies,
-# the least for a minimum and the greatest for vce_peak_v; op1db and the
-# gain at the lowest step are taken at f0. The least crossing drive of the
+# the least for a minimum and the greatest for vce_peak_v; the carrier's
+# trough up to the back-off point takes the least and the PAE dip the
+# greatest. op1db, the gain at the lowest step and the peaking share, swing
+# and load of the Doherty action are taken at f0. The least crossing drive of the
 # band is the absolute maximum input power.
 namespace eval ::lengthsizer::power {
-    variable worst {psat_dbm least pae_peak_pct least pae_bo5_pct least vce_peak_v greatest}
+    variable worst {psat_dbm least pae_peak_pct least pae_bo5_pct least vce_peak_v greatest
+        trough_bo_v least pae_dip_pts greatest}
 }
 
 proc ::lengthsizer::power::band {per_frequency f0} {
@@ -881,7 +945,7 @@ proc ::lengthsizer::power::band {per_frequency f0} {
     if {$centre eq ""} {
         error "power: no staircase at f0"
     }
-    foreach figure {op1db_dbm gain_low_db} {
+    foreach figure {op1db_dbm gain_low_db share_bo_pct share_psat_pct swing_psat_v load_psat_ohm} {
         dict set result $figure [dict get $centre $figure]
     }
     set crossings {}
@@ -926,6 +990,12 @@ proc ::lengthsizer::power::action_lines {frequency steps} {
             [expr {$k < [dict get $figures usable] ? "" : "past"}]]
         incr k
     }
+    lappend lines [format "back-off at %.2f dBm out: carrier trough %.3f V at least up to there, peaking share %.1f %%" \
+        [expr {[dict get $figures psat_dbm] - $::lengthsizer::power::backoff}] [dict get $figures trough_bo_v] \
+        [dict get $figures share_bo_pct]] \
+        [format "Psat %.2f dBm: peaking share %.1f %%, carrier swing %.3f V into %.1f ohm; PAE dip %.2f points" \
+        [dict get $figures psat_dbm] [dict get $figures share_psat_pct] [dict get $figures swing_psat_v] \
+        [dict get $figures load_psat_ohm] [dict get $figures pae_dip_pts]]
     return $lines
 }
 
@@ -996,7 +1066,8 @@ proc ::lengthsizer::power::search {runs evaluate psat_min code_max} {
                 error "power: the search asked for [llength $jobs] staircases and got [llength $results]"
             }
             foreach job $jobs result $results {
-                dict set scores {*}$job [dict filter $result key psat_dbm pae_bo5_pct cross_pin_dbm backoff_pin_dbm gain_low_db]
+                dict set scores {*}$job [dict filter $result key psat_dbm pae_bo5_pct cross_pin_dbm backoff_pin_dbm gain_low_db \
+                    trough_bo_v share_bo_pct share_psat_pct pae_dip_pts]
             }
         }
         foreach run $runs {
@@ -1138,6 +1209,43 @@ proc ::lengthsizer::power::action {text} {
         "low_ccb and low_pcb the lowest Vce of the carrier and peaking CB devices in V, ic and ip the fundamental" \
         "collector currents of the carrier and peaking stages, v1 the carrier's fundamental swing and load v1/ic in ohm;" \
         "past marks the steps beyond the crossing of [format %g $::lengthsizer::loadline::bvcbo] V from collector to base"
+    return $lines
+}
+
+# The Doherty action of the staircase at f0 of a run's log as columns for a
+# plot: one line a step with drive, Pout, PAE, both fundamental collector
+# currents in mA, the carrier's load and 1 for a usable step or 0 past the
+# crossing, after comment lines with the crossing and the back-off point
+proc ::lengthsizer::power::action_data {text f0 generator} {
+    set run [steps $text]
+    set found ""
+    dict for {frequency list} [dict get $run steps] {
+        if {abs($frequency - $f0) <= 1e-6*$f0} {
+            set found $frequency
+        }
+    }
+    if {$found eq ""} {
+        error "power: the log holds no staircase at f0"
+    }
+    set list [dict get $run steps $found]
+    set figures [frequency_figures $found $list]
+    set lines [list "# Generated by $generator; do not edit" \
+        [format "# f0 %.6g Hz, Psat %.3f dBm, back-off point %.3f dBm out" $found [dict get $figures psat_dbm] \
+            [expr {[dict get $figures psat_dbm] - $::lengthsizer::power::backoff}]] \
+        [format "# crossing %s" [expr {[dict get $figures cross_pin_dbm] eq "" ? "none" :
+            [format "%.3f dBm in, %.3f dBm out" [dict get $figures cross_pin_dbm] [dict get $figures cross_pout_dbm]]}]] \
+        "# pin_dbm pout_dbm pae_pct ic_ma ip_ma load_ohm usable"]
+    set k 0
+    foreach step $list {
+        set current [dict get $step i_carrier]
+        if {$current <= 0} {
+            error "power: a step at f0 carries no carrier current"
+        }
+        lappend lines [format "%.3f %.3f %.3f %.3f %.3f %.2f %d" [dict get $step pin] [lindex [dict get $figures pouts] $k] \
+            [lindex [dict get $figures paes] $k] [expr {1e3*$current}] [expr {1e3*[dict get $step i_peaking]}] \
+            [expr {[dict get $step swing]/$current}] [expr {$k < [dict get $figures usable]}]]
+        incr k
+    }
     return $lines
 }
 

@@ -17,7 +17,7 @@ namespace eval ::lengthsizer::spec {
         vcc_tolerance  {number  "relative Vcc tolerance of the corners" 0 0.2}
         psat_dbm       {number  "saturated output power the stages are sized for, dBm" 0 30}
         output_loss_db {number  "loss from the stage collectors to RFout, dB" 0 6}
-        vce_max        {number  "greatest CB collector-emitter voltage at the fast corner, V" 1 3.8}
+        vcb_max        {number  "greatest CB collector-base voltage at the fast corner, V" 1 3.8}
         vce_sat        {number  "least CB collector-emitter voltage at the slow corner, V" 0.1 1.5}
         vce_ce         {number  "least CE collector-emitter voltage, V" 0.3 2.5}
         vce_ce_max     {number  "greatest CE collector-emitter voltage, V" 1 3.8}

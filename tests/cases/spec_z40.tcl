@@ -14,15 +14,15 @@ temp_min       -40
 temp_max       85
 vcc_tolerance  0.05
 
-# Load line. vce_max is the kit's least BVCBO, held by the CB device at the
-# fast corner; psat_dbm keeps 0.5 dB over the psat row. vce_ce_max is the
+# Load line. vcb_max is the kit's least BVCBO, held from the CB collector to its base
+# at the fast corner; psat_dbm keeps 0.5 dB over the psat row. vce_ce_max is the
 # same least BVCBO of npn13G2, 3.8 V (SG13G2 process specification, section
 # 3.1): the CE bases are driven through the bias network and the input match,
 # not left open, so the least open-base BVCEO of 1.4 V does not bound them;
 # the document gives no BVCER or BVCES.
 psat_dbm       13.5
 output_loss_db 1.5
-vce_max        3.8
+vcb_max        3.8
 vce_sat        0.5
 vce_ce         1.2
 vce_ce_max     3.8

@@ -44,7 +44,7 @@ layout.
 |---|---|
 | `make` | sizes spec/ka_dpa.tcl into build/ka_dpa/sizes.tcl, writes and netlists every cell's schematic, writes the benches, runs the divider proof and `lengthsizer check`, draws and extracts the divider's layout, and runs the checks below |
 | `make test` | runs the tcltest suites in tests/ and ends with "tests: N passed, N failed" |
-| `make views` | copies every rebuilt schematic, symbol and bench over the committed ones in xschem/ and benches/, and renders each schematic to doc/schematics/NAME.svg with xschem, headless |
+| `make views` | copies every rebuilt schematic, symbol and bench over the committed ones in xschem/ and benches/, renders each schematic to doc/schematics/NAME.svg with xschem, headless, and draws the Doherty action at tt from signoff's dpa_pwr log into doc/views/doherty_action_tt.png with gnuplot |
 
 `make` and `make test` do their own set-up on a fresh machine
 (tests/setup.sh installs tcllib and patch from Debian where they are
@@ -106,7 +106,9 @@ frequency and a kit it does not support, and then writes nothing.
 ## Tools
 
 The project needs tclsh 8.6 with tcllib, ngspice, xschem, Magic, KLayout
-with its Python module, and the IHP SG13G2 kit under `PDK_ROOT`. It also
+with its Python module, and the IHP SG13G2 kit under `PDK_ROOT`; `make
+views` also needs gnuplot (Debian's gnuplot-nox), which it installs where
+it is missing. It also
 needs `signoff`, the sign-off command of this machine, which judges DRC, LVS,
 the extracted netlist against the specification over corners, rebuilt views
 and planted faults:
@@ -119,7 +121,8 @@ items that CI prints. .ci/run runs `make test`, `make` and `signoff run
 signoff/dpa.toml`, and prints the pending list and its own run time.
 
 Every package the project uses is served by this machine's registries under
-its own name (tcllib and patch from Debian); none is replaced by another.
+its own name (tcllib, patch and gnuplot-nox from Debian); none is replaced by
+another.
 
 ## Layout of the repository
 

@@ -105,15 +105,15 @@ of the plan (findings 1 and 21). Its schematic is rendered in
 The CB bases share an npn13G2 follower (Nx = 2) from Vcc. Its base sits on
 an rppd divider from Vcc with a diode-connected npn13G2 in the lower leg,
 and an operating point of bias_dac in `lengthsizer size` refines the divider
-until cb is at the load line's 2.145 V at tt (2.1448 V). The pull-down sinks
+until cb is at the load line's 1.645 V at tt (1.6437 V). The pull-down sinks
 0.25 mA for each of the nine CB devices, 2.25 mA, which covers the reversed
 base current of at least 0.2 mA a device that the plan asks for. The divider
-makes the CB base follow Vcc, to 2.017 V at slow_hot and 2.264 V at
+makes the CB base follow Vcc, to 1.524 V at slow_hot and 1.754 V at
 fast_cold (build/characterise/dpa.txt), which moves both bounds of the load
 line's window the right way. With the same Vbe and edge swing as the load
-line, the crest at fast_cold is 3.465 + 1.391 - (2.264 - 0.945) = 3.537 V
-against 3.8 V, and the trough at slow_hot is 3.135 - 1.391 - (2.017 - 0.901)
-= 0.628 V against 0.5 V.
+line, the crest at fast_cold is 3.465 + 1.891 - 1.754 = 3.602 V from
+collector to base against 3.8 V, and the trough at slow_hot is
+3.135 - 1.891 - (1.524 - 0.901) = 0.621 V against 0.5 V.
 
 | instance | device | size | nodes |
 |---|---|---|---|
@@ -138,16 +138,16 @@ against 3.8 V, and the trough at slow_hot is 3.135 - 1.391 - (2.017 - 0.901)
 | Rc_ballast, Rp_ballast | rppd | w 0.5 um, l 0.895 um, 600 ohm | drive, bias_c or bias_p |
 | Rc_replica, Rp_replica | rppd | 2.40 kohm and 14.40 kohm | drive, replica bases |
 | Qc_replica1 to 6, Qp_replica1 to 2 | npn13G2 | Nx 1 | c replica node, e gnd |
-| Rcb_top, Rcb_bottom | rppd | 2.60 kohm and 22.40 kohm | vcc, cb_base, cb_diode |
+| Rcb_top, Rcb_bottom | rppd | 7.55 kohm and 17.45 kohm | vcc, cb_base, cb_diode |
 | Qcb_diode | npn13G2 | Nx 1 | cb_diode to gnd |
 | Qcb | npn13G2 | Nx 2 | c vcc, b cb_base, e cb |
-| Rcb_pull | rppd | 954 ohm | cb, gnd |
+| Rcb_pull | rppd | 731 ohm | cb, gnd |
 
 The sizes are those of build/ka_dpa/sizes.tcl from `make` of 2026-12-20. The
-voltages of the cascode gate, the iref pin and the CE bases, and the peaking
-stage's current at tt, come from the tt deck of `lengthsizer dpa`
-(build/characterise/dpa/tt/dpa_bias.sp), run again by itself on 2026-12-20
-with extra print lines.
+voltages of the cascode gate, the iref pin and the CE bases at tt come from
+the tt deck of `lengthsizer dpa` (build/characterise/dpa/tt/dpa_bias.sp), run
+again by itself with extra print lines on an earlier sizing, before the CB
+base moved to 1.645 V. No run of the present sizes prints them.
 
 ### Quiescent current
 
@@ -164,15 +164,18 @@ units x 2.5 uA x 2/5 x 24 = 72 uA.
 
 | stage | first code | predicted | stage bench | dpa_bias at tt |
 |---|---|---|---|---|
-| carrier | 10 | 3.060 mA | 3.060 mA | 3.049 mA |
-| peaking | 1 | 72.0 uA | 72.0 uA | 74.0 uA |
+| carrier | 10 | 3.060 mA | 3.060 mA | 2.954 mA |
+| peaking | 6 | 312.0 uA | 312.0 uA | 318.3 uA |
 
 The carrier's first code sets deep class AB and the peaking stage's puts it
 in class C. Both stage benches run at the predicted current of the first
 code (the note Stages, trap and lines). The last column is the operating
-point of the whole PA at tt, with the CE bases at 0.796 V (carrier) and
-0.677 V (peaking). The stage bench column is from build/ka_dpa/sizes.tcl of
-`make` of 2026-12-20.
+point of the whole PA at tt at the same codes, 3.5 % below the prediction
+for the carrier and 2.0 % above it for the peaking stage. On the earlier
+sizing the same deck put the CE bases at 0.796 V (carrier) and 0.677 V
+(peaking). The stage bench column is from build/ka_dpa/sizes.tcl and the
+last column from the tt run of dpa_bias (build/characterise/dpa/tt/run.log),
+both of `make` of 2026-12-20.
 
 ## Benches
 
@@ -215,55 +218,56 @@ with en high and with en low, and then at the tool's codes.
 `lengthsizer dpa` runs both benches on xschem's netlist at the eleven runs
 of the characterisation. The three locked corners take their own Vcc and
 vdd_lv, and each library run takes the typical supplies at 27 C, and with
-them tt's row of the trim table, code 2. It judges
+them tt's row of the trim table, code 7. It judges
 the specification's rows that these benches print, with bias_mismatch at
 the nominal point only, and four rows of its own. `make` writes the report
 to build/characterise/dpa.txt and fails when a row is not met. It also holds
 the gain of dpa_sp at tt against the first step of the trim table's own
-staircase at tt, within 0.3 dB: 11.489 dB against 11.562 dB.
+staircase at tt, within 0.3 dB: 11.449 dB against 11.519 dB.
 
 | row | limit | worst | run |
 |---|---|---|---|
-| gain | at least 6 dB | 7.74 dB | slow_hot |
-| s11 | at most -10 dB | -11.48 dB | cap_bcs |
-| k_band | at least 1.001 | 5.97 | fast_cold |
-| delta_band | at most 0.999 | 0.183 | cap_bcs |
-| k_wide | at least 1.001 | 5.22 | fast_cold |
+| gain | at least 6 dB | 7.57 dB | slow_hot |
+| s11 | at most -10 dB | -11.94 dB | cap_bcs |
+| k_band | at least 1.001 | 6.23 | fast_cold |
+| delta_band | at most 0.999 | 0.168 | cap_bcs |
+| k_wide | at least 1.001 | 5.45 | fast_cold |
 | delta_wide | at most 0.999 | 0.985 | cap_wcs |
-| bias_mismatch, nominal | -15 % to 15 % | -1.81 % | mos_ss |
-| split imbalance (own) | at most 0.5 dB | 0.36 dB | cap_bcs |
+| bias_mismatch, nominal | -15 % to 15 % | -5.13 % | fast_cold |
+| split imbalance (own) | at most 0.5 dB | 0.36 dB | slow_hot |
 | lv headroom (own) | at least -1 uV | 23 nV | mos_ss |
 | DAC margin (own) | at least 0.2 V | 0.274 V | slow_hot |
-| CE current with en low (own) | at most 1 uA | 67 pA | slow_hot |
+| CE current with en low (own) | at most 1 uA | 50 pA | slow_hot |
 
 The split limit is that of the design review of the plan (finding 3). The lv
 headroom row allows ngspice's 1 uV, because en_b sits at vdd_lv with en low.
 
 | run | gain, dB | s11, dB | K band | delta band | K wide | delta wide | split, dB | carrier Iq, mA | error, % | cb, V | DAC margin, V | lv headroom, V | Iq en low, A |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 11.49 | -15.07 | 9.75 | 0.112 | 9.58 | 0.984 | 0.32 | 3.049 | -0.36 | 2.145 | 0.414 | 9.2e-08 | 6.6e-11 |
-| slow_hot | 7.74 | -14.41 | 15.61 | 0.125 | 15.60 | 0.985 | 0.30 | 3.018 | -1.37 | 2.017 | 0.274 | 4.8e-08 | 6.7e-11 |
-| fast_cold | 15.35 | -12.60 | 5.97 | 0.170 | 5.22 | 0.984 | 0.29 | 3.033 | -0.88 | 2.264 | 0.460 | 2.0e-07 | 6.4e-11 |
-| cap_wcs | 11.32 | -16.42 | 9.88 | 0.107 | 9.88 | 0.985 | 0.27 | 3.049 | -0.36 | 2.145 | 0.414 | 9.2e-08 | 6.6e-11 |
-| cap_bcs | 11.32 | -11.48 | 10.19 | 0.183 | 9.37 | 0.983 | 0.36 | 3.049 | -0.36 | 2.145 | 0.414 | 9.2e-08 | 6.6e-11 |
-| res_wcs | 11.55 | -15.11 | 9.63 | 0.112 | 9.45 | 0.985 | 0.34 | 3.045 | -0.49 | 2.151 | 0.394 | 9.2e-08 | 6.6e-11 |
-| res_bcs | 11.43 | -15.04 | 9.89 | 0.113 | 9.73 | 0.984 | 0.29 | 3.052 | -0.25 | 2.139 | 0.429 | 9.2e-08 | 6.5e-11 |
-| hbt_wcs | 10.12 | -14.33 | 10.95 | 0.122 | 10.94 | 0.984 | 0.30 | 3.037 | -0.76 | 2.122 | 0.414 | 9.2e-08 | 6.5e-11 |
-| hbt_bcs | 12.83 | -14.80 | 8.90 | 0.118 | 8.38 | 0.984 | 0.12 | 3.062 | 0.07 | 2.164 | 0.414 | 9.2e-08 | 6.7e-11 |
-| mos_ss | 11.38 | -15.13 | 9.87 | 0.111 | 9.69 | 0.984 | 0.32 | 3.005 | -1.81 | 2.145 | 0.381 | 2.3e-08 | 6.6e-11 |
-| mos_ff | 11.59 | -15.02 | 9.63 | 0.113 | 9.47 | 0.984 | 0.32 | 3.093 | 1.07 | 2.145 | 0.437 | 3.4e-07 | 6.6e-11 |
+| tt | 11.45 | -14.88 | 10.15 | 0.113 | 9.98 | 0.984 | 0.10 | 2.954 | -3.48 | 1.646 | 0.414 | 9.2e-08 | 4.8e-11 |
+| slow_hot | 7.57 | -13.95 | 16.30 | 0.127 | 16.28 | 0.985 | 0.36 | 2.952 | -3.54 | 1.524 | 0.274 | 4.8e-08 | 5.0e-11 |
+| fast_cold | 15.17 | -12.57 | 6.23 | 0.167 | 5.45 | 0.984 | 0.30 | 2.903 | -5.13 | 1.754 | 0.460 | 2.0e-07 | 4.6e-11 |
+| cap_wcs | 11.35 | -16.29 | 10.28 | 0.098 | 10.28 | 0.985 | 0.01 | 2.954 | -3.48 | 1.646 | 0.414 | 9.2e-08 | 4.8e-11 |
+| cap_bcs | 11.24 | -11.94 | 10.59 | 0.168 | 9.78 | 0.983 | 0.20 | 2.954 | -3.48 | 1.646 | 0.414 | 9.2e-08 | 4.8e-11 |
+| res_wcs | 11.49 | -14.91 | 10.03 | 0.112 | 9.86 | 0.985 | 0.15 | 2.948 | -3.68 | 1.650 | 0.394 | 9.2e-08 | 4.8e-11 |
+| res_bcs | 11.41 | -14.84 | 10.28 | 0.114 | 10.13 | 0.984 | 0.05 | 2.959 | -3.29 | 1.641 | 0.429 | 9.2e-08 | 4.8e-11 |
+| hbt_wcs | 10.08 | -14.16 | 11.38 | 0.122 | 11.37 | 0.984 | 0.03 | 2.957 | -3.36 | 1.616 | 0.414 | 9.2e-08 | 4.7e-11 |
+| hbt_bcs | 12.76 | -15.66 | 9.29 | 0.102 | 8.77 | 0.984 | 0.11 | 2.950 | -3.59 | 1.669 | 0.414 | 9.2e-08 | 4.9e-11 |
+| mos_ss | 11.34 | -14.93 | 10.27 | 0.112 | 10.09 | 0.984 | 0.11 | 2.911 | -4.86 | 1.646 | 0.381 | 2.3e-08 | 4.8e-11 |
+| mos_ff | 11.55 | -14.82 | 10.03 | 0.114 | 9.87 | 0.984 | 0.10 | 2.995 | -2.12 | 1.646 | 0.437 | 3.4e-07 | 4.8e-11 |
 
 The figures are those of build/characterise/dpa.txt from `make` of
-2026-12-20, with dpa_sp at the trimmed peaking code of tt's row, code 2, at
-tt and the library runs, code 1 at slow_hot and code 5 at fast_cold. Every
+2026-12-20, with dpa_sp at the trimmed peaking code of tt's row, code 7, at
+tt and the library runs, code 0 at slow_hot and code 5 at fast_cold. Every
 row is met. The peaking stage is sized at code 6, the middle of the codes
 that the trim search found over the usable drive with the stage sized at
 code 1 (design review row 57). With the stage sized at code 1 and tt's
 code 8, the split imbalance had reached 0.52 dB at cap_wcs, as each code
 moves it by about 0.06 dB. The gain is least at slow_hot, where the HBT
 library and the temperature both slow the carrier, and K is least at
-fast_cold. The carrier's current stays within 1.81 % of the prediction over
-the runs, and the DAC margin is least at slow_hot, with vdd_lv at 1.08 V.
+fast_cold. The carrier's current is 2.12 % to 5.13 % below the prediction
+over the runs, the most at fast_cold, and the DAC margin is least at
+slow_hot, with vdd_lv at 1.08 V.
 
 ## Signoff on the schematic
 
@@ -300,16 +304,17 @@ cell without R1 and C1, with L1 ending on the CE bases, while the sizing
 still runs on the full stage. signoff cannot judge it, because k_wide fails
 without the fault for want of a layout. The own corner run on a copy of the
 project with the patch applied (the copy that tests/faults.test builds,
-with a trim table that holds code 0 at each corner), on 2026-12-20, shows
-that the fault escapes. The clean figures are those of the corner runs
-above, at the trimmed codes.
+with a trim table that holds code 0 at each corner), on 2026-12-20 and on
+the sizes before the CB base moved to 1.645 V, shows that the fault
+escapes. It has not been run again on the present sizes. The clean figures
+are those of the corner runs above, at the trimmed codes.
 
 | row, worst of the eleven runs | with the stabiliser | without it, code 0 |
 |---|---|---|
-| k_wide | 5.22 (fast_cold) | 4.92 (fast_cold) |
-| k_band | 5.97 (fast_cold) | 5.60 (fast_cold) |
-| s11 | -11.48 dB (cap_bcs) | -11.87 dB (fast_cold) |
-| split imbalance | 0.36 dB (cap_bcs) | 0.52 dB (res_wcs), not met |
+| k_wide | 5.45 (fast_cold) | 4.92 (fast_cold) |
+| k_band | 6.23 (fast_cold) | 5.60 (fast_cold) |
+| s11 | -11.94 dB (cap_bcs) | -11.87 dB (fast_cold) |
+| split imbalance | 0.36 dB (slow_hot) | 0.52 dB (res_wcs), not met |
 
 The sizing still counts R1 and C1, so the peaking input moves once they are
 gone, and the run misses only the split imbalance. The fault stands as the
@@ -317,7 +322,7 @@ listed miss faults-2.1 and as the pending row dpa:faults:stabiliser_removed.
 
 What follows is a reasoning about what the stabiliser does in this PA, and
 no run has tested it. With the L-section in front of it, the stabiliser adds
-only R1/5 at f0, 2.42 ohm in the carrier and 4.26 ohm in the peaking stage.
+only R1/5 at f0, 2.31 ohm in the carrier and 2.00 ohm in the peaking stage.
 Below f0 the 2 pF DC block isolates the bases from the driving port, and the
 600 ohm ballast to a bypassed node already terminates them resistively. That
 would explain why K stays above 4.8 without it. The stabiliser still keeps a
@@ -328,8 +333,8 @@ larger DC block. The gain it costs at f0 has not been measured.
 ## Keep-out
 
 All twelve spirals of the PA, with the trap counted twice, sum to
-194,271 um2 of the 237,600 um2 box (660 x 360 um), which leaves a margin of
-43,329 um2 (18.2 %). This is the keep-out step of `make`
+197,414 um2 of the 237,600 um2 box (660 x 360 um), which leaves a margin of
+40,186 um2 (16.9 %). This is the keep-out step of `make`
 (`python3 layout/keepout.py --stretch build/ka_dpa/sizes.tcl`) on the sizes
 of `make` of 2026-12-20. Each spiral is listed in the note Stages, trap and
 lines.
@@ -340,15 +345,16 @@ lines.
   benches print stands on signoff/pending with its schematic figure.
 - dpa_bias runs at the tool's first peaking code 6, not at the trimmed
   one; dpa_sp runs at the trimmed code.
-- The trap's reactance at f0 is not absorbed. At full power the carrier sees
-  38.1 + j10.5 ohm through its trap and inverter against R_opt of 36.2 ohm
-  (the tool's network model on build/ka_dpa/sizes.tcl), the listed miss
-  stage-7.0.
+- The trap's reactance at f0 is not absorbed. On the sizes with the CB base
+  at 2.145 V the carrier saw 38.1 + j10.5 ohm at full power through its
+  trap and inverter against R_opt of 36.2 ohm (the tool's network model),
+  the listed miss stage-7.0. That figure has not been computed on the
+  present sizes, where R_opt is 37.63 ohm.
 - A line below about 17 ohm cannot meet the section's s11 with one spiral,
   the listed miss lines-4.5.
 - The CB base follows Vcc, which the load line does not count. At slow_hot
   the CB emitter, which is the CE device's collector, sits at
-  2.017 - 0.901 = 1.116 V, below the vce_ce of 1.2 V that the load line
+  1.524 - 0.901 = 0.623 V, below the vce_ce of 0.7 V that the load line
   holds for the CE device at a fixed CB base. This is a
   hand figure from the load line's Vbe, and no run measures the CE device's
   Vce at full drive yet.

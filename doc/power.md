@@ -281,6 +281,20 @@ window of three codes is for.
   (trim-4.8) a deck that scored the whole staircase rather than its usable
   part each fail. trim-5.0 holds `lengthsizer staircase` to refusing an
   unknown run, a code of 16 and a garbled level before it runs anything.
+  trim-6.x hold the trim report's Doherty action of the chosen code at
+  each run's own conditions, and leave it out where a row has none.
+- power-9.x hold the Doherty action figures to a hand calculation: the
+  carrier's trough interpolated at the back-off point and the least of the
+  steps before it, with the low step before the point and past it
+  (9.0 to 9.2); the peaking share at the back-off point and at Psat, and
+  the carrier's load there (9.0); the PAE dip between two peaks with the
+  deep dip last and first and a curve that only falls after its peak
+  (9.3 to 9.5); a step with no current in either stage and a back-off point
+  below the first step, which fail (9.6, 9.7); the figures of a whole
+  synthetic staircase (9.8); and the plot's columns of `lengthsizer
+  action-data` and a log without f0, which fails (9.9, 9.10). power-2.0 and
+  2.1 take the least trough and the greatest dip over the band, worst
+  frequency first and last.
 
 ## Figures
 

@@ -16,48 +16,63 @@ and biased.
 We set the collector swing by breakdown and reach psat with current, as the
 design review of the plan asks in finding 7. The CB base voltage Vb puts the
 CB emitter at Vb - Vbe. At the fast corner (Vcc 3.465 V, -40 C) the crest
-Vcc + swing - (Vb - Vbe) must stay at or below vce_max, the kit's least
-BVCBO of 3.8 V. At the slow corner (Vcc 3.135 V, 85 C) the trough
+Vcc + swing must stay within vcb_max of the CB base, the kit's least BVCBO
+of 3.8 V and the bound of the usable drive (note Power bench, section
+Usable drive). At the slow corner (Vcc 3.135 V, 85 C) the trough
 Vcc - swing - (Vb - Vbe) must keep vce_sat of 0.5 V across the CB device.
 Vbe is 0.945 V cold (hbt_bcs) and 0.901 V hot (hbt_wcs) for an Nx = 8
 npn13G2 at 2 mA an emitter with self-heating, from an ngspice operating
 point that the load line tests repeat.
 
 The crest bound rises with Vb and the trough bound falls, and the two meet
-at Vb = 2.073 V. That leaves the CE device 1.128 V at -40 C, less than its
-vce_ce of 1.2 V, so Vb is raised to 1.2 + 0.945 = 2.145 V and the trough at
-the slow corner sets the swing.
+at Vb = (3.465 + 3.135 - 3.8 - 0.5 + 0.901)/2 = 1.6005 V. That leaves the
+CE device 0.656 V at -40 C, less than its vce_ce of 0.7 V, so Vb is raised
+to 0.7 + 0.945 = 1.645 V and the trough at the slow corner sets the swing.
+
+Up to the Doherty repair the crest bound held the CB device's
+collector-emitter voltage (the vce_peak row) within 3.8 V and vce_ce was
+1.2 V, which put Vb at 2.145 V. The rows are read up to a Vcb of 3.8 V,
+though, and at that base the carrier's trough fell below 0.5 V of Vce
+before the back-off point at every corner while its crest still had about
+0.6 V to go (design review row 51). With the balanced base of 1.6005 V the
+trough held at every corner, but fast_cold crossed 3.8 V with the carrier
+alone and 1.26 V of trough to spare at the back-off point, so vce_ce of
+0.7 V lifts the base by 45 mV towards the crest (design review rows 60 and
+61).
 
 The swing must hold at the band edge, where the carrier sees about 1.3
 R_opt at peak power (the design review of the plan, finding 25, gives 1.31
 R_opt at 24.25 GHz). The specification's edge_load of 1.3 therefore divides
 the window's swing to give the swing at f0.
 
-The collector power is psat plus the output loss, 13.5 + 1.5 = 15.0 dBm
-(31.6 mW). At full power both stages deliver equal currents into CN at the
-same swing, so each stage carries a fundamental of 31.6 mW over the swing
-at f0. A carrier unit conducts over 180 deg and gives half its peak current
-as fundamental, 14 mA for eight emitters at the kit's ICMAX of 3.5 mA, and
-the unit count is the least that carries the fundamental within ICMAX. The
-peaking stage holds twice the HBTs and conducts over 150 deg (fundamental
-0.455 of the peak). R_opt is the swing at f0 over the fundamental current.
-The intermediate figures of this section are the hand calculation against
-which the load line tests check the tool.
+The collector power is psat_dbm plus the output loss, 16.0 + 1.5 =
+17.5 dBm (56.2 mW). psat_dbm is the Psat over the usable drive that the
+stages are sized for, 3 dB over the psat row: it keeps three carrier units
+at 37.6 ohm, where 13.5 dBm at the wider window would have taken two at
+about 70 ohm. At full power both stages deliver equal currents into CN at
+the same swing, so each stage carries a fundamental of 56.2 mW over the
+swing at f0. A carrier unit conducts over 180 deg and gives half its peak
+current as fundamental, 14 mA for eight emitters at the kit's ICMAX of
+3.5 mA, and the unit count is the least that carries the fundamental
+within ICMAX. The peaking stage holds twice the HBTs and conducts over
+150 deg (fundamental 0.455 of the peak). R_opt is the swing at f0 over the
+fundamental current. The intermediate figures of this section are the hand
+calculation against which the load line tests check the tool.
 
 | figure | value |
 |---|---|
-| CB base voltage | 2.145 V |
-| crest bound at the fast corner | 1.535 V |
-| trough bound at the slow corner | 1.391 V |
-| swing at the band edge | 1.391 V |
-| swing at f0 | 1.070 V |
-| fundamental current of each stage | 29.55 mA |
-| R_opt | 36.20 ohm |
-| R_CN = R_opt/2 | 18.10 ohm |
+| CB base voltage | 1.645 V |
+| crest bound at the fast corner | 1.980 V |
+| trough bound at the slow corner | 1.891 V |
+| swing at the band edge | 1.891 V |
+| swing at f0 | 1.455 V |
+| fundamental current of each stage | 38.66 mA |
+| R_opt | 37.63 ohm |
+| R_CN = R_opt/2 | 18.81 ohm |
 | carrier units (Nx = 8) | 3 |
 | peaking units (Nx = 8) | 6 |
-| peak current an emitter, carrier | 2.46 mA |
-| peak current an emitter, peaking | 1.35 mA |
+| peak current an emitter, carrier | 3.22 mA |
+| peak current an emitter, peaking | 1.77 mA |
 
 The figures are those of build/ka_dpa/sizes.tcl from `make` of 2026-12-20.
 `lengthsizer size` prints the two swings, the CB base, R_opt, R_CN and the
@@ -65,13 +80,13 @@ unit counts in its summary.
 
 In the PA the CB base comes from a follower whose base divider runs from Vcc
 (the note Whole PA), so it follows Vcc. The corner runs of the whole PA put
-it at 2.017 V at slow_hot and 2.264 V at fast_cold
+it at 1.524 V at slow_hot and 1.754 V at fast_cold
 (build/characterise/dpa.txt from `make` of 2026-12-20). Both bounds then move
-the right way. The crest at fast_cold is 3.465 + 1.391 - (2.264 - 0.945) =
-3.537 V against 3.8 V, and the trough at slow_hot is 3.135 - 1.391 -
-(2.017 - 0.901) = 0.628 V against 0.5 V. The CE device, however, is left
-2.017 - 0.901 = 1.116 V at slow_hot, less than vce_ce, which the load line
-holds only for a fixed CB base.
+the right way. The crest at fast_cold is 3.465 + 1.891 - 1.754 = 3.602 V
+from collector to base against 3.8 V, and the trough at slow_hot is
+3.135 - 1.891 - (1.524 - 0.901) = 0.621 V against 0.5 V. The CE device,
+however, is left 1.524 - 0.901 = 0.623 V at slow_hot, less than its vce_ce
+of 0.7 V, which the load line holds only for a fixed CB base.
 
 ## Stages
 
@@ -93,14 +108,14 @@ row 34).
 
 | element | device | between | carrier | peaking |
 |---|---|---|---|---|
-| Cin | cap_cmim | in, gnd | 11.685 x 11.685 um, 206.7 fF | 11.38 x 11.38 um, 196.1 fF |
-| L1 | inductor2 | in, x | w 2 um, s 2.1 um, d 32.32 um, 2 turns, 306.4 pH | w 2 um, s 2.1 um, d 91.87 um, one turn, 272.0 pH |
-| R1 | rppd | x, bias | w 16.5 um, l 0.5 um, 12.12 ohm | w 20 um, l 0.5 um, 10.00 ohm |
-| C1 | cap_cmim | x, bias | 25.655 x 25.655 um, 991.4 fF | 28.25 x 28.25 um, 1.202 pF |
+| Cin | cap_cmim | in, gnd | 11.715 x 11.715 um, 207.7 fF | 11.405 x 11.405 um, 196.9 fF |
+| L1 | inductor2 | in, x | w 2 um, s 2.1 um, d 31.71 um, 2 turns, 300.5 pH | w 2 um, s 2.1 um, d 91.44 um, one turn, 270.8 pH |
+| R1 | rppd | x, bias | w 17.5 um, l 0.51 um, 11.57 ohm | w 20 um, l 0.5 um, 10.00 ohm |
+| C1 | cap_cmim | x, bias | 26.25 x 26.25 um, 1.038 pF | 28.25 x 28.25 um, 1.202 pF |
 | QCE1a to QCEnd | npn13G2 | c mid, b bias, e gnd | Nx 2, four a unit, 12 | Nx 2, four a unit, 24 |
 | QCB1 to QCBn | npn13G2 | c out, b cb, e mid | Nx 8, n = 3 | Nx 8, n = 6 |
 | C2 | cap_cmim | cb, gnd | 36.46 x 36.46 um, 2.00 pF | 36.46 x 36.46 um, 2.00 pF |
-| L2 | inductor2 | out, vcc | w 6 um, s 2.1 um, d 67.60 um, 2 turns, 596.5 pH | w 3 um, s 2.1 um, d 37.25 um, 2 turns, 340.0 pH |
+| L2 | inductor2 | out, vcc | w 6 um, s 2.1 um, d 68.31 um, 2 turns, 603.3 pH | w 3 um, s 2.1 um, d 37.79 um, 2 turns, 345.3 pH |
 | C3 | cap_cmim | vcc, gnd | 36.46 x 36.46 um, 2.00 pF | 36.46 x 36.46 um, 2.00 pF |
 | DC block, in dpa and the bench | cap_cmim | branch port, in | 36.46 x 36.46 um, 2.00 pF | 36.46 x 36.46 um, 2.00 pF |
 
@@ -109,8 +124,8 @@ The sizes are those of build/ka_dpa/sizes.tcl from `make` of 2026-12-20.
 The stabiliser has omega R1 C1 = 2. It then adds R1/5 of resistance at f0
 and nearly all of R1 far below f0, where the cascode's gain would otherwise
 make it unstable. It brings the bases up to 7 ohm (input_low) and adds at
-least 2 ohm, which is 2.42 ohm for the carrier (4.61 ohm at its bases) and
-2.00 ohm for the peaking stage (5.52 ohm), whose bases then sit at 7.52 ohm.
+least 2 ohm, which is 2.31 ohm for the carrier (4.71 ohm at its bases) and
+2.00 ohm for the peaking stage (5.49 ohm), whose bases then sit at 7.49 ohm.
 The L-section of Cin and L1 then takes that resistance up to Z_peaking. L1
 first resonates the reactance of the device and the stabiliser and then
 adds the section's own. The spiral's loss and substrate capacitance and
@@ -120,8 +135,9 @@ the network model of the built devices, to within 0.05 ohm of Z_peaking.
 The L-section replaced a match by the stabiliser alone (R1 of 68 ohm in the
 carrier), which burnt most of the input power. With that match and the
 carrier's first code at 8, the whole PA gave 3.86 dB of gain at slow_hot.
-With the L-section it gave 6.3 dB at code 8, and with the first code at 10
-it gives 7.90 dB (the project's Design review, row 31).
+With the L-section it gave 6.3 dB at code 8 (the project's Design review,
+row 31). With the first code at 10 it gives 7.57 dB at slow_hot in `make` of
+2026-12-20 (the note Whole PA, section Corner runs).
 
 L1 is the most compact spiral down to the PCell's 2 um width, because its
 loss is in series with the stabiliser. L2 is the highest-Q spiral within
@@ -131,15 +147,15 @@ width and turns once they are chosen, so that the bench loop settles, and
 chooses them again when L moves more than 25 % from the value they were
 chosen for. Without that, the peaking L1 kept the single turn chosen for
 its first guess (the project's Design review, row 38). At code 6 the
-peaking L1 comes to 272.0 pH, within 25 % of the 225.2 pH it was chosen
-for, so it keeps one turn and is drawn 95.87 um across.
+peaking L1 comes to 270.8 pH, within 25 % of the 225.2 pH it was chosen
+for, so it keeps one turn and is drawn 95.44 um across.
 
 ### Stage bench
 
 `lengthsizer size` sizes each stage from a first guess and then runs an .sp
 bench of it at f0 in ngspice, with the kit's typical models at 27 C. The
 bench feeds the stage from ideal sources: Vcc at 3.3 V, the CB base at
-2.145 V, and the CE bias through a 100 nH choke from a source that a DC
+1.645 V, and the CE bias through a 100 nH choke from a source that a DC
 sweep sets for the quiescent current. That current is the bias DAC's
 prediction at its first code, 3.06 mA for the carrier at code 10 (127.5 uA
 an emitter, deep class AB) and 312 uA for the peaking stage at code 6
@@ -153,8 +169,9 @@ drive, the trim search then found peaking codes 2 to 9 at the locked
 corners, where the input network sized at code 1 left the stage-input split
 0.52 dB out of balance (the project's Design review, row 57). The stage is
 therefore sized at code 6, in the middle of those codes, with the same LSB.
-With the stage sized there, the search finds code 2 at tt, code 1 at
-slow_hot and code 5 at fast_cold (build/ka_dpa/trim_table.md).
+With the stage sized there, the search of `make` of 2026-12-20 finds code 7
+at tt, code 0 at slow_hot and code 5 at fast_cold
+(build/ka_dpa/trim_table.md).
 
 The first guess is one unit's input of 17 - j108 ohm and output of 17.3 fF
 (an .sp run of an Nx = 8 cascode at 0.8 mA), scaled by the unit count. Each
@@ -171,13 +188,13 @@ pass and the peaking stage on the third.
 | figure | carrier | peaking |
 |---|---|---|
 | quiescent current | 3.060 mA | 312.0 uA |
-| CE bias source | 0.796 V | 0.715 V |
-| input impedance | 24.79 - j0.11 ohm | 25.00 - j0.01 ohm |
-| device at the CE bases | 4.61 - j33.97 ohm | 5.52 - j28.88 ohm |
-| device output capacitance | 53.4 fF | 103.2 fF |
-| device output conductance | 0.17 mS | 0.75 mS |
-| output admittance with L2 | 0.521 - j0.017 mS | 2.107 - j0.011 mS |
-| s21, 25 ohm to R_opt | 14.46 dB | -13.31 dB |
+| CE bias source | 0.797 V | 0.714 V |
+| input impedance | 24.86 - j0.07 ohm | 25.00 - j0.00 ohm |
+| device at the CE bases | 4.71 - j33.13 ohm | 5.49 - j28.67 ohm |
+| device output capacitance | 52.7 fF | 101.6 fF |
+| device output conductance | 0.32 mS | 0.75 mS |
+| output admittance with L2 | 0.666 - j0.018 mS | 2.079 - j0.015 mS |
+| s21, 25 ohm to R_opt | 14.42 dB | -13.25 dB |
 | passes | 2 | 3 |
 
 These are the stage benches of `lengthsizer size` in `make` of 2026-12-20
@@ -191,7 +208,7 @@ built at it.
 
 `lengthsizer check` runs the same bench on xschem's netlist of each stage
 and holds its input to the sizing within the bench's tolerances. In `make`
-of 2026-12-20 it gave 24.79 - j0.11 ohm for the carrier and 25.00 - j0.01
+of 2026-12-20 it gave 24.86 - j0.07 ohm for the carrier and 25.00 - j0.00
 ohm for the peaking stage, the sizing's own figures (build/proof/cells.txt).
 
 ### Over the corners
@@ -204,19 +221,19 @@ limits of its own, because no specification row belongs to a stage alone.
 
 | run | carrier input, ohm | carrier s21, dB | carrier Iq, mA | peaking input, ohm | peaking Cout, fF |
 |---|---|---|---|---|---|
-| tt | 24.79 - j0.11 | 14.46 | 3.060 | 25.00 - j0.01 | 103.2 |
-| slow_hot | 32.60 - j6.09 | 11.24 | 3.060 | 32.12 - j0.69 | 114.1 |
-| fast_cold | 16.37 - j0.26 | 18.11 | 3.059 | 20.83 - j2.13 | 92.5 |
-| cap_wcs | 25.59 - j1.24 | 14.57 | 3.060 | 25.68 - j1.19 | 103.2 |
-| cap_bcs | 23.96 + j0.63 | 14.32 | 3.060 | 24.25 + j0.83 | 103.2 |
-| res_wcs | 24.54 - j0.00 | 14.49 | 3.060 | 24.79 + j0.06 | 103.2 |
-| res_bcs | 25.08 - j0.22 | 14.43 | 3.060 | 25.23 - j0.09 | 103.2 |
-| hbt_wcs | 31.93 - j0.33 | 13.02 | 3.060 | 31.45 + j2.76 | 111.7 |
-| hbt_bcs | 18.08 - j1.87 | 15.81 | 3.060 | 19.61 - j3.78 | 94.5 |
+| tt | 24.86 - j0.07 | 14.42 | 3.060 | 25.00 - j0.00 | 101.6 |
+| slow_hot | 32.57 - j6.20 | 11.17 | 3.060 | 32.19 - j0.73 | 111.9 |
+| fast_cold | 16.42 - j0.08 | 18.12 | 3.060 | 20.81 - j2.16 | 91.3 |
+| cap_wcs | 25.66 - j1.26 | 14.52 | 3.060 | 25.69 - j1.19 | 101.6 |
+| cap_bcs | 24.02 + j0.72 | 14.28 | 3.060 | 24.24 + j0.85 | 101.6 |
+| res_wcs | 24.62 + j0.03 | 14.45 | 3.060 | 24.80 + j0.08 | 101.6 |
+| res_bcs | 25.14 - j0.18 | 14.39 | 3.060 | 25.24 - j0.08 | 101.6 |
+| hbt_wcs | 31.97 - j0.33 | 12.97 | 3.060 | 31.48 + j2.75 | 109.9 |
+| hbt_bcs | 18.17 - j1.79 | 15.78 | 3.060 | 19.59 - j3.76 | 93.1 |
 | mos_ss, mos_ff | as tt | as tt | as tt | as tt | as tt |
 
 The figures are those of build/characterise/stages.txt from `make` of
-2026-12-20. The carrier's gain falls to 11.24 dB at slow_hot, where the HBT
+2026-12-20. The carrier's gain falls to 11.17 dB at slow_hot, where the HBT
 library and the temperature both slow the device. By hand, the L-section
 raises the 7 ohm at the bases by about 25/7, so a change of the device's
 real part shows about 3.6 times larger at the input than at the bases. The
@@ -240,16 +257,16 @@ each stage output.
 | part | seed | drawn |
 |---|---|---|
 | C1 | 60 fF | 6.27 x 6.27 um, 59.97 fF |
-| L1 | 70 pH | w 3 um, s 2.1 um, d 21.18 um, one turn, 69.97 pH |
-| resonance | 77.7 GHz | notch at 79.51 GHz in the network model |
+| L1 | 70 pH | w 3 um, s 2.1 um, d 21.19 um, one turn, 69.98 pH |
+| resonance | 77.7 GHz | notch at 79.50 GHz in the network model |
 
-The solved spiral is 69.97 pH at f0. The tool's spiral model gives it
+The solved spiral is 69.98 pH at f0. The tool's spiral model gives it
 66.95 pH at 3 f0, close to the 66.83 pH that resonates the drawn MIM alone
 there, because the inductance of a narrow coil falls with frequency.
 
 `lengthsizer check` runs the same network in ngspice (.ac from 40 to
 120 GHz in 50 MHz steps) and finds the notch at 79.50 GHz against
-79.50 GHz, within the 2 % it allows. At 3 f0 the load voltage is 18.8 dB
+79.50 GHz, within the 2 % it allows. At 3 f0 the load voltage is 18.6 dB
 below that of the same network without the trap. The sizes are from
 build/ka_dpa/sizes.tcl and the ngspice figures from build/proof/cells.txt,
 both of `make` of 2026-12-20.
@@ -270,12 +287,12 @@ inductor2 at f0 of the widths from 10 to 4 um and one to three turns within
 The lengths and impedances follow the plan (section Signal path).
 
 - lambda/x comes from the peaking stage's off-state output. The peaking
-  bench at code 6 (6.5 uA an emitter) gives 474.6 + j2.5 ohm at the
+  bench at code 6 (6.5 uA an emitter) gives 481.1 + j3.5 ohm at the
   collectors with L2. Through the trap it gave 475.1 - j37.9 ohm at code 1
   (the tool's network model on the sizes of release 0.2); that figure was
   not computed again at code 6. lambda/x is the length that,
   added to a quarter wave on a line at R_opt, turns this reflection into an
-  open circuit at CN. It comes to 89.65 deg.
+  open circuit at CN. It comes to 89.64 deg.
 - TL1 is lambda/x at Z_peaking, so that it delays the carrier input without
   transforming it (the design review of the plan, finding 3).
 - TL2 is 90 deg + lambda/x at R_opt, in two sections.
@@ -286,10 +303,10 @@ The lengths and impedances follow the plan (section Signal path).
 
 | line | Z | theta | sections | spiral, each | L, each | end MIMs | inner MIM |
 |---|---|---|---|---|---|---|---|
-| tl1 | 25.00 ohm | 89.65 deg | 1 | w 10 um, d 60.98 um, one turn | 150.1 pH | 12.43 x 12.43 um, 233.7 fF | none |
-| tl2 | 36.20 ohm | 179.65 deg | 2 | w 10 um, d 87.12 um, one turn | 217.4 pH | 10.24 x 10.24 um, 158.9 fF | 14.505 x 14.505 um, 317.9 fF |
-| tl3 | 30.09 ohm | 90.00 deg | 1 | w 10 um, d 72.98 um, one turn | 180.7 pH | 11.32 x 11.32 um, 194.0 fF | none |
-| carrier_inverter | 36.20 ohm | 90.00 deg | 1 | w 10 um, d 87.12 um, one turn | 217.4 pH | 10.255 x 10.255 um, 159.4 fF | none |
+| tl1 | 25.00 ohm | 89.64 deg | 1 | w 10 um, d 60.99 um, one turn | 150.2 pH | 12.43 x 12.43 um, 233.7 fF | none |
+| tl2 | 37.63 ohm | 179.64 deg | 2 | w 10 um, d 90.36 um, one turn | 226.0 pH | 10.03 x 10.03 um, 152.5 fF | 14.205 x 14.205 um, 304.9 fF |
+| tl3 | 30.67 ohm | 90.00 deg | 1 | w 10 um, d 74.35 um, one turn | 184.2 pH | 11.205 x 11.205 um, 190.1 fF | none |
+| carrier_inverter | 37.63 ohm | 90.00 deg | 1 | w 10 um, d 90.36 um, one turn | 226.0 pH | 10.045 x 10.045 um, 153.0 fF | none |
 
 Every spiral has s = 2.1 um. The sizes are those of build/ka_dpa/sizes.tcl
 from `make` of 2026-12-20.
@@ -302,15 +319,15 @@ of its length and below -25 dB of s11 at f0.
 
 | line | part | s21 phase | length | s11 | s21 |
 |---|---|---|---|---|---|
-| tl1 | section 1 | -89.64 deg | 89.65 deg | -29.0 dB | |
-| tl1 | whole | -89.64 deg | 89.65 deg | -29.0 dB | -0.33 dB |
-| tl2 | section 1 | -89.82 deg | 89.82 deg | -29.9 dB | |
-| tl2 | section 2 | -89.82 deg | 89.82 deg | -29.9 dB | |
-| tl2 | whole | -179.65 deg | 179.65 deg | -52.7 dB | -0.61 dB |
-| tl3 | section 1 | -90.01 deg | 90.00 deg | -29.4 dB | |
-| tl3 | whole | -90.01 deg | 90.00 deg | -29.4 dB | -0.31 dB |
-| carrier_inverter | section 1 | -89.98 deg | 90.00 deg | -29.9 dB | |
-| carrier_inverter | whole | -89.98 deg | 90.00 deg | -29.9 dB | -0.30 dB |
+| tl1 | section 1 | -89.65 deg | 89.64 deg | -29.0 dB | |
+| tl1 | whole | -89.65 deg | 89.64 deg | -29.0 dB | -0.33 dB |
+| tl2 | section 1 | -89.82 deg | 89.82 deg | -30.0 dB | |
+| tl2 | section 2 | -89.82 deg | 89.82 deg | -30.0 dB | |
+| tl2 | whole | -179.62 deg | 179.64 deg | -51.8 dB | -0.60 dB |
+| tl3 | section 1 | -90.01 deg | 90.00 deg | -29.5 dB | |
+| tl3 | whole | -90.01 deg | 90.00 deg | -29.5 dB | -0.31 dB |
+| carrier_inverter | section 1 | -89.98 deg | 90.00 deg | -30.0 dB | |
+| carrier_inverter | whole | -89.98 deg | 90.00 deg | -30.0 dB | -0.29 dB |
 
 The figures are those of build/proof/cells.txt from `make` of 2026-12-20.
 
@@ -324,22 +341,25 @@ and fails nothing.
 
 | spiral | outer diameter | keep-out across | keep-out area |
 |---|---|---|---|
-| divider.l_shunt | 80.98 um | 140.98 um | 16,465 um2 |
-| carrier.l1 | 44.52 um | 104.52 um | 9,050 um2 |
-| carrier.l2 | 95.80 um | 155.80 um | 20,109 um2 |
-| peaking.l1 | 95.87 um | 155.87 um | 20,127 um2 |
-| peaking.l2 | 53.45 um | 113.45 um | 10,663 um2 |
-| trap.l, two drawn | 27.18 um | 87.18 um | 6,296 um2 each |
-| tl1.l1 | 80.98 um | 140.98 um | 16,465 um2 |
-| tl2.l1 | 107.12 um | 167.12 um | 23,137 um2 |
-| tl2.l2 | 107.12 um | 167.12 um | 23,137 um2 |
-| tl3.l1 | 92.98 um | 152.98 um | 19,388 um2 |
-| carrier_inverter.l1 | 107.12 um | 167.12 um | 23,137 um2 |
+| divider.l_shunt | 80.99 um | 140.99 um | 16,468 um2 |
+| carrier.l1 | 43.91 um | 103.91 um | 8,945 um2 |
+| carrier.l2 | 96.51 um | 156.51 um | 20,293 um2 |
+| peaking.l1 | 95.44 um | 155.44 um | 20,016 um2 |
+| peaking.l2 | 53.99 um | 113.99 um | 10,764 um2 |
+| trap.l, two drawn | 27.19 um | 87.19 um | 6,298 um2 each |
+| tl1.l1 | 80.99 um | 140.99 um | 16,468 um2 |
+| tl2.l1 | 110.36 um | 170.36 um | 24,043 um2 |
+| tl2.l2 | 110.36 um | 170.36 um | 24,043 um2 |
+| tl3.l1 | 94.35 um | 154.35 um | 19,736 um2 |
+| carrier_inverter.l1 | 110.36 um | 170.36 um | 24,043 um2 |
 
-The twelve spirals take 194,271 um2 of 237,600 um2, which leaves a margin of
-43,329 um2 (18.2 %). That is 10,937 um2 more than with the peaking stage
-sized at code 1, nearly all of it in the one turn of peaking.l1 (see
-Stages). The figures are those of the keep-out step
+The twelve spirals take 197,414 um2 of 237,600 um2, which leaves a margin of
+40,186 um2 (16.9 %). With the CB base at 2.145 V the margin was 43,329 um2,
+10,937 um2 more than with the peaking stage sized at code 1, nearly all of
+it in the one turn of peaking.l1 (see Stages). The present sizes take
+3,143 um2 of that back, 2,718 um2 of it in tl2.l1, tl2.l2 and
+carrier_inverter.l1, whose spirals grow with R_opt from 36.20 to 37.63 ohm.
+The figures are those of the keep-out step
 (`python3 layout/keepout.py --stretch build/ka_dpa/sizes.tcl`) on the sizes
 of `make` of 2026-12-20.
 
@@ -347,10 +367,12 @@ of `make` of 2026-12-20.
 
 - The trap's series impedance at f0, 1.9 + j13.2 ohm in the tool's network
   model, is not absorbed in the carrier's load. lambda/x counts it only for
-  the peaking stage's off state. At full power the carrier sees
-  38.1 + j10.5 ohm through its trap and inverter against R_opt of 36.2 ohm
-  (the listed miss stage-7.0). dpa_sp is a small-signal bench and does not
-  show the full-power load; the power bench runs with the trap as it is.
+  the peaking stage's off state. On the sizes with the CB base at 2.145 V
+  the carrier saw 38.1 + j10.5 ohm at full power through its trap and
+  inverter against R_opt of 36.2 ohm (the listed miss stage-7.0). That
+  figure has not been computed on the present sizes, where R_opt is
+  37.63 ohm. dpa_sp is a small-signal bench and does not show the
+  full-power load; the power bench runs with the trap as it is.
 - The stages are sized at the typical corner only, and characterised over
   the corners above. The trap and the lines alone are checked at the
   typical corner only, and inside the whole PA at the eleven runs of
@@ -364,4 +386,4 @@ of `make` of 2026-12-20.
   by `lines::size` and run in ngspice on 2026-12-20, a line at 18 ohm gave
   -25.7 dB (w 7 um, Q 18.1), at 17 ohm -25.5 dB (w 7 um, Q 17.8) and at
   16.5 ohm -24.4 dB (w 6 um, Q 15.6). No line of the default specification
-  is that low, but R_CN of 18.10 ohm is close (the listed miss lines-4.5).
+  is that low, but R_CN of 18.81 ohm is close (the listed miss lines-4.5).
