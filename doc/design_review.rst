@@ -11,7 +11,8 @@ run showed. Rows 49 to 55 are the review of release 0.2 and of the plan for
 release 1.0 (row 49 its measurement, row 50 a bad specification that the sizing took,
 rows 51 to 55 its findings), and rows 56 and 57 what reading the power
 rows over the usable drive showed; row 58 is the first attempt of the
-Doherty repair, and row 59 a failure of `make power-corners`. Each row keeps its failing case
+Doherty repair, row 59 a failure of `make power-corners`, and rows 60 and
+61 the attempts of the Doherty repair that moved the CB base. Each row keeps its failing case
 and the test or run that covers it. Where the part is not built yet, the
 row names the part that will carry the test, and the rule stands on
 signoff/pending until then. Unless a row says otherwise, its figures come
@@ -809,7 +810,10 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
      - None yet. The steps past the crossing give only op1db and the
        absolute maximum drive, so the power-corners staircase can stop a
        few dB past the crossing, or step there more gently; either has to
-       keep every figure below the crossing as it is.
+       keep every figure below the crossing as it is. With the CB base at
+       1.645 V (row 61) every deck of `make power-corners` of 2026-12-20 on
+       commit a34e7fc ran, hbt_wcs among them; the overdrive steps are as
+       they were, so the failure can come back with another design.
      - `make power-corners`, outside CI; the other ten runs in the note
        Power bench, section Eleven runs.
    * - 60
@@ -843,3 +847,39 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
      - dpa_pwr's action figures (trough_bo_v, share_bo_pct, share_psat_pct,
        swing_psat_v, load_psat_ohm, pae_dip_pts) in signoff's post step;
        tests/power.test power-9.x; tests/loadline.test loadline-1.0 and 1.1.
+   * - 61
+     - The balanced CB base leaves fast_cold crossing with the carrier
+       alone
+     - With the base at 1.6005 V (row 60), fast_cold crossed 3.8 V at
+       -4.3 dBm in at every frequency with 1.26 to 1.45 V of trough left
+       at the back-off point and the peaking stage at 16 to 22 % of the
+       current, while slow_hot kept only 0.64 V.
+     - medium
+     - Second attempt, the design as it stands: vce_ce 0.7 V lifts the base
+       to 1.645 V, and psat_dbm 16.0 keeps three carrier units at R_opt
+       37.6 ohm. Signoff's run of 2026-12-20 on commit a34e7fc (schematic,
+       usable drive, band worst) gave: tt Psat 15.99 dBm (crossing 0.89 dBm
+       in at 24.25 GHz), pae_peak 26.33 %, pae_bo5 15.34 %, trough 0.63 V;
+       slow_hot 15.70 dBm, 22.85 %, 16.65 %, 0.56 V, no crossing up to
+       8 dBm; fast_cold 14.10 dBm, 20.43 %, 11.46 %, 1.15 V, crossing
+       -4.27 dBm in. At tt and 26.5 GHz (deck code 6) the Pout at the
+       crossing is 17.36 dBm, the carrier swings 2.56 V into 56.6 ohm there
+       and the peaking stage carries 31.8 % of both stages' current, 19.4 %
+       at the back-off point; the PAE has no dip between two peaks at any
+       corner, because it rises up to the crossing. The four mismatch
+       samples gave pae_bo5 of 14.53 to 16.21 % and bias_mismatch reached
+       -12.3 % against 15 %: with the CE devices near 0.7 V from collector
+       to emitter the carrier's current at tt sits 3.5 % below the DAC's
+       prediction, against 0.4 % with the base at 2.145 V
+       (build/characterise/dpa.txt). The 45 mV moved fast_cold's Psat by only
+       0.09 dB, since at 24.25 GHz the crest comes at 2.07 V of
+       fundamental swing, and fast_cold's margins stay the smallest
+       (psat 1.1 dB, pae_bo5 1.5 points). The slow side has little room
+       left: in `make power-corners` on the same commit, slow_hot's
+       staircase ran to 9.46 dBm, its Psat rose to 16.42 dBm with no
+       crossing and the trough at its back-off point fell to 0.43 V, and
+       the library run hbt_wcs gave 0.48 V. A CB base that rises at the
+       cold, fast corner, or a harmonic termination that holds the crest
+       at the lower band edge, are the next levers.
+     - signoff's dpa_pwr with its action figures at the three corners;
+       tests/loadline.test loadline-1.0 to 1.11.

@@ -345,11 +345,10 @@ lines.
   benches print stands on signoff/pending with its schematic figure.
 - dpa_bias runs at the tool's first peaking code 6, not at the trimmed
   one; dpa_sp runs at the trimmed code.
-- The trap's reactance at f0 is not absorbed. On the sizes with the CB base
-  at 2.145 V the carrier saw 38.1 + j10.5 ohm at full power through its
-  trap and inverter against R_opt of 36.2 ohm (the tool's network model),
-  the listed miss stage-7.0. That figure has not been computed on the
-  present sizes, where R_opt is 37.63 ohm.
+- The trap's reactance at f0 is not absorbed. The carrier sees
+  39.5 + j10.4 ohm at full power through its trap and inverter against
+  R_opt of 37.63 ohm (the tool's network model on the sizes of `make` of
+  2026-12-20 on commit a34e7fc), the listed miss stage-7.0.
 - A line below about 17 ohm cannot meet the section's s11 with one spiral,
   the listed miss lines-4.5.
 - The CB base follows Vcc, which the load line does not count. At slow_hot

@@ -100,32 +100,69 @@ The post step prints a table for each frequency, one line a step: drive,
 Pout, PAE, the greatest Vcb and Vce with the group that holds them, the
 lowest Vce of the carrier and peaking CB devices, both fundamental
 collector currents, the carrier's swing and its load (swing over current).
+Below each table it gives the figures of the action, which the band takes
+like the rows:
+
+| figure | what it is | band |
+|---|---|---|
+| trough_bo_v | the carrier CB's lowest Vce over the steps up to the back-off point and at that point, interpolated on Pout | least |
+| share_bo_pct, share_psat_pct | the peaking stage's share of both stages' fundamental collector current at the back-off point and at Psat | f0 |
+| swing_psat_v, load_psat_ohm | the carrier's swing and load at Psat | f0 |
+| pae_dip_pts | the depth of the deepest PAE dip between two higher points of the curve over the usable part | greatest |
+
 In a working Doherty the carrier reaches its design swing about 6 dB below
 Psat, and from there the peaking stage supplies the extra current while
-the carrier's swing holds and its load falls toward R_opt.
+the carrier's swing holds and its load falls toward R_opt. Our window for
+that swing is set by the trough, 0.5 V of Vce across the carrier CB device
+up to the back-off point, and by the crest, 3.8 V from collector to base
+at the end of the usable drive. The CB base sits at 1.645 V to share the
+window between them (the note Stages, trap and lines, section Load line).
 
-At tt and 26.5 GHz, on the deck's code 3 (signoff's run of 2026-12-20,
-build/signoff/dpa/spec/dpa_pwr/tt/post.log):
+At tt and 26.5 GHz, on the deck's code 6 (signoff's run of 2026-12-20 on
+commit a34e7fc, build/signoff/dpa/spec/dpa_pwr/tt/post.log):
 
 | Pin, dBm | Pout, dBm | PAE, % | greatest Vcb, V | lowest Vce, carrier CB, V | lowest Vce, peaking CB, V | carrier current, mA | peaking current, mA | carrier swing, V | carrier load, ohm |
 |---|---|---|---|---|---|---|---|---|---|
-| -20.00 | -8.41 | 0.57 | 1.314 | 1.801 | 1.778 | 2.44 | 0.26 | 0.167 | 68.6 |
-| -3.25 | 11.43 | 18.47 | 2.612 | 0.362 | 1.159 | 23.84 | 4.24 | 1.582 | 66.4 |
-| -2.25 | 12.73 | 21.78 | 2.749 | 0.234 | 1.021 | 27.59 | 5.26 | 1.806 | 65.4 |
-| 1.36 | 15.60 | 24.94 | 3.220 | 0.149 | 0.563 | 38.04 | 13.77 | 2.159 | 56.8 |
-| 2.36 | 16.30 | 25.02 | 3.473 | 0.173 | 0.401 | 40.98 | 18.73 | 2.194 | 53.6 |
-| 3.36 | 17.04 | 25.34 | 3.711 | 0.204 | 0.229 | 44.44 | 24.89 | 2.224 | 50.1 |
-| 4.36 (past) | 17.71 | 25.58 | 4.006 | 0.239 | 0.127 | 47.92 | 31.49 | 2.258 | 47.1 |
-| 5.36 (past) | 18.18 | 24.94 | 4.422 | 0.276 | 0.058 | 50.93 | 37.47 | 2.319 | 45.5 |
+| -20.00 | -8.50 | 0.55 | 1.814 | 2.297 | 2.294 | 2.37 | 0.31 | 0.169 | 71.1 |
+| -2.82 | 11.80 | 18.81 | 3.166 | 0.782 | 1.589 | 24.37 | 5.64 | 1.634 | 67.1 |
+| -1.82 | 13.14 | 22.21 | 3.367 | 0.541 | 1.433 | 28.34 | 7.24 | 1.874 | 66.1 |
+| 0.69 | 16.05 | 30.43 | 3.637 | 0.190 | 0.966 | 39.29 | 13.21 | 2.432 | 61.9 |
+| 1.69 | 16.81 | 31.47 | 3.607 | 0.168 | 0.797 | 42.64 | 16.93 | 2.526 | 59.3 |
+| 2.69 (past) | 17.46 | 31.73 | 3.837 | 0.152 | 0.621 | 45.78 | 21.95 | 2.568 | 56.1 |
+| 3.69 (past) | 18.06 | 31.87 | 3.991 | 0.171 | 0.430 | 48.76 | 28.16 | 2.574 | 52.8 |
+| 4.69 (past) | 18.64 | 32.05 | 4.131 | 0.171 | 0.252 | 51.78 | 35.40 | 2.563 | 49.5 |
 
-The greatest Vcb is the carrier CB device's at every step. The peaking
-stage now conducts by the crossing, with 24.9 mA against the carrier's
-44.4 mA, and the carrier's load falls from 66 to 50 ohm. Its design swing is
-1.07 V and its R_opt 36.2 ohm, though, and at the back-off point (12.24 dBm
-out, between the second and third steps) the carrier already swings 1.7 V
-into 66 ohm with its trough at 0.23 to 0.36 V of Vce, below the window's
-0.5 V (design review row 51). This is the state that the Doherty repair
-takes up.
+The greatest Vcb is the carrier CB device's at every step. The crossing
+comes at 2.53 dBm in and 17.36 dBm out. At the back-off point, 12.36 dBm
+out between the second and third steps, the carrier's trough is 0.68 V and
+the peaking stage carries 19.4 % of both stages' current; at Psat it
+carries 31.8 %, and the carrier swings 2.56 V into 56.6 ohm. From the
+back-off point to Psat the carrier's current grows by 1.7 times and its
+swing by 1.4 times, while its load falls from 66 to 57 ohm. Past the
+crossing the swing holds near 2.57 V and the load keeps falling, which is
+the Doherty action that the crest bound stops short of. The PAE rises up
+to the crossing, so it shows no dip between two peaks (pae_dip_pts is 0 at
+every corner).
+
+![Doherty action at tt](views/doherty_action_tt.png)
+
+`make views` draws the picture above from the same log with
+`lengthsizer action-data` and gnuplot (doc/views/doherty_action_tt.dat and
+doc/views/doherty_action.gp); open symbols mark the steps past the
+crossing.
+
+| corner | trough at the back-off point, V | peaking share at back-off, % | peaking share at Psat, % | carrier swing and load at Psat | PAE dip, points |
+|---|---|---|---|---|---|
+| tt | 0.63 (27.5 GHz) | 19.4 | 31.8 | 2.56 V, 56.6 ohm | 0 |
+| slow_hot | 0.56 (27.5 GHz) | 14.6 | 30.9 | 2.29 V, 55.7 ohm | 0 |
+| fast_cold | 1.15 (27.5 GHz) | 15.5 | 21.0 | 2.37 V, 65.5 ohm | 0 |
+
+The trough is the least of the band and the rest are taken at 26.5 GHz.
+Before the Doherty repair, with the CB base at 2.145 V, the trough at tt
+was 0.23 to 0.36 V around the back-off point (design review row 51). At
+fast_cold the carrier still crosses 3.8 V while the peaking stage carries
+about a fifth of the current, with 1.15 V of trough to spare, so there the
+Psat is still mostly the carrier's (design review row 61).
 
 ## Settling
 
@@ -198,30 +235,40 @@ reading of the same steps by more than 0.001, or when the deck's choice is
 not the rule's. Every mismatch sample is trimmed the same way, since
 signoff keeps a sample's mismatch across alterparam and reset.
 
-The search of `make` of 2026-12-20 (build/characterise/trim.txt and
-build/ka_dpa/trim.csv):
+The search of `make` of 2026-12-20 on commit a34e7fc
+(build/characterise/trim.txt and build/ka_dpa/trim.csv):
 
 | corner | code | Psat in the search, dBm | PAE at Psat - 5 dB in the search, % | staircases | crossing at the corner, dBm in | back-off at the corner, dBm in |
 |---|---|---|---|---|---|---|
-| tt | 2 | 16.84 | 19.73 | 7 | 3.36 | -2.75 |
-| slow_hot | 1 | 16.84 | 18.99 | 7 | none up to 8 dBm | 1.21 |
-| fast_cold | 5 | 17.16 | 20.33 | 8 | -1.31 | -6.63 |
+| tt | 7 | 17.48 | 20.73 | 7 | 2.69 | -2.32 |
+| slow_hot | 0 | 17.64 | 22.16 | 7 | none up to 8 dBm | 1.15 |
+| fast_cold | 5 | 16.30 | 18.45 | 8 | -4.16 | -7.76 |
 
 | corner | every code, code:Psat:PAE |
 |---|---|
-| tt | 0:15.93:18.34, 1:16.62:19.54, 2:16.85:19.73, 3:16.98:19.78, 4:17.07:19.75, 7:17.22:19.58, 12:17.36:19.24 |
-| slow_hot | 0:16.48:18.87, 1:16.84:18.99, 2:16.97:18.89, 4:17.06:18.63, 7:17.14:18.31, 12:17.21:17.92 |
-| fast_cold | 2:16.48:19.60, 4:16.99:20.19, 5:17.16:20.33, 6:17.29:20.37, 7:17.40:20.40, 9:17.58:20.39, 12:17.79:20.31 |
+| tt | 2:16.74:20.13, 4:17.17:20.62, 5:17.29:20.69, 6:17.39:20.72, 7:17.48:20.73, 9:17.61:20.69, 12:17.75:20.60 |
+| slow_hot | 0:17.64:22.16, 1:17.57:21.23, 2:17.60:20.91, 4:17.66:20.49, 7:17.72:20.10, 12:17.79:19.66 |
+| fast_cold | 2:15.62:17.69, 4:16.11:18.26, 5:16.30:18.45, 6:16.40:18.46, 7:16.49:18.44, 9:16.63:18.38, 12:16.79:18.24 |
 
-The staircases are seven at tt, where the search staircase of code 2 is
+The staircases are seven at tt, where the search staircase of code 7 is
 also the corner's own, and eight at slow_hot and fast_cold, counting the
-own run. Above code 5 the PAE at back-off moves by less than the tie, and
-Psat keeps rising with the peaking current. At slow_hot the own run at
-85 C and 3.135 V did not reach 3.8 V by 8 dBm, so its window takes the
-crossing at 6 dBm and ends at 8 dBm.
+own run. At tt the PAE at back-off is flat within 0.11 points from code 4
+to code 9, and the search climbs to code 7 because code 7 beats code 4 by
+0.106 points, just past the tie. At slow_hot the own run at 85 C and
+3.135 V did not reach 3.8 V by 8 dBm, so its window takes the crossing at
+6 dBm and ends at 8 dBm.
 
-The deck's own search, on the window of each corner, chose code 3 at tt
-(table code 2), code 0 at slow_hot (1) and code 6 at fast_cold (5). The
+The trim report also gives the Doherty action of the chosen code at each
+corner's own conditions, on the wide staircase:
+
+| corner | code | Psat, dBm | pae_bo5, % | carrier trough up to back-off, V | peaking share at back-off, % | peaking share at Psat, % | PAE dip, points |
+|---|---|---|---|---|---|---|---|
+| tt | 7 | 17.48 | 20.73 | 0.670 | 20.7 | 34.0 | 0 |
+| slow_hot | 0 | 16.24 | 18.48 | 0.626 | 14.4 | 30.8 | 0 |
+| fast_cold | 5 | 15.39 | 15.84 | 1.134 | 15.8 | 21.3 | 0 |
+
+The deck's own search, on the window of each corner, chose code 6 at tt
+(table code 7), code 0 at slow_hot (0) and code 5 at fast_cold (5). The
 window reads the PAE at back-off more finely than the wide staircase, so
 the deck's choice can move by one code from the table's, which is what the
 window of three codes is for.
@@ -299,46 +346,54 @@ window of three codes is for.
 ## Figures
 
 signoff's run on the schematic (`signoff run signoff/dpa.toml`,
-2026-12-20, build/signoff/dpa/spec/dpa_pwr/*/post.log):
+2026-12-20, on commit a34e7fc, build/signoff/dpa/spec/dpa_pwr/*/post.log):
 
 | corner | code, table and deck | psat, dBm | pae_peak, % | pae_bo5, % | vce_peak, V | crossing of the band, dBm in | CB shift, mV | gain of the first step at f0, dB |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2, 3 | 16.71 | 24.56 | 19.20 | 4.56 | 3.32 | -9.7 | 11.59 |
-| slow_hot | 1, 0 | 15.97 | 20.84 | 16.82 | 4.48 | 7.92 | -62.1 | 7.70 |
-| fast_cold | 5, 6 | 16.72 | 27.17 | 15.24 | 4.62 | -2.65 | +5.6 | 15.65 |
+| tt | 7, 6 | 15.99 | 26.33 | 15.34 | 4.57 | 0.89 | +13.4 | 11.50 |
+| slow_hot | 0, 0 | 15.70 | 22.85 | 16.65 | 4.36 | none up to 8 dBm | -5.8 | 7.54 |
+| fast_cold | 5, 5 | 14.10 | 20.43 | 11.46 | 4.61 | -4.27 | +4.8 | 15.44 |
 
 | corner | 24.25 GHz, crossing in and Pout there | 26.5 GHz | 27.5 GHz |
 |---|---|---|---|
-| tt | 3.32 dBm, 17.63 dBm | 3.66 dBm, 17.24 dBm | 3.42 dBm, 16.71 dBm |
-| slow_hot | none up to 8 dBm in | none up to 8 dBm in | 7.92 dBm, 15.97 dBm |
-| fast_cold | -2.65 dBm, 16.72 dBm | -1.25 dBm, 17.32 dBm | -1.01 dBm, 17.21 dBm |
+| tt | 0.89 dBm, 15.99 dBm | 2.53 dBm, 17.36 dBm | 3.03 dBm, 17.27 dBm |
+| slow_hot | none up to 8 dBm in | none up to 8 dBm in | none up to 8 dBm in |
+| fast_cold | -4.27 dBm, 14.10 dBm | -4.27 dBm, 15.28 dBm | -4.24 dBm, 15.32 dBm |
 
 Every crossing lay between 1 dB steps of its window. psat (at least
 13 dBm), pae_peak (12 %) and pae_bo5 (10 %) are met at every corner over
-the usable drive. At slow_hot the staircase of 24.25 and 26.5 GHz stays
-below 3.8 V up to its top step at 8 dBm, so there the rows are read up to
-8 dBm in. vce_peak, a stretch row, is missed everywhere: where Vcb reaches
-3.8 V the CB device's Vce is about 4.6 V, so the row's 3.8 V of Vce lies
-well inside the usable drive. op1db is not measured at any corner, because
-within 2 dB of the crossing the gain at f0 has not yet fallen 1 dB below
-that of the first step. The CB base moves at most 62 mV over the usable
-steps, at slow_hot, against the 50 mV of finding 7 of the plan's review
-(design review row 41).
+the usable drive, with the least margin at fast_cold and 24.25 GHz (1.1 dB
+and 1.5 points). At slow_hot no frequency reaches 3.8 V up to the top step
+at 8 dBm, so there the rows are read up to 8 dBm in. vce_peak, a stretch
+row, is missed everywhere: where Vcb reaches 3.8 V the CB device's Vce is
+about 4.6 V, so the row's 3.8 V of Vce lies well inside the usable drive.
+op1db is not measured at any corner, because within 2 dB of the crossing
+the gain at f0 has not yet fallen 1 dB below that of the first step. The
+CB base moves at most 13 mV over the usable steps, within the 50 mV of
+finding 7 of the plan's review (design review row 41).
 
-In the four mismatch samples at tt, each trimmed in its own deck (codes 2,
-3, 3 and 3 against the table's 2), the PAE at back-off was 19.39, 18.19,
-19.57 and 18.20 % against the pae_bo5_mismatch row's 10 %, Psat 16.50 to
-16.78 dBm, and the crossing of the band 2.99 to 3.53 dBm in.
+Before the Doherty repair, with the CB base at 2.145 V, the same rows were
+16.71, 15.97 and 16.72 dBm of Psat and 19.20, 16.82 and 15.24 % at
+back-off (signoff's run of 2026-12-20 on commit d925bf8). The repair buys
+the carrier's trough with about 0.7 dB of Psat at tt, 0.3 dB at slow_hot
+and 2.6 dB at fast_cold, where the carrier alone sets the crossing at the
+lower band edge (design review row 61).
+
+In the four mismatch samples at tt, each trimmed in its own deck (code 6
+in all four against the table's 7), the PAE at back-off was 15.04, 14.53,
+16.21 and 14.54 % against the pae_bo5_mismatch row's 10 %, Psat 15.79 to
+16.12 dBm, and the crossing of the band 0.75 to 1.09 dBm in.
 
 **Second simulations.**
 
 - The gain of the first step of the trim table's own staircase at tt,
-  11.562 dB at code 2, agrees with dpa_sp's s21 at the same code,
-  11.489 dB, within 0.3 dB (build/characterise/dpa.txt of `make`,
-  2026-12-20). `make` no longer runs dpa_pwr, so this check now sits in
+  11.519 dB at code 7, agrees with dpa_sp's s21 at the same code,
+  11.449 dB, within 0.3 dB (build/characterise/dpa.txt of `make`,
+  2026-12-20, on commit a34e7fc). `make` no longer runs dpa_pwr, so this check now sits in
   `lengthsizer dpa`.
-- The interpolated Psat against a staircase of 0.25 dB steps. At tt,
-  26.5 GHz and the deck's code 3, signoff's window (1 dB steps around the
+- The interpolated Psat against a staircase of 0.25 dB steps, on the
+  design before the Doherty repair. At tt, 26.5 GHz and the deck's code 3,
+  signoff's window (1 dB steps around the
   crossing) put the crossing at 3.66 dBm in and Psat at 17.24 dBm. The same
   approach steps followed by 0.25 dB steps from 2.75 to 4.5 dBm
   (`lengthsizer staircase ... tt 3 -20 -3.25 -2.25 1.36 2.36 2.75 3.0 ...
@@ -353,31 +408,40 @@ In the four mismatch samples at tt, each trimmed in its own deck (codes 2,
 characterisation (each model library alone at both extremes besides the
 three locked corners) and runs the deck at each with its own code and the
 wide steps merged into its window, outside `make`. Its run of 2026-12-20
-stopped at hbt_wcs: the staircase at 27.5 GHz hit a time step too small
-in a carrier CB device at 28.7 ns, on its top steps near 8 dBm, past the
-crossing, so the target failed and wrote no report (design review row 59).
-The other ten decks ran, and `lengthsizer pwr-figures` on their logs
-(build/characterise/power_all/RUN/run.log) gives:
+on commit a34e7fc (39 min on six cores, build/characterise/power_all.txt,
+with the action figures from `lengthsizer pwr-figures` on each
+build/characterise/power_all/RUN/run.log) gave:
 
-| run | code, table and deck | psat, dBm | pae_peak, % | pae_bo5, % | vce_peak, V | crossing of the band, dBm in | CB shift, mV |
-|---|---|---|---|---|---|---|---|
-| tt | 2, 3 | 16.72 | 24.57 | 19.33 | 4.56 | 3.34 | -9 |
-| slow_hot | 1, 0 | 15.98 | 20.87 | 16.79 | 4.48 | 7.94 | -62 |
-| fast_cold | 5, 6 | 16.72 | 27.25 | 15.26 | 4.62 | -2.71 | +6 |
-| cap_wcs | 2, 2 | 16.29 | 23.66 | 17.93 | 4.56 | 3.08 | -10 |
-| cap_bcs | 4, 4 | 17.39 | 26.00 | 17.94 | 4.56 | 3.33 | -9 |
-| res_wcs | 2, 2 | 16.67 | 24.54 | 19.45 | 4.56 | 3.24 | -12 |
-| res_bcs | 4, 3 | 16.72 | 24.48 | 18.95 | 4.56 | 3.19 | -9 |
-| hbt_wcs | 1, 1 | no figure | | | | | |
-| hbt_bcs | 4, 5 | 16.66 | 24.74 | 17.66 | 4.56 | 0.29 | +2 |
-| mos_ss | 2, 3 | 16.73 | 24.57 | 19.38 | 4.56 | 3.35 | -9 |
-| mos_ff | 2, 3 | 16.73 | 24.56 | 19.35 | 4.56 | 3.32 | -9 |
+| run | code, table and deck | psat, dBm | pae_peak, % | pae_bo5, % | vce_peak, V | crossing of the band, dBm in | trough at back-off, V | peaking share at Psat, % |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7, 6 | 16.00 | 26.34 | 15.09 | 4.57 | 0.90 | 0.63 | 31.9 |
+| slow_hot | 0, 0 | 16.42 | 22.90 | 18.24 | 4.35 | none | 0.43 | 38.1 |
+| fast_cold | 5, 5 | 14.10 | 20.43 | 11.46 | 4.61 | -4.28 | 1.15 | 21.0 |
+| cap_wcs | 2, 3 | 16.47 | 28.02 | 17.56 | 4.57 | 0.99 | 0.60 | 30.2 |
+| cap_bcs | 9, 8 | 15.09 | 21.35 | 12.44 | 4.57 | 0.85 | 0.69 | 29.9 |
+| res_wcs | 4, 4 | 15.87 | 26.94 | 15.50 | 4.57 | 0.79 | 0.63 | 30.4 |
+| res_bcs | 5, 6 | 15.90 | 26.06 | 14.77 | 4.57 | 0.82 | 0.65 | 30.7 |
+| hbt_wcs | 1, 1 | 15.61 | 25.37 | 15.33 | 4.58 | 3.20 | 0.48 | 42.8 |
+| hbt_bcs | 4, 4 | 15.52 | 27.90 | 15.31 | 4.56 | -1.62 | 0.71 | 22.0 |
+| mos_ss | 7, 6 | 16.00 | 26.36 | 15.11 | 4.57 | 0.92 | 0.63 | 32.0 |
+| mos_ff | 6, 5 | 15.92 | 26.52 | 15.18 | 4.57 | 0.82 | 0.64 | 30.8 |
 
-At the locked corners psat agrees with signoff's run within 0.02 dB and
-the PAE figures within 0.13 points, although the staircases here hold the
-wide steps too. op1db comes at fast_cold
-(20.60 dBm) and hbt_bcs (20.03 dBm), where the staircase runs past 2 dB
-above the crossing. Every binding row is met at the ten runs.
+Every deck ran this time, hbt_wcs among them (design review row 59), and
+every binding row is met at the eleven runs, the least at fast_cold. op1db
+comes only at fast_cold (21.81 dBm). At tt and fast_cold the figures agree
+with signoff's run within 0.25 PAE points, because both read the same
+window around the crossing.
+
+Two troughs fall below 0.5 V here. At slow_hot no frequency crosses 3.8 V,
+so Psat is the Pout of the top step, and this staircase carries the search
+window's steps up to 9.46 dBm, 1.46 dB past signoff's top step at 8 dBm.
+Its Psat is then 16.42 against 15.70 dBm, its back-off point 0.7 dB
+higher, and the trough there 0.43 V at 27.5 GHz, against 0.56 V at
+signoff's 8 dBm. The trough at slow_hot therefore holds only up to the
+plan's top drive of 8 dBm. hbt_wcs, a library run at 27 C,
+gives 0.48 V. The trough figure is asked at the locked corners, where it
+is met, and these two show how little room the CB base at 1.645 V leaves
+on the slow side (design review row 61).
 
 ## Faults
 
@@ -385,23 +449,24 @@ Two planted faults guard the power rows, each a patch in tests/faults/
 that signoff applies to a copy of the project and its build, rebuilt with
 `make -B cells -o build/ka_dpa/trim.csv` so that the clean build's trim
 table stands (design review finding 23). signoff's fault run of
-2026-12-20, read over the usable drive:
+2026-12-20 on commit a34e7fc, read over the usable drive:
 
 | fault | patch | row it must fail | tt | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| bias_codes_swapped | the carrier and peaking code buses swapped where dpa meets bias_dac | pae_bo5 | no figure: the deck's search at code 1 stopped on a time step too small in a carrier CB device | no figure: the first step moved 0.088 dB | 14.42 %, gain of the first step 9.20 dB against 15.65 dB |
-| peaking_fingers_halved | the peaking cell drawn with Nx 1 CE and Nx 4 CB devices, the sizing unchanged | psat | 16.87 dBm | 16.05 dBm | 16.73 dBm |
+| bias_codes_swapped | the carrier and peaking code buses swapped where dpa meets bias_dac | pae_bo5 | 14.46 %, gain of the first step 7.97 dB against 11.50 dB | no figure: the first step moved 0.088 dB | 10.65 %, gain of the first step 10.81 dB against 15.44 dB |
+| peaking_fingers_halved | the peaking cell drawn with Nx 1 CE and Nx 4 CB devices, the sizing unchanged | psat | 15.73 dBm | 15.55 dBm | 14.52 dBm |
 
 Neither is caught. Both rows fail without the fault too, because the PA
 has no layout, so signoff reports that the fault can catch nothing; and
 the figures show that neither fault would fail its row on the schematic
 either. With the buses swapped, the carrier sits near cut-off on the
 peaking code and the peaking stage on code 10; where a figure comes, the
-PAE at back-off stays above the row and the small-signal gain falls, which
-the gain row would catch. With half the peaking fingers, Psat over the
-usable drive moves by less than 0.2 dB at every corner, because the
-crossing is the carrier CB device's and the carrier sets the usable drive.
-Both stand on signoff/pending as dpa:faults:bias_codes_swapped and
+PAE at back-off stays above the row, at fast_cold by 0.65 points, and the
+small-signal gain falls by 3.5 to 4.6 dB, which the gain row would catch.
+With half the peaking fingers, Psat over the usable drive moves by less
+than 0.5 dB at every corner, because the crossing is the carrier CB
+device's and the carrier sets the usable drive. Both stand on
+signoff/pending as dpa:faults:bias_codes_swapped and
 dpa:faults:peaking_fingers_halved (design review rows 44 and 45); the
 design is not weakened to catch them.
 
@@ -434,19 +499,20 @@ checked again at every corner.
 
 ## Not done yet
 
-- The carrier's trough falls below the window's 0.5 V before the back-off
-  point at every corner, so the back-off point is still the carrier near
-  saturation with the peaking stage starting (design review row 51). The
-  Doherty repair takes this up.
+- fast_cold keeps the least margins, 1.1 dB of Psat and 1.5 points of
+  PAE at back-off at 24.25 GHz, because there the carrier crosses 3.8 V
+  while the peaking stage carries about a fifth of the current (design
+  review row 61).
+- The PAE rises up to the crossing at every corner, so the curve has no
+  second efficiency peak and no dip; the peaking stage's share at Psat is
+  21 to 32 %, where the load line's equal currents at full power would
+  have it carry half.
 - vce_peak, a stretch row, is missed at every corner, and op1db is not
   measured within signoff's staircase.
-- The CB base moves 62 mV over the usable drive at slow_hot, against the
-  50 mV of finding 7 (design review row 41).
-- At slow_hot the staircase of 24.25 and 26.5 GHz stays under 3.8 V of Vcb
-  up to its top step at 8 dBm, so its rows there are read up to 8 dBm.
+- At slow_hot no frequency crosses 3.8 V of Vcb up to the top step at
+  8 dBm, so its rows there are read up to 8 dBm.
 - The datasheet's absolute maximum input power comes from the tool's own
   run at 26.5 GHz. signoff's cross_pin_dbm gives the least of the band,
-  3.32 dBm at tt against the table's 3.36 dBm, and -2.65 dBm at fast_cold
-  against -1.31 dBm, so the datasheet must take signoff's figure.
-- The two power faults escape (above).
+  0.89 dBm at tt against the table's 2.69 dBm, and -4.27 dBm at fast_cold
+  against -4.16 dBm, so the datasheet must take signoff's figure.
 - The PA has no layout, so every power row stands on the schematic alone.

@@ -367,11 +367,10 @@ of `make` of 2026-12-20.
 
 - The trap's series impedance at f0, 1.9 + j13.2 ohm in the tool's network
   model, is not absorbed in the carrier's load. lambda/x counts it only for
-  the peaking stage's off state. On the sizes with the CB base at 2.145 V
-  the carrier saw 38.1 + j10.5 ohm at full power through its trap and
-  inverter against R_opt of 36.2 ohm (the listed miss stage-7.0). That
-  figure has not been computed on the present sizes, where R_opt is
-  37.63 ohm. dpa_sp is a small-signal bench and does not show the
+  the peaking stage's off state. The carrier sees 39.5 + j10.4 ohm at
+  full power through its trap and inverter against R_opt of 37.63 ohm (the
+  tool's network model on the sizes of `make` of 2026-12-20 on commit
+  a34e7fc, the listed miss stage-7.0). dpa_sp is a small-signal bench and does not show the
   full-power load; the power bench runs with the trap as it is.
 - The stages are sized at the typical corner only, and characterised over
   the corners above. The trap and the lines alone are checked at the
