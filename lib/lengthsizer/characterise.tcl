@@ -383,8 +383,10 @@ proc ::lengthsizer::characterise::trim {sizes tables netlist folder {all 0}} {
         # the Doherty action of the chosen code at the run's own conditions,
         # for the report
         set action {psat_dbm pae_bo5_pct trough_bo_v share_bo_pct share_psat_pct pae_dip_pts}
-        if {[llength [dict keys [dict filter $here key {*}$action]]] == [llength $action]} {
-            dict set row action [dict create {*}[concat {*}[lmap figure $action {list $figure [dict get $here $figure]}]]]
+        if {[dict size [dict filter $here key {*}$action]] == [llength $action]} {
+            foreach figure $action {
+                dict set row action $figure [dict get $here $figure]
+            }
         }
         lappend rows $row
     }
@@ -497,7 +499,7 @@ proc ::lengthsizer::characterise::trim_report {rows} {
     lappend lines "" "psat in dBm and pae_bo5 in % at f0 in the search; a code that meets the psat row's\
         [dict get $first psat_min_dbm] dBm" "is scored by its PAE at its own Psat - 5 dB, and a tie of\
         $::lengthsizer::power::tie PAE points goes to the lower code"
-    if {[llength [lsearch -all -inline -not [lmap row $rows {dict exists $row action}] 1]] == 0} {
+    if {0 ni [lmap row $rows {dict exists $row action}]} {
         lappend lines "" "Doherty action of the chosen code at f0 at each run's own temperature and supplies" "" \
             [format "%-10s %5s %9s %9s %9s %9s %9s %9s" run code psat pae_bo5 trough share_bo share_ps dip]
         foreach row $rows {

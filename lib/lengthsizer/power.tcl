@@ -576,7 +576,7 @@ proc ::lengthsizer::power::dpa_pwr {sizes generator trim {probes ""} {extra {}}}
         set staircase [list "alterparam freq = $where" "reset" \
             {*}[sweep_lines $frequency $holds $probes "pwr_level $where" "pwr_hold_temp $where"]]
         lappend lines "" "* [format %.2f [expr {$frequency*1e-9}]] GHZ"
-        if {abs($frequency - $f0) <= 1e-6*$f0} {
+        if {[at_f0 $frequency $f0]} {
             lappend lines "* at the search conditions the chosen code's search staircase is the measurement" \
                 "let same = \$same_run" "if same > 0.5" "echo \"pwr_same $where \$best_code\"" "else" \
                 {*}$staircase "end"
@@ -613,6 +613,11 @@ proc ::lengthsizer::power::search_deck {sizes generator code levels {probes ""}}
 
 proc ::lengthsizer::power::frequencies {sizes} {
     list [dict get $sizes spec.f_low] [dict get $sizes spec.f0] [dict get $sizes spec.f_high]
+}
+
+# A frequency of a run that stands for f0, to a millionth
+proc ::lengthsizer::power::at_f0 {frequency f0} {
+    expr {abs($frequency - $f0) <= 1e-6*$f0}
 }
 
 # FIGURES
@@ -938,7 +943,7 @@ proc ::lengthsizer::power::band {per_frequency f0} {
     }
     set centre ""
     dict for {frequency figures} $per_frequency {
-        if {abs($frequency - $f0) <= 1e-6*$f0} {
+        if {[at_f0 $frequency $f0]} {
             set centre $figures
         }
     }
@@ -1220,7 +1225,7 @@ proc ::lengthsizer::power::action_data {text f0 generator} {
     set run [steps $text]
     set found ""
     dict for {frequency list} [dict get $run steps] {
-        if {abs($frequency - $f0) <= 1e-6*$f0} {
+        if {[at_f0 $frequency $f0]} {
             set found $frequency
         }
     }
@@ -1254,7 +1259,7 @@ proc ::lengthsizer::power::action_data {text f0 generator} {
 proc ::lengthsizer::power::search_figures {text f0 temp vdd} {
     set run [steps $text]
     set frequencies [dict keys [dict get $run steps]]
-    if {[llength $frequencies] != 1 || abs([lindex $frequencies 0] - $f0) > 1e-6*$f0} {
+    if {[llength $frequencies] != 1 || ![at_f0 [lindex $frequencies 0] $f0]} {
         error "power: a search log holds staircases at {$frequencies}, not at f0 alone"
     }
     set frequency [lindex $frequencies 0]
