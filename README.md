@@ -30,6 +30,14 @@ build/ka_dpa/trim.csv, with the drive at which each corner crosses 3.8 V,
 and dpa_pwr repeats the search over that code and its two neighbours
 inside its deck before it holds the chosen code at all three frequencies.
 
+The load line bounds the collector's crest by 3.8 V from collector to base,
+the bound of the usable drive, and its trough by 0.5 V across the CB
+device, which puts the CB base at 1.645 V. The carrier's trough then stays
+at 0.5 V or more up to the back-off point at every locked corner while the
+peaking stage takes a growing share of the current. dpa_pwr prints that
+Doherty action with every run, and `make views` draws it at tt (the note
+Power bench, section Doherty action).
+
 A specification is refused before anything is written when the CE device
 of the cascode would see more than vce_ce_max from collector to emitter.
 
@@ -44,7 +52,7 @@ layout.
 |---|---|
 | `make` | sizes spec/ka_dpa.tcl into build/ka_dpa/sizes.tcl, writes and netlists every cell's schematic, writes the benches, runs the divider proof and `lengthsizer check`, draws and extracts the divider's layout, and runs the checks below |
 | `make test` | runs the tcltest suites in tests/ and ends with "tests: N passed, N failed" |
-| `make views` | copies every rebuilt schematic, symbol and bench over the committed ones in xschem/ and benches/, renders each schematic to doc/schematics/NAME.svg with xschem, headless, and draws the Doherty action at tt from signoff's dpa_pwr log into doc/views/doherty_action_tt.png with gnuplot |
+| `make views` | copies every rebuilt schematic, symbol and bench over the committed ones in xschem/ and benches/, renders each schematic to doc/schematics/NAME.svg with xschem, headless, and, after `signoff run`, draws the Doherty action at tt from signoff's dpa_pwr log into doc/views/doherty_action_tt.png with gnuplot |
 
 `make` and `make test` do their own set-up on a fresh machine
 (tests/setup.sh installs tcllib and patch from Debian where they are
