@@ -12,7 +12,8 @@ release 1.0 (row 49 its measurement, row 50 a bad specification that the sizing 
 rows 51 to 55 its findings), and rows 56 and 57 what reading the power
 rows over the usable drive showed; row 58 is the first attempt of the
 Doherty repair, row 59 a failure of `make power-corners`, and rows 60 and
-61 the attempts of the Doherty repair that moved the CB base. Each row keeps its failing case
+61 the attempts of the Doherty repair that moved the CB base, and row 62
+a study of higher peaking codes on that design. Each row keeps its failing case
 and the test or run that covers it. Where the part is not built yet, the
 row names the part that will carry the test, and the rule stands on
 signoff/pending until then. Unless a row says otherwise, its figures come
@@ -883,3 +884,26 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
        at the lower band edge, are the next levers.
      - signoff's dpa_pwr with its action figures at the three corners;
        tests/loadline.test loadline-1.0 to 1.11.
+   * - 62
+     - A higher peaking code buys Psat with PAE at back-off
+     - With the design of row 61, could a peaking stage biased further on
+       lift fast_cold's crossing at the lower band edge? `lengthsizer
+       power` on the build of commit a34e7fc with a hand-set trim table
+       (code 12 at tt and fast_cold, 4 at slow_hot, the windows moved to
+       reach the new crossings; 2026-12-20), whose decks searched codes 11
+       to 13 and 3 to 5 and chose 11, 3 and 11, gave: tt Psat 16.14 dBm
+       (band worst, 17.71 dBm at f0), pae_bo5 14.49 %, trough 0.62 V, the
+       carrier swinging 2.54 V into 53.9 ohm at Psat with 35.6 % of the
+       current in the peaking stage; slow_hot 16.23 dBm, 17.02 %, 0.51 V;
+       fast_cold 14.41 dBm (crossing -3.92 dBm in at 24.25 GHz), 10.86 %,
+       1.04 V.
+     - low
+     - Third attempt, a study on a copy, not adopted. Against row 61 the
+       higher codes raise Psat by 0.15 to 0.55 dB and the peaking share at
+       Psat by 4 to 8 points, but cost 0.85 points of PAE at back-off at tt
+       and 0.6 at fast_cold (slow_hot gains 0.4), thin slow_hot's trough to
+       0.51 V, and leave fast_cold crossing with the carrier at the lower
+       band edge. The trim rule, which scores the PAE at back-off, keeps
+       the lower codes.
+     - `lengthsizer power` with a trim table of the study's codes; the
+       note Power bench, section Trim.
