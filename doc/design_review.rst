@@ -13,7 +13,8 @@ rows 51 to 55 its findings), and rows 56 and 57 what reading the power
 rows over the usable drive showed; row 58 is the first attempt of the
 Doherty repair, row 59 a failure of `make power-corners`, and rows 60 and
 61 the attempts of the Doherty repair that moved the CB base, and row 62
-a study of higher peaking codes on that design. Each row keeps its failing case
+a study of higher peaking codes on that design; row 63 is the CI budget.
+Each row keeps its failing case
 and the test or run that covers it. Where the part is not built yet, the
 row names the part that will carry the test, and the rule stands on
 signoff/pending until then. Unless a row says otherwise, its figures come
@@ -907,3 +908,22 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
        the lower codes.
      - `lengthsizer power` with a trim table of the study's codes; the
        note Power bench, section Trim.
+   * - 63
+     - CI on 2 cores ran past 60 minutes
+     - .ci/run on a clean clone of commit b29126d (2026-12-20, 2 cores) took
+       3633 s, against 3387 s for the same design on commit a34e7fc: the
+       trim search took 951 s against 908 s, and signoff's spec check
+       1367 s against 1167 s. The machine's speed moves the same run by
+       about 7 %, so 60 minutes left no margin.
+     - high
+     - The search's wide staircase drops its -10 dBm step, a tenth of each
+       search staircase. On this design it moved the search's scores by at
+       most 0.07 points, the Psat of the search by at most 0.03 dB and the
+       fast_cold back-off drive of trim.csv by 0.09 dB, and tt's code went
+       from 7 to 4, because code 7 then beat code 4 by 0.099 points, inside
+       the tie (`make` of 2026-12-20 with the trim search without -10 dBm).
+       A time step of 1.5 ps in the tool's own staircases took a third off
+       a search staircase but stopped slow_hot's own-conditions run on a
+       time step too small, so the step stays at 1 ps.
+     - .ci/run on 2 cores and its printed run time; tests/power.test
+       power-8.4 and tests/trim.test trim-2.4 on the wide steps.

@@ -285,7 +285,7 @@ test power-8.3 {the holds of a staircase against the hand values, shared by two 
 # search and own windows differ then runs one staircase, its own window
 # with the wide steps and the search window's steps added, for both. Here
 # the own window is 0.71, 1.71 and 4 to 8 dBm (no crossing), the wide steps
-# add -10 to -1 and 2 dBm, and of the search window (-1.2, -0.2, 3.99 to
+# add -7 to -1 and 2 dBm, and of the search window (-1.2, -0.2, 3.99 to
 # 7.99 dBm) only -0.2 dBm lies 0.25 dB or more from every step before it.
 test power-8.4 {with the wide steps a row's search and measuring staircases are one} -body {
     set trim [::lengthsizer::power::read_trim [::lengthsizer::power::trim_csv [list [trim_row hot 85 3.135 1 \
@@ -294,7 +294,7 @@ test power-8.4 {with the wide steps a row's search and measuring staircases are 
     set search [lindex [::lengthsizer::power::row_levels $trim 1 $wide] 0]
     set hold [lindex [::lengthsizer::power::row_levels $trim 0 $wide] 0]
     list [expr {$search eq $hold}] $hold
-} -result {1 {-20.00 -10.00 -7.00 -4.00 -1.00 -0.20 0.71 1.71 2.00 4.00 5.00 6.00 7.00 8.00}}
+} -result {1 {-20.00 -7.00 -4.00 -1.00 -0.20 0.71 1.71 2.00 4.00 5.00 6.00 7.00 8.00}}
 
 # THE DECK ON RESISTORS
 # The 6.02 dB pad is matched, so the load takes a quarter of the available

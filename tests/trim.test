@@ -127,7 +127,7 @@ test trim-2.3 {an evaluator that returns too few results fails} -body {
 # 13 dBm row and code 3, which never crosses, wins; in the other order of
 # codes the same holds.
 test trim-2.4 {the search scores each code over its usable part, the crossing code first and last} -body {
-    set crossing {3.0 3.0 3.0 3.0 3.6 4.0 4.4 4.8}
+    set crossing {3.0 3.0 3.0 3.6 4.0 4.4 4.8}
     set early [::lengthsizer::power::frequency_figures $f0 [surface_steps 17.0 40.0 $crossing]]
     set late [::lengthsizer::power::frequency_figures $f0 [surface_steps 16.0 30.0]]
     list [format %.2f [dict get $early cross_pin_dbm]] [expr {[dict get $early psat_dbm] < $psat_min}] \
@@ -243,7 +243,7 @@ test trim-4.7 {an analysis within 0.01 C and 0.1 mV of its conditions passes, ju
 # and 2 dBm in: the deck's scores over the usable part pass, and a deck
 # that scored the whole staircase fails
 test trim-4.8 {the in-deck score over the usable part passes, one over the whole staircase fails} -body {
-    set crossing {3.0 3.0 3.0 3.0 3.6 4.0 4.4 4.8}
+    set crossing {3.0 3.0 3.0 3.6 4.0 4.4 4.8}
     set whole [dict get [::lengthsizer::power::frequency_figures $f0 [surface_steps 17.0 30.0]] pae_bo5_pct]
     list [dict get [::lengthsizer::power::figures [search_log 85 3.135 3 {2 3 4} 2 27 "" $crossing] $f0] trim_code] \
         [catch {::lengthsizer::power::figures [search_log 85 3.135 3 {2 3 4} 2 27 $whole $crossing] $f0} message] \

@@ -6,7 +6,7 @@ namespace eval ::lengthsizer::power {
     # back-off point, and steps fine apart from reach steps below the
     # crossing to reach steps above it.
     variable first_level -20
-    variable wide {-10 -7 -4 -1 2 5 8}
+    variable wide {-7 -4 -1 2 5 8}
     variable fine 1.0                   ;# dB
     variable reach 2
     variable merge 0.25                 ;# dB, two steps closer than this are one

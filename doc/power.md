@@ -21,7 +21,7 @@ does not know beforehand, take the wide steps.
 | staircase | steps, dBm of available power | used by |
 |---|---|---|
 | window | -20, then B - 0.5 and B + 0.5, then X - 2 to X + 2 in 1 dB steps | dpa_pwr in signoff |
-| wide | -20, -10, -7, -4, -1, 2, 5 and 8 | the search and the own-conditions run of `lengthsizer trim` |
+| wide | -20, -7, -4, -1, 2, 5 and 8 | the search and the own-conditions run of `lengthsizer trim` |
 | window and wide | the run's own window, with the wide steps and the search window's steps added where they lie 0.25 dB or more from every step already in; one staircase for the search and the measurement | `make power-corners` |
 
 X is the crossing drive and B the back-off drive of trim.csv. Where the
@@ -235,26 +235,28 @@ reading of the same steps by more than 0.001, or when the deck's choice is
 not the rule's. Every mismatch sample is trimmed the same way, since
 signoff keeps a sample's mismatch across alterparam and reset.
 
-The search of `make` of 2026-12-20 on commit a34e7fc
-(build/characterise/trim.txt and build/ka_dpa/trim.csv):
+The search of `make` of 2026-12-20 with the wide steps from -7 dBm
+(build/characterise/trim.txt and build/ka_dpa/trim.csv, the design of
+commit a34e7fc):
 
 | corner | code | Psat in the search, dBm | PAE at Psat - 5 dB in the search, % | staircases | crossing at the corner, dBm in | back-off at the corner, dBm in |
 |---|---|---|---|---|---|---|
-| tt | 7 | 17.48 | 20.73 | 7 | 2.69 | -2.32 |
-| slow_hot | 0 | 17.64 | 22.16 | 7 | none up to 8 dBm | 1.15 |
-| fast_cold | 5 | 16.30 | 18.45 | 8 | -4.16 | -7.76 |
+| tt | 4 | 17.17 | 20.61 | 7 | 2.44 | -2.50 |
+| slow_hot | 0 | 17.62 | 22.09 | 7 | none up to 8 dBm | 1.15 |
+| fast_cold | 5 | 16.30 | 18.49 | 8 | -4.15 | -7.85 |
 
 | corner | every code, code:Psat:PAE |
 |---|---|
-| tt | 2:16.74:20.13, 4:17.17:20.62, 5:17.29:20.69, 6:17.39:20.72, 7:17.48:20.73, 9:17.61:20.69, 12:17.75:20.60 |
-| slow_hot | 0:17.64:22.16, 1:17.57:21.23, 2:17.60:20.91, 4:17.66:20.49, 7:17.72:20.10, 12:17.79:19.66 |
-| fast_cold | 2:15.62:17.69, 4:16.11:18.26, 5:16.30:18.45, 6:16.40:18.46, 7:16.49:18.44, 9:16.63:18.38, 12:16.79:18.24 |
+| tt | 2:16.74:20.12, 4:17.17:20.61, 5:17.29:20.67, 6:17.39:20.71, 7:17.48:20.71, 9:17.61:20.68, 12:17.75:20.58 |
+| slow_hot | 0:17.62:22.09, 1:17.57:21.24, 2:17.60:20.91, 4:17.66:20.50, 7:17.72:20.11, 12:17.79:19.67 |
+| fast_cold | 2:15.62:17.71, 4:16.11:18.29, 5:16.31:18.49, 6:16.40:18.49, 7:16.49:18.47, 9:16.63:18.40, 12:16.79:18.27 |
 
-The staircases are seven at tt, where the search staircase of code 7 is
+The staircases are seven at tt, where the search staircase of code 4 is
 also the corner's own, and eight at slow_hot and fast_cold, counting the
-own run. At tt the PAE at back-off is flat within 0.11 points from code 4
-to code 9, and the search climbs to code 7 because code 7 beats code 4 by
-0.106 points, just past the tie. At slow_hot the own run at 85 C and
+own run. At tt the PAE at back-off is flat within 0.1 points from code 4
+to code 9, so the tie keeps code 4; with the -10 dBm step in the wide
+staircase code 7 had beaten code 4 by 0.106 points and the search took
+code 7 (design review row 63). At slow_hot the own run at 85 C and
 3.135 V did not reach 3.8 V by 8 dBm, so its window takes the crossing at
 6 dBm and ends at 8 dBm.
 
@@ -263,9 +265,9 @@ corner's own conditions, on the wide staircase:
 
 | corner | code | Psat, dBm | pae_bo5, % | carrier trough up to back-off, V | peaking share at back-off, % | peaking share at Psat, % | PAE dip, points |
 |---|---|---|---|---|---|---|---|
-| tt | 7 | 17.48 | 20.73 | 0.670 | 20.7 | 34.0 | 0 |
-| slow_hot | 0 | 16.24 | 18.48 | 0.626 | 14.4 | 30.8 | 0 |
-| fast_cold | 5 | 15.39 | 15.84 | 1.134 | 15.8 | 21.3 | 0 |
+| tt | 4 | 17.17 | 20.61 | 0.695 | 17.5 | 30.3 | 0 |
+| slow_hot | 0 | 16.24 | 18.47 | 0.626 | 14.4 | 30.8 | 0 |
+| fast_cold | 5 | 15.39 | 16.69 | 1.075 | 16.1 | 21.3 | 0 |
 
 The deck's own search, on the window of each corner, chose code 6 at tt
 (table code 7), code 0 at slow_hot (0) and code 5 at fast_cold (5). The
