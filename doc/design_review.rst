@@ -924,6 +924,10 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
        the tie (`make` of 2026-12-20 with the trim search without -10 dBm).
        A time step of 1.5 ps in the tool's own staircases took a third off
        a search staircase but stopped slow_hot's own-conditions run on a
-       time step too small, so the step stays at 1 ps.
+       time step too small, so the step stays at 1 ps. Signoff's run on
+       commit 9107018 then chose code 4 at tt in the deck too, with Psat
+       15.78 dBm, pae_bo5 15.48 % and the trough 0.65 V (15.99 dBm,
+       15.34 % and 0.63 V at code 6); slow_hot and fast_cold kept their
+       codes and figures.
      - .ci/run on 2 cores and its printed run time; tests/power.test
        power-8.4 and tests/trim.test trim-2.4 on the wide steps.

@@ -118,28 +118,28 @@ up to the back-off point, and by the crest, 3.8 V from collector to base
 at the end of the usable drive. The CB base sits at 1.645 V to share the
 window between them (the note Stages, trap and lines, section Load line).
 
-At tt and 26.5 GHz, on the deck's code 6 (signoff's run of 2026-12-20 on
-commit a34e7fc, build/signoff/dpa/spec/dpa_pwr/tt/post.log):
+At tt and 26.5 GHz, on the deck's code 4 (signoff's run of 2026-12-20 on
+commit 9107018, build/signoff/dpa/spec/dpa_pwr/tt/post.log):
 
 | Pin, dBm | Pout, dBm | PAE, % | greatest Vcb, V | lowest Vce, carrier CB, V | lowest Vce, peaking CB, V | carrier current, mA | peaking current, mA | carrier swing, V | carrier load, ohm |
 |---|---|---|---|---|---|---|---|---|---|
-| -20.00 | -8.50 | 0.55 | 1.814 | 2.297 | 2.294 | 2.37 | 0.31 | 0.169 | 71.1 |
-| -2.82 | 11.80 | 18.81 | 3.166 | 0.782 | 1.589 | 24.37 | 5.64 | 1.634 | 67.1 |
-| -1.82 | 13.14 | 22.21 | 3.367 | 0.541 | 1.433 | 28.34 | 7.24 | 1.874 | 66.1 |
-| 0.69 | 16.05 | 30.43 | 3.637 | 0.190 | 0.966 | 39.29 | 13.21 | 2.432 | 61.9 |
-| 1.69 | 16.81 | 31.47 | 3.607 | 0.168 | 0.797 | 42.64 | 16.93 | 2.526 | 59.3 |
-| 2.69 (past) | 17.46 | 31.73 | 3.837 | 0.152 | 0.621 | 45.78 | 21.95 | 2.568 | 56.1 |
-| 3.69 (past) | 18.06 | 31.87 | 3.991 | 0.171 | 0.430 | 48.76 | 28.16 | 2.574 | 52.8 |
-| 4.69 (past) | 18.64 | 32.05 | 4.131 | 0.171 | 0.252 | 51.78 | 35.40 | 2.563 | 49.5 |
+| -20.00 | -8.55 | 0.55 | 1.814 | 2.298 | 2.284 | 2.36 | 0.27 | 0.168 | 71.2 |
+| -3.00 | 11.51 | 18.55 | 3.152 | 0.811 | 1.631 | 23.61 | 4.68 | 1.612 | 68.3 |
+| -2.00 | 12.85 | 21.96 | 3.357 | 0.568 | 1.486 | 27.48 | 5.97 | 1.852 | 67.4 |
+| 0.44 | 15.74 | 30.26 | 3.655 | 0.200 | 1.049 | 38.00 | 10.87 | 2.420 | 63.7 |
+| 1.44 | 16.54 | 31.44 | 3.601 | 0.165 | 0.886 | 41.45 | 14.07 | 2.532 | 61.1 |
+| 2.44 (past) | 17.18 | 31.66 | 3.820 | 0.152 | 0.721 | 44.50 | 18.58 | 2.581 | 58.0 |
+| 3.44 (past) | 17.78 | 31.71 | 3.992 | 0.167 | 0.534 | 47.38 | 24.35 | 2.593 | 54.7 |
+| 4.44 (past) | 18.38 | 31.86 | 4.120 | 0.172 | 0.329 | 50.47 | 31.31 | 2.586 | 51.2 |
 
 The greatest Vcb is the carrier CB device's at every step. The crossing
-comes at 2.53 dBm in and 17.36 dBm out. At the back-off point, 12.36 dBm
-out between the second and third steps, the carrier's trough is 0.68 V and
-the peaking stage carries 19.4 % of both stages' current; at Psat it
-carries 31.8 %, and the carrier swings 2.56 V into 56.6 ohm. From the
+comes at 2.35 dBm in and 17.12 dBm out. At the back-off point, 12.12 dBm
+out between the second and third steps, the carrier's trough is 0.70 V and
+the peaking stage carries 17.1 % of both stages' current; at Psat it
+carries 29.1 %, and the carrier swings 2.58 V into 58.3 ohm. From the
 back-off point to Psat the carrier's current grows by 1.7 times and its
-swing by 1.4 times, while its load falls from 66 to 57 ohm. Past the
-crossing the swing holds near 2.57 V and the load keeps falling, which is
+swing by 1.5 times, while its load falls from 68 to 58 ohm. Past the
+crossing the swing holds near 2.59 V and the load keeps falling, which is
 the Doherty action that the crest bound stops short of. The PAE rises up
 to the crossing, so it shows no dip between two peaks (pae_dip_pts is 0 at
 every corner).
@@ -153,7 +153,7 @@ crossing.
 
 | corner | trough at the back-off point, V | peaking share at back-off, % | peaking share at Psat, % | carrier swing and load at Psat | PAE dip, points |
 |---|---|---|---|---|---|
-| tt | 0.63 (27.5 GHz) | 19.4 | 31.8 | 2.56 V, 56.6 ohm | 0 |
+| tt | 0.65 (27.5 GHz) | 17.1 | 29.1 | 2.58 V, 58.3 ohm | 0 |
 | slow_hot | 0.56 (27.5 GHz) | 14.6 | 30.9 | 2.29 V, 55.7 ohm | 0 |
 | fast_cold | 1.15 (27.5 GHz) | 15.5 | 21.0 | 2.37 V, 65.5 ohm | 0 |
 
@@ -348,19 +348,19 @@ window of three codes is for.
 ## Figures
 
 signoff's run on the schematic (`signoff run signoff/dpa.toml`,
-2026-12-20, on commit a34e7fc, build/signoff/dpa/spec/dpa_pwr/*/post.log):
+2026-12-20, on commit 9107018, build/signoff/dpa/spec/dpa_pwr/*/post.log):
 
 | corner | code, table and deck | psat, dBm | pae_peak, % | pae_bo5, % | vce_peak, V | crossing of the band, dBm in | CB shift, mV | gain of the first step at f0, dB |
 |---|---|---|---|---|---|---|---|---|
-| tt | 7, 6 | 15.99 | 26.33 | 15.34 | 4.57 | 0.89 | +13.4 | 11.50 |
+| tt | 4, 4 | 15.78 | 26.70 | 15.48 | 4.57 | 0.72 | +12.4 | 11.45 |
 | slow_hot | 0, 0 | 15.70 | 22.85 | 16.65 | 4.36 | none up to 8 dBm | -5.8 | 7.54 |
 | fast_cold | 5, 5 | 14.10 | 20.43 | 11.46 | 4.61 | -4.27 | +4.8 | 15.44 |
 
 | corner | 24.25 GHz, crossing in and Pout there | 26.5 GHz | 27.5 GHz |
 |---|---|---|---|
-| tt | 0.89 dBm, 15.99 dBm | 2.53 dBm, 17.36 dBm | 3.03 dBm, 17.27 dBm |
+| tt | 0.72 dBm, 15.78 dBm | 2.35 dBm, 17.12 dBm | 2.90 dBm, 17.07 dBm |
 | slow_hot | none up to 8 dBm in | none up to 8 dBm in | none up to 8 dBm in |
-| fast_cold | -4.27 dBm, 14.10 dBm | -4.27 dBm, 15.28 dBm | -4.24 dBm, 15.32 dBm |
+| fast_cold | -4.27 dBm, 14.10 dBm | -4.27 dBm, 15.28 dBm | -4.24 dBm, 15.33 dBm |
 
 Every crossing lay between 1 dB steps of its window. psat (at least
 13 dBm), pae_peak (12 %) and pae_bo5 (10 %) are met at every corner over
@@ -371,27 +371,27 @@ row, is missed everywhere: where Vcb reaches 3.8 V the CB device's Vce is
 about 4.6 V, so the row's 3.8 V of Vce lies well inside the usable drive.
 op1db is not measured at any corner, because within 2 dB of the crossing
 the gain at f0 has not yet fallen 1 dB below that of the first step. The
-CB base moves at most 13 mV over the usable steps, within the 50 mV of
+CB base moves at most 12 mV over the usable steps, within the 50 mV of
 finding 7 of the plan's review (design review row 41).
 
 Before the Doherty repair, with the CB base at 2.145 V, the same rows were
 16.71, 15.97 and 16.72 dBm of Psat and 19.20, 16.82 and 15.24 % at
-back-off (signoff's run of 2026-12-20 on commit d925bf8). The repair buys
-the carrier's trough with about 0.7 dB of Psat at tt, 0.3 dB at slow_hot
-and 2.6 dB at fast_cold, where the carrier alone sets the crossing at the
+back-off (signoff's run of 2026-12-20 on the design of commit d925bf8).
+The repair buys the carrier's trough with about 0.9 dB of Psat at tt,
+0.3 dB at slow_hot and 2.6 dB at fast_cold, where the carrier alone sets the crossing at the
 lower band edge (design review row 61).
 
-In the four mismatch samples at tt, each trimmed in its own deck (code 6
-in all four against the table's 7), the PAE at back-off was 15.04, 14.53,
-16.21 and 14.54 % against the pae_bo5_mismatch row's 10 %, Psat 15.79 to
-16.12 dBm, and the crossing of the band 0.75 to 1.09 dBm in.
+In the four mismatch samples at tt, each trimmed in its own deck (codes 4,
+3, 4 and 3 against the table's 4), the PAE at back-off was 15.24, 15.03,
+16.27 and 15.04 % against the pae_bo5_mismatch row's 10 %, Psat 15.52 to
+15.93 dBm, and the crossing of the band 0.58 to 0.93 dBm in.
 
 **Second simulations.**
 
 - The gain of the first step of the trim table's own staircase at tt,
-  11.519 dB at code 7, agrees with dpa_sp's s21 at the same code,
-  11.449 dB, within 0.3 dB (build/characterise/dpa.txt of `make`,
-  2026-12-20, on commit a34e7fc). `make` no longer runs dpa_pwr, so this check now sits in
+  11.452 dB at code 4, agrees with dpa_sp's s21 at the same code,
+  11.387 dB, within 0.3 dB (build/characterise/dpa.txt of `make`,
+  2026-12-20, on commit 9107018). `make` no longer runs dpa_pwr, so this check now sits in
   `lengthsizer dpa`.
 - The interpolated Psat against a staircase of 0.25 dB steps, on the
   design before the Doherty repair. At tt, 26.5 GHz and the deck's code 3,
@@ -428,7 +428,9 @@ build/characterise/power_all/RUN/run.log) gave:
 | mos_ss | 7, 6 | 16.00 | 26.36 | 15.11 | 4.57 | 0.92 | 0.63 | 32.0 |
 | mos_ff | 6, 5 | 15.92 | 26.52 | 15.18 | 4.57 | 0.82 | 0.64 | 30.8 |
 
-Every deck ran this time, hbt_wcs among them (design review row 59), and
+That run predates the wide staircase's start at -7 dBm (design review row
+63), so its staircases also hold a step at -10 dBm and tt's table code is
+7. Every deck ran this time, hbt_wcs among them (design review row 59), and
 every binding row is met at the eleven runs, the least at fast_cold. op1db
 comes only at fast_cold (21.81 dBm). At tt and fast_cold the figures agree
 with signoff's run within 0.25 PAE points, because both read the same
@@ -451,12 +453,12 @@ Two planted faults guard the power rows, each a patch in tests/faults/
 that signoff applies to a copy of the project and its build, rebuilt with
 `make -B cells -o build/ka_dpa/trim.csv` so that the clean build's trim
 table stands (design review finding 23). signoff's fault run of
-2026-12-20 on commit a34e7fc, read over the usable drive:
+2026-12-20 on commit 9107018, read over the usable drive:
 
 | fault | patch | row it must fail | tt | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| bias_codes_swapped | the carrier and peaking code buses swapped where dpa meets bias_dac | pae_bo5 | 14.46 %, gain of the first step 7.97 dB against 11.50 dB | no figure: the first step moved 0.088 dB | 10.65 %, gain of the first step 10.81 dB against 15.44 dB |
-| peaking_fingers_halved | the peaking cell drawn with Nx 1 CE and Nx 4 CB devices, the sizing unchanged | psat | 15.73 dBm | 15.55 dBm | 14.52 dBm |
+| bias_codes_swapped | the carrier and peaking code buses swapped where dpa meets bias_dac | pae_bo5 | 14.05 %, gain of the first step 2.26 dB against 11.45 dB | no figure: the first step moved 0.088 dB | 10.65 %, gain of the first step 10.81 dB against 15.44 dB |
+| peaking_fingers_halved | the peaking cell drawn with Nx 1 CE and Nx 4 CB devices, the sizing unchanged | psat | 15.32 dBm | 15.55 dBm | 14.52 dBm |
 
 Neither is caught. Both rows fail without the fault too, because the PA
 has no layout, so signoff reports that the fault can catch nothing; and
@@ -464,7 +466,7 @@ the figures show that neither fault would fail its row on the schematic
 either. With the buses swapped, the carrier sits near cut-off on the
 peaking code and the peaking stage on code 10; where a figure comes, the
 PAE at back-off stays above the row, at fast_cold by 0.65 points, and the
-small-signal gain falls by 3.5 to 4.6 dB, which the gain row would catch.
+small-signal gain falls by 4.6 to 9.2 dB, which the gain row would catch.
 With half the peaking fingers, Psat over the usable drive moves by less
 than 0.5 dB at every corner, because the crossing is the carrier CB
 device's and the carrier sets the usable drive. Both stand on
@@ -519,6 +521,6 @@ tenth of the trim search, some 90 s of CI.
   8 dBm, so its rows there are read up to 8 dBm.
 - The datasheet's absolute maximum input power comes from the tool's own
   run at 26.5 GHz. signoff's cross_pin_dbm gives the least of the band,
-  0.89 dBm at tt against the table's 2.69 dBm, and -4.27 dBm at fast_cold
-  against -4.16 dBm, so the datasheet must take signoff's figure.
+  0.72 dBm at tt against the table's 2.44 dBm, and -4.27 dBm at fast_cold
+  against -4.15 dBm, so the datasheet must take signoff's figure.
 - The PA has no layout, so every power row stands on the schematic alone.
