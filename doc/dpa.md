@@ -218,19 +218,19 @@ with en high and with en low, and then at the tool's codes.
 `lengthsizer dpa` runs both benches on xschem's netlist at the eleven runs
 of the characterisation. The three locked corners take their own Vcc and
 vdd_lv, and each library run takes the typical supplies at 27 C, and with
-them tt's row of the trim table, code 7. It judges
+them tt's row of the trim table, code 4. It judges
 the specification's rows that these benches print, with bias_mismatch at
 the nominal point only, and four rows of its own. `make` writes the report
 to build/characterise/dpa.txt and fails when a row is not met. It also holds
 the gain of dpa_sp at tt against the first step of the trim table's own
-staircase at tt, within 0.3 dB: 11.449 dB against 11.519 dB.
+staircase at tt, within 0.3 dB: 11.387 dB against 11.452 dB.
 
 | row | limit | worst | run |
 |---|---|---|---|
 | gain | at least 6 dB | 7.57 dB | slow_hot |
-| s11 | at most -10 dB | -11.94 dB | cap_bcs |
+| s11 | at most -10 dB | -11.66 dB | cap_bcs |
 | k_band | at least 1.001 | 6.23 | fast_cold |
-| delta_band | at most 0.999 | 0.168 | cap_bcs |
+| delta_band | at most 0.999 | 0.174 | cap_bcs |
 | k_wide | at least 1.001 | 5.45 | fast_cold |
 | delta_wide | at most 0.999 | 0.985 | cap_wcs |
 | bias_mismatch, nominal | -15 % to 15 % | -5.13 % | fast_cold |
@@ -244,20 +244,20 @@ headroom row allows ngspice's 1 uV, because en_b sits at vdd_lv with en low.
 
 | run | gain, dB | s11, dB | K band | delta band | K wide | delta wide | split, dB | carrier Iq, mA | error, % | cb, V | DAC margin, V | lv headroom, V | Iq en low, A |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 11.45 | -14.88 | 10.15 | 0.113 | 9.98 | 0.984 | 0.10 | 2.954 | -3.48 | 1.646 | 0.414 | 9.2e-08 | 4.8e-11 |
+| tt | 11.39 | -14.88 | 10.15 | 0.113 | 9.98 | 0.984 | 0.23 | 2.954 | -3.48 | 1.646 | 0.414 | 9.2e-08 | 4.8e-11 |
 | slow_hot | 7.57 | -13.95 | 16.30 | 0.127 | 16.28 | 0.985 | 0.36 | 2.952 | -3.54 | 1.524 | 0.274 | 4.8e-08 | 5.0e-11 |
 | fast_cold | 15.17 | -12.57 | 6.23 | 0.167 | 5.45 | 0.984 | 0.30 | 2.903 | -5.13 | 1.754 | 0.460 | 2.0e-07 | 4.6e-11 |
-| cap_wcs | 11.35 | -16.29 | 10.28 | 0.098 | 10.28 | 0.985 | 0.01 | 2.954 | -3.48 | 1.646 | 0.414 | 9.2e-08 | 4.8e-11 |
-| cap_bcs | 11.24 | -11.94 | 10.59 | 0.168 | 9.78 | 0.983 | 0.20 | 2.954 | -3.48 | 1.646 | 0.414 | 9.2e-08 | 4.8e-11 |
-| res_wcs | 11.49 | -14.91 | 10.03 | 0.112 | 9.86 | 0.985 | 0.15 | 2.948 | -3.68 | 1.650 | 0.394 | 9.2e-08 | 4.8e-11 |
-| res_bcs | 11.41 | -14.84 | 10.28 | 0.114 | 10.13 | 0.984 | 0.05 | 2.959 | -3.29 | 1.641 | 0.429 | 9.2e-08 | 4.8e-11 |
-| hbt_wcs | 10.08 | -14.16 | 11.38 | 0.122 | 11.37 | 0.984 | 0.03 | 2.957 | -3.36 | 1.616 | 0.414 | 9.2e-08 | 4.7e-11 |
-| hbt_bcs | 12.76 | -15.66 | 9.29 | 0.102 | 8.77 | 0.984 | 0.11 | 2.950 | -3.59 | 1.669 | 0.414 | 9.2e-08 | 4.9e-11 |
-| mos_ss | 11.34 | -14.93 | 10.27 | 0.112 | 10.09 | 0.984 | 0.11 | 2.911 | -4.86 | 1.646 | 0.381 | 2.3e-08 | 4.8e-11 |
-| mos_ff | 11.55 | -14.82 | 10.03 | 0.114 | 9.87 | 0.984 | 0.10 | 2.995 | -2.12 | 1.646 | 0.437 | 3.4e-07 | 4.8e-11 |
+| cap_wcs | 11.25 | -16.29 | 10.28 | 0.098 | 10.28 | 0.985 | 0.15 | 2.954 | -3.48 | 1.646 | 0.414 | 9.2e-08 | 4.8e-11 |
+| cap_bcs | 11.21 | -11.66 | 10.59 | 0.174 | 9.78 | 0.983 | 0.30 | 2.954 | -3.48 | 1.646 | 0.414 | 9.2e-08 | 4.8e-11 |
+| res_wcs | 11.43 | -14.91 | 10.03 | 0.112 | 9.86 | 0.985 | 0.27 | 2.948 | -3.68 | 1.650 | 0.394 | 9.2e-08 | 4.8e-11 |
+| res_bcs | 11.34 | -14.84 | 10.28 | 0.114 | 10.13 | 0.984 | 0.19 | 2.959 | -3.29 | 1.641 | 0.429 | 9.2e-08 | 4.8e-11 |
+| hbt_wcs | 10.02 | -14.16 | 11.38 | 0.122 | 11.37 | 0.984 | 0.19 | 2.957 | -3.36 | 1.616 | 0.414 | 9.2e-08 | 4.7e-11 |
+| hbt_bcs | 12.70 | -15.19 | 9.29 | 0.108 | 8.77 | 0.984 | 0.13 | 2.950 | -3.59 | 1.669 | 0.414 | 9.2e-08 | 4.9e-11 |
+| mos_ss | 11.28 | -14.93 | 10.27 | 0.112 | 10.09 | 0.984 | 0.24 | 2.911 | -4.86 | 1.646 | 0.381 | 2.3e-08 | 4.8e-11 |
+| mos_ff | 11.49 | -14.82 | 10.03 | 0.114 | 9.87 | 0.984 | 0.23 | 2.995 | -2.12 | 1.646 | 0.437 | 3.4e-07 | 4.8e-11 |
 
 The figures are those of build/characterise/dpa.txt from `make` of
-2026-12-20, with dpa_sp at the trimmed peaking code of tt's row, code 7, at
+2026-12-20 on commit 9107018, with dpa_sp at the trimmed peaking code of tt's row, code 4, at
 tt and the library runs, code 0 at slow_hot and code 5 at fast_cold. Every
 row is met. The peaking stage is sized at code 6, the middle of the codes
 that the trim search found over the usable drive with the stage sized at
@@ -304,20 +304,22 @@ cell without R1 and C1, with L1 ending on the CE bases, while the sizing
 still runs on the full stage. signoff cannot judge it, because k_wide fails
 without the fault for want of a layout. The own corner run on a copy of the
 project with the patch applied (the copy that tests/faults.test builds,
-with a trim table that holds code 0 at each corner), on 2026-12-20 and on
-the sizes before the CB base moved to 1.645 V, shows that the fault
-escapes. It has not been run again on the present sizes. The clean figures
-are those of the corner runs above, at the trimmed codes.
+with a trim table that holds code 0 at each corner), in `make test` of
+2026-12-20 on commit a34e7fc and again by itself on that copy, shows that
+the fault escapes. The clean figures are those of the corner runs above,
+at the trimmed codes.
 
 | row, worst of the eleven runs | with the stabiliser | without it, code 0 |
 |---|---|---|
-| k_wide | 5.45 (fast_cold) | 4.92 (fast_cold) |
-| k_band | 6.23 (fast_cold) | 5.60 (fast_cold) |
-| s11 | -11.94 dB (cap_bcs) | -11.87 dB (fast_cold) |
-| split imbalance | 0.36 dB (slow_hot) | 0.52 dB (res_wcs), not met |
+| k_wide | 5.45 (fast_cold) | 5.14 (fast_cold) |
+| k_band | 6.23 (fast_cold) | 5.84 (fast_cold) |
+| s11 | -11.66 dB (cap_bcs) | -11.92 dB (fast_cold) |
+| split imbalance | 0.36 dB (slow_hot) | 0.53 dB (fast_cold), not met |
 
 The sizing still counts R1 and C1, so the peaking input moves once they are
-gone, and the run misses only the split imbalance. The fault stands as the
+gone, and the run misses the split imbalance and the trim table's gain
+check at tt (11.60 dB in the copy's table against dpa_sp's 11.29 dB). The
+fault stands as the
 listed miss faults-2.1 and as the pending row dpa:faults:stabiliser_removed.
 
 What follows is a reasoning about what the stabiliser does in this PA, and
