@@ -169,7 +169,7 @@ drive, the trim search then found peaking codes 2 to 9 at the locked
 corners, where the input network sized at code 1 left the stage-input split
 0.52 dB out of balance (the project's Design review, row 57). The stage is
 therefore sized at code 6, in the middle of those codes, with the same LSB.
-With the stage sized there, the search of `make` of 2026-12-20 finds code 7
+With the stage sized there, the search of `make` of 2026-12-20 on commit 9107018 finds code 4
 at tt, code 0 at slow_hot and code 5 at fast_cold
 (build/ka_dpa/trim_table.md).
 
