@@ -479,9 +479,9 @@ design is not weakened to catch them.
 | item | figure |
 |---|---|
 | one `signoff sim signoff/dpa.toml dpa_pwr --corner tt --schematic --samples 0` | 268.6 CPU-seconds (4.5 CPU-minutes) and 270 s of wall time on one core, on the design before the Doherty repair (2026-12-20): three search staircases (codes 1 to 3) and two measuring ones, 18.7 ns each, the search staircase of the chosen code standing in at 26.5 GHz; 2.9 CPU-seconds a simulated ns |
-| `make` | 9 min 3 s of wall time and 30 min 33 s of CPU on the 8 cores of this machine (2026-12-20, commit a34e7fc), of which the trim search is 22 staircases of 23.7 ns; `make` runs no dpa_pwr |
-| `signoff run signoff/dpa.toml` | 19 min 5 s of wall time and 68 min 41 s of CPU on 8 cores (2026-12-20, commit a34e7fc, while `make test` shared the cores for its first minutes), of which the spec check took 456 s and the faults check 687 s |
-| .ci/run on 2 cores | 3387 s (56.5 minutes) on a clean clone of commit a34e7fc with taskset -c 0,1 and an empty HOME (2026-12-20), while the other six cores ran signoff's faults check and `make power-corners`: `make test` about 240 s, `make` about 1020 s (the trim search 908 s), signoff's spec check 1167 s and its faults check 964 s. The budget is 60 minutes |
+| `make` | 9 min 3 s of wall time and 30 min 33 s of CPU on the 8 cores of this machine (2026-12-20, commit a34e7fc), of which the trim search is 22 staircases of 23.7 ns, 20.7 ns since commit 9107018; `make` runs no dpa_pwr |
+| `signoff run signoff/dpa.toml` | 19 min 5 s of wall time and 68 min 41 s of CPU on 8 cores (2026-12-20, commit a34e7fc, while `make test` shared the cores for its first minutes), of which the spec check took 456 s and the faults check 687 s; 24 min 37 s on six cores beside CI on commit 9107018 |
+| .ci/run on 2 cores | 3345 s (55.8 minutes) on a clean clone of commit 9107018 with taskset -c 0,1 and an empty HOME (2026-12-20), while signoff ran on the other six cores for its first 25 minutes: `make test` about 215 s, `make` about 1080 s (the trim search 875 s), signoff's spec check 1179 s and its faults check 938 s. The same design with the -10 dBm step took 3387 s on commit a34e7fc and 3633 s on commit b29126d (design review row 63). The budget is 60 minutes |
 
 The plan's figure for one run is 5 CPU-minutes on the extracted netlist.
 No extracted netlist of the PA exists yet, so that figure is not measured,
@@ -490,20 +490,22 @@ more at slow_hot and fast_cold, which run a third measuring staircase.
 Reading the rows over the usable drive costs time in two places. A run of
 the deck holds three search staircases and two or three measuring ones of
 eight steps and 18.7 ns, where release 0.2 held five of five steps and
-13.2 ns, and the search in `make` holds seven wide staircases of 23.7 ns a
-corner and one at the corner's own conditions. `make` no longer runs
+13.2 ns, and the search in `make` holds seven wide staircases a corner
+(20.7 ns each) and one at the corner's own conditions. `make` no longer runs
 dpa_pwr at the locked corners, which signoff runs.
 
-CI on 2 cores therefore went from 1890 s at release 0.2 to about 3400 s,
-3.5 minutes inside the 60. The levers, none of them taken, are shorter
-holds (a 1 dB step moved at most 0.024 dB in 2.0 ns, so 1.6 ns may do), the
-search's wide staircase without its -10 dBm step, and one transient for the
-three measuring frequencies. A trial of the second on this design (`make`
-with the wide steps from -7 dBm, 2026-12-20, not committed) moved the
-search's scores by at most 0.07 points and the fast_cold back-off drive of
-trim.csv by 0.09 dB, but tt's code went from 7 to 4, because code 7 then
-beat code 4 by 0.099 points, just inside the tie; it would save about a
-tenth of the trim search, some 90 s of CI.
+CI on 2 cores therefore went from 1890 s at release 0.2 to about 3400 s.
+The same design's CI moved by about 7 % between runs, and one run of the
+wide staircase with its -10 dBm step reached 3633 s, so the search's wide
+staircase now starts its steps at -7 dBm (design review row 63). That
+moved the search's scores by at most 0.07 points and took tt's table code
+from 7 to 4 through the tie. A time step of 1.5 ps in the tool's own
+staircases would take a third off each, but it stopped slow_hot's
+own-conditions run on a time step too small. The levers left are shorter
+holds (a 1 dB step moved at most 0.033 dB in 2.0 ns in signoff's run on
+commit a34e7fc, against the 0.05 dB of the settling check) and one
+transient for the three measuring frequencies; each needs the settling and
+the figures checked again at every corner.
 
 ## Not done yet
 
