@@ -12,7 +12,7 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
-.PHONY: all cells setup sizes schematics netlists trim benches proof layout extract checks keepout spiral_check estimates characterise power-corners views renders action test clean
+.PHONY: all cells setup sizes schematics netlists trim benches proof layout extract checks keepout spiral_check estimates characterise tap_ring power-corners views renders action floorplans test clean
 
 all: setup cells proof checks
 
@@ -89,12 +89,14 @@ build/proof/cells.txt: $(SIZES) $(CELLS:%=build/xschem/%.spice) models/inductor2
 PYTHON_EXE ?= python3
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 PORTS      := rfin out_c out_p gnd
+STAGES     := carrier peaking
+STAGE_PORTS := in out vcc bias cb gnd
 
-layout: keepout build/layout/divider.gds
+layout: keepout build/layout/divider.gds $(STAGES:%=build/layout/%.gds)
 
-extract: build/extracted/divider.spice
+extract: build/extracted/divider.spice $(STAGES:%=build/extracted/%.spice)
 
-checks: spiral_check estimates characterise
+checks: spiral_check estimates characterise tap_ring
 
 keepout: $(SIZES) layout/keepout.py layout/spirals.py
 	$(PYTHON_EXE) layout/keepout.py --stretch $(SIZES)
@@ -108,7 +110,13 @@ build/pcells/divider.stamp: $(SIZES) layout/pcells.py layout/spirals.py
 	TMPDIR=$(CURDIR)/build/tmp klayout -zz -r layout/pcells.py -rd sizes=$(SIZES) -rd out=build/pcells
 	touch $@
 
-build/layout/divider.gds: build/pcells/divider.stamp layout/divider.tcl
+build/pcells/stages.stamp: $(SIZES) layout/pcells.py layout/spirals.py
+	mkdir -p build/tmp/stages
+	TMPDIR=$(CURDIR)/build/tmp/stages klayout -zz -r layout/pcells.py -rd sizes=$(SIZES) -rd out=build/pcells \
+	    -rd group=stages
+	touch $@
+
+build/layout/divider.gds: build/pcells/divider.stamp layout/divider.tcl layout/common.tcl
 	SIZES=$(SIZES) PCELLS=build/pcells OUT=build/layout $(MAGIC) layout/divider.tcl > build/pcells/divider.log 2>&1 \
 	    || { cat build/pcells/divider.log; exit 1; }
 	grep '^divider ' build/pcells/divider.log
@@ -121,11 +129,39 @@ build/extracted/divider.spice: build/layout/divider.gds layout/extract.tcl layou
 	    > build/extracted/divider_extract.log 2>&1 || { cat build/extracted/divider_extract.log; exit 1; }
 	test -s build/extracted/divider_raw.spice
 	$(PYTHON_EXE) layout/writeback.py netlist $< build/extracted/divider_raw.spice $@ --ports "$(PORTS)" \
-	    --ext build/extracted/ext_divider/divider.ext
+	    --ext build/extracted/ext_divider/divider.ext --emitters build/extracted/ext_divider/divider_emitters.txt
 	$(PYTHON_EXE) layout/netlist_check.py $< $@ --ports "$(PORTS)"
 
-spiral_check: build/layout/divider.gds
+# Magic reads an npn13G2's emitter window as a layer of its own, joined to
+# no metal, and finds one emitter whatever its Nx: extract.tcl lists the net
+# over each window and writeback.py mends the cards from the drawn devices
+$(STAGES:%=build/extracted/%.spice): build/extracted/%.spice: build/layout/%.gds layout/extract.tcl \
+    layout/writeback.py layout/netlist_check.py
+	mkdir -p build/extracted
+	$(PYTHON_EXE) layout/writeback.py standin $< build/extracted/$*_standin.gds
+	GDS=build/extracted/$*_standin.gds CELL=$* RAW=build/extracted/$*_raw.spice $(MAGIC) layout/extract.tcl \
+	    > build/extracted/$*_extract.log 2>&1 || { cat build/extracted/$*_extract.log; exit 1; }
+	test -s build/extracted/$*_raw.spice
+	$(PYTHON_EXE) layout/writeback.py netlist $< build/extracted/$*_raw.spice $@ --ports "$(STAGE_PORTS)" \
+	    --ext build/extracted/ext_$*/$*.ext --emitters build/extracted/ext_$*/$*_emitters.txt
+	$(PYTHON_EXE) layout/netlist_check.py $< $@ --ports "$(STAGE_PORTS)"
+
+$(STAGES:%=build/layout/%.gds): build/layout/%.gds: build/pcells/stages.stamp layout/%.tcl layout/stage.tcl \
+    layout/common.tcl
+	SIZES=$(SIZES) PCELLS=build/pcells OUT=build/layout $(MAGIC) layout/$*.tcl > build/pcells/$*.log 2>&1 \
+	    || { cat build/pcells/$*.log; exit 1; }
+	grep '^$* ' build/pcells/$*.log
+	test -s $@
+
+# one closed ring of ptap contacts around every HBT of each stage, on gnd
+tap_ring: $(STAGES:%=build/layout/%.gds) layout/tap_ring.py
+	$(PYTHON_EXE) layout/tap_ring.py build/layout/carrier.gds
+	$(PYTHON_EXE) layout/tap_ring.py build/layout/peaking.gds
+
+spiral_check: build/layout/divider.gds $(STAGES:%=build/layout/%.gds)
 	$(PYTHON_EXE) layout/spiral_check.py $< $(SIZES) --key divider.l_shunt
+	$(PYTHON_EXE) layout/spiral_check.py build/layout/carrier.gds $(SIZES) --key carrier.l1 --key carrier.l2
+	$(PYTHON_EXE) layout/spiral_check.py build/layout/peaking.gds $(SIZES) --key peaking.l1 --key peaking.l2
 
 # RF WIRES AND LAYOUT ESTIMATES
 # Magic extracts no inductance, so the own corner run also takes the
@@ -135,12 +171,19 @@ build/layout/divider_wires.txt: build/layout/divider.gds
 build/extracted/divider_wired.spice: build/extracted/divider.spice build/layout/divider_wires.txt
 	tclsh bin/lengthsizer wires build/extracted/divider.spice build/layout/divider_wires.txt -o $@
 
+# The leads inside each stage that carry RF current to ground
+$(STAGES:%=build/layout/%_wires.txt): build/layout/%_wires.txt: build/layout/%.gds
+
+$(STAGES:%=build/extracted/%_wired.spice): build/extracted/%_wired.spice: build/extracted/%.spice build/layout/%_wires.txt
+	tclsh bin/lengthsizer wires $< build/layout/$*_wires.txt -o $@
+
 estimates: $(SIZES) build/layout/divider_wires.txt build/extracted/divider.spice
 	tclsh bin/lengthsizer estimates $(SIZES) build/layout/divider_wires.txt build/extracted/divider.spice
 
 # OWN CORNER RUNS
 characterise: build/characterise/schematic.txt build/characterise/extracted.txt build/characterise/wired.txt \
-    build/characterise/stages.txt build/characterise/dpa.txt
+    build/characterise/stages.txt build/characterise/stage_compare.txt build/characterise/stage_stability.txt \
+    build/characterise/dpa.txt
 
 # a corner run of one netlist; the report is kept only when every row is met
 CHARACTERISE = mkdir -p build/characterise && \
@@ -165,6 +208,20 @@ REPORT = mkdir -p build/characterise && tclsh bin/lengthsizer $(1) > $@.part || 
 build/characterise/stages.txt: build/xschem/carrier.spice build/xschem/peaking.spice $(SIZES) models/inductor2.lib
 	$(call REPORT,stages $(SIZES) build/xschem signoff/dpa.limits.toml -o build/characterise/stages)
 
+# each stage bench on the extracted and wired stages beside xschem's at the
+# locked corners, and from 1 to 80 GHz in both bias states on the wired
+# ones; a stage whose rows miss passes only while signoff/pending lists it
+STAGE_NETLISTS := $(STAGES:%=build/xschem/%.spice) $(STAGES:%=build/extracted/%.spice) \
+    $(STAGES:%=build/extracted/%_wired.spice) $(SIZES) models/inductor2.lib signoff/pending
+
+build/characterise/stage_compare.txt: $(STAGE_NETLISTS)
+	$(call REPORT,stage-compare $(SIZES) build/xschem build/extracted signoff/dpa.limits.toml -wired build/extracted \
+	    -pending signoff/pending -o build/characterise/stage_compare)
+
+build/characterise/stage_stability.txt: $(STAGE_NETLISTS)
+	$(call REPORT,stage-stability $(SIZES) build/xschem build/extracted signoff/dpa.limits.toml \
+	    -pending signoff/pending -o build/characterise/stage_stability)
+
 # the whole PA's small-signal and bias benches at every run, on xschem's
 # netlist; dpa_sp takes its peaking code from the trim table, where the
 # library runs find tt's row, and its gain at tt must agree with the first
@@ -185,7 +242,13 @@ build/characterise/power_all.txt: build/xschem/dpa.spice $(SIZES) models/inducto
 views: schematics benches
 	cp $(CELLS:%=build/xschem/%.sch) $(CELLS:%=build/xschem/%.sym) xschem/
 	cp $(BENCHES:%=build/benches/%.sp) benches/
-	$(MAKE) --no-print-directory renders action
+	$(MAKE) --no-print-directory renders action floorplans
+
+# pictures of the drawn stages for the layout note
+floorplans: $(STAGES:%=doc/views/%_floorplan.png)
+
+doc/views/%_floorplan.png: build/layout/%.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@ --width 1600
 
 # The Doherty action at tt and f0, drawn from the log of signoff's dpa_pwr
 # run at tt (after `signoff run`); gnuplot comes from Debian where missing

@@ -1,91 +1,12 @@
-proc setting {name default} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {
-        return $::env($name)
-    }
-    return $default
-}
-
-set sizes_file [setting SIZES build/ka_dpa/sizes.tcl]
-set pcell_dir [setting PCELLS build/pcells]
-set out_dir [setting OUT build/layout]
-
-proc fail {message} {
-    puts stderr "divider.tcl: $message"
-    exit 1
-}
-
+set script divider.tcl
+source [file join [file dirname [info script]] common.tcl]
 file delete [file join $out_dir divider.gds]
-if {[catch {source $sizes_file} message]} {
-    fail "cannot read $sizes_file: $message"
-}
-
-proc um_of {key} {
-    return [expr {[dict get $::sizes $key] * 1e6}]
-}
-
-# Coordinates are rounded to the 5 nm grid that the kit's GDS uses
-proc grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-# Magic's cut arrays keep too little metal at the corners (V*.c1, TV1.d),
-# so the cuts are drawn inset from the metal.
-proc via {level x1 y1 x2 y2} {
-    set inset [expr {$level >= 5 ? 0.5 : 0.1}]
-    rect via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-        [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-}
-
-# Via stack from metal `low` up to metal `high` (1 to 7) over one box
-proc stack {low high x1 y1 x2 y2} {
-    for {set level $low} {$level <= $high} {incr level} {
-        rect metal$level $x1 $y1 $x2 $y2
-    }
-    for {set level $low} {$level < $high} {incr level} {
-        via $level $x1 $y1 $x2 $y2
-    }
-}
-
-proc place {cell orientation x y} {
-    box 0um 0um 0um 0um
-    getcell $cell $orientation child 0 0 parent [grid $x]um [grid $y]um
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
 
 # DEVICES
-gds readonly true
-gds rescale false
-foreach cell {cmim_in cmim_carrier cmim_peaking rppd_iso inductor2_shunt ptap1_tie} {
-    set path [file join $pcell_dir $cell.gds]
-    if {![file readable $path]} {
-        fail "missing $path (run layout/pcells.py first)"
-    }
-    gds read $path
-}
+read_cells {cmim_in cmim_carrier cmim_peaking rppd_iso inductor2_shunt ptap1_tie}
 
 load divider -silent
 
-foreach key {
-    divider.c_in.w divider.c_in.l divider.c_carrier.w divider.c_carrier.l
-    divider.c_peaking.w divider.c_peaking.l divider.r_iso.w divider.r_iso.l
-    divider.l_shunt.w divider.l_shunt.s
-} {
-    if {![dict exists $sizes $key]} {
-        fail "$sizes_file has no $key"
-    }
-}
 set in_w [um_of divider.c_in.w]
 set in_l [um_of divider.c_in.l]
 set carrier_w [um_of divider.c_carrier.w]
@@ -194,8 +115,7 @@ pin out_p metal6 {*}$port_box(out_p)
 pin gnd metal2 [expr {$mesh_inner}] [expr {$mesh_bottom}] $mesh_right [expr {$mesh_bottom + 3.0}]
 
 # The middle node is named for the extracted netlist, and is no port
-box [grid $hub_left]um [grid $landing_bottom]um [grid [expr {$hub_left + 2.5}]]um -1um
-label mid c metal6
+name mid metal6 $hub_left $landing_bottom [expr {$hub_left + 2.5}] -1
 
 # OUTPUT
 # Centre-line lengths of the mid wiring, from the spiral's pin to each plate

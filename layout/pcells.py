@@ -12,7 +12,43 @@ def micron(sizes, key):
     return f"{round(value, 3):g}u"
 
 
-def device_parameters(sizes):
+def cmim(sizes, prefix):
+    return ("cmim", {"w": micron(sizes, prefix + ".w"), "l": micron(sizes, prefix + ".l")})
+
+
+def spiral(sizes, prefix):
+    return ("inductor2", {"w": micron(sizes, prefix + ".w"), "s": micron(sizes, prefix + ".s"),
+                          "d": micron(sizes, prefix + ".d"), "nr_r": int(float(sizes[prefix + ".nr_r"]))})
+
+
+def npn(sizes, key):
+    return ("npn13G2", {"Nx": int(float(sizes[key])), "le": "0.9u", "we": "0.07u"})
+
+
+# Both stages share the HBT cells where their Nx agree
+def stage_parameters(sizes):
+    devices = {}
+    for stage in ("carrier", "peaking"):
+        devices[f"{stage}_cin"] = cmim(sizes, f"{stage}.c_in")
+        devices[f"{stage}_c1"] = cmim(sizes, f"{stage}.c1")
+        devices[f"{stage}_ccb"] = cmim(sizes, f"{stage}.c_cb")
+        devices[f"{stage}_cvcc"] = cmim(sizes, f"{stage}.c_vcc")
+        devices[f"{stage}_r1"] = ("rppd", {"w": micron(sizes, f"{stage}.r1.w"),
+                                           "l": micron(sizes, f"{stage}.r1.l"),
+                                           "b": str(int(float(sizes[f"{stage}.r1.b"])))})
+        devices[f"{stage}_l1"] = spiral(sizes, f"{stage}.l1")
+        devices[f"{stage}_l2"] = spiral(sizes, f"{stage}.l2")
+        for part in ("hbt", "ce"):
+            nx = int(float(sizes[f"{stage}.{part}.Nx"]))
+            devices[f"npn13g2_nx{nx}"] = npn(sizes, f"{stage}.{part}.Nx")
+    return devices
+
+
+def device_parameters(sizes, group="divider"):
+    if group == "stages":
+        return stage_parameters(sizes)
+    if group != "divider":
+        raise RuntimeError(f"no device group {group!r}")
     return {
         "cmim_in": ("cmim", {"w": micron(sizes, "divider.c_in.w"),
                              "l": micron(sizes, "divider.c_in.l")}),
@@ -64,6 +100,12 @@ def check_drawn(name, kind, params, cell, layout):
                     problems.append(f"{key} {drawn[0][key]:g} um")
             if drawn[0]["nr_r"] != params["nr_r"]:
                 problems.append(f"{drawn[0]['nr_r']} turns")
+    elif kind == "npn13G2":
+        windows = layer_box(cell, layout, 33, 0)
+        index = layout.find_layer(33, 0)
+        count = 0 if index is None else pya.Region(cell.begin_shapes_rec(index)).count()
+        if count != params["Nx"] or windows.empty():
+            problems.append(f"{count} emitter windows")
     if problems:
         raise RuntimeError(f"{name}: {kind} drawn wrong: " + ", ".join(problems))
 
@@ -79,8 +121,10 @@ def main():
     if scale != 1.0:
         sizes["divider.l_shunt.d"] = str(float(sizes["divider.l_shunt.d"]) * scale)
     os.makedirs(out_dir, exist_ok=True)
+    group = globals().get("group", "divider")
+    boxes = []
 
-    for name, (kind, params) in device_parameters(sizes).items():
+    for name, (kind, params) in device_parameters(sizes, group).items():
         if only and name not in only.split(","):
             continue
         layout = pya.Layout()
@@ -96,6 +140,11 @@ def main():
         layout.write(path, pya.SaveLayoutOptions())
         box = top.dbbox()
         print(f"{path}: {kind} {params} bbox {box.width():.2f} x {box.height():.2f} um")
+        boxes.append(f"dict set bbox {name} {{{box.left:g} {box.bottom:g} {box.right:g} {box.top:g}}}")
+
+    # The cell scripts place devices by their drawn extent
+    with open(os.path.join(out_dir, f"{group}_bbox.tcl"), "w") as handle:
+        handle.write("\n".join(["set bbox [dict create]"] + boxes) + "\n")
 
 
 try:

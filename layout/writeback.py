@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import shlex
 import sys
 
@@ -9,8 +10,15 @@ from spirals import pya  # noqa: E402
 
 STANDIN = "_standin"
 TEXT = (27, 25)
-PIN = (134, 2)
-METAL_RESISTOR = (134, 29)
+PIN_METALS = (134, 126)  # TopMetal2, TopMetal1
+PIN = 2
+METAL_RESISTOR = 29
+EMITTER_WINDOW = (33, 0)
+HBT_MARK = (26, 0)  # TRANS
+DEVICE_TEXT = (63, 0)
+HBT_MODEL = "npn13G2"
+AREA_TEXT = re.compile(r"Ae=(\d+)\*(\d+)\*([0-9.]+)\*([0-9.]+)$")
+RING = 0.9  # TRANS to the outer edge of the guard ring, um
 
 
 def spiral_cells(layout):
@@ -22,23 +30,35 @@ def spiral_cells(layout):
 
 # STAND-IN LAYOUT
 # Each spiral cell becomes a cell of the same name plus _standin that holds its
-# two TopMetal2 pins, labelled as ports LA and LB, joined by a TopMetal2 resistor
-# (134/29). Magic drops a subcell with no device from a hierarchical netlist, so
+# two pins, labelled as ports LA and LB, joined by a metal resistor (purpose 29).
+# The pins stay on their own metal, TopMetal2 for one turn and TopMetal1 for
+# more. Magic drops a subcell with no device from a hierarchical netlist, so
 # the resistor keeps one subcircuit call per spiral. Every other instance is
 # flattened into the top cell.
+def pin_metal(layout, cell, pin_marker):
+    pins = pya.Region(cell.shapes(pin_marker))
+    for number in PIN_METALS:
+        index = layout.find_layer(number, 0)
+        metal = pya.Region() if index is None else pya.Region(cell.begin_shapes_rec(index))
+        if pins.overlapping(metal).count() == pins.count():
+            return number
+    raise spirals.LayoutError(f"{cell.name}: no TopMetal2 or TopMetal1 under both pins")
+
+
 def standin(source, target):
     layout, top = spirals.read_layout(source)
     cells = spiral_cells(layout)
     if not cells:
         raise spirals.LayoutError(f"{source}: no spiral (IND marker)")
 
-    metal = layout.layer(*spirals.TOPMETAL2)
-    pin = layout.layer(*PIN)
-    resistor = layout.layer(*METAL_RESISTOR)
     text = layout.find_layer(*TEXT)
     pin_marker = layout.find_layer(*spirals.IND_PIN)
     replacement = {}
     for cell in cells:
+        number = pin_metal(layout, cell, pin_marker)
+        metal = layout.layer(number, 0)
+        pin = layout.layer(number, PIN)
+        resistor = layout.layer(number, METAL_RESISTOR)
         stub = layout.create_cell(cell.name + STANDIN)
         names = {}
         if text is not None:
@@ -154,7 +174,189 @@ def fold_bodies(lines, bodies, source):
     return output
 
 
-def writeback(source_gds, raw, target, cell_ports, ext=None):
+# DRAWN HBTS
+# An npn13G2 is a TRANS outline with its emitter windows inside. The PCell
+# writes its Ae text just outside TRANS, within the guard ring.
+def drawn_hbts(layout, top):
+    dbu = layout.dbu
+    marks = [polygon for polygon in spirals.region(layout, top, HBT_MARK).each()]
+    devices = [{"mark": mark, "box": mark.bbox().to_dtype(dbu), "windows": [], "texts": []} for mark in marks]
+    for window in spirals.region(layout, top, EMITTER_WINDOW).each():
+        box = window.bbox()
+        owners = [device for device in devices if device["mark"].inside(box.center())]
+        if len(owners) != 1:
+            raise spirals.LayoutError(f"emitter window at {box.to_dtype(dbu).center()} lies in "
+                                      f"{len(owners)} TRANS outlines")
+        owners[0]["windows"].append(box.to_dtype(dbu))
+
+    text_layer = layout.find_layer(*DEVICE_TEXT)
+    if text_layer is not None:
+        shapes = top.begin_shapes_rec(text_layer)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if shape.is_text() and shape.text_string.startswith("Ae="):
+                text = shape.text.transformed(shapes.trans())
+                point = pya.Point(text.x, text.y).to_dtype(dbu)
+                for device in devices:
+                    if device["box"].enlarged(RING, RING).contains(point):
+                        device["texts"].append(shape.text_string)
+            shapes.next()
+
+    found = []
+    for device in devices:
+        if not device["windows"]:
+            continue
+        where = f"npn13G2 at {device['box'].center()}"
+        sizes = {(round(box.width(), 4), round(box.height(), 4)) for box in device["windows"]}
+        if len(sizes) != 1:
+            raise spirals.LayoutError(f"{where}: emitter windows of sizes {sorted(sizes)}")
+        width, height = sizes.pop()
+        le, we = max(width, height), min(width, height)
+        if len(device["texts"]) != 1:
+            raise spirals.LayoutError(f"{where}: {len(device['texts'])} Ae texts on TEXT 63/0, expected one")
+        match = AREA_TEXT.match(device["texts"][0])
+        if not match:
+            raise spirals.LayoutError(f"{where}: cannot read {device['texts'][0]!r}")
+        count, rows = int(match.group(1)), int(match.group(2))
+        if count != len(device["windows"]) or rows != 1:
+            raise spirals.LayoutError(f"{where}: {len(device['windows'])} emitter windows drawn, "
+                                      f"but its text says {device['texts'][0]}")
+        if abs(float(match.group(3)) - we) > 0.006 or abs(float(match.group(4)) - le) > 0.006:
+            raise spirals.LayoutError(f"{where}: windows {we:g} x {le:g} um, but its text says "
+                                      f"{device['texts'][0]}")
+        found.append({"where": where, "windows": device["windows"], "nx": count, "le": le, "we": we})
+    return found
+
+
+# EMITTER WRITE-BACK
+# extract.tcl lists every gec node with the nets over it, ending in a count
+# line so that a cut-short file is refused.
+def read_emitters(path):
+    windows = {}
+    count = None
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words or words[0].startswith("#"):
+                continue
+            if count is not None:
+                raise RuntimeError(f"{path}:{number}: text after the end line")
+            if words[0] == "end" and len(words) == 2 and words[1].isdigit():
+                count = int(words[1])
+                continue
+            try:
+                if words[0] != "window" or len(words) < 4:
+                    raise ValueError
+                windows[words[1]] = (pya.DPoint(float(words[2]), float(words[3])), words[4:])
+            except ValueError:
+                raise RuntimeError(f"{path}:{number}: cannot read emitter window: {line.strip()}")
+    if count is None or count != len(windows):
+        raise RuntimeError(f"{path}: {len(windows)} emitter windows and end line {count}, "
+                           "the side file is cut short or garbled")
+    return windows
+
+
+def ext_windows(ext):
+    with open(ext) as handle:
+        return {match.group(1) for match in
+                (re.match(r'node "([^"]+)" \S+ \S+ \S+ \S+ gec ', line) for line in handle) if match}
+
+
+def npn_card(line):
+    words = line.split()
+    if not words or words[0][0] not in "Xx":
+        return None
+    name, nodes, model = parse_instance(line)
+    return (name, nodes) if model.lower() == HBT_MODEL.lower() else None
+
+
+def mend_hbts(lines, devices, emitters, gec_nodes, source):
+    """Each npn13G2 card with the net over its emitter windows and its drawn size."""
+    cards = [index for index, line in enumerate(lines) if npn_card(line)]
+    windows = read_emitters(emitters) if emitters else None
+    if not cards and not devices and not gec_nodes and not windows:
+        return lines, []
+    if windows is None:
+        raise RuntimeError(f"{source}: {len(devices)} npn13G2 drawn, {len(cards)} in the netlist: "
+                           "give the emitter side file of extract.tcl (--emitters)")
+    missing = sorted(gec_nodes - set(windows))
+    if missing:
+        raise RuntimeError(f"{emitters}: no line for the emitter windows {' '.join(missing)} of the .ext")
+
+    # Windows to drawn devices, and one net for each device
+    owner = {}
+    nets = [set() for _ in devices]
+    for node, (point, over) in windows.items():
+        hits = [index for index, device in enumerate(devices)
+                if any(box.contains(point) for box in device["windows"])]
+        if len(hits) != 1:
+            raise RuntimeError(f"{emitters}: emitter window {node} at {point} lies in {len(hits)} drawn "
+                               "npn13G2, expected one")
+        if len(over) != 1:
+            raise RuntimeError(f"{emitters}: emitter window {node} of the {devices[hits[0]]['where']} "
+                               f"has {len(over)} nets over it ({' '.join(over) or 'none'}), expected one")
+        owner[node] = hits[0]
+        nets[hits[0]].update(over)
+    present = device_nodes(lines)
+    for line in lines:
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            present.update(words[2:])
+        elif words and words[0][0] in "Cc":
+            present.update(words[1:3])
+    for index, device in enumerate(devices):
+        found = sum(1 for node in owner.values() if node == index)
+        if found != device["nx"]:
+            raise RuntimeError(f"{source}: {device['where']} has {device['nx']} emitter windows drawn "
+                               f"and {found} in Magic's extraction")
+        if len(nets[index]) != 1:
+            raise RuntimeError(f"{source}: {device['where']} has emitter windows on nets "
+                               f"{' '.join(sorted(nets[index]))}, expected one")
+        net = next(iter(nets[index]))
+        if net not in present:
+            raise RuntimeError(f"{source}: emitter net {net} of the {device['where']} is no node of the netlist")
+
+    # Cards, without Magic's terminal comments
+    output = list(lines)
+    mended = {}
+    for index in cards:
+        if index + 1 < len(lines) and lines[index + 1].startswith("**devattr"):
+            output[index + 1] = None
+        name, nodes = npn_card(lines[index])
+        if len(nodes) != 4 or nodes[2] not in owner:
+            raise RuntimeError(f"{source}: {name} has no emitter window as its emitter: {lines[index]}")
+        device = owner[nodes[2]]
+        if device in mended:
+            raise RuntimeError(f"{source}: {name} and {mended[device]} are both the {devices[device]['where']}")
+        mended[device] = name
+        drawn = devices[device]
+        nodes[2] = next(iter(nets[device]))
+        output[index] = " ".join([name] + nodes + [HBT_MODEL, f"Nx={drawn['nx']}",
+                                                   f"le={drawn['le']:g}u", f"we={drawn['we']:g}u"])
+    for index, device in enumerate(devices):
+        if index not in mended:
+            raise RuntimeError(f"{source}: the {device['where']} (Nx={device['nx']}) has no npn13g2 card")
+
+    # Capacitors on the windows move to the emitter net
+    rename = {node: next(iter(nets[device])) for node, device in owner.items()}
+    result = []
+    for line in (line for line in output if line is not None):
+        words = line.split()
+        if words and words[0][0] in "Cc" and len(words) > 3 and (words[1] in rename or words[2] in rename):
+            words[1:3] = [rename.get(node, node) for node in words[1:3]]
+            if words[1] == words[2]:
+                continue
+            line = " ".join(words)
+        result.append(line)
+    for line in result:
+        words = line.split()
+        left = [word for word in words[1:] if word in windows or word in gec_nodes]
+        if words and not words[0].startswith("*") and left:
+            raise RuntimeError(f"{source}: gec node {' '.join(left)} left in: {line}")
+    return result, [f"{mended[index]} Nx={device['nx']}" for index, device in enumerate(devices)]
+
+
+def writeback(source_gds, raw, target, cell_ports, ext=None, emitters=None):
     layout, top = spirals.read_layout(source_gds)
     measured = {}
     for cell in spiral_cells(layout):
@@ -190,6 +392,7 @@ def writeback(source_gds, raw, target, cell_ports, ext=None):
         body.append(line)
 
     calls = []
+    inside = []
     output = []
     for line in body:
         words = line.split()
@@ -199,11 +402,19 @@ def writeback(source_gds, raw, target, cell_ports, ext=None):
             if "sub" not in order:
                 raise RuntimeError(f"{raw}: stand-in {name} has no substrate pin")
             calls.append((cell, order["LA"], order["LB"], order["sub"]))
+            inside.append(name[1:] + "/")
             continue
         output.append(line)
 
+    # Metal next to a stand-in couples to its resistor body, a node inside
+    # the stand-in. The real spiral has a gap between its leads there, so
+    # these capacitors are dropped.
+    output = [line for line in output if not (line[:1] in "Cc" and any(
+        node.startswith(prefix) for node in line.split()[1:3] for prefix in inside))]
+
     if not calls:
         raise RuntimeError(f"{raw}: no stand-in call")
+    output, hbts = mend_hbts(output, drawn_hbts(layout, top), emitters, ext_windows(ext) if ext else set(), raw)
     if ext:
         output = fold_bodies(output, resistor_bodies(ext), raw)
     pairs = []
@@ -229,7 +440,7 @@ def writeback(source_gds, raw, target, cell_ports, ext=None):
 
     with open(target, "w") as handle:
         handle.write("\n".join(output) + "\n")
-    print(f"{target}: " + "; ".join(pairs))
+    print(f"{target}: " + "; ".join(pairs + hbts))
 
 
 def main():
@@ -244,11 +455,12 @@ def main():
     second.add_argument("output")
     second.add_argument("--ports", default="", help="the schematic's port order")
     second.add_argument("--ext", required=True, help="Magic's .ext of the top cell, for the resistor bodies")
+    second.add_argument("--emitters", help="extract.tcl's emitter side file, needed when an npn13G2 is drawn")
     options = parser.parse_args()
     if options.command == "standin":
         standin(options.gds, options.output)
     else:
-        writeback(options.gds, options.raw, options.output, options.ports.split(), options.ext)
+        writeback(options.gds, options.raw, options.output, options.ports.split(), options.ext, options.emitters)
 
 
 if __name__ == "__main__":

@@ -263,4 +263,138 @@ test layout-9 {the write-back needs Magic's .ext} -body {
         [file join $extracted no_ext.spice] --ports "rfin out_c out_p gnd"] 0
 } -result 2
 
+test layout-10 {the divider has no emitter window, and its side file leaves the netlist as it was} -body {
+    set side [file join $extracted ext_divider divider_emitters.txt]
+    lassign [script writeback.py netlist [file join $drawn divider.gds] [file join $extracted divider_raw.spice] \
+        [file join $extracted with_side.spice] --ports "rfin out_c out_p gnd" \
+        --ext [file join $extracted ext_divider divider.ext] --emitters $side] status output
+    list $status [lsearch -all -inline -not [read_lines $side] #*] \
+        [expr {[read_text [file join $extracted with_side.spice]] eq [read_text [file join $extracted divider.spice]]}]
+} -result {0 {{end 0} {}} 1}
+
+# HBT EMITTERS
+# The case is a cascode of an Nx=8 CB device over an Nx=2 CE device, with a
+# bias resistor and a load spiral. cascode.py draws it three times: as
+# labelled, with the CB emitter bar left open, and with the CB device's Ae
+# text saying 7 emitters. As labelled, the CE device has collector mid, base
+# in and emitter gnd, and the CB device collector out, base cb and emitter mid.
+set hbt [file join $work hbt]
+set cascode_ports "in out vcc bias cb gnd"
+set env(TMPDIR) [file join $work tmp]
+file mkdir $env(TMPDIR)
+lassign [run klayout -zz -r [file join $cases cascode.py] -rd out=$hbt] status output
+if {$status != 0} {
+    puts stderr "cascode.py failed: $output"
+}
+
+# Stand-in and Magic extraction of a variant into its own folder
+proc extract_case {variant} {
+    set folder [file join $::hbt $variant]
+    file mkdir $folder
+    script writeback.py standin [file join $::hbt $variant.gds] [file join $folder standin.gds]
+    magic_run extract.tcl GDS=[file join $folder standin.gds] CELL=cascode RAW=[file join $folder raw.spice]
+    return $folder
+}
+
+proc case_netlist {gds folder target args} {
+    script writeback.py netlist $gds [file join $folder raw.spice] $target --ports $::cascode_ports \
+        --ext [file join $folder ext_cascode cascode.ext] {*}$args
+}
+
+proc side_file {folder} {
+    file join $folder ext_cascode cascode_emitters.txt
+}
+
+# Cards of one model with their nodes and parameters, instance names left out
+proc cards {path model} {
+    lsort [lmap line [lsearch -all -inline -regexp [read_lines $path] "^X\\S* .* ${model}( |\$)"] {
+        join [lrange [regexp -all -inline {\S+} $line] 1 end]
+    }]
+}
+
+set good [extract_case cascode]
+set good_gds [file join $hbt cascode.gds]
+
+test hbt-1 {each npn13G2 gets the net of its emitter bar and its drawn Nx, le and we} -body {
+    set netlist [file join $good cascode.spice]
+    lassign [case_netlist $good_gds $good $netlist --emitters [side_file $good]] status output
+    list $status [cards $netlist npn13G2] [cards $netlist npn13g2]
+} -result {0 {{mid in gnd gnd npn13G2 Nx=2 le=0.9u we=0.07u} {out cb mid gnd npn13G2 Nx=8 le=0.9u we=0.07u}} {}}
+
+test hbt-2 {every emitter window is listed, and none is left in the netlist} -body {
+    set windows [lsearch -all -inline [read_lines [side_file $good]] window*]
+    set text [read_text [file join $good cascode.spice]]
+    list [llength $windows] [lsort -unique [lmap line $windows {lindex $line 4}]] \
+        [llength [lmap line $windows {if {[string first [lindex $line 1] $text] < 0} continue; set line}]]
+} -result {10 {gnd mid} 0}
+
+# The spiral has two turns, so its stand-in pins are on TopMetal1
+test hbt-3 {the own netlist check passes the mended cascode with its rppd and spiral} -body {
+    set netlist [file join $good cascode.spice]
+    lassign [script netlist_check.py $good_gds $netlist --ports $cascode_ports] status output
+    set spiral [lindex [cards $netlist inductor2] 0]
+    list $status [cards $netlist rppd] [lrange $spiral 0 3] [lindex $spiral end] \
+        [string match "*1 inductor2 and 2 npn13G2 as drawn*" $output]
+} -result {0 {{in bias gnd rppd l=1u w=0.5u}} {out vcc gnd inductor2} nr_r=2 1}
+
+test hbt-4 {the own netlist check refuses Magic's npn13g2 cards} -body {
+    lassign [script netlist_check.py $good_gds [file join $good raw.spice] --ports $cascode_ports] status output
+    list $status [regexp -all {npn13g2 card not written back} $output] [regexp -all {dangling emitter} $output]
+} -result {1 2 2}
+
+test hbt-5 {an emitter bar on no labelled net keeps a net of its own} -body {
+    set open [extract_case cascode_open]
+    set open_gds [file join $hbt cascode_open.gds]
+    set netlist [file join $open cascode.spice]
+    lassign [case_netlist $open_gds $open $netlist --emitters [side_file $open]] status output
+    set bar [lsort -unique [lmap line [lsearch -all -inline [read_lines [side_file $open]] *_1910#*] {lindex $line 4}]]
+    set card [lsearch -inline [cards $netlist npn13G2] out*]
+    lassign [script netlist_check.py $open_gds $netlist --ports $cascode_ports] checked
+    list $status [llength $bar] [expr {$bar ni {mid gnd}}] [expr {[lindex $card 2] eq $bar}] $checked
+} -result {0 1 1 1 0}
+
+test hbt-6 {a side file cut short fails} -body {
+    set lines [read_lines [side_file $good]]
+    set path [write_text [file join $good short.txt] [join [lrange $lines 0 end-2] \n]]
+    lassign [case_netlist $good_gds $good [file join $good short.spice] --emitters $path] status output
+    list $status [regexp {cut short or garbled} $output] [file exists [file join $good short.spice]]
+} -result {1 1 0}
+
+test hbt-7 {a garbled window line fails} -body {
+    set text [regsub {(window \S+) \S+} [read_text [side_file $good]] {\1 x}]
+    set path [write_text [file join $good garbled.txt] $text]
+    lassign [case_netlist $good_gds $good [file join $good garbled.spice] --emitters $path] status output
+    list $status [regexp {cannot read emitter window} $output]
+} -result {1 1}
+
+test hbt-8 {a missing side file fails} -body {
+    lassign [case_netlist $good_gds $good [file join $good none.spice] \
+        --emitters [file join $good none.txt]] missing
+    lassign [case_netlist $good_gds $good [file join $good none.spice]] status output
+    list $missing $status [regexp {give the emitter side file} $output]
+} -result {1 1 1}
+
+test hbt-9 {a window left out of the side file fails, so no gec node stays} -body {
+    set lines [lsearch -all -inline -not [read_lines [side_file $good]] "window a_363_n90# *"]
+    set path [write_text [file join $good left_out.txt] [string map {"end 10" "end 9"} [join $lines \n]]]
+    lassign [case_netlist $good_gds $good [file join $good left_out.spice] --emitters $path] status output
+    list $status [regexp {no line for the emitter windows a_363_n90#} $output]
+} -result {1 1}
+
+test hbt-10 {an emitter net that is not unique fails} -body {
+    set text [read_text [side_file $good]]
+    set two [write_text [file join $good two.txt] [regsub {(window a_n7_1910# \S+ \S+) mid} $text {\1 mid gnd}]]
+    set split [write_text [file join $good split.txt] [regsub {(window a_n7_1910# \S+ \S+) mid} $text {\1 gnd}]]
+    lassign [case_netlist $good_gds $good [file join $good two.spice] --emitters $two] first one
+    lassign [case_netlist $good_gds $good [file join $good split.spice] --emitters $split] second other
+    list $first [regexp {has 2 nets over it \(mid gnd\)} $one] $second [regexp {emitter windows on nets gnd mid} $other]
+} -result {1 1 1 1}
+
+test hbt-11 {an emitter count that disagrees with the Ae text fails} -body {
+    set ae_gds [file join $hbt cascode_ae.gds]
+    lassign [case_netlist $ae_gds $good [file join $good ae.spice] --emitters [side_file $good]] status output
+    lassign [script netlist_check.py $ae_gds [file join $good cascode.spice] --ports $cascode_ports] checked
+    list $status [regexp {8 emitter windows drawn, but its text says Ae=7\*1\*0.07\*0.90} $output] $checked
+} -result {1 1 2}
+
 cleanupTests

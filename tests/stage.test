@@ -173,6 +173,22 @@ test stage-6.2 {L 20 % below keeps the geometry, 40 % below chooses it again} -b
     list [expr {[dict get $near chosen] == $chosen}] [expr {[dict get $far chosen] == 0.6*$chosen}]
 } -result {1 1}
 
+# The current-sheet expression parts from the tool's by 6.14 % on a
+# one-turn coil of 2 um metal at d = 40 um and by 17.7 % at 91.44 um, the
+# peaking L1 once drawn; on the divider's 10 um coil they agree within 0.4 %
+test stage-6.3 {a spiral whose two expressions part by more than the margin is not chosen} -body {
+    set margin $::lengthsizer::stage::sheet_margin
+    set edge {}
+    foreach value {0.0615 0.0613} {
+        set ::lengthsizer::stage::sheet_margin $value
+        lappend edge [::lengthsizer::stage::agrees 2e-6 2.1e-6 40e-6 1]
+    }
+    set ::lengthsizer::stage::sheet_margin $margin
+    lassign [::lengthsizer::stage::compact peaking.l1 270.78e-12] w s d n
+    list {*}$edge [::lengthsizer::stage::agrees 2e-6 2.1e-6 91.44e-6 1] \
+        [::lengthsizer::stage::agrees 10e-6 2.1e-6 60.99e-6 1] [::lengthsizer::stage::agrees $w $s $d $n]
+} -result {1 0 0 1 1}
+
 # CARRIER LOAD
 # At full power the carrier's share of CN is 2 R_CN = R_opt, and the
 # inverter at R_opt gives R_opt back; the trap in series adds its reactance

@@ -50,6 +50,41 @@ test wires-2.5 {an empty wire list fails} -body {
     ::lengthsizer::wires::read [wire_file empty "# nothing\n"]
 } -returnCodes error -match glob -result {*holds no wire*}
 
+test wires-2.6 {the sixth word all is kept} -body {
+    ::lengthsizer::wires::read [wire_file all "gnd mid1 14.0 8.0 metal1-4 all\n"]
+} -result {{gnd mid1 1.4e-5 8e-6 metal1-4 all}}
+
+test wires-2.7 {a garbled sixth word fails} -body {
+    ::lengthsizer::wires::read [wire_file sixth "gnd mid1 14.0 8.0 metal1 every\n"]
+} -returnCodes error -match glob -result {*sixth word must be 'all', got 'every'*}
+
+# Metal1 to metal4 undersides: TILD0 0.64 um, then 0.42 + 0.54 um to metal2
+# and 0.49 + 0.54 um a layer above it
+test wires-2.8 {metal1 to metal4 from the process specification} -body {
+    lmap name {metal1 metal2 metal3 metal4} {
+        lassign [::lengthsizer::wires::layer $name] height sheet
+        format "%.2f %.3f" [expr {$height*1e6}] $sheet
+    }
+} -result {{0.64 0.110} {1.60 0.088} {2.63 0.088} {3.66 0.088}}
+
+# metal1-4: metal4's underside, 1/(1/0.110 + 3/0.088) = 0.02316 ohm/sq, and
+# the inductance of metal4 alone, above that of metal1 alone
+test wires-2.9 {a stack takes its highest underside and its sheets in parallel} -body {
+    lassign [::lengthsizer::wires::layer metal1-4] height sheet
+    lassign [::lengthsizer::wires::values {gnd mid1 20e-6 4e-6 metal1-4}] stack resistance
+    lassign [::lengthsizer::wires::values {gnd mid1 20e-6 4e-6 metal4}] top
+    lassign [::lengthsizer::wires::values {gnd mid1 20e-6 4e-6 metal1}] bottom
+    list [format %.2f [expr {$height*1e6}]] [format %.5f $sheet] [format %.4f $resistance] \
+        [expr {$stack == $top}] [expr {$stack > 1.5*$bottom}]
+} -result {3.66 0.02316 0.1158 1 1}
+
+test wires-2.10 {a stack out of order or off the table fails} -body {
+    lmap name {metal4-1 metal0-3 metal5-8} {
+        catch {::lengthsizer::wires::read [wire_file stack "gnd mid1 14.0 8.0 $name\n"]} message
+        string match "*no height known for layer '$name'*" $message
+    }
+} -result {1 1 1}
+
 set netlist ".subckt divider rfin out_c out_p gnd
 X0 rfin mid cap_cmim l=12.6u w=12.6u
 X1 mid out_c cap_cmim l=8.9u w=8.9u
@@ -75,6 +110,74 @@ test wires-3.2 {a wire that feeds two devices fails} -body {
 test wires-3.3 {a netlist without .ends fails} -body {
     ::lengthsizer::wires::insert "X1 mid out_c cap_cmim l=1u w=1u" {{mid out_c 1e-5 3.5e-6 metal6}}
 } -returnCodes error -match glob -result {*exactly one .ends*}
+
+# Two units of a stage, each with its own middle node and CB decoupling
+set stage ".subckt carrier in out vcc bias cb gnd
+XQCE1a mid1 bias gnd gnd npn13G2 Nx=2
+XQCE1b mid1 bias gnd gnd npn13G2 Nx=2
+XQCE1c mid1 bias gnd gnd npn13G2 Nx=2
+XQCE1d mid1 bias gnd gnd npn13G2 Nx=2
+XQCE2a mid2 bias gnd gnd npn13G2 Nx=2
+XQCE2b mid2 bias gnd gnd npn13G2 Nx=2
+XQCE2c mid2 bias gnd gnd npn13G2 Nx=2
+XQCE2d mid2 bias gnd gnd npn13G2 Nx=2
+XQCB1 out cb mid1 gnd npn13G2 Nx=8
+XQCB2 out cb mid2 gnd npn13G2 Nx=8
+XCCB1 cb gnd cap_cmim w=2.1e-5 l=2.1e-5 m=1
+XCCB2 cb gnd cap_cmim w=2.1e-5 l=2.1e-5 m=1
+XL2 out vcc gnd inductor2 w=6e-6 s=2.1e-6 d=6.8e-5 nr_r=2 m=1
+.ends"
+
+proc changed {before after} {
+    set lines {}
+    foreach old [split $before \n] new [split $after \n] {
+        if {$old ne $new} {
+            lappend lines $new
+        }
+    }
+    return $lines
+}
+
+# The CB device joins gnd by its substrate only, so the strap takes the four
+# CE devices of unit 1 and leaves it and unit 2 alone. Strap 14 x 8 um on
+# metal1-4: w/h = 8/3.66 = 2.186, L' = mu0/(2.186 + 1.393 + 0.667 ln 3.630)
+# = 0.2831 pH/um, 3.964 pH; R = 0.02316 x 14/8 = 0.0405 ohm.
+test wires-3.4 {all puts the four CE devices of a unit behind one wire} -body {
+    set text [::lengthsizer::wires::insert $stage {{gnd mid1 1.4e-5 8e-6 metal1-4 all}}]
+    list {*}[changed $stage $text] [llength [regexp -all -line -inline {^[LR]wire} $text]]
+} -result {{XQCE1a mid1 bias gnd_wire1 gnd npn13G2 Nx=2} {XQCE1b mid1 bias gnd_wire1 gnd npn13G2 Nx=2}\
+    {XQCE1c mid1 bias gnd_wire1 gnd npn13G2 Nx=2} {XQCE1d mid1 bias gnd_wire1 gnd npn13G2 Nx=2}\
+    {Lwire1 gnd gnd_wire1_r 3.96355e-12} {Rwire1 gnd_wire1_r gnd_wire1 0.0405263} .ends 2}
+
+test wires-3.5 {all that matches no device fails} -body {
+    ::lengthsizer::wires::insert $stage {{gnd mid3 1.4e-5 8e-6 metal1 all}}
+} -returnCodes error -match glob -result {*gnd toward mid3 matches 0 devices, want one or more*}
+
+test wires-3.6 {without all a wire feeds exactly one device} -body {
+    set text [::lengthsizer::wires::insert $stage {{cb mid2 1e-5 3e-6 metal5} {out mid2 2e-5 4e-6 metal6}}]
+    set message ""
+    catch {::lengthsizer::wires::insert $stage {{gnd mid1 1.4e-5 8e-6 metal1}}} message
+    list {*}[lrange [changed $stage $text] 0 0] $message
+} -result {{XQCB2 out_wire2 cb_wire1 mid2 gnd npn13G2 Nx=8} {wire gnd toward mid1 matches 4 devices, want one}}
+
+# Of NET twice in a card only the first in node order moves: the emitter of
+# a CE device rather than its substrate, the collector of a diode
+test wires-3.7 {a card with the net twice moves its first terminal} -body {
+    set diode ".subckt diode a gnd\nXQ1 mid mid gnd gnd npn13G2 Nx=1\nXC1 a mid cap_cmim w=1e-5 l=1e-5\n.ends"
+    list [lindex [split [::lengthsizer::wires::insert $stage {{gnd mid2 1e-5 4e-6 metal1 all}}] \n] 5] \
+        [lindex [split [::lengthsizer::wires::insert $diode {{mid gnd 1e-5 4e-6 metal1}}] \n] 1]
+} -result {{XQCE2a mid2 bias gnd_wire1 gnd npn13G2 Nx=2} {XQ1 mid_wire1 mid gnd gnd npn13G2 Nx=1}}
+
+# Two segments of one lead, 3.96355 pH and 0.0405263 ohm each as in
+# wires-3.4, go in series behind one wire. The line toward the CB device is
+# a lead of its own: 3 um of Metal5 at 4.69 um is 0.5078 pH/um by Wheeler's
+# narrow-strip form, and 0.088 ohm/sq over 10/3 squares is 0.2933 ohm.
+test wires-3.8 {segments of one lead add up in series} -body {
+    set text [::lengthsizer::wires::insert $stage {{gnd mid1 1.4e-5 8e-6 metal1-4 all}
+        {cb mid1 1e-5 3e-6 metal5} {gnd mid1 1.4e-5 8e-6 metal1-4 all}}]
+    list {*}[lrange [changed $stage $text] 0 0] {*}[regexp -all -line -inline {^[LR]wire\d \S+ \S+ \S+} $text]
+} -result {{XQCE1a mid1 bias gnd_wire1 gnd npn13G2 Nx=2} {Lwire1 gnd gnd_wire1_r 7.92711e-12}\
+    {Rwire1 gnd_wire1_r gnd_wire1 0.0810526} {Lwire2 cb cb_wire2_r 5.07793e-12} {Rwire2 cb_wire2_r cb_wire2 0.293333}}
 
 test wires-4.0 {node capacitance sums both orders and suffixes} -body {
     set totals [::lengthsizer::wires::node_capacitance "C1 mid gnd 2f\nC2 gnd mid 3.5f\nC3 mid out_c 1f\nC4 rfin gnd 1e-15\n" gnd]

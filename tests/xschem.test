@@ -135,7 +135,7 @@ test xschem-3.0 {the signal path of the RF cells, left to right} -body {
         lappend result [::lengthsizer::xschem::path $ports $instances]
     }
     set result
-} -result {{rfin mid out_c out_p} {in x bias mid out} {in x bias mid out} {in out}}
+} -result {{rfin mid out_c out_p} {in x bias mid1 mid2 mid3 out} {in x bias mid1 mid2 mid3 mid4 mid5 mid6 out} {in out}}
 
 test xschem-3.1 {a line's path runs through its sections in order} -body {
     lmap name {tl1 tl2 tl3 carrier_inverter} {
@@ -170,10 +170,10 @@ test xschem-3.2 {no cell schematic puts a lab_pin label on a net of its signal p
 test xschem-3.3 {series elements are wired: the carrier's signal nets appear on wires} -body {
     set text [::lengthsizer::xschem::cell test {*}[dict get $cells carrier] \
         [list ::lengthsizer::sizes::part $sizes carrier]]
-    lmap net {in x bias mid out} {
+    lmap net {in x bias mid1 mid2 mid3 out} {
         regexp -line "^N \\S+ \\S+ \\S+ \\S+ \\{lab=$net\\}$" $text
     }
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 test xschem-3.4 {a cell instance needs an X name, because SPICE calls subcircuits from X cards} -body {
     list [catch {::lengthsizer::xschem::cell test {in out gnd} {Ytl tl1 {in out gnd} {}} {} $subcells} message] \

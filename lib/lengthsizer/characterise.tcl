@@ -163,12 +163,7 @@ proc ::lengthsizer::characterise::stages {sizes tables xschem folder} {
     set results [dict create]
     foreach run [runs $tables] {
         lassign $run name settings temp
-        set vdd [dict get $sizes spec.vcc]
-        foreach corner [dict get $tables corner] {
-            if {[dict get $corner name] eq $name} {
-                set vdd [dict get $corner vdd]
-            }
-        }
+        set vdd [stage_vdd $sizes $tables $name]
         foreach stage {carrier peaking} {
             dict set results $name $stage [::lengthsizer::stage::measure $sizes $stage \
                 [file join $folder $name $stage] [file join $xschem $stage.spice] $settings $temp $vdd]
@@ -192,6 +187,288 @@ proc ::lengthsizer::characterise::stage_report {sizes results} {
             [format "%.2f%+.2fj" [dict get $peaking zin_re] [dict get $peaking zin_im]] [expr {$c_out*1e15}]]
     }
     lappend lines "" "runs: [join [dict keys $results] {, }]"
+    join $lines \n
+}
+
+proc ::lengthsizer::characterise::stage_vdd {sizes tables name} {
+    set vdd [dict get $sizes spec.vcc]
+    foreach corner [dict get $tables corner] {
+        if {[dict get $corner name] eq $name} {
+            set vdd [dict get $corner vdd]
+        }
+    }
+    return $vdd
+}
+
+# The locked corners as the stage benches take them, {name settings temp vdd}
+proc ::lengthsizer::characterise::stage_corners {sizes tables} {
+    lmap run [power_runs $tables 0] {
+        lappend run [stage_vdd $sizes $tables [lindex $run 0]]
+    }
+}
+
+# STAGE NETLISTS AGAINST THE SCHEMATIC
+namespace eval ::lengthsizer::characterise {
+    variable stage_zin_limit 0.10       ;# |Zin - Zin_sch|/|Zin_sch|
+    variable stage_gain_limit 1.0       ;# dB
+}
+
+# The netlist of each stage in each folder of FOLDERS (netlist kind to
+# folder), as {kind {stage path ...} ...}. The wired kind's files are
+# STAGE_wired.spice, the others' STAGE.spice. Every file is read before any
+# run, and its subcircuit must take the stage bench's ports in order.
+proc ::lengthsizer::characterise::stage_netlists {folders} {
+    set paths [dict create]
+    dict for {kind folder} $folders {
+        foreach stage {carrier peaking} {
+            set path [file join $folder $stage[expr {$kind eq "wired" ? "_wired" : ""}].spice]
+            set text [::lengthsizer::slurp $path "$stage $kind netlist"]
+            set want [concat $stage $::lengthsizer::stage::ports]
+            set found ""
+            foreach line [split $text \n] {
+                set words [regexp -all -inline {\S+} $line]
+                if {[string equal -nocase [lindex $words 0] .subckt] && [lindex $words 1] eq $stage} {
+                    set found [lrange $words 1 end]
+                }
+            }
+            if {$found eq ""} {
+                error "$stage $kind netlist '$path' holds no .subckt $stage"
+            }
+            if {$found ne $want} {
+                error "$stage $kind netlist '$path' has ports '[lrange $found 1 end]', want '[lrange $want 1 end]'"
+            }
+            dict set paths $kind $stage $path
+        }
+    }
+    return $paths
+}
+
+# The stage bench at each locked corner on each netlist of PATHS ({kind
+# {stage path ...} ...}), as {stage {corner {kind figures}}}
+# Stages whose re-simulation misses are listed in the pending file
+# (a row lengthsizer:resim:STAGE), and the verdict line of a run: misses of
+# listed stages are printed and pass, any other miss fails
+proc ::lengthsizer::characterise::listed_stages {path} {
+    set text [::lengthsizer::slurp $path "pending list"]
+    set stages {}
+    foreach line [split $text \n] {
+        if {[regexp {^lengthsizer:resim:(\w+)\s+\S} $line -> stage]} {
+            lappend stages $stage
+        }
+    }
+    return $stages
+}
+
+proc ::lengthsizer::characterise::listed_verdict {rows pending} {
+    set missed {}
+    foreach row $rows {
+        if {![dict get $row pass]} {
+            lappend missed [dict get $row stage]
+        }
+    }
+    set missed [lsort -unique $missed]
+    if {[llength $missed] == 0} {
+        return [list 1 ""]
+    }
+    if {$pending eq ""} {
+        return [list 0 ""]
+    }
+    set listed [listed_stages $pending]
+    set unlisted {}
+    foreach stage $missed {
+        if {$stage ni $listed} {
+            lappend unlisted $stage
+        }
+    }
+    if {[llength $unlisted] > 0} {
+        return [list 0 "not listed in $pending: [join $unlisted {, }]"]
+    }
+    list 1 "listed in $pending as lengthsizer:resim rows: [join $missed {, }]"
+}
+
+proc ::lengthsizer::characterise::stage_compare {sizes tables paths folder} {
+    set results [dict create]
+    foreach corner [stage_corners $sizes $tables] {
+        lassign $corner name settings temp vdd
+        dict for {kind stages} $paths {
+            dict for {stage path} $stages {
+                dict set results $stage $name $kind [::lengthsizer::stage::measure $sizes $stage \
+                    [file join $folder $name $stage $kind] $path $settings $temp $vdd]
+            }
+        }
+    }
+    return $results
+}
+
+# Each netlist against the schematic at the same stage and corner: Zin
+# within stage_zin_limit of the schematic's magnitude, gain within
+# stage_gain_limit
+proc ::lengthsizer::characterise::stage_deviations {results} {
+    variable stage_zin_limit
+    variable stage_gain_limit
+    set rows {}
+    dict for {stage corners} $results {
+        dict for {corner kinds} $corners {
+            if {![dict exists $kinds schematic]} {
+                error "$stage at $corner has no schematic run to compare against"
+            }
+            set reference [dict get $kinds schematic]
+            set z_sch [list [dict get $reference zin_re] [dict get $reference zin_im]]
+            if {[::lengthsizer::cx::abs $z_sch] == 0} {
+                error "$stage at $corner: the schematic's input impedance is zero"
+            }
+            dict for {kind figures} $kinds {
+                if {$kind eq "schematic"} {
+                    continue
+                }
+                set z [list [dict get $figures zin_re] [dict get $figures zin_im]]
+                set zin_dev [expr {[::lengthsizer::cx::abs [::lengthsizer::cx::sub $z $z_sch]]/[::lengthsizer::cx::abs $z_sch]}]
+                set gain_dev [expr {[dict get $figures gain_db] - [dict get $reference gain_db]}]
+                lappend rows [dict create stage $stage corner $corner netlist $kind zin_dev $zin_dev gain_dev $gain_dev \
+                    pass [expr {$zin_dev <= $stage_zin_limit && abs($gain_dev) <= $stage_gain_limit}]]
+            }
+        }
+    }
+    return $rows
+}
+
+# The row of the greatest Zin deviation and the row of the greatest gain
+# deviation of each netlist, {kind {zin row gain row}}
+proc ::lengthsizer::characterise::stage_worst {rows} {
+    set worst [dict create]
+    foreach row $rows {
+        set kind [dict get $row netlist]
+        foreach {figure value} [list zin [dict get $row zin_dev] gain [expr {abs([dict get $row gain_dev])}]] {
+            if {![dict exists $worst $kind $figure]} {
+                dict set worst $kind $figure $row
+                continue
+            }
+            set kept [dict get $worst $kind $figure]
+            set before [expr {$figure eq "zin" ? [dict get $kept zin_dev] : abs([dict get $kept gain_dev])}]
+            if {$value > $before} {
+                dict set worst $kind $figure $row
+            }
+        }
+    }
+    return $worst
+}
+
+proc ::lengthsizer::characterise::stage_compare_report {results rows} {
+    variable stage_zin_limit
+    variable stage_gain_limit
+    set lines [list "stage benches against the schematic at the locked corners" "" \
+        [format "%-8s %-10s %-10s %18s %9s %9s %9s  %s" stage corner netlist "Zin, ohm" "gain, dB" "dZin, %" \
+            "dgain, dB" verdict]]
+    set judged [dict create]
+    foreach row $rows {
+        dict set judged [dict get $row stage] [dict get $row corner] [dict get $row netlist] $row
+    }
+    dict for {stage corners} $results {
+        dict for {corner kinds} $corners {
+            dict for {kind figures} $kinds {
+                set z [format "%.2f%+.2fj" [dict get $figures zin_re] [dict get $figures zin_im]]
+                set line [format "%-8s %-10s %-10s %18s %9.2f" $stage $corner $kind $z [dict get $figures gain_db]]
+                if {[dict exists $judged $stage $corner $kind]} {
+                    set row [dict get $judged $stage $corner $kind]
+                    append line [format " %9.2f %9.2f  %s" [expr {100.0*[dict get $row zin_dev]}] \
+                        [dict get $row gain_dev] [expr {[dict get $row pass] ? "met" : "NOT MET"}]]
+                }
+                lappend lines $line
+            }
+        }
+    }
+    lappend lines ""
+    dict for {kind worst} [stage_worst $rows] {
+        set zin [dict get $worst zin]
+        set gain [dict get $worst gain]
+        lappend lines [format "worst %s: Zin %.2f %% (%s %s), gain %+.2f dB (%s %s)" $kind \
+            [expr {100.0*[dict get $zin zin_dev]}] [dict get $zin stage] [dict get $zin corner] \
+            [dict get $gain gain_dev] [dict get $gain stage] [dict get $gain corner]]
+    }
+    set unmet [lmap row $rows {
+        if {[dict get $row pass]} continue
+        string cat [dict get $row stage] " " [dict get $row corner] " " [dict get $row netlist]
+    }]
+    lappend lines [format "limits: Zin within %g %% of the schematic's magnitude, gain within %g dB" \
+        [expr {100.0*$stage_zin_limit}] $stage_gain_limit]
+    lappend lines [expr {[llength $unmet] ? "not met: [join $unmet {, }]" : "all rows met"}]
+    join $lines \n
+}
+
+# STAGE STABILITY
+# The stability bench at each locked corner on each netlist of PATHS ({kind
+# {stage path ...} ...}), as many runs at once as nproc gives; {stage
+# {corner {kind figures}}}
+proc ::lengthsizer::characterise::stage_stability {sizes tables paths folder} {
+    set jobs {}
+    set keys {}
+    foreach corner [stage_corners $sizes $tables] {
+        dict for {kind stages} $paths {
+            dict for {stage path} $stages {
+                lappend jobs [stability_deck $sizes $stage $path $corner [file join $folder [lindex $corner 0] $stage $kind]]
+                lappend keys [list $stage [lindex $corner 0] $kind]
+            }
+        }
+    }
+    set results [dict create]
+    foreach key $keys log [::lengthsizer::ngspice::run_many $jobs] {
+        dict set results {*}$key [::lengthsizer::ngspice::figures $log [::lengthsizer::stage::stability_figures]]
+    }
+    return $results
+}
+
+# The stability deck of STAGE on NETLIST at CORNER ({name settings temp
+# vdd}) written in FOLDER; returns {folder deck}
+proc ::lengthsizer::characterise::stability_deck {sizes stage netlist corner folder {probe ""}} {
+    lassign $corner name settings temp vdd
+    if {![file readable $netlist]} {
+        error "$stage: netlist '$netlist' not found"
+    }
+    set header [join [list [header $settings $temp] ".param vdd=$vdd"] \n]
+    set bench [::lengthsizer::stage::stability_bench $sizes $stage "bin/lengthsizer stage-stability" $probe]
+    ::lengthsizer::spill [file join $folder ${stage}_stability.sp] \
+        "[deck $bench $header [list [::lengthsizer::spiral_model] $netlist]]\n"
+    list $folder ${stage}_stability.sp
+}
+
+# Rollett: K above 1 and |delta| below 1 over the sweep in both bias states
+proc ::lengthsizer::characterise::stability_rows {results} {
+    set rows {}
+    dict for {stage corners} $results {
+        dict for {corner kinds} $corners {
+            dict for {kind figures} $kinds {
+                set k [dict get $figures k_wide]
+                set delta [dict get $figures delta_wide]
+                lappend rows [dict create stage $stage corner $corner netlist $kind k $k delta $delta \
+                    pass [expr {$k > 1.0 && $delta < 1.0}]]
+            }
+        }
+    }
+    return $rows
+}
+
+proc ::lengthsizer::characterise::stability_report {results rows} {
+    set lines [list "stage stability from 1 to 80 GHz, CE bias on and off" "" \
+        [format "%-8s %-10s %-10s %8s %7s %8s %7s %8s %7s %8s %7s  %s" stage corner netlist \
+            K_on GHz |d|_on GHz K_off GHz |d|_off GHz verdict]]
+    foreach row $rows {
+        set figures [dict get $results [dict get $row stage] [dict get $row corner] [dict get $row netlist]]
+        set line [format "%-8s %-10s %-10s" [dict get $row stage] [dict get $row corner] [dict get $row netlist]]
+        foreach state {on off} {
+            append line [format " %8.3f %7.2f %8.3f %7.2f" [dict get $figures k_wide_$state] \
+                [expr {[dict get $figures k_hz_$state]/1e9}] [dict get $figures delta_wide_$state] \
+                [expr {[dict get $figures delta_hz_$state]/1e9}]]
+        }
+        lappend lines "$line  [expr {[dict get $row pass] ? "met" : "NOT MET"}]"
+    }
+    set unmet [lmap row $rows {
+        if {[dict get $row pass]} continue
+        format "%s %s %s (K %.3f, |delta| %.3f)" [dict get $row stage] [dict get $row corner] [dict get $row netlist] \
+            [dict get $row k] [dict get $row delta]
+    }]
+    lappend lines "" "K is the least and |d| the greatest over the sweep, each with its frequency; on is the bench's" \
+        "quiescent point, off the CE bias source at 0 V; each row must hold K > 1 and |delta| < 1 in both"
+    lappend lines [expr {[llength $unmet] ? "not met: [join $unmet {, }]" : "all rows met"}]
     join $lines \n
 }
 

@@ -182,10 +182,10 @@ proc ::lengthsizer::power::probes {sizes} {
     }
     dict create \
         groups {
-            carrier_cb {v(xdut.col_c) v(xdut.cb) v(xdut.xcarrier.mid)}
-            carrier_ce {v(xdut.xcarrier.mid) v(xdut.bias_c) 0}
-            peaking_cb {v(xdut.col_p) v(xdut.cb) v(xdut.xpeaking.mid)}
-            peaking_ce {v(xdut.xpeaking.mid) v(xdut.bias_p) 0}
+            carrier_cb {v(xdut.col_c) v(xdut.cb) v(xdut.xcarrier.mid1)}
+            carrier_ce {v(xdut.xcarrier.mid1) v(xdut.bias_c) 0}
+            peaking_cb {v(xdut.col_p) v(xdut.cb) v(xdut.xpeaking.mid1)}
+            peaking_ce {v(xdut.xpeaking.mid1) v(xdut.bias_p) 0}
         } \
         currents $currents swing v(xdut.col_c)
 }

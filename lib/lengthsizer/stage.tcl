@@ -16,7 +16,7 @@ namespace eval ::lengthsizer::stage {
     variable stabiliser_q 2.0
     variable stabiliser_min 2.0         ;# least resistance it adds at f0, ohm
     variable input_low 7.0             ;# ohm at the bases' side of L1
-    variable decoupling 2e-12           ;# cap_cmim on cb and on vcc
+    variable decoupling 2e-12           ;# cap_cmim on vcc, and on cb over all units
 
     # The whole PA puts a DC block between each divider branch and its stage,
     # because the isolation resistor would join the two CE base biases. The
@@ -54,6 +54,8 @@ namespace eval ::lengthsizer::stage {
 
 # INSTANCES
 # name kind nodes size-key; npn13G2 units are XQCE1a.., XQCB1..
+# Each unit has its own middle node and its own share of the CB base
+# decoupling, as the layout draws them beside each CB device
 proc ::lengthsizer::stage::ce_parts {} {
     variable ce_split
     lrange {a b c d} 0 [expr {$ce_split - 1}]
@@ -68,14 +70,16 @@ proc ::lengthsizer::stage::instances {sizes name} {
         C1 cap_cmim {x bias} c1]
     for {set k 1} {$k <= $units} {incr k} {
         foreach part [ce_parts] {
-            lappend list QCE$k$part npn13G2 [list mid bias gnd gnd] ce
+            lappend list QCE$k$part npn13G2 [list mid$k bias gnd gnd] ce
         }
     }
     for {set k 1} {$k <= $units} {incr k} {
-        lappend list QCB$k npn13G2 [list out cb mid gnd] hbt
+        lappend list QCB$k npn13G2 [list out cb mid$k gnd] hbt
+    }
+    for {set k 1} {$k <= $units} {incr k} {
+        lappend list CCB$k cap_cmim {cb gnd} c_cb
     }
     lappend list \
-        C2 cap_cmim {cb gnd} c_cb \
         L2 inductor2 {out vcc gnd} l2 \
         C3 cap_cmim {vcc gnd} c_vcc
     return $list
@@ -221,7 +225,7 @@ proc ::lengthsizer::stage::spiral {sizes what key l} {
         set s [dict get $sizes $key.s]
         set n [dict get $sizes $key.nr_r]
         if {![catch {::lengthsizer::spiral::diameter_total $l $w $s $n} d]
-                && [::lengthsizer::spiral::outer $w $s $d $n] <= $outer_limit} {
+                && [::lengthsizer::spiral::outer $w $s $d $n] <= $outer_limit && [agrees $w $s $d $n]} {
             return [dict create value $l w $w s $s d $d nr_r $n chosen [dict get $sizes $key.chosen] \
                 drawn [::lengthsizer::spiral::total $w $s $d $n]]
         }
@@ -234,13 +238,26 @@ proc ::lengthsizer::stage::spiral {sizes what key l} {
     dict create value $l w $w s $s d $d nr_r $n chosen $l drawn [::lengthsizer::spiral::total $w $s $d $n]
 }
 
+# The layout's spiral check recomputes each drawn spiral by the current-sheet
+# expression, within 8 % of the sized value. A one-turn coil of thin metal
+# and a large diameter, where the two expressions part, is not chosen.
+namespace eval ::lengthsizer::stage {
+    variable sheet_margin 0.04
+}
+
+proc ::lengthsizer::stage::agrees {w s d n} {
+    variable sheet_margin
+    set sheet [expr {[::lengthsizer::spiral::current_sheet $w $s $d $n] + [::lengthsizer::spiral::lead $w $s $n]}]
+    expr {abs($sheet/[::lengthsizer::spiral::total $w $s $d $n] - 1.0) <= $sheet_margin}
+}
+
 proc ::lengthsizer::stage::compact {what l} {
     variable widths
     set space $::lengthsizer::lines::spiral_space
     set best ""
     foreach n $::lengthsizer::lines::spiral_turns {
         foreach w $widths {
-            if {[catch {::lengthsizer::spiral::diameter_total $l $w $space $n} d]} {
+            if {[catch {::lengthsizer::spiral::diameter_total $l $w $space $n} d] || ![agrees $w $space $d $n]} {
                 continue
             }
             set outer [::lengthsizer::spiral::outer $w $space $d $n]
@@ -276,9 +293,8 @@ proc ::lengthsizer::stage::first {sizes name units} {
     }
     dict set sizes $name.hbt.Nx $fingers
     dict set sizes $name.ce.Nx [expr {$fingers/$ce_split}]
-    set decoupler [::lengthsizer::devices::cmim_size $decoupling]
-    set sizes [put $sizes $name.c_cb $decoupler]
-    set sizes [put $sizes $name.c_vcc $decoupler]
+    set sizes [put $sizes $name.c_cb [::lengthsizer::devices::cmim_size [expr {$decoupling/$units}]]]
+    set sizes [put $sizes $name.c_vcc [::lengthsizer::devices::cmim_size $decoupling]]
     set sizes [put $sizes $name.c_block [::lengthsizer::devices::cmim_size $dc_block]]
     set sizes [input $sizes $name [scale [expr {1.0/$units}] $unit_input]]
     output $sizes $name [expr {$units*$unit_output}]
@@ -471,4 +487,72 @@ proc ::lengthsizer::stage::check {sizes name netlist folder} {
     dict create re $re im $im sized_re [dict get $sizes $name.z_in_re] sized_im [dict get $sizes $name.z_in_im] \
         pass [expr {abs($re - [dict get $sizes $name.z_in_re]) <= $tolerance_re
             && abs($im - [dict get $sizes $name.z_in_im]) <= $tolerance_im}]
+}
+
+# STABILITY BENCH
+namespace eval ::lengthsizer::stage {
+    variable stability_sweep {dec 500 1e9 80e9}     ;# as dpa_sp's wide sweep
+}
+
+# Figures that the stability bench prints, and with a probe frequency its
+# S-parameters and K there
+proc ::lengthsizer::stage::stability_figures {{probe ""}} {
+    set names {iq iq_off k_wide delta_wide}
+    foreach state {on off} {
+        lappend names k_wide_$state delta_wide_$state k_hz_$state delta_hz_$state
+    }
+    if {$probe ne ""} {
+        lappend names probe_k probe_delta
+        foreach s {s11 s12 s21 s22} {
+            lappend names ${s}_re ${s}_im
+        }
+    }
+    return $names
+}
+
+# The stage bench swept from 1 to 80 GHz for Rollett's K and |delta| as
+# dpa_sp takes them, at the bench's quiescent point (state on) and with the
+# CE bias source at 0 V (state off). With PROBE, state on also runs at that
+# one frequency and prints its S-parameters.
+proc ::lengthsizer::stage::stability_bench {sizes name generator {probe ""}} {
+    variable stability_sweep
+    set lines [split [string trimright [bench $sizes $name $generator] \n] \n]
+    set at [lsearch -exact $lines "* CENTRE FREQUENCY"]
+    if {$at < 0} {
+        error "$name: the stage bench has no centre frequency section"
+    }
+    set title [regsub {^\S+} [lindex $lines 0] ${name}_stability]
+    set lines [lreplace [lrange $lines 0 [expr {$at - 1}]] 0 0 $title]
+
+    foreach state {on off} {
+        if {$state eq "on"} {
+            lappend lines "* STATE ON"
+        } else {
+            lappend lines "* STATE OFF" "alter Vb dc = 0" "op" "let iq_off = -i(Vcc)" "print iq_off"
+        }
+        lappend lines \
+            "sp $stability_sweep" \
+            "set wide_$state = \$curplot" \
+            {*}[::lengthsizer::bench::stability_lines wide_] \
+            "let k_wide_$state = vecmin(wide_k)" \
+            "let delta_wide_$state = vecmax(wide_delta)" \
+            "let k_hz_$state = vecmax(real(frequency)*(wide_k le k_wide_$state))" \
+            "let delta_hz_$state = vecmax(real(frequency)*(wide_delta ge delta_wide_$state))" \
+            "print k_wide_$state delta_wide_$state k_hz_$state delta_hz_$state" \
+            ""
+        if {$state eq "on" && $probe ne ""} {
+            lappend lines "* PROBE" "sp lin 1 $probe $probe" {*}[::lengthsizer::bench::stability_lines probe_]
+            foreach s {s11 s12 s21 s22} {
+                set vector s_[string index $s 1]_[string index $s 2]
+                lappend lines "let ${s}_re = real($vector)" "let ${s}_im = imag($vector)"
+            }
+            lappend lines "print probe_k probe_delta s11_re s11_im s12_re s12_im s21_re s21_im s22_re s22_im" ""
+        }
+    }
+    lappend lines "* WORSE STATE"
+    foreach figure {k_wide delta_wide} {
+        lappend lines [::lengthsizer::bench::worse_line $figure "{\$wide_on}.${figure}_on" "{\$wide_off}.${figure}_off"]
+    }
+    lappend lines "print k_wide delta_wide" ".endc" ".end"
+    return "[join $lines \n]\n"
 }

@@ -4,10 +4,41 @@ namespace eval ::lengthsizer::wires {
     # oxide under each layer's underside down to the substrate, and sheet
     # resistance (SG13G2 process specification, sections 2.13 and 2.16)
     variable layers {
+        metal1 {0.64e-6  0.110}
+        metal2 {1.60e-6  0.088}
+        metal3 {2.63e-6  0.088}
+        metal4 {3.66e-6  0.088}
         metal5 {4.69e-6  0.088}
         metal6 {6.03e-6  0.018}
         metal7 {10.83e-6 0.011}
     }
+
+    # Substrate pins of the kit's devices by their place among the nodes,
+    # model names in lower case. They reach gnd through the substrate ring,
+    # never through a drawn lead, so a wire neither matches a device by them
+    # nor moves them.
+    variable substrate {npn13g2 3 inductor2 2 rppd 2}
+}
+
+# Height and sheet resistance of LAYER, or of a stack of metals such as
+# metal1-4. A stack takes the underside of its highest layer: the lower
+# layers only add paths nearer the return, which can lower the inductance
+# but never raise it, so the stack is never given less than it has. Its
+# sheet resistance is its layers' in parallel, vias left out.
+proc ::lengthsizer::wires::layer {name} {
+    variable layers
+    if {[dict exists $layers $name]} {
+        return [dict get $layers $name]
+    }
+    if {![regexp {^metal(\d)-(\d)$} $name -> low high] || $low >= $high
+            || ![dict exists $layers metal$low] || ![dict exists $layers metal$high]} {
+        error "no height known for layer '$name'"
+    }
+    set conductance 0.0
+    for {set index $low} {$index <= $high} {incr index} {
+        set conductance [expr {$conductance + 1.0/[lindex [dict get $layers metal$index] 1]}]
+    }
+    list [lindex [dict get $layers metal$high] 0] [expr {1.0/$conductance}]
 }
 
 # Strip over a return plane at height h: Wheeler's narrow-strip form up to
@@ -25,23 +56,25 @@ proc ::lengthsizer::wires::per_length {width height} {
 }
 
 proc ::lengthsizer::wires::read {path} {
-    variable layers
     set text [::lengthsizer::slurp $path "wire list"]
     set wires {}
     foreach {number line} [::lengthsizer::content $text] {
-        if {[llength $line] != 5} {
-            error "$path:$number: want 'net toward length width layer', got '$line'"
+        if {[llength $line] ni {5 6}} {
+            error "$path:$number: want 'net toward length width layer' and an optional all, got '$line'"
         }
-        lassign $line net toward length width layer
+        lassign $line net toward length width layer every
+        if {[llength $line] == 6 && $every ne "all"} {
+            error "$path:$number: the sixth word must be 'all', got '$every'"
+        }
         foreach value [list $length $width] {
             if {![string is double -strict $value] || $value <= 0} {
                 error "$path:$number: '$value' is not a positive length"
             }
         }
-        if {![dict exists $layers $layer]} {
-            error "$path:$number: no height known for layer '$layer'"
+        if {[catch {layer $layer} message]} {
+            error "$path:$number: $message"
         }
-        lappend wires [list $net $toward [expr {$length*1e-6}] [expr {$width*1e-6}] $layer]
+        lappend wires [list $net $toward [expr {$length*1e-6}] [expr {$width*1e-6}] $layer {*}[lrange $line 5 5]]
     }
     if {[llength $wires] == 0} {
         error "wire list '$path' holds no wire"
@@ -51,9 +84,8 @@ proc ::lengthsizer::wires::read {path} {
 
 # Series L and R of one wire
 proc ::lengthsizer::wires::values {wire} {
-    variable layers
-    lassign $wire net toward length width layer
-    lassign [dict get $layers $layer] height sheet
+    lassign $wire net toward length width name
+    lassign [layer $name] height sheet
     list [expr {[per_length $width $height]*$length}] [expr {$sheet*$length/$width}]
 }
 
@@ -65,35 +97,78 @@ proc ::lengthsizer::wires::nodes {words} {
     lrange $words 1 [expr {$before - 2}]
 }
 
+# Places in the words of a card of the nodes a wire can join, in node
+# order: every node but the kit device's substrate pin
+proc ::lengthsizer::wires::terminals {words} {
+    variable substrate
+    set count [llength [nodes $words]]
+    set model [string tolower [lindex $words [expr {$count + 1}]]]
+    set skip [expr {[dict exists $substrate $model] ? [dict get $substrate $model] : -1}]
+    set places {}
+    for {set index 0} {$index < $count} {incr index} {
+        if {$index != $skip} {
+            lappend places [expr {$index + 1}]
+        }
+    }
+    return $places
+}
+
 # Magic extracts no inductance, so the own corner run puts each drawn RF
-# wire back as a series L and R, between its net and the one device that
-# joins NET and TOWARD; a wire that matches no device or two is an error
+# wire back as a series L and R between its net and the one device that
+# joins NET and TOWARD, or with the word all every such device (at least
+# one) behind the same L and R. A card that holds NET twice moves only the
+# first of them in node order: a CE device with gnd on both emitter and
+# substrate moves its emitter. Lines with the same net, toward and scope are
+# the segments of one lead, in series.
 proc ::lengthsizer::wires::insert {netlist wires} {
     set lines [split $netlist \n]
     set added {}
     set count 0
+    set leads [dict create]
     foreach wire $wires {
-        lassign $wire net toward
+        lassign $wire net toward length width layer every
         lassign [values $wire] inductance resistance
+        set key [list $net $toward $every]
+        if {[dict exists $leads $key]} {
+            lassign [dict get $leads $key] before_l before_r
+            set inductance [expr {$inductance + $before_l}]
+            set resistance [expr {$resistance + $before_r}]
+        }
+        dict set leads $key [list $inductance $resistance]
+    }
+    dict for {key value} $leads {
+        lassign $key net toward every
+        lassign $value inductance resistance
         set found {}
         for {set index 0} {$index < [llength $lines]} {incr index} {
             set words [regexp -all -inline {\S+} [lindex $lines $index]]
             if {![regexp -nocase {^x} [lindex $words 0]]} {
                 continue
             }
-            if {$net in [nodes $words] && $toward in [nodes $words]} {
+            set joined [lmap place [terminals $words] {lindex $words $place}]
+            if {$net in $joined && $toward in $joined} {
                 lappend found $index
             }
         }
-        if {[llength $found] != 1} {
+        if {$every eq "all"} {
+            if {[llength $found] == 0} {
+                error "wire $net toward $toward matches 0 devices, want one or more"
+            }
+        } elseif {[llength $found] != 1} {
             error "wire $net toward $toward matches [llength $found] devices, want one"
         }
         incr count
-        set index [lindex $found 0]
         set inner ${net}_wire$count
-        set words [regexp -all -inline {\S+} [lindex $lines $index]]
-        set at [lsearch -exact $words $net]
-        lset lines $index [join [lreplace $words $at $at $inner] " "]
+        foreach index $found {
+            set words [regexp -all -inline {\S+} [lindex $lines $index]]
+            foreach place [terminals $words] {
+                if {[lindex $words $place] eq $net} {
+                    lset words $place $inner
+                    break
+                }
+            }
+            lset lines $index [join $words " "]
+        }
         lappend added [format "Lwire%d %s %s_r %.6g" $count $net $inner $inductance]
         lappend added [format "Rwire%d %s_r %s %.6g" $count $inner $inner $resistance]
     }

@@ -1,0 +1,3 @@
+set script carrier.tcl
+set stage carrier
+source [file join [file dirname [info script]] stage.tcl]
