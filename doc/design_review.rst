@@ -14,6 +14,7 @@ rows over the usable drive showed; row 58 is the first attempt of the
 Doherty repair, row 59 a failure of `make power-corners`, and rows 60 and
 61 the attempts of the Doherty repair that moved the CB base, and row 62
 a study of higher peaking codes on that design; row 63 is the CI budget.
+Rows 64 to 67 are what drawing and extracting the stages showed.
 Each row keeps its failing case
 and the test or run that covers it. Where the part is not built yet, the
 row names the part that will carry the test, and the rule stands on
@@ -931,3 +932,85 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
        codes and figures.
      - .ci/run on 2 cores and its printed run time; tests/power.test
        power-8.4 and tests/trim.test trim-2.4 on the wide steps.
+   * - 64
+     - The drawn stages leave their schematic's input and the carrier is not stable with its wiring
+     - `lengthsizer stage-compare` in `make` of 2026-12-21 on commit 05b66f6:
+       the extracted carrier's input at tt is 50.6 ohm against the
+       schematic's 24.9 ohm (104 %) and its gain 2.7 dB lower; the peaking
+       stage's is 54.2 ohm against 25.0 ohm (123 %) and 6.4 dB lower; the
+       wired runs are within 0.5 dB of the extracted ones. The stage input
+       is L1 resonating the CE bases, about 170 fF on the carrier, and the
+       extraction adds 42 fF at bias, 10 fF at x and 7 fF at in; with those
+       three capacitors taken out of the extracted carrier its input comes
+       back within 6 % and its gain within 0.7 dB. `lengthsizer
+       stage-stability`: the wired carrier's least K is -5.75 at tt, 0.17
+       at slow_hot and -8.30 at fast_cold, near 80 GHz; the extracted
+       carrier without any lead already gives -0.28 at tt and -3.32 at
+       fast_cold. Of the extracted capacitors only the CB collector to the
+       middle node (2.22 fF a unit) brings K back when taken out (3.69 at
+       tt, 2.55 at fast_cold), and 1.17 fF of it is the Nx = 8 PCell's own
+       metal (Magic's extraction of the bare device), with which alone K is
+       0.62 at fast_cold at 42 GHz. The peaking stage's wired K is 16.4 or
+       more.
+     - high
+     - Not fixed in this release step; both stages stay on signoff/pending
+       with their figures. The emitter straps were moved beside the
+       devices, which took the bias node from 51 to 42 fF. Two fixes
+       remain: the stage sizing takes the extracted node capacitances back
+       as layout estimates, as the divider's sizing does, and holds them
+       with the estimates check; and the carrier gets damping at high
+       frequency against its CB's collector-emitter capacitance. A series
+       resistance of 2 to 10 ohm at each CB base did not do it (K stayed
+       below 1 at tt and fast_cold in the wired run). A probe with the CB
+       bases fed through the follower's output resistance (V_T over its
+       2.25 mA, 11.5 ohm) instead of the bench's ideal source gave the
+       schematic carrier K 0.63 at 11 GHz at fast_cold, another sign of
+       the same small margin.
+     - build/characterise/stage_compare.txt and stage_stability.txt in
+       `make`, which pass only while signoff/pending lists the stage;
+       tests/stagerun.test.
+   * - 65
+     - A stage spiral fails the current-sheet recomputation
+     - spiral_check on the first drawn peaking stage (2026-12-21): L1, one
+       turn of 2 um metal at 91.44 um, gave 318.8 pH by the current-sheet
+       expression against the sized 270.8 pH (+17.7 %, limit 8 %). On a
+       thin one-turn coil of large diameter the two expressions part.
+     - medium
+     - The stage sizing chooses no spiral whose two expressions part by
+       more than 4 %; L1 of the peaking stage is now two turns of 2 um at
+       28.67 um, the geometry the carrier's L1 already had. The divider and
+       the lines, whose one-turn coils are 10 um wide, agree within 0.4 %.
+     - spiral_check in `make`; tests/stage.test stage-6.3.
+   * - 66
+     - A fault that names a row its fault does not break, and fault builds that draw every cell
+     - bias_codes_swapped named pae_bo5, which its patch left above the row
+       (10.65 % at fast_cold, signoff's fault run of 2026-12-20 on commit
+       9107018), while its gain fell by 4.6 to 9.2 dB; and each of its
+       three staircases at three corners cost CI about 5 minutes of the
+       faults check. With the stages drawn, `make -B cells` in each fault's
+       copy would also draw and extract both stages.
+     - medium
+     - The fault names the gain row, and signoff's fault run of 2026-12-21
+       on commit 05b66f6 caught it on the schematic (4.35 dB at tt and
+       -26.88 dB at slow_hot against 6 dB). The faults that touch only the
+       sizing or the schematics remake the sizes, schematics, netlists and
+       benches, and divider_cap_halved also the divider's extraction, so no
+       fault draws a cell it does not change.
+     - signoff's faults check; .ci/run on 2 cores and its printed run time.
+   * - 67
+     - One middle node and one CB decoupling cap for all units cannot be drawn unit by unit
+     - The schematic joined every unit's CB emitter and CE collectors on
+       one node mid and decoupled all CB bases by one 2 pF cap_cmim, while
+       the layout draws each unit as its CB device over its CE devices with
+       its decoupling beside it; LVS would have needed a middle node routed
+       across the row.
+     - low
+     - Each unit has its own middle node (midk) and its own cap CCBk, the
+       stage's 2 pF over its units (0.67 pF on the carrier, 0.33 pF on the
+       peaking stage). The units are alike, so the carrier's stage bench
+       gives the same figures to the printed digits at all eleven runs
+       (stages.txt of `make` of 2026-12-21 against that of 2026-12-20; the
+       peaking stage's moved with its new L1, row 65). The power bench
+       reads the first unit's middle node.
+     - signoff's LVS of carrier and peaking; tests/xschem.test xschem-3.0
+       and 3.3.

@@ -103,7 +103,7 @@ printf 'iq = 1e-3\nzin_re = %s\nzin_im = 0\nyout_re = 1e-3\nyout_im = 0\ngain_db
     list $status [lindex [split $output \n] end-1] [regexp -line {^carrier +tt +extracted .* NOT MET$} $output]
 } -result {1 {not met: carrier tt extracted, carrier slow_hot extracted, carrier fast_cold extracted} 1}
 
-# A miss of a stage with a lengthsizer:resim row in the pending file is
+# A miss of a stage with a lengthsizer:cell row in the pending file is
 # printed and passes; a miss of a stage without one, and a pending file that
 # can't be read, fail
 test stagerun-2.4 {a listed miss passes, an unlisted one and a missing list fail} -body {
@@ -111,9 +111,9 @@ test stagerun-2.4 {a listed miss passes, an unlisted one and a missing list fail
         [dict create stage carrier pass 0]]
     set folder [scratch stagerun_pending]
     set listed [file join $folder listed]
-    write_file $listed "# open items\nlengthsizer:resim:carrier   extracted input 104 % off\n"
+    write_file $listed "# open items\nlengthsizer:cell:carrier   extracted input 104 % off\n"
     set other [file join $folder other]
-    write_file $other "lengthsizer:resim:peaking   a reason\nlengthsizer:resim:carrier\n"
+    write_file $other "lengthsizer:cell:peaking   a reason\nlengthsizer:cell:carrier\n"
     set both [list [dict create stage carrier pass 0] [dict create stage peaking pass 0]]
     list [lindex [::lengthsizer::characterise::listed_verdict $rows $listed] 0] \
         [lindex [::lengthsizer::characterise::listed_verdict $both $listed] 0] \

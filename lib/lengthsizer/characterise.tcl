@@ -245,14 +245,14 @@ proc ::lengthsizer::characterise::stage_netlists {folders} {
 
 # The stage bench at each locked corner on each netlist of PATHS ({kind
 # {stage path ...} ...}), as {stage {corner {kind figures}}}
-# Stages whose re-simulation misses are listed in the pending file
-# (a row lengthsizer:resim:STAGE), and the verdict line of a run: misses of
-# listed stages are printed and pass, any other miss fails
+# Stages whose cell row still stands in the pending file (a row
+# lengthsizer:cell:STAGE), and the verdict line of a run: misses of listed
+# stages are printed and pass, any other miss fails
 proc ::lengthsizer::characterise::listed_stages {path} {
     set text [::lengthsizer::slurp $path "pending list"]
     set stages {}
     foreach line [split $text \n] {
-        if {[regexp {^lengthsizer:resim:(\w+)\s+\S} $line -> stage]} {
+        if {[regexp {^lengthsizer:cell:(\w+)\s+\S} $line -> stage]} {
             lappend stages $stage
         }
     }
@@ -283,7 +283,7 @@ proc ::lengthsizer::characterise::listed_verdict {rows pending} {
     if {[llength $unlisted] > 0} {
         return [list 0 "not listed in $pending: [join $unlisted {, }]"]
     }
-    list 1 "listed in $pending as lengthsizer:resim rows: [join $missed {, }]"
+    list 1 "listed in $pending by their cell rows: [join $missed {, }]"
 }
 
 proc ::lengthsizer::characterise::stage_compare {sizes tables paths folder} {

@@ -43,16 +43,16 @@ of the cascode would see more than vce_ce_max from collector to emitter.
 
 The cells are divider, carrier, peaking, trap, tl1, tl2, tl3,
 carrier_inverter, bias_dac and dpa, each with its schematic and symbol in
-xschem/ and a rendering in doc/schematics/. Only the divider has a
-layout.
+xschem/ and a rendering in doc/schematics/. The divider, the carrier
+and the peaking stage have layouts (note Layout).
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | sizes spec/ka_dpa.tcl into build/ka_dpa/sizes.tcl, writes and netlists every cell's schematic, writes the benches, runs the divider proof and `lengthsizer check`, draws and extracts the divider's layout, and runs the checks below |
+| `make` | sizes spec/ka_dpa.tcl into build/ka_dpa/sizes.tcl, writes and netlists every cell's schematic, writes the benches, runs the divider proof and `lengthsizer check`, draws and extracts the layouts of the divider and both stages, and runs the checks below |
 | `make test` | runs the tcltest suites in tests/ and ends with "tests: N passed, N failed" |
-| `make views` | copies every rebuilt schematic, symbol and bench over the committed ones in xschem/ and benches/, renders each schematic to doc/schematics/NAME.svg with xschem, headless, and, after `signoff run`, draws the Doherty action at tt from signoff's dpa_pwr log into doc/views/doherty_action_tt.png with gnuplot |
+| `make views` | copies every rebuilt schematic, symbol and bench over the committed ones in xschem/ and benches/, renders each schematic to doc/schematics/NAME.svg with xschem, headless, and, after `signoff run`, draws the Doherty action at tt from signoff's dpa_pwr log into doc/views/doherty_action_tt.png with gnuplot, and renders each drawn stage to doc/views/NAME_floorplan.png with KLayout, headless |
 
 `make` and `make test` do their own set-up on a fresh machine
 (tests/setup.sh installs tcllib and patch from Debian where they are
@@ -60,7 +60,8 @@ missing, and makes ~/.xschem). The benches that `make views` copies are
 divider_sp, carrier_ac, peaking_ac, dpa_sp, dpa_bias and dpa_pwr. `make
 cells` builds every view without the checks, and with them the trim table
 that dpa_pwr holds; `make -B cells -o build/ka_dpa/trim.csv` rebuilds them
-and keeps the table, as the planted faults' builds do.
+and keeps the table. The planted faults' builds remake only what their
+patch touches, with the same `-o build/ka_dpa/trim.csv`.
 
 The checks that `make` runs fail the build when they are not met. keepout
 is a stretch report (`--stretch`), so an excess over the box is printed and
@@ -71,15 +72,21 @@ does not fail the build.
 | proof | the tool's S-parameters of the divider against an ngspice .sp run of the emitted netlist, every entry within 0.01 |
 | check | every line section and whole line in ngspice within 3 degrees of its length and below -25 dB s11 at f0, the trap's notch within 2 % of 3 f0, and each stage bench on xschem's netlist against the input impedance of the sizing, within 0.25 ohm real and 0.5 ohm imaginary |
 | keepout | the keep-out of every spiral in sizes.tcl, counted NAME.copies times, summed against 660 x 360 um with its margin |
-| spiral_check | L of each drawn spiral, measured from TopMetal2, within 2 % of the sized value by the tool's expression and within 8 % by the current-sheet expression |
-| estimates | the drawn RF wires and the extracted node capacitances against the estimates the sizing used |
+| spiral_check | L of each drawn spiral of the divider and both stages, measured from TopMetal2, within 2 % of the sized value by the tool's expression and within 8 % by the current-sheet expression |
+| tap_ring | one closed ring of ptap contacts around every HBT of each stage, no gap wider than the 12 um of rule LU.d1, on the net gnd |
+| estimates | the divider's drawn RF wires and extracted node capacitances against the estimates the sizing used (the stage sizing holds no such estimates yet) |
 | stages | both stage benches on xschem's netlists at the same eleven runs as characterise, a report with no limits of its own that fails only when a run fails |
+| stage-compare | each stage bench at the three locked corners on the extracted and the wired stage beside xschem's: input impedance within 10 % and gain within 1 dB |
+| stage-stability | each stage bench from 1 to 80 GHz, bias on and off, on xschem's and the wired stage: K above 1 and abs(delta) below 1 |
 | characterise | every divider row of signoff/dpa.limits.toml at the three corners and at each model library's two extremes, on the schematic, the extracted netlist, and the extracted netlist with its RF wires put back as series L and R |
 | trim | the peaking code search of each locked corner on xschem's netlist of dpa, coarse then fine, at most seven staircases a corner scored over the usable drive, then the chosen code once at the corner's own temperature and supplies, into build/ka_dpa/trim.csv and the datasheet's table build/ka_dpa/trim_table.md; it fails when a staircase fails its settling or line check or has no usable part |
 | dpa | dpa_sp, at the carrier's code and the trimmed peaking code of build/ka_dpa/trim.csv (the library runs take tt's row), and dpa_bias on xschem's netlist of dpa at the same eleven runs, against the rows gain, s11, k_band, delta_band, k_wide, delta_wide and bias_mismatch (nominal) of signoff/dpa.limits.toml and five own rows: split imbalance of the stage inputs at most 0.5 dB, lv drains at most 1 uV above vdd_lv, DAC saturation margin at least 0.2 V, CE current with en low at most 1 uA, and dpa_sp's gain at tt against the first step of the trim table's own staircase at tt within 0.3 dB |
 
-signoff runs dpa_pwr at the locked corners and in its mismatch samples, so
-`make` does not run it again. `make power-corners` searches and runs
+stage-compare and stage-stability pass a stage whose rows miss only
+while signoff/pending still lists its cell (lengthsizer:cell:carrier or
+lengthsizer:cell:peaking), and print its misses. signoff runs dpa_pwr at
+the locked corners and in its mismatch samples, so `make` does not run it
+again. `make power-corners` searches and runs
 dpa_pwr at all eleven runs, with the steps up to 8 dBm in every staircase,
 outside `make`.
 
@@ -93,6 +100,8 @@ The command itself is `bin/lengthsizer`:
     tclsh bin/lengthsizer check build/ka_dpa/sizes.tcl build/xschem
     tclsh bin/lengthsizer characterise build/ka_dpa/sizes.tcl NETLIST signoff/dpa.limits.toml
     tclsh bin/lengthsizer stages build/ka_dpa/sizes.tcl build/xschem signoff/dpa.limits.toml
+    tclsh bin/lengthsizer stage-compare build/ka_dpa/sizes.tcl build/xschem build/extracted signoff/dpa.limits.toml -wired build/extracted -pending signoff/pending
+    tclsh bin/lengthsizer stage-stability build/ka_dpa/sizes.tcl build/xschem build/extracted signoff/dpa.limits.toml -pending signoff/pending
     tclsh bin/lengthsizer dpa build/ka_dpa/sizes.tcl build/xschem/dpa.spice signoff/dpa.limits.toml build/ka_dpa/trim.csv
     tclsh bin/lengthsizer trim build/ka_dpa/sizes.tcl build/xschem/dpa.spice signoff/dpa.limits.toml -csv build/ka_dpa/trim.csv
     tclsh bin/lengthsizer power build/ka_dpa/sizes.tcl build/xschem/dpa.spice signoff/dpa.limits.toml build/ka_dpa/trim.csv

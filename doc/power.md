@@ -450,29 +450,34 @@ on the slow side (design review row 61).
 ## Faults
 
 Two planted faults guard the power rows, each a patch in tests/faults/
-that signoff applies to a copy of the project and its build, rebuilt with
-`make -B cells -o build/ka_dpa/trim.csv` so that the clean build's trim
-table stands (design review finding 23). signoff's fault run of
-2026-12-20 on commit 9107018, read over the usable drive:
+that signoff applies to a copy of the project and its build. Their builds
+remake the sizes, schematics, netlists and benches with
+`make -B sizes schematics netlists benches -o build/ka_dpa/trim.csv`, so
+that the clean build's trim table stands (design review finding 23) and
+the drawn cells, which these faults leave alone, are not drawn again.
+signoff's fault run of 2026-12-21 on commit 05b66f6:
 
 | fault | patch | row it must fail | tt | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| bias_codes_swapped | the carrier and peaking code buses swapped where dpa meets bias_dac | pae_bo5 | 14.05 %, gain of the first step 2.26 dB against 11.45 dB | no figure: the first step moved 0.088 dB | 10.65 %, gain of the first step 10.81 dB against 15.44 dB |
+| bias_codes_swapped | the carrier and peaking code buses swapped where dpa meets bias_dac | gain | 4.35 dB | -26.88 dB | 10.16 dB |
 | peaking_fingers_halved | the peaking cell drawn with Nx 1 CE and Nx 4 CB devices, the sizing unchanged | psat | 15.32 dBm | 15.55 dBm | 14.52 dBm |
 
-Neither is caught. Both rows fail without the fault too, because the PA
-has no layout, so signoff reports that the fault can catch nothing; and
-the figures show that neither fault would fail its row on the schematic
-either. With the buses swapped, the carrier sits near cut-off on the
-peaking code and the peaking stage on code 10; where a figure comes, the
-PAE at back-off stays above the row, at fast_cold by 0.65 points, and the
-small-signal gain falls by 4.6 to 9.2 dB, which the gain row would catch.
+With the buses swapped, the carrier sits near cut-off on the peaking code
+and the peaking stage on code 10, and the small-signal gain falls far below
+the gain row's 6 dB at two of the three corners, which signoff catches on
+the schematic. Until commit 05b66f6 the fault named pae_bo5, which it
+missed: the PAE at back-off stayed above the row, at fast_cold by 0.65
+points (signoff's fault run of 2026-12-20 on commit 9107018), and the gain
+row is the one that the swap breaks. Its run is also one dpa_sp run a
+corner rather than three staircases (design review row 66).
+
 With half the peaking fingers, Psat over the usable drive moves by less
-than 0.5 dB at every corner, because the crossing is the carrier CB
-device's and the carrier sets the usable drive. Both stand on
-signoff/pending as dpa:faults:bias_codes_swapped and
-dpa:faults:peaking_fingers_halved (design review rows 44 and 45); the
-design is not weakened to catch them.
+than 0.5 dB at every corner (figures of signoff's fault run of 2026-12-20
+on commit 9107018), because the crossing is the carrier CB device's and
+the carrier sets the usable drive. psat fails without the fault too,
+because the PA has no layout, so signoff reports that the fault can catch
+nothing. It stands on signoff/pending as dpa:faults:peaking_fingers_halved
+(design review row 45); the design is not weakened to catch it.
 
 ## Budget
 
