@@ -955,17 +955,40 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
      - high
      - Not fixed in this release step; both stages stay on signoff/pending
        with their figures. The emitter straps were moved beside the
-       devices, which took the bias node from 51 to 42 fF. Two fixes
-       remain: the stage sizing takes the extracted node capacitances back
-       as layout estimates, as the divider's sizing does, and holds them
-       with the estimates check; and the carrier gets damping at high
-       frequency against its CB's collector-emitter capacitance. A series
-       resistance of 2 to 10 ohm at each CB base did not do it (K stayed
-       below 1 at tt and fast_cold in the wired run). A probe with the CB
-       bases fed through the follower's output resistance (V_T over its
-       2.25 mA, 11.5 ohm) instead of the bench's ideal source gave the
-       schematic carrier K 0.63 at 11 GHz at fast_cold, another sign of
-       the same small margin.
+       devices, which took the bias node from 51 to 42 fF.
+       A study on a copy (2026-12-21, two attempts, not adopted) gave the
+       stage sizing layout estimates of each node's capacitance to gnd, as
+       the divider's sizing has, in its own bench and input network but
+       not in the schematic: attempt A at in, x, bias, out and cb, attempt
+       B also 12.9 fF at each middle node. Against the sizing's own model
+       (the schematic with the estimates) the re-extracted stages then came
+       within 6 to 20 % and 0.3 dB (carrier) and 1.2 to 1.7 % and 0.9 dB
+       (peaking, attempt B), and a PA with the extracted stages in
+       place of xschem's met gain at slow_hot (7.75 dB against 4.89 dB
+       with today's stages) and took its trimmed Psat at tt from 15.12 to
+       17.43 dBm. But the schematic, which the PA's own checks, the trim
+       table and signoff's rows read, then carries stages tuned for 40 to
+       65 fF it lacks: its stage inputs fall to about 9.6 ohm, and the
+       trim search's PAE at back-off drops 2 to 4 points (fast_cold
+       12.96 % at its own conditions against 16.64 %). The fix needs the
+       PA's benches to read the stages with the same estimates, and a
+       reference for stage-compare that carries them.
+       The carrier also needs damping at high frequency against its CB's
+       collector-emitter capacitance. A series resistance of 2 to 10 ohm
+       at each CB base did not do it, nor 1 to 6 ohm between each unit's
+       CE collectors and its CB emitter (K stayed below 1 at tt and
+       fast_cold in the wired run). A damper of 50 ohm in series with
+       50 fF from out to gnd, added to the extracted carrier, gave K 5.11,
+       6.23 and 3.89 (tt, slow_hot, fast_cold, least near 15 GHz), at
+       1.5 dB of gain at f0 (10.22 against 11.76 dB at tt) before L2 takes
+       its capacitance back; it is the candidate for the carrier. A probe
+       with the CB bases fed through
+       the follower's output resistance (V_T over its 2.25 mA, 11.5 ohm)
+       instead of the bench's ideal source gave the schematic carrier K
+       0.63 at 11 GHz at fast_cold, another sign of the same small
+       margin. Today's drawn stages in place of xschem's in the PA miss
+       gain at slow_hot (4.89 dB against 6 dB) and the split imbalance
+       (0.90 dB against 0.5 dB) in the same study.
      - build/characterise/stage_compare.txt and stage_stability.txt in
        `make`, which pass only while signoff/pending lists the stage;
        tests/stagerun.test.
@@ -982,20 +1005,26 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
        the lines, whose one-turn coils are 10 um wide, agree within 0.4 %.
      - spiral_check in `make`; tests/stage.test stage-6.3.
    * - 66
-     - A fault that names a row its fault does not break, and fault builds that draw every cell
+     - Faults that name rows they do not break, and fault builds that draw every cell
      - bias_codes_swapped named pae_bo5, which its patch left above the row
        (10.65 % at fast_cold, signoff's fault run of 2026-12-20 on commit
-       9107018), while its gain fell by 4.6 to 9.2 dB; and each of its
-       three staircases at three corners cost CI about 5 minutes of the
-       faults check. With the stages drawn, `make -B cells` in each fault's
-       copy would also draw and extract both stages.
-     - medium
-     - The fault names the gain row, and signoff's fault run of 2026-12-21
-       on commit 05b66f6 caught it on the schematic (4.35 dB at tt and
-       -26.88 dB at slow_hot against 6 dB). The faults that touch only the
-       sizing or the schematics remake the sizes, schematics, netlists and
-       benches, and divider_cap_halved also the divider's extraction, so no
-       fault draws a cell it does not change.
+       9107018), while its gain fell by 4.6 to 9.2 dB; peaking_fingers_halved
+       named psat, which moved by less than 0.5 dB. Each of their staircases
+       at three corners cost CI minutes of the faults check, and
+       .ci/run on 2 cores on commit c2aee21 (2026-12-21) took 3568 s, of
+       which the faults check was about 20 minutes, nearly all of it
+       peaking_fingers_halved's psat. With the stages drawn, `make -B
+       cells` in each fault's copy would also draw and extract both stages.
+     - high
+     - bias_codes_swapped names the gain row, and signoff's fault run of
+       2026-12-21 on commit 05b66f6 caught it on the schematic (4.35 dB at
+       tt and -26.88 dB at slow_hot against 6 dB). peaking_fingers_halved
+       names s11: with half the fingers the PA's input match is -8.54 dB at
+       tt and -7.70 dB at fast_cold against -10 dB (own corner run of
+       dpa_sp on a patched copy, 2026-12-21). The faults that touch only
+       the sizing or the schematics remake the sizes, schematics, netlists
+       and benches, and divider_cap_halved also the divider's extraction,
+       so no fault draws a cell it does not change.
      - signoff's faults check; .ci/run on 2 cores and its printed run time.
    * - 67
      - One middle node and one CB decoupling cap for all units cannot be drawn unit by unit

@@ -129,7 +129,9 @@ cuts under Metal1, and its bottom side lies in the ground bus.
 | peaking | 1502 | 511.79 | 0.39 | 30 |
 
 By hand, the carrier's ring of 134.64 x 34.04 um on its outer edge has a
-centre line of 2 x (134.64 + 34.04) - 4 x 0.6 = 334.96 um. The planted
+centre line of 2 x (134.64 + 34.04) - 4 x 0.6 = 334.96 um, and Magic cuts
+psc at a pitch of 0.34 um (0.16 um cuts 0.18 um apart), which gives
+334.96 / 0.34 = 985 contacts against the 980 the check counts, 0.5 % fewer. The planted
 fault tap_ring_broken cuts 15 um from the top side of the carrier's ring,
 and `make tap_ring` then fails with a gap of 15.2 um.
 
@@ -157,8 +159,9 @@ None of these rows is met. The stage input is L1 resonating the CE bases'
 capacitance, about 170 fF on the carrier, and the extraction adds 42 fF at
 the bias node, 10 fF at x and 7 fF at in. With those capacitors taken out
 of the extracted carrier, its input comes back within 6 % and its gain
-within 0.7 dB. The sizing does not take the wiring back yet (design review
-row 64). The gain of the peaking stage is its small-signal gain in class C.
+within 0.7 dB. The sizing does not take the wiring back yet. A study that
+gave the stage sizing layout estimates of these capacitances, and why it
+was not adopted, is design review row 64. The gain of the peaking stage is its small-signal gain in class C.
 
 | stage | corner | least K, schematic | least K, wired | at, GHz | greatest abs(delta), wired |
 |---|---|---|---|---|---|

@@ -449,35 +449,35 @@ on the slow side (design review row 61).
 
 ## Faults
 
-Two planted faults guard the power rows, each a patch in tests/faults/
+Two planted faults guard the power stages, each a patch in tests/faults/
 that signoff applies to a copy of the project and its build. Their builds
 remake the sizes, schematics, netlists and benches with
 `make -B sizes schematics netlists benches -o build/ka_dpa/trim.csv`, so
 that the clean build's trim table stands (design review finding 23) and
 the drawn cells, which these faults leave alone, are not drawn again.
-signoff's fault run of 2026-12-21 on commit 05b66f6:
 
 | fault | patch | row it must fail | tt | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| bias_codes_swapped | the carrier and peaking code buses swapped where dpa meets bias_dac | gain | 4.35 dB | -26.88 dB | 10.16 dB |
-| peaking_fingers_halved | the peaking cell drawn with Nx 1 CE and Nx 4 CB devices, the sizing unchanged | psat | 15.32 dBm | 15.55 dBm | 14.52 dBm |
+| bias_codes_swapped | the carrier and peaking code buses swapped where dpa meets bias_dac | gain, at least 6 dB | 4.35 dB | -26.88 dB | 10.16 dB |
+| peaking_fingers_halved | the peaking cell drawn with Nx 1 CE and Nx 4 CB devices, the sizing unchanged | s11, at most -10 dB | -8.54 dB | -10.16 dB | -7.70 dB |
 
+The gain figures are signoff's fault run of 2026-12-21 on commit 05b66f6,
+the s11 figures the own corner run of dpa_sp on a copy with the patch
+applied (`make build/characterise/dpa.txt`, 2026-12-21), where the split
+imbalance of the stage inputs also rose to 2.0 to 3.7 dB against 0.5 dB.
 With the buses swapped, the carrier sits near cut-off on the peaking code
-and the peaking stage on code 10, and the small-signal gain falls far below
-the gain row's 6 dB at two of the three corners, which signoff catches on
-the schematic. Until commit 05b66f6 the fault named pae_bo5, which it
-missed: the PAE at back-off stayed above the row, at fast_cold by 0.65
-points (signoff's fault run of 2026-12-20 on commit 9107018), and the gain
-row is the one that the swap breaks. Its run is also one dpa_sp run a
-corner rather than three staircases (design review row 66).
+and the peaking stage on code 10, and the small-signal gain falls below the
+row. With half the peaking fingers, the peaking stage's input moves far
+from Z_peaking and the divider no longer matches. Both are caught on the
+schematic (design review row 66).
 
-With half the peaking fingers, Psat over the usable drive moves by less
-than 0.5 dB at every corner (figures of signoff's fault run of 2026-12-20
-on commit 9107018), because the crossing is the carrier CB device's and
-the carrier sets the usable drive. psat fails without the fault too,
-because the PA has no layout, so signoff reports that the fault can catch
-nothing. It stands on signoff/pending as dpa:faults:peaking_fingers_halved
-(design review row 45); the design is not weakened to catch it.
+Until commit c2aee21 the two faults named the power rows pae_bo5 and psat,
+which neither broke: the PAE at back-off stayed above the row, at
+fast_cold by 0.65 points, and Psat over the usable drive moved by less
+than 0.5 dB at every corner with half the peaking fingers, because the
+crossing is the carrier CB device's and the carrier sets the usable drive
+(signoff's fault run of 2026-12-20 on commit 9107018). Each run of those
+rows also cost CI three staircases at three corners.
 
 ## Budget
 
@@ -486,7 +486,7 @@ nothing. It stands on signoff/pending as dpa:faults:peaking_fingers_halved
 | one `signoff sim signoff/dpa.toml dpa_pwr --corner tt --schematic --samples 0` | 268.6 CPU-seconds (4.5 CPU-minutes) and 270 s of wall time on one core, on the design before the Doherty repair (2026-12-20): three search staircases (codes 1 to 3) and two measuring ones, 18.7 ns each, the search staircase of the chosen code standing in at 26.5 GHz; 2.9 CPU-seconds a simulated ns |
 | `make` | 9 min 3 s of wall time and 30 min 33 s of CPU on the 8 cores of this machine (2026-12-20, commit a34e7fc), of which the trim search is 22 staircases of 23.7 ns, 20.7 ns since commit 9107018; `make` runs no dpa_pwr |
 | `signoff run signoff/dpa.toml` | 19 min 5 s of wall time and 68 min 41 s of CPU on 8 cores (2026-12-20, commit a34e7fc, while `make test` shared the cores for its first minutes), of which the spec check took 456 s and the faults check 687 s; 24 min 37 s on six cores beside CI on commit 9107018 |
-| .ci/run on 2 cores | 3345 s (55.8 minutes) on a clean clone of commit 9107018 with taskset -c 0,1 and an empty HOME (2026-12-20), while signoff ran on the other six cores for its first 25 minutes: `make test` about 215 s, `make` about 1080 s (the trim search 875 s), signoff's spec check 1179 s and its faults check 938 s. The same design with the -10 dBm step took 3387 s on commit a34e7fc and 3633 s on commit b29126d (design review row 63). The budget is 60 minutes |
+| .ci/run on 2 cores | 3345 s (55.8 minutes) on a clean clone of commit 9107018 with taskset -c 0,1 and an empty HOME (2026-12-20), while signoff ran on the other six cores for its first 25 minutes: `make test` about 215 s, `make` about 1080 s (the trim search 875 s), signoff's spec check 1179 s and its faults check 938 s. The same design with the -10 dBm step took 3387 s on commit a34e7fc and 3633 s on commit b29126d (design review row 63). With both stages drawn, extracted and re-simulated, commit c2aee21 took 3568 s (2026-12-21, while studies ran on four of the other cores): `make test` about 230 s, `make` about 830 s, signoff's spec check 1387 s and its faults check about 20 minutes, nearly all of it peaking_fingers_halved's psat, which then named s11 instead (design review row 66). The budget is 60 minutes |
 
 The plan's figure for one run is 5 CPU-minutes on the extracted netlist.
 No extracted netlist of the PA exists yet, so that figure is not measured,
