@@ -486,7 +486,7 @@ rows also cost CI three staircases at three corners.
 | one `signoff sim signoff/dpa.toml dpa_pwr --corner tt --schematic --samples 0` | 268.6 CPU-seconds (4.5 CPU-minutes) and 270 s of wall time on one core, on the design before the Doherty repair (2026-12-20): three search staircases (codes 1 to 3) and two measuring ones, 18.7 ns each, the search staircase of the chosen code standing in at 26.5 GHz; 2.9 CPU-seconds a simulated ns |
 | `make` | 9 min 3 s of wall time and 30 min 33 s of CPU on the 8 cores of this machine (2026-12-20, commit a34e7fc), of which the trim search is 22 staircases of 23.7 ns, 20.7 ns since commit 9107018; `make` runs no dpa_pwr |
 | `signoff run signoff/dpa.toml` | 19 min 5 s of wall time and 68 min 41 s of CPU on 8 cores (2026-12-20, commit a34e7fc, while `make test` shared the cores for its first minutes), of which the spec check took 456 s and the faults check 687 s; 24 min 37 s on six cores beside CI on commit 9107018 |
-| .ci/run on 2 cores | 3345 s (55.8 minutes) on a clean clone of commit 9107018 with taskset -c 0,1 and an empty HOME (2026-12-20), while signoff ran on the other six cores for its first 25 minutes: `make test` about 215 s, `make` about 1080 s (the trim search 875 s), signoff's spec check 1179 s and its faults check 938 s. The same design with the -10 dBm step took 3387 s on commit a34e7fc and 3633 s on commit b29126d (design review row 63). With both stages drawn, extracted and re-simulated, commit c2aee21 took 3568 s (2026-12-21, while studies ran on four of the other cores): `make test` about 230 s, `make` about 830 s, signoff's spec check 1387 s and its faults check about 20 minutes, nearly all of it peaking_fingers_halved's psat, which then named s11 instead (design review row 66). The budget is 60 minutes |
+| .ci/run on 2 cores | 3345 s (55.8 minutes) on a clean clone of commit 9107018 with taskset -c 0,1 and an empty HOME (2026-12-20), while signoff ran on the other six cores for its first 25 minutes: `make test` about 215 s, `make` about 1080 s (the trim search 875 s), signoff's spec check 1179 s and its faults check 938 s. The same design with the -10 dBm step took 3387 s on commit a34e7fc and 3633 s on commit b29126d (design review row 63). With both stages drawn, extracted and re-simulated, commit c2aee21 took 3568 s (2026-12-21, while studies ran on four of the other cores): `make test` about 230 s, `make` about 830 s, signoff's spec check 1387 s and its faults check about 20 minutes, nearly all of it peaking_fingers_halved's psat, which then named s11 instead (design review row 66). Commit 1b49d38 took 3194 s (53.2 minutes, 2026-12-21, the other cores idle): `make test` about 290 s, `make` 1324 s (its trim search 18.7 minutes against 11.5 on commit c2aee21, the same search), signoff's spec check 1515 s and its faults check 56 s. The budget is 60 minutes |
 
 The plan's figure for one run is 5 CPU-minutes on the extracted netlist.
 No extracted netlist of the PA exists yet, so that figure is not measured,

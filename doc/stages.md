@@ -108,18 +108,23 @@ row 34).
 
 | element | device | between | carrier | peaking |
 |---|---|---|---|---|
-| Cin | cap_cmim | in, gnd | 11.715 x 11.715 um, 207.7 fF | 11.405 x 11.405 um, 196.9 fF |
-| L1 | inductor2 | in, x | w 2 um, s 2.1 um, d 31.71 um, 2 turns, 300.5 pH | w 2 um, s 2.1 um, d 91.44 um, one turn, 270.8 pH |
+| Cin | cap_cmim | in, gnd | 11.715 x 11.715 um, 207.7 fF | 11.62 x 11.62 um, 204.4 fF |
+| L1 | inductor2 | in, x | w 2 um, s 2.1 um, d 31.71 um, 2 turns, 300.5 pH | w 2 um, s 2.1 um, d 28.67 um, 2 turns, 270.8 pH |
 | R1 | rppd | x, bias | w 17.5 um, l 0.51 um, 11.57 ohm | w 20 um, l 0.5 um, 10.00 ohm |
 | C1 | cap_cmim | x, bias | 26.25 x 26.25 um, 1.038 pF | 28.25 x 28.25 um, 1.202 pF |
-| QCE1a to QCEnd | npn13G2 | c mid, b bias, e gnd | Nx 2, four a unit, 12 | Nx 2, four a unit, 24 |
-| QCB1 to QCBn | npn13G2 | c out, b cb, e mid | Nx 8, n = 3 | Nx 8, n = 6 |
-| C2 | cap_cmim | cb, gnd | 36.46 x 36.46 um, 2.00 pF | 36.46 x 36.46 um, 2.00 pF |
+| QCEka to QCEkd | npn13G2 | c midk, b bias, e gnd | Nx 2, four a unit, 12 | Nx 2, four a unit, 24 |
+| QCBk | npn13G2 | c out, b cb, e midk | Nx 8, n = 3 | Nx 8, n = 6 |
+| CCBk | cap_cmim | cb, gnd | 21.03 x 21.03 um, 0.667 pF a unit | 14.855 x 14.855 um, 0.333 pF a unit |
 | L2 | inductor2 | out, vcc | w 6 um, s 2.1 um, d 68.31 um, 2 turns, 603.3 pH | w 3 um, s 2.1 um, d 37.79 um, 2 turns, 345.3 pH |
 | C3 | cap_cmim | vcc, gnd | 36.46 x 36.46 um, 2.00 pF | 36.46 x 36.46 um, 2.00 pF |
 | DC block, in dpa and the bench | cap_cmim | branch port, in | 36.46 x 36.46 um, 2.00 pF | 36.46 x 36.46 um, 2.00 pF |
 
-The sizes are those of build/ka_dpa/sizes.tcl from `make` of 2026-12-20.
+The sizes are those of build/ka_dpa/sizes.tcl from `make` of 2026-12-21.
+Unit k has its own middle node midk and its own share of the CB base
+decoupling beside its CB device, as the layout draws them (note Layout,
+design review row 67). Peaking L1 became two turns when the stage sizing
+began to refuse coils whose current-sheet recomputation parts from the
+tool's expression (design review row 65).
 
 The stabiliser has omega R1 C1 = 2. It then adds R1/5 of resistance at f0
 and nearly all of R1 far below f0, where the cascode's gain would otherwise
@@ -146,9 +151,11 @@ to 160 um would leave the keep-out budget no room. A stage spiral keeps its
 width and turns once they are chosen, so that the bench loop settles, and
 chooses them again when L moves more than 25 % from the value they were
 chosen for. Without that, the peaking L1 kept the single turn chosen for
-its first guess (the project's Design review, row 38). At code 6 the
-peaking L1 comes to 270.8 pH, within 25 % of the 225.2 pH it was chosen
-for, so it keeps one turn and is drawn 95.44 um across.
+its first guess (the project's Design review, row 38). A coil whose
+current-sheet expression parts from the tool's by more than 4 % is never
+chosen, because the layout's spiral check recomputes it that way within
+8 %; the peaking L1 of 270.8 pH, one turn 95.44 um across until
+2026-12-21, is now two turns 40.9 um across (design review row 65).
 
 ### Stage bench
 
@@ -222,18 +229,18 @@ limits of its own, because no specification row belongs to a stage alone.
 | run | carrier input, ohm | carrier s21, dB | carrier Iq, mA | peaking input, ohm | peaking Cout, fF |
 |---|---|---|---|---|---|
 | tt | 24.86 - j0.07 | 14.42 | 3.060 | 25.00 - j0.00 | 101.6 |
-| slow_hot | 32.57 - j6.20 | 11.17 | 3.060 | 32.19 - j0.73 | 111.9 |
-| fast_cold | 16.42 - j0.08 | 18.12 | 3.060 | 20.81 - j2.16 | 91.3 |
-| cap_wcs | 25.66 - j1.26 | 14.52 | 3.060 | 25.69 - j1.19 | 101.6 |
-| cap_bcs | 24.02 + j0.72 | 14.28 | 3.060 | 24.24 + j0.85 | 101.6 |
-| res_wcs | 24.62 + j0.03 | 14.45 | 3.060 | 24.80 + j0.08 | 101.6 |
-| res_bcs | 25.14 - j0.18 | 14.39 | 3.060 | 25.24 - j0.08 | 101.6 |
-| hbt_wcs | 31.97 - j0.33 | 12.97 | 3.060 | 31.48 + j2.75 | 109.9 |
-| hbt_bcs | 18.17 - j1.79 | 15.78 | 3.060 | 19.59 - j3.76 | 93.1 |
+| slow_hot | 32.57 - j6.20 | 11.17 | 3.060 | 32.43 - j0.93 | 111.9 |
+| fast_cold | 16.42 - j0.08 | 18.12 | 3.060 | 20.70 - j2.17 | 91.3 |
+| cap_wcs | 25.66 - j1.26 | 14.52 | 3.060 | 25.73 - j1.27 | 101.6 |
+| cap_bcs | 24.02 + j0.72 | 14.28 | 3.060 | 24.19 + j0.90 | 101.6 |
+| res_wcs | 24.62 + j0.03 | 14.45 | 3.060 | 24.79 + j0.09 | 101.6 |
+| res_bcs | 25.14 - j0.18 | 14.39 | 3.060 | 25.24 - j0.09 | 101.6 |
+| hbt_wcs | 31.97 - j0.33 | 12.97 | 3.060 | 31.84 + j2.59 | 109.9 |
+| hbt_bcs | 18.17 - j1.79 | 15.78 | 3.060 | 19.35 - j3.70 | 93.1 |
 | mos_ss, mos_ff | as tt | as tt | as tt | as tt | as tt |
 
 The figures are those of build/characterise/stages.txt from `make` of
-2026-12-20. The carrier's gain falls to 11.17 dB at slow_hot, where the HBT
+2026-12-21 on commit 05b66f6. The carrier's gain falls to 11.17 dB at slow_hot, where the HBT
 library and the temperature both slow the device. By hand, the L-section
 raises the 7 ohm at the bases by about 25/7, so a change of the device's
 real part shows about 3.6 times larger at the input than at the bases. The
