@@ -1025,8 +1025,9 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
        the sizing or the schematics remake the sizes, schematics, netlists
        and benches, and divider_cap_halved also the divider's extraction,
        so no fault draws a cell it does not change. .ci/run on 2 cores on
-       commit 1b49d38 then took 3194 s with a faults check of 56 s, all
-       four planted faults but stabiliser_removed caught. The same trim
+       commit 1b49d38 then took 3194 s with a faults check of 56 s, which
+       caught four of the five planted faults, all but stabiliser_removed.
+       The same trim
        search took 18.7 minutes there against 11.5 minutes on commit
        c2aee21, so the machine's speed still moves CI by several minutes.
      - signoff's faults check; .ci/run on 2 cores and its printed run time.
