@@ -942,7 +942,7 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
        is L1 resonating the CE bases, about 170 fF on the carrier, and the
        extraction adds 42 fF at bias, 10 fF at x and 7 fF at in; with those
        three capacitors taken out of the extracted carrier its input comes
-       back within 6 % and its gain within 0.7 dB. `lengthsizer
+       back to 6.1 % and its gain to 0.7 dB. `lengthsizer
        stage-stability`: the wired carrier's least K is -5.75 at tt, 0.17
        at slow_hot and -8.30 at fast_cold, near 80 GHz; the extracted
        carrier without any lead already gives -0.28 at tt and -3.32 at

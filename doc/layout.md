@@ -158,7 +158,7 @@ Figures from `make` of 2026-12-21 on commit 05b66f6.
 None of these rows is met. The stage input is L1 resonating the CE bases'
 capacitance, about 170 fF on the carrier, and the extraction adds 42 fF at
 the bias node, 10 fF at x and 7 fF at in. With those capacitors taken out
-of the extracted carrier, its input comes back within 6 % and its gain
+of the extracted carrier, its input comes back to 6.1 % and its gain
 within 0.7 dB. The sizing does not take the wiring back yet. A study that
 gave the stage sizing layout estimates of these capacitances, and why it
 was not adopted, is design review row 64. The gain of the peaking stage is its small-signal gain in class C.
