@@ -39,7 +39,7 @@ IND keep-outs that the inductor2 PCell draws, 30 um around each coil.
   The caps' top plates are joined by a TopMetal1 bar (cb).
 - **Collector.** Each CB collector rises through a stack to a TopMetal2
   bus over the row, which ends at L2's pin.
-- **Ends.** L1, the stabiliser (R1 beside C1) and Cin stand at the left
+- **Ends.** L1, the stabiliser (R1 under C1) and Cin stand at the left
   end, L2 and the supply cap C3 at the right end. Both spirals stand above
   the row with their pins facing down, so no device lies inside their
   keep-outs. A lead changes layer below the pin box, because a two-turn
