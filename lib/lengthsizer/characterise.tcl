@@ -243,8 +243,6 @@ proc ::lengthsizer::characterise::stage_netlists {folders} {
     return $paths
 }
 
-# The stage bench at each locked corner on each netlist of PATHS ({kind
-# {stage path ...} ...}), as {stage {corner {kind figures}}}
 # Stages whose cell row still stands in the pending file (a row
 # lengthsizer:cell:STAGE), and the verdict line of a run: misses of listed
 # stages are printed and pass, any other miss fails
@@ -286,6 +284,8 @@ proc ::lengthsizer::characterise::listed_verdict {rows pending} {
     list 1 "listed in $pending by their cell rows: [join $missed {, }]"
 }
 
+# The stage bench at each locked corner on each netlist of PATHS ({kind
+# {stage path ...} ...}), as {stage {corner {kind figures}}}
 proc ::lengthsizer::characterise::stage_compare {sizes tables paths folder} {
     set results [dict create]
     foreach corner [stage_corners $sizes $tables] {
