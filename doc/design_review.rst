@@ -14,7 +14,7 @@ rows over the usable drive showed; row 58 is the first attempt of the
 Doherty repair, row 59 a failure of `make power-corners`, and rows 60 and
 61 the attempts of the Doherty repair that moved the CB base, and row 62
 a study of higher peaking codes on that design; row 63 is the CI budget.
-Rows 64 to 67 are what drawing and extracting the stages showed.
+Rows 64 to 68 are what drawing and extracting the stages showed.
 Each row keeps its failing case
 and the test or run that covers it. Where the part is not built yet, the
 row names the part that will carry the test, and the rule stands on
@@ -1048,3 +1048,10 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
        reads the first unit's middle node.
      - signoff's LVS of carrier and peaking; tests/xschem.test xschem-3.0
        and 3.3.
+   * - 68
+     - PA rows read as waiting only for a layout
+     - signoff/pending and the note Whole PA said so, while the drawn stages
+       in the PA miss gain, psat, pae_peak and pae_bo5.
+     - low
+     - The texts name these misses.
+     - signoff/pending.

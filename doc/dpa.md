@@ -6,8 +6,8 @@ blocks and the bias DAC that sets the quiescent current of both stages. Its
 schematic, xschem/dpa.sch, is hierarchical with one symbol for each cell
 (rendered in [doc/schematics/dpa.svg](schematics/dpa.svg)). Every cell is
 drawn left to right with wires, and its shunt elements hang down to ground
-symbols. No cell but the divider has a layout yet, so everything below is
-measured on xschem's netlist of the schematic.
+symbols. The divider and both stages have layouts, and the PA has none yet.
+Everything below is measured on xschem's netlist of the schematic.
 
 ## Signal path
 
@@ -343,8 +343,9 @@ lines.
 
 ## Not done yet
 
-- No cell but the divider has a layout, so every dpa row that the two
-  benches print stands on signoff/pending with its schematic figure.
+- The PA has no layout. With the drawn stages in place of xschem's, it
+  misses gain at slow_hot and psat, pae_peak and pae_bo5 at the top of the
+  band. Every dpa row therefore stays on signoff/pending.
 - dpa_bias runs at the tool's first peaking code 6, not at the trimmed
   one; dpa_sp runs at the trimmed code.
 - The trap's reactance at f0 is not absorbed. The carrier sees

@@ -530,4 +530,6 @@ the figures checked again at every corner.
   run at 26.5 GHz. signoff's cross_pin_dbm gives the least of the band,
   0.72 dBm at tt against the table's 2.44 dBm, and -4.27 dBm at fast_cold
   against -4.15 dBm, so the datasheet must take signoff's figure.
-- The PA has no layout, so every power row stands on the schematic alone.
+- The PA has no layout. With the drawn stages in place of xschem's, it
+  misses gain at slow_hot and psat, pae_peak and pae_bo5 at the top of the
+  band. Every dpa row therefore stays on signoff/pending.
