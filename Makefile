@@ -12,7 +12,7 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
-.PHONY: all cells setup sizes schematics netlists trim benches proof layout extract checks keepout spiral_check estimates characterise tap_ring power-corners views renders action floorplans test clean
+.PHONY: all cells setup sizes schematics netlists trim benches proof layout extract checks keepout spiral_check estimates characterise tap_ring wide_space power-corners views renders action floorplans test clean
 
 all: setup cells proof checks
 
@@ -96,7 +96,7 @@ layout: keepout build/layout/divider.gds $(STAGES:%=build/layout/%.gds)
 
 extract: build/extracted/divider.spice $(STAGES:%=build/extracted/%.spice)
 
-checks: spiral_check estimates characterise tap_ring
+checks: spiral_check estimates characterise tap_ring wide_space
 
 keepout: $(SIZES) layout/keepout.py layout/spirals.py
 	$(PYTHON_EXE) layout/keepout.py --stretch $(SIZES)
@@ -157,6 +157,11 @@ $(STAGES:%=build/layout/%.gds): build/layout/%.gds: build/pcells/stages.stamp la
 tap_ring: $(STAGES:%=build/layout/%.gds) layout/tap_ring.py
 	$(PYTHON_EXE) layout/tap_ring.py build/layout/carrier.gds
 	$(PYTHON_EXE) layout/tap_ring.py build/layout/peaking.gds
+
+wide_space: build/layout/divider.gds $(STAGES:%=build/layout/%.gds) layout/wide_space.py
+	$(PYTHON_EXE) layout/wide_space.py build/layout/divider.gds
+	$(PYTHON_EXE) layout/wide_space.py build/layout/carrier.gds
+	$(PYTHON_EXE) layout/wide_space.py build/layout/peaking.gds
 
 spiral_check: build/layout/divider.gds $(STAGES:%=build/layout/%.gds)
 	$(PYTHON_EXE) layout/spiral_check.py $< $(SIZES) --key divider.l_shunt

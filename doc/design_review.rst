@@ -14,7 +14,8 @@ rows over the usable drive showed; row 58 is the first attempt of the
 Doherty repair, row 59 a failure of `make power-corners`, and rows 60 and
 61 the attempts of the Doherty repair that moved the CB base, and row 62
 a study of higher peaking codes on that design; row 63 is the CI budget.
-Rows 64 to 68 are what drawing and extracting the stages showed.
+Rows 64 to 68 are what drawing and extracting the stages showed, and row
+69 what a KLayout check of the drawn stages showed.
 Each row keeps its failing case
 and the test or run that covers it. Where the part is not built yet, the
 row names the part that will carry the test, and the rule stands on
@@ -1055,3 +1056,20 @@ of dpa_sp and dpa_bias on xschem's netlist of dpa at the eleven runs.
      - low
      - The texts name these misses.
      - signoff/pending.
+   * - 69
+     - Metal2 of the stages too close beside the HBTs' emitter bars
+     - The npn13G2 draws a Metal2 emitter bar 1.555 um wide, and the
+       Metal2 over the CE collectors began 0.23 um above it, over the
+       device's whole width: rule M2.e asks 0.24 um beside a line wider
+       than 0.39 um over a run of more than 1.0 um. That made 12 places in
+       the carrier and 24 in the peaking stage. signoff's drc passed both
+       cells, because the kit's deck reports nothing where both lines are
+       wide, and the Metal2 over the collectors is 0.48 um wide or more.
+     - high
+     - The Metal2 over the CE collectors begins 0.24 um above the emitter
+       bar. layout/wide_space.py holds the divider and both stages to
+       rules M1.e, M1.f, Mn.e and Mn.f with the kit's values, measured
+       unshielded, in `make`; it finds the 12 and 24 places in the
+       layouts of commit 8918428 and none in the new ones (`make
+       wide_space`, 2026-12-24).
+     - `make wide_space`; tests/widespace.test.

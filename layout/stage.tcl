@@ -100,6 +100,10 @@ set bias_bottom [expr {$y_ce - 2.85}]
 set bias_top [expr {$y_ce - 1.85}]
 set out_bottom [expr {$y_cb + 4.0}]
 set out_top [expr {$out_bottom + 6.0}]
+# Bottom of the Metal2 over the CE collectors. The npn13G2 draws a Metal2
+# emitter bar 1.555 um wide up to y_ce + 0.77, and rule M2.e asks 0.24 um
+# beside a line wider than 0.39 um over a run of more than 1.0 um.
+set mid_bottom [expr {$y_ce + 0.77 + 0.24}]
 
 # UNITS
 set ce_first 0
@@ -120,7 +124,7 @@ for {set k 0} {$k < $units} {incr k} {
         rect metal1 [expr {$x_ce - 0.5}] $bias_bottom [expr {$x_ce + $ce_span + 0.5}] [expr {$y_ce - 1.02}]
 
         # collector strip up to the middle plate
-        rect metal2 [expr {$x_ce - 0.925}] [expr {$y_ce + 1.0}] [expr {$x_ce + $ce_span + 0.925}] [expr {$y_ce + 1.48}]
+        rect metal2 [expr {$x_ce - 0.925}] $mid_bottom [expr {$x_ce + $ce_span + 0.925}] [expr {$y_ce + 1.48}]
         via 1 [expr {$x_ce - 0.925}] [expr {$y_ce + 1.02}] [expr {$x_ce + $ce_span + 0.925}] [expr {$y_ce + 1.46}]
 
         # emitter bar out into the gap beside the device and down to the
@@ -143,8 +147,8 @@ for {set k 0} {$k < $units} {incr k} {
     set ce_right [expr {$first + 3*$ce_pitch + $ce_span + 0.925}]
 
     # middle node: CE collectors to the CB emitter bar
-    rect metal2 $ce_left [expr {$y_ce + 1.0}] $ce_right [expr {$y_ce + 2.6}]
-    rect metal2 [expr {$x_cb - 0.925}] [expr {$y_ce + 1.0}] [expr {$x_cb + $cb_span + 0.925}] [expr {$y_cb + 0.77}]
+    rect metal2 $ce_left $mid_bottom $ce_right [expr {$y_ce + 2.6}]
+    rect metal2 [expr {$x_cb - 0.925}] $mid_bottom [expr {$x_cb + $cb_span + 0.925}] [expr {$y_cb + 0.77}]
     name $mid metal2 $ce_left [expr {$y_ce + 1.5}] [expr {$ce_left + 2.0}] [expr {$y_ce + 2.5}]
 
     # Metal4 band over the emitter bars, joining the straps and the cap

@@ -74,6 +74,7 @@ does not fail the build.
 | keepout | the keep-out of every spiral in sizes.tcl, counted NAME.copies times, summed against 660 x 360 um with its margin |
 | spiral_check | L of each drawn spiral of the divider and both stages, measured from TopMetal2, within 2 % of the sized value by the tool's expression and within 8 % by the current-sheet expression |
 | tap_ring | one closed ring of ptap contacts around every HBT of each stage, no gap wider than the 12 um of rule LU.d1, on the net gnd |
+| wide_space | the space beside wide lines on Metal1 to Metal5 of the divider and both stages, rules M1.e, M1.f, Mn.e and Mn.f with the kit's values, measured unshielded, as signoff's drc does not report them where both lines are wide (Known issues) |
 | estimates | the divider's drawn RF wires and extracted node capacitances against the estimates the sizing used (the stage sizing holds no such estimates yet) |
 | stages | both stage benches on xschem's netlists at the same eleven runs as characterise, a report with no limits of its own that fails only when a run fails |
 | stage-compare | each stage bench at the three locked corners on the extracted and the wired stage beside xschem's: input impedance within 10 % and gain within 1 dB |
@@ -140,6 +141,17 @@ signoff/dpa.toml`, and prints the pending list and its own run time.
 Every package the project uses is served by this machine's registries under
 its own name (tcllib, patch and gnuplot-nox from Debian); none is replaced by
 another.
+
+## Known issues
+
+- signoff's drc runs the kit's KLayout deck, which measures rules M1.e,
+  M1.f, Mn.e and Mn.f (the space beside a wide line on Metal1 to Metal5)
+  as a shielded separation between a metal and its wide part. It reports
+  nothing where both lines are wider than the width limit (the kit's
+  run_drc.py on the cases m1_two_wide, m2_two_wide and m3_f_two_wide of
+  tests/cases/wide_space, 2026-12-24). The check wide_space in `make`
+  measures these rules unshielded on the divider and both stages, and
+  finds no place that breaks them (`make wide_space` of 2026-12-24).
 
 ## Layout of the repository
 

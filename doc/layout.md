@@ -5,9 +5,12 @@ reading build/ka_dpa/sizes.tcl and nothing else. Every device is the kit's
 SG13_dev PCell made by `klayout -zz` (layout/pcells.py) into build/pcells/,
 read into Magic after `gds readonly true` and placed with `getcell`. The
 routines for rectangles, vias, stacks, pins and net names are shared by all
-cell scripts (layout/common.tcl). `signoff run` holds each drawn cell to the
-kit's DRC deck and to LVS with sizes. The divider is described in the note
-Divider; this note covers the two stages.
+cell scripts (layout/common.tcl). `signoff run` holds each drawn cell to
+the kit's DRC deck and to LVS with sizes. `make` also holds each drawn cell
+to the space beside wide lines on Metal1 to Metal5 (layout/wide_space.py,
+rules M1.e, M1.f, Mn.e and Mn.f), which the kit's deck does not report
+where both lines are wide (README, section Known issues). The divider is
+described in the note Divider; this note covers the two stages.
 
 ## Stages
 
@@ -29,11 +32,14 @@ IND keep-outs that the inductor2 PCell draws, 30 um around each coil.
 - **Row.** The CE emitters are strapped on a common ground: each emitter
   bar runs out on Metal2 into the 1 um gap beside its device and down a
   Metal3 and Metal4 strap to the ground bus along the bottom of the row
-  (Metal1 to Metal4). A Metal4 band over the emitter bars joins the straps
-  and the caps' bottom plates. The CE bases leave downwards to a Metal1
-  bias bus, which changes to Metal2 to cross the ring. The straps run
-  beside the devices rather than over them, because every fF at the bias
-  node detunes the stage input (see Extracted against schematic).
+  (Metal1 to Metal4). A Metal4 band over the emitter bars joins the
+  straps and the caps' bottom plates. The Metal2 over the CE collectors,
+  which joins them to the CB emitter, begins 0.24 um above the npn13G2's
+  own Metal2 emitter bar, which is 1.555 um wide (rule M2.e). The CE
+  bases leave downwards to a Metal1 bias bus, which changes to Metal2 to
+  cross the ring. The straps run beside the devices rather than over
+  them, because every fF at the bias node detunes the stage input (see
+  Extracted against schematic).
 - **CB base.** A Metal1 bus under the CB device's base strip leads to a
   3 um stack on its right, which meets its cap's top plate on TopMetal1.
   The caps' top plates are joined by a TopMetal1 bar (cb).
