@@ -65,7 +65,7 @@ def metal(layout, cell, layer):
 
 
 def check(path, name, rules):
-    """The cell's name, the rules that ran and a line for each rule that fails."""
+    """The cell's name and a line for each rule that fails."""
     layout, cell = read_stage(path, name)
     dbu = layout.dbu
     metals = {rule[2]: metal(layout, cell, rule[2]) for rule in rules}
@@ -89,8 +89,9 @@ def check(path, name, rules):
         shown = ", ".join(f"({polygon.bbox().center().x * dbu:.3f}, {polygon.bbox().center().y * dbu:.3f})"
                           for polygon in places[:SHOWN])
         more = f" and {len(places) - SHOWN} more" if len(places) > SHOWN else ""
-        failures.append(f"{rule}: {len(places)} {'place' if len(places) == 1 else 'places'} closer than {limit:g} um beside a {layer_name} line "
-                        f"wider than {width:g} um over a run of more than {run:g} um, least {least:.3f} um, "
+        counted = f"{len(places)} {'place' if len(places) == 1 else 'places'}"
+        failures.append(f"{rule}: {counted} closer than {limit:g} um beside a {layer_name} line wider than "
+                        f"{width:g} um over a run of more than {run:g} um, least {least:.3f} um, "
                         f"at {shown} um{more}")
     return cell.name, failures
 

@@ -13,6 +13,23 @@ proc scratch {name} {
     return $folder
 }
 
+# Exit code and output (stdout and stderr) of a command run from the project's root
+proc run {args} {
+    set here [pwd]
+    cd $::root
+    set status [catch {exec {*}$args 2>@1} output options]
+    cd $here
+    if {$status == 0} {
+        return [list 0 $output]
+    }
+    set code [dict get $options -errorcode]
+    regsub {\n?child process exited abnormally$} $output {} output
+    if {[lindex $code 0] eq "CHILDSTATUS"} {
+        return [list [lindex $code 2] $output]
+    }
+    return [list -1 $output]
+}
+
 proc write_file {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]

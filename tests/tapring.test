@@ -1,7 +1,5 @@
-package require tcltest 2
-namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set root [file dirname [file dirname [file normalize [info script]]]]
 set kit [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
 set env(KLAYOUT_PATH) [file join $kit libs.tech klayout]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
@@ -9,23 +7,6 @@ set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 set work [file join $root build tests tap_ring]
 file delete -force $work
 file mkdir $work
-
-# Exit code and output (stdout and stderr) of a command run from the project's root
-proc run {args} {
-    set here [pwd]
-    cd $::root
-    set status [catch {exec {*}$args 2>@1} output options]
-    cd $here
-    if {$status == 0} {
-        return [list 0 $output]
-    }
-    set code [dict get $options -errorcode]
-    regsub {\n?child process exited abnormally$} $output {} output
-    if {[lindex $code 0] eq "CHILDSTATUS"} {
-        return [list [lindex $code 2] $output]
-    }
-    return [list -1 $output]
-}
 
 proc tap_ring {gds args} {
     run $::python [file join $::root layout tap_ring.py] $gds {*}$args

@@ -3,23 +3,6 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 set work [scratch wide_space]
 
-# Exit code and output (stdout and stderr) of a command run from the project's root
-proc run {args} {
-    set here [pwd]
-    cd $::root
-    set status [catch {exec {*}$args 2>@1} output options]
-    cd $here
-    if {$status == 0} {
-        return [list 0 $output]
-    }
-    set code [dict get $options -errorcode]
-    regsub {\n?child process exited abnormally$} $output {} output
-    if {[lindex $code 0] eq "CHILDSTATUS"} {
-        return [list [lindex $code 2] $output]
-    }
-    return [list -1 $output]
-}
-
 proc wide_space {gds args} {
     run $::python [file join $::root layout wide_space.py] $gds {*}$args
 }
